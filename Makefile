@@ -1,0 +1,39 @@
+# PROJECT
+.PHONY: all chain test clean
+
+CONFIG := signoff/plexflash.toml
+
+all: cosim
+
+chain: cosim
+	signoff sim $(CONFIG) chain --corner tt --samples 0
+
+test: cosim
+	python3 -m pytest -q tests
+	signoff run $(CONFIG) -j $$(nproc)
+
+clean:
+	rm -rf build
+
+# LOGIC
+.PHONY: cosim
+
+COSIM_DIR := build/cosim
+VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
+COSIM_SHIM := $(dir $(VLNGGEN))src
+LOGIC_RTL := rtl/cal_fsm_cosim.sv rtl/cal_fsm.sv
+
+cosim: $(COSIM_DIR)/cal_fsm_cosim.so
+
+# The stock shim shifts an int, so bits 32 and up of dout would alias bits 0
+# to 25. A widened copy under src/ is found first on ngspice's source path.
+# vlnggen names the library after a .v file and gets none, hence the rename.
+# Paths stay relative and in lower case because ngspice may fold their case.
+$(COSIM_DIR)/cal_fsm_cosim.so: $(LOGIC_RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)/src
+	cp -r $(COSIM_SHIM)/ngspice $(COSIM_SHIM)/verilator_main.cpp $(COSIM_DIR)/src/
+	sed 's/(1 << /(1ULL << /g' $(COSIM_SHIM)/verilator_shim.cpp >$(COSIM_DIR)/src/verilator_shim.cpp
+	! grep -q '(1 << ' $(COSIM_DIR)/src/verilator_shim.cpp
+	cd $(COSIM_DIR) && ngspice -b $(VLNGGEN) -- $(addprefix ../../,$(LOGIC_RTL)) --top-module cal_fsm_cosim >vlnggen.log 2>&1
+	mv $(COSIM_DIR)/.so $@

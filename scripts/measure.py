@@ -1,0 +1,272 @@
+#!/usr/bin/env python3
+"""Figures of the quantizer's transient benches, read from the waveforms that a deck writes with wrdata."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+LSB = 0.06
+THRESHOLDS = [0.39 + 0.06 * i for i in range(7)]
+BITS = [f"t{i}" for i in range(7)]
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORM FILES
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as lists keyed by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    # The first column is the scale: time, or the swept source of a DC run.
+    header = ["time"] + [_bare(word) for word in lines[0][1:]]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    columns = {name: [] for name in header}
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(header)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: not a finite number")
+        for name, value in zip(header, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return columns
+
+
+def _bare(word):
+    """v(xdut.t0) and t0 both name the column t0."""
+    word = word.lower()
+    if word.startswith("v(") and word.endswith(")"):
+        word = word[2:-1]
+    return word.rsplit(".", 1)[-1]
+
+
+# CROSSINGS AND CODES
+
+def crossings(time, values, level, start=-math.inf, stop=math.inf):
+    """(time, +1 rising or -1 falling) of each crossing of level within [start, stop], linearly interpolated."""
+    found = []
+    for k in range(1, len(time)):
+        below, now = values[k - 1] < level, values[k] < level
+        if below != now and start <= time[k] and time[k - 1] <= stop:
+            share = (level - values[k - 1]) / (values[k] - values[k - 1])
+            moment = time[k - 1] + share * (time[k] - time[k - 1])
+            if start <= moment <= stop:
+                found.append((moment, 1 if below else -1))
+    return found
+
+
+def value_at(time, values, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"no sample at {moment:g} s")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= moment:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return values[high]
+    share = (moment - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def states(table, level, start, stop):
+    """The thermometer states held between start and stop, as (time, bits), one entry per change."""
+    events = sorted((moment, index, edge) for index, name in enumerate(BITS)
+                    for moment, edge in crossings(table["time"], table[name], level, start, stop))
+    bits = [int(value_at(table["time"], table[name], start) > level) for name in BITS]
+    found = [(start, tuple(bits))]
+    for moment, index, edge in events:
+        bits[index] = int(edge > 0)
+        if moment == found[-1][0]:
+            found[-1] = (moment, tuple(bits))
+        else:
+            found.append((moment, tuple(bits)))
+    return found
+
+
+def is_thermometer(bits):
+    return all(bits[k] >= bits[k + 1] for k in range(len(bits) - 1))
+
+
+def code_faults(sequence, direction):
+    """Missing codes, steps that are not one code in the ramp's direction, and bubbles, for one ramp."""
+    codes = [sum(bits) for _, bits in sequence if is_thermometer(bits)]
+    bubbles = sum(not is_thermometer(bits) for _, bits in sequence)
+    missing = 8 - len(set(codes))
+    wrong_steps = sum(later - earlier != direction for earlier, later in zip(codes, codes[1:]))
+    return missing + wrong_steps + bubbles
+
+
+def ramp_thresholds(table, level, start, stop, edge):
+    """VIN at each comparator's crossings of one direction in a ramp window; extra counts the crossings beyond one."""
+    thresholds, extra = {}, 0
+    for index, name in enumerate(BITS):
+        found = crossings(table["time"], table[name], level, start, stop)
+        wanted = [moment for moment, sign in found if sign == edge]
+        extra += len(found) - 1 if found else 0
+        if wanted:
+            thresholds[index] = value_at(table["time"], table["vin"], wanted[0])
+    return thresholds, extra
+
+
+def worst_error_lsb(thresholds):
+    return max(abs(volts - THRESHOLDS[index]) / LSB for index, volts in thresholds.items())
+
+
+# BENCHES
+
+def chain(table, vdd, raw, up, down):
+    """Figures of the chain bench. raw, up and down are (start, stop) windows of the three ramps."""
+    level = vdd / 2
+    faults = 0
+    if value_at(table["time"], table["cal_done"], up[0]) < level:
+        faults += 1
+
+    errors = []
+    for (start, stop), edge in ((up, 1), (down, -1)):
+        thresholds, extra = ramp_thresholds(table, level, start, stop, edge)
+        faults += extra + 7 - len(thresholds)
+        faults += code_faults(states(table, level, start, stop), edge)
+        if thresholds:
+            errors.append(worst_error_lsb(thresholds))
+
+    raw_thresholds, _ = ramp_thresholds(table, level, raw[0], raw[1], 1)
+    # A comparator that never switched on the untrimmed ramp is at least as far off as the ramp's ends.
+    ends = (value_at(table["time"], table["vin"], raw[0]), value_at(table["time"], table["vin"], raw[1]))
+    raw_errors = [abs(volts - THRESHOLDS[index]) / LSB for index, volts in raw_thresholds.items()]
+    raw_errors += [min(abs(THRESHOLDS[index] - end) for end in ends) / LSB for index in range(7) if index not in raw_thresholds]
+    return {"code_faults": faults, "cal_error_lsb": max(errors) if errors else math.inf, "raw_error_lsb": max(raw_errors)}
+
+
+def sine(table, vdd, window):
+    sequence = states(table, vdd / 2, *window)
+    codes = {sum(bits) for _, bits in sequence if is_thermometer(bits)}
+    return {"codes": len(codes), "bubbles": sum(not is_thermometer(bits) for _, bits in sequence)}
+
+
+def latency(table, vdd, steps):
+    """steps: (slice, edge, start, stop). The delay runs from VIN crossing the slice's threshold to T crossing VDD/2."""
+    worst = 0.0
+    for index, edge, start, stop in steps:
+        given = [moment for moment, sign in crossings(table["time"], table["vin"], THRESHOLDS[index], start, stop) if sign == edge]
+        seen = [moment for moment, sign in crossings(table["time"], table[BITS[index]], vdd / 2, start, stop) if sign == edge]
+        if not given:
+            raise MeasureError(f"VIN never crossed threshold {index} between {start:g} and {stop:g} s")
+        # An output that never followed is at least as late as its window is long.
+        delay = seen[0] - given[0] if seen and seen[0] >= given[0] else stop - given[0]
+        worst = max(worst, delay)
+    return {"latency_ns": worst * 1e9}
+
+
+def transitions(table, vdd, windows):
+    """Crossings of VDD/2 beyond one per comparator in each window; a comparator that never switched counts one."""
+    extra = 0
+    for start, stop in windows:
+        for name in BITS:
+            found = len(crossings(table["time"], table[name], vdd / 2, start, stop))
+            extra += abs(found - 1)
+    return {"extra_transitions": extra}
+
+
+def trim(folder, vdd, codes=(0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127)):
+    """Range and largest step of the trim, from DC sweeps of VIN at each code (files trim_CODE.txt)."""
+    comparators = [f"c{i}" for i in range(7)]
+    thresholds = {}
+    for code in codes:
+        table = read_table(Path(folder) / f"trim_{code}.txt", comparators)
+        for index, name in enumerate(comparators):
+            # The comparator inverts, so its output falls as VIN rises through the threshold.
+            found = [moment for moment, sign in crossings(table["time"], table[name], vdd / 2) if sign < 0]
+            if len(found) != 1:
+                raise MeasureError(f"comparator {index} at code {code}: {len(found)} falling crossings, not one")
+            thresholds[index, code] = found[0]
+    ranges, steps = [], []
+    for index in range(7):
+        middle = thresholds[index, 64]
+        ranges.append(min(thresholds[index, 0] - middle, middle - thresholds[index, 127]) / LSB)
+        for upper in (1, 2, 4, 8, 16, 32, 64):
+            step = (thresholds[index, upper - 1] - thresholds[index, upper]) / LSB
+            steps.append((abs(step), index, upper))
+    largest = max(steps)
+    return {"range_lsb": min(ranges), "step_lsb": largest[0], "step_slice": largest[1], "step_code": largest[2]}
+
+
+# COMMAND LINE
+
+def _window(text):
+    try:
+        start, stop = (float(part) for part in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not START:STOP in seconds") from None
+    if stop <= start:
+        raise argparse.ArgumentTypeError(f"{text!r} ends before it starts")
+    return start, stop
+
+
+def _step(text):
+    try:
+        index, edge, start, stop = text.split(":")
+        return int(index), {"up": 1, "down": -1}[edge], float(start), float(stop)
+    except (ValueError, KeyError):
+        raise argparse.ArgumentTypeError(f"{text!r} is not SLICE:up|down:START:STOP") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["chain", "sine", "latency", "spike", "trim"])
+    parser.add_argument("waves", help="wrdata file, or for trim the folder of trim_CODE.txt files")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--raw", type=_window)
+    parser.add_argument("--up", type=_window)
+    parser.add_argument("--down", type=_window)
+    parser.add_argument("--window", type=_window, action="append", default=[])
+    parser.add_argument("--step", type=_step, action="append", default=[])
+    args = parser.parse_args(argv)
+
+    try:
+        if args.bench == "chain":
+            if not (args.raw and args.up and args.down):
+                parser.error("chain needs --raw, --up and --down")
+            figures = chain(read_table(args.waves, ["vin", "cal_done", *BITS]), args.vdd, args.raw, args.up, args.down)
+        elif args.bench == "trim":
+            figures = trim(args.waves, args.vdd)
+        elif args.bench == "sine":
+            if len(args.window) != 1:
+                parser.error("sine needs one --window")
+            figures = sine(read_table(args.waves, BITS), args.vdd, args.window[0])
+        elif args.bench == "latency":
+            if not args.step:
+                parser.error("latency needs --step")
+            figures = latency(read_table(args.waves, ["vin", *BITS]), args.vdd, args.step)
+        else:
+            if not args.window:
+                parser.error("spike needs --window")
+            figures = transitions(read_table(args.waves, BITS), args.vdd, args.window)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

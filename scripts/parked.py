@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+"""Benches that park VIN near each calibrated threshold: trigger (loop stability) and ripple (supply ripple).
+
+Each runs the whole chain twice under signoff's header and netlist. The first run calibrates with the
+co-simulated logic and ramps VIN up and down, which gives every threshold and the final trim codes. The
+second run applies those codes as constant levels and parks VIN around each threshold.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+RAMP_UP, RAMP_DOWN, RAMP_END = 12.5e-6, 16.5e-6, 20.5e-6
+SETTLE = 30e-9  # the move onto a parking level takes 20 ns
+
+
+class BenchError(Exception):
+    pass
+
+
+# DECKS
+
+def header_lines():
+    try:
+        return [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set: run this through signoff") from None
+
+
+def calibration_deck(vdd):
+    harness = (ROOT / "benches" / "harness.spice").read_text().replace("$ROOT", str(ROOT))
+    measures = "\n".join(f".meas tran code_{i}_{b} find v(trim_{i}_{b}) at={RAMP_END - 10e-9:.6g}"
+                         for i in range(7) for b in range(7))
+    return "\n".join([
+        "* calibration and ramps", *header_lines(), ".param t_reset=1.5u",
+        f'.include "{ROOT}/spice/plexflash.spice"', harness,
+        "vsupply vdd 0 pwl(0 0 1u {vdd})",
+        f"vsignal vin_source 0 pwl(0 0.33 {RAMP_UP:.6g} 0.33 {RAMP_DOWN:.6g} 0.81 {RAMP_END:.6g} 0.33)",
+        "rsignal vin_source vin 100", measures,
+        ".control", "save vin t0 t1 t2 t3 t4 t5 t6 cal_done " + " ".join(f"trim_{i}_{b}" for i in range(7) for b in range(7)),
+        f"tran 1n {RAMP_END:.6g}", "set wr_singlescale", "set wr_vecnames",
+        "wrdata ramps.txt vin t0 t1 t2 t3 t4 t5 t6 cal_done", ".endc", ".end", ""])
+
+
+def parked_deck(codes, schedule, end, supply):
+    """A run with the trim codes held constant and VIN following schedule, a list of (time, volts)."""
+    trims = []
+    for i, code in enumerate(codes):
+        for b in range(7):
+            trims.append(f"vtrim_{i}_{b} trim_{i}_{b} 0 {{vdd*{(code >> b) & 1}}}")
+    ports = ["vin", "vrefl", "vrefh", *(f"t{i}" for i in range(7)), "0", *(["0"] * 7),
+             *(f"trim_{i}_{b}" for i in range(7) for b in range(7)), "vdd", "0", "plexflash"]
+    points = " ".join(f"{moment:.9g} {volts:.6f}" for moment, volts in schedule)
+    return "\n".join([
+        "* parked input", *header_lines(), f'.include "{ROOT}/spice/plexflash.spice"',
+        supply, "vrefl_source vrefl 0 0.33", "vrefh_source vrefh 0 0.81", *trims,
+        f"vsignal vin_source 0 pwl({points})", "rsignal vin_source vin 100",
+        "xdut " + " ".join(ports[:14]), *wrap(ports[14:]),
+        "vload vdd_load 0 {vdd}", *(f"xload{i} t{i}_b t{i} vdd_load 0 sg13g2_inv_1" for i in range(7)),
+        ".control", "save vin t0 t1 t2 t3 t4 t5 t6", f"tran 1n {end:.9g}", "set wr_singlescale", "set wr_vecnames",
+        "wrdata parked.txt vin t0 t1 t2 t3 t4 t5 t6", ".endc", ".end", ""])
+
+
+def wrap(words, width=90):
+    lines, line = [], "+"
+    for word in words:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    return lines + [line]
+
+
+def simulate(deck, folder, name):
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).splitlines()
+           if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|failed", line)]
+    if done.returncode or bad:
+        raise BenchError(f"ngspice failed on {name}.sp: {bad[0] if bad else done.returncode}")
+    return done.stdout
+
+
+# FIRST RUN
+
+def calibrated(folder, vdd):
+    """Thresholds (rising, falling) per slice and the trim codes after calibration."""
+    text = simulate(calibration_deck(vdd), folder, "calibration")
+    codes = []
+    for i in range(7):
+        code = 0
+        for b in range(7):
+            match = re.search(rf"(?m)^code_{i}_{b}\s*=\s*(\S+)", text)
+            if not match:
+                raise BenchError(f"no measure code_{i}_{b} in the calibration run")
+            code |= (float(match[1]) > vdd / 2) << b
+        codes.append(code)
+    table = measure.read_table(folder / "ramps.txt", ["vin", "cal_done", *measure.BITS])
+    if measure.value_at(table["time"], table["cal_done"], RAMP_UP) < vdd / 2:
+        raise BenchError("calibration did not finish")
+    rising, _ = measure.ramp_thresholds(table, vdd / 2, RAMP_UP, RAMP_DOWN, 1)
+    falling, _ = measure.ramp_thresholds(table, vdd / 2, RAMP_DOWN, RAMP_END, -1)
+    if len(rising) != 7 or len(falling) != 7:
+        raise BenchError("a comparator did not switch on the calibrated ramps")
+    return [(rising[i], falling[i]) for i in range(7)], codes
+
+
+# SECOND RUN
+
+def park_schedule(levels, start, dwell, reset=None):
+    """VIN moves to each (slice, volts) level in 20 ns and stays dwell; with reset, it first visits that level."""
+    schedule, moment, windows = [(0.0, levels[0][1]), (start, levels[0][1])], start, []
+    for index, volts, *rest in levels:
+        if reset is not None:
+            away = rest[0]
+            schedule += [(moment + 20e-9, away), (moment + reset, away)]
+            moment += reset
+        schedule += [(moment + 20e-9, volts), (moment + dwell, volts)]
+        windows.append((index, moment + SETTLE, moment + dwell))
+        moment += dwell
+    return schedule, windows, moment
+
+
+def trigger(folder, vdd, thresholds, codes):
+    """Extra transitions with VIN parked on each threshold and 0.03 LSB either side, 0.5 us each."""
+    offset, dwell = 0.03 * measure.LSB, 0.5e-6
+    levels = []
+    for i, (up, down) in enumerate(thresholds):
+        middle = (up + down) / 2
+        levels += [(i, middle - offset), (i, middle), (i, middle + offset)]
+    schedule, windows, end = park_schedule(levels, 1.5e-6, dwell)
+    supply = "vsupply vdd 0 pwl(0 0 1u {vdd})"
+    simulate(parked_deck(codes, schedule, end, supply), folder, "parked")
+    return trigger_figure(measure.read_table(folder / "parked.txt", ["vin", *measure.BITS]), vdd, windows)
+
+
+def trigger_figure(table, vdd, windows):
+    """Over each slice's parking, its own output may switch once and the others never."""
+    extra = 0
+    for slice_index in range(7):
+        mine = [(start, stop) for index, start, stop in windows if index == slice_index]
+        first, last = mine[0][0] - SETTLE, mine[-1][1]
+        for name_index, name in enumerate(measure.BITS):
+            found = len(measure.crossings(table["time"], table[name], vdd / 2, first, last))
+            extra += max(0, found - 1) if name_index == slice_index else found
+    return {"extra_transitions": extra}
+
+
+RIPPLE_OFFSETS_LSB = (0.2, 0.3, 0.35, 0.4, 0.5)
+
+
+def ripple(folder, vdd, thresholds, codes):
+    """Largest offset from a threshold at which a 20 mV, 10 MHz ripple on VDD still moves the output.
+
+    Below a threshold VIN sits under the rising one by each offset, above it over the falling one, for two
+    ripple periods, after a visit 1 LSB further out that sets the output's state. The figure is the next
+    offset tried past the largest one that moved the output, so it bounds the shift from above.
+    """
+    levels = []
+    for i, (up, down) in enumerate(thresholds):
+        for lsb in RIPPLE_OFFSETS_LSB:
+            levels.append((i, up - lsb * measure.LSB, up - 1.0 * measure.LSB))
+            levels.append((i, down + lsb * measure.LSB, down + 1.0 * measure.LSB))
+    schedule, windows, end = park_schedule(levels, 1.5e-6, 200e-9, reset=100e-9)
+    supply = "vsupply vdd_ramp 0 pwl(0 0 1u {vdd})\nvripple vdd vdd_ramp sin(0 0.02 10meg 1.2u)"
+    simulate(parked_deck(codes, schedule, end, supply), folder, "parked")
+    offsets = [lsb for _ in range(7) for lsb in RIPPLE_OFFSETS_LSB for _side in (0, 1)]
+    return ripple_figure(measure.read_table(folder / "parked.txt", ["vin", *measure.BITS]), vdd, windows, offsets)
+
+
+def ripple_figure(table, vdd, windows, offsets):
+    """The next offset tried past the largest one at which the parked slice's output moved."""
+    worst = RIPPLE_OFFSETS_LSB[0]
+    for (index, start, stop), lsb in zip(windows, offsets, strict=True):
+        if measure.crossings(table["time"], table[measure.BITS[index]], vdd / 2, start, stop):
+            larger = [value for value in RIPPLE_OFFSETS_LSB if value > lsb]
+            worst = max(worst, larger[0] if larger else float("inf"))
+    return {"shift_lsb": worst}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["trigger", "ripple"])
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        thresholds, codes = calibrated(folder, vdd)
+        figures = (trigger if args.bench == "trigger" else ripple)(folder, vdd, thresholds, codes)
+    except (BenchError, measure.MeasureError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("# trim codes " + " ".join(map(str, codes)))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,31 @@
+* comp_bank
+.include comparator.spice
+.include dh_trigger.spice
+
+.subckt comp_bank vc t0 t1 t2 t3 t4 t5 t6
++ trim_0_0 trim_0_1 trim_0_2 trim_0_3 trim_0_4 trim_0_5 trim_0_6
++ trim_1_0 trim_1_1 trim_1_2 trim_1_3 trim_1_4 trim_1_5 trim_1_6
++ trim_2_0 trim_2_1 trim_2_2 trim_2_3 trim_2_4 trim_2_5 trim_2_6
++ trim_3_0 trim_3_1 trim_3_2 trim_3_3 trim_3_4 trim_3_5 trim_3_6
++ trim_4_0 trim_4_1 trim_4_2 trim_4_3 trim_4_4 trim_4_5 trim_4_6
++ trim_5_0 trim_5_1 trim_5_2 trim_5_3 trim_5_4 trim_5_5 trim_5_6
++ trim_6_0 trim_6_1 trim_6_2 trim_6_3 trim_6_4 trim_6_5 trim_6_6 vdd vss
+
+* SLICES
+xc0 vc c0 trim_0_0 trim_0_1 trim_0_2 trim_0_3 trim_0_4 trim_0_5 trim_0_6 vdd vss comparator nn=NN0 np=NP0
+xh0 c0 t0 vdd vss dh_trigger
+xc1 vc c1 trim_1_0 trim_1_1 trim_1_2 trim_1_3 trim_1_4 trim_1_5 trim_1_6 vdd vss comparator nn=NN1 np=NP1
+xh1 c1 t1 vdd vss dh_trigger
+xc2 vc c2 trim_2_0 trim_2_1 trim_2_2 trim_2_3 trim_2_4 trim_2_5 trim_2_6 vdd vss comparator nn=NN2 np=NP2
+xh2 c2 t2 vdd vss dh_trigger
+xc3 vc c3 trim_3_0 trim_3_1 trim_3_2 trim_3_3 trim_3_4 trim_3_5 trim_3_6 vdd vss comparator nn=NN3 np=NP3
+xh3 c3 t3 vdd vss dh_trigger
+xc4 vc c4 trim_4_0 trim_4_1 trim_4_2 trim_4_3 trim_4_4 trim_4_5 trim_4_6 vdd vss comparator nn=NN4 np=NP4
+xh4 c4 t4 vdd vss dh_trigger
+xc5 vc c5 trim_5_0 trim_5_1 trim_5_2 trim_5_3 trim_5_4 trim_5_5 trim_5_6 vdd vss comparator nn=NN5 np=NP5
+xh5 c5 t5 vdd vss dh_trigger
+xc6 vc c6 trim_6_0 trim_6_1 trim_6_2 trim_6_3 trim_6_4 trim_6_5 trim_6_6 vdd vss comparator nn=NN6 np=NP6
+xh6 c6 t6 vdd vss dh_trigger
+
+* END DUMMIES
+.ends comp_bank

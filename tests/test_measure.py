@@ -1,0 +1,221 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import measure  # noqa: E402
+
+VDD = 1.2
+STEP = 1e-9
+
+
+def ramp_table(offsets, start=0.3, stop=0.84, points=5401, falling=False):
+    """A ramp of VIN and ideal comparators whose thresholds sit offsets (volts) off the nominal ones."""
+    time = [k * STEP for k in range(points)]
+    vin = [start + (stop - start) * k / (points - 1) for k in range(points)]
+    if falling:
+        vin = vin[::-1]
+    table = {"time": time, "vin": vin, "cal_done": [VDD] * points}
+    for index, name in enumerate(measure.BITS):
+        limit = measure.THRESHOLDS[index] + offsets[index]
+        table[name] = [VDD if volts > limit else 0.0 for volts in vin]
+    return table
+
+
+def write(path, table):
+    names = list(table)
+    rows = [" ".join(names)] + [" ".join(f"{table[name][k]:.9e}" for name in names) for k in range(len(table["time"]))]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def joined(first, second):
+    shift = first["time"][-1] + STEP
+    return {name: first[name] + [value + shift if name == "time" else value for value in second[name]] for name in first}
+
+
+# CROSSINGS
+
+def test_crossings_rising_and_falling_at_known_times():
+    time = [0, 1, 2, 3, 4]
+    values = [0, 1, 2, 1, 0]
+    assert measure.crossings(time, values, 1.5) == [(1.5, 1), (2.5, -1)]
+
+
+def test_crossings_honour_window():
+    assert measure.crossings([0, 1, 2, 3, 4], [0, 1, 2, 1, 0], 1.5, start=2.0) == [(2.5, -1)]
+
+
+# CHAIN
+
+def test_chain_reads_known_threshold_error():
+    offsets = [0.0, 0.012, 0.0, -0.006, 0.0, 0.0, 0.003]
+    up, down = ramp_table(offsets), ramp_table(offsets, falling=True)
+    table = joined(joined(up, up), down)
+    n = len(up["time"]) * STEP
+    figures = measure.chain(table, VDD, (0, n - STEP), (n, 2 * n - STEP), (2 * n, 3 * n - STEP))
+    assert figures["code_faults"] == 0
+    assert figures["cal_error_lsb"] == pytest.approx(0.2, abs=0.003)
+    assert figures["raw_error_lsb"] == pytest.approx(0.2, abs=0.003)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_chain_picks_worst_in_either_order(order):
+    offsets = [0.003 * order, 0, 0, 0, 0, 0, -0.009 * order][::order]
+    up = ramp_table(offsets)
+    down = ramp_table(offsets, falling=True)
+    table = joined(up, down)
+    n = len(up["time"]) * STEP
+    figures = measure.chain(table, VDD, (0, n - STEP), (0, n - STEP), (n, 2 * n - STEP))
+    assert figures["cal_error_lsb"] == pytest.approx(0.15, abs=0.003)
+
+
+def test_chain_counts_missing_code_and_bubble():
+    offsets = [0.0] * 7
+    up = ramp_table(offsets)
+    # Comparator 2 stuck low: code 3 and up become bubbles, and one comparator never switches.
+    up["t2"] = [0.0] * len(up["time"])
+    down = ramp_table(offsets, falling=True)
+    table = joined(up, down)
+    n = len(up["time"]) * STEP
+    figures = measure.chain(table, VDD, (0, n - STEP), (0, n - STEP), (n, 2 * n - STEP))
+    assert figures["code_faults"] >= 5
+
+
+def test_chain_counts_calibration_not_done():
+    up = ramp_table([0.0] * 7)
+    down = ramp_table([0.0] * 7, falling=True)
+    table = joined(up, down)
+    table["cal_done"] = [0.0] * len(table["time"])
+    n = len(up["time"]) * STEP
+    assert measure.chain(table, VDD, (0, n - STEP), (0, n - STEP), (n, 2 * n - STEP))["code_faults"] == 1
+
+
+def test_chain_swapped_ramps_are_faults():
+    up = ramp_table([0.0] * 7)
+    down = ramp_table([0.0] * 7, falling=True)
+    table = joined(up, down)
+    n = len(up["time"]) * STEP
+    figures = measure.chain(table, VDD, (0, n - STEP), (n, 2 * n - STEP), (0, n - STEP))
+    assert figures["code_faults"] > 0
+
+
+# SINE, LATENCY, TRANSITIONS
+
+def test_sine_counts_codes_and_bubbles():
+    table = ramp_table([0.0] * 7)
+    assert measure.sine(table, VDD, (0, table["time"][-1])) == {"codes": 8, "bubbles": 0}
+    table["t5"] = [VDD if 2000 <= k < 2010 else value for k, value in enumerate(table["t5"])]
+    assert measure.sine(table, VDD, (0, table["time"][-1]))["bubbles"] == 1
+
+
+def test_latency_is_delay_from_threshold_crossing():
+    time = [k * 0.1e-9 for k in range(1000)]
+    vin = [0.39 - 0.06 if moment < 10e-9 else 0.39 + 0.06 for moment in time]
+    table = {"time": time, "vin": vin}
+    for name in measure.BITS:
+        table[name] = [0.0] * len(time)
+    table["t0"] = [VDD if moment > 10e-9 + 7e-9 else 0.0 for moment in time]
+    figures = measure.latency(table, VDD, [(0, 1, 0, 90e-9)])
+    assert figures["latency_ns"] == pytest.approx(7.0, abs=0.15)
+    with pytest.raises(measure.MeasureError):
+        measure.latency(table, VDD, [(0, -1, 0, 90e-9)])
+
+
+def test_latency_output_that_never_switches_counts_its_window():
+    time = [k * 0.1e-9 for k in range(1000)]
+    vin = [0.33 if moment < 10e-9 else 0.45 for moment in time]
+    table = {"time": time, "vin": vin, **{name: [0.0] * len(time) for name in measure.BITS}}
+    assert measure.latency(table, VDD, [(0, 1, 0, 90e-9)])["latency_ns"] == pytest.approx(80.0, abs=0.15)
+
+
+def test_transitions_counts_extra_and_missing():
+    table = ramp_table([0.0] * 7)
+    assert measure.transitions(table, VDD, [(0, table["time"][-1])]) == {"extra_transitions": 0}
+    table["t3"] = [0.0 if 3000 <= k < 3005 else value for k, value in enumerate(table["t3"])]
+    table["t6"] = [0.0] * len(table["time"])
+    assert measure.transitions(table, VDD, [(0, table["time"][-1])]) == {"extra_transitions": 3}
+
+
+# FILES
+
+def test_read_table_round_trip(tmp_path):
+    table = ramp_table([0.0] * 7, points=11)
+    read = measure.read_table(write(tmp_path / "w.txt", table), ["vin"])
+    assert read["vin"][3] == pytest.approx(table["vin"][3])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "none.txt", ["vin"])
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("time vin\n0 0.3\n1e-9 nan\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["vin"])
+    path.write_text("time vin\n0 0.3\n1e-9 abc\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["vin"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("time vin\n0 0.3\n1e-9 0.4\n2e-9 0.5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["vin", "t0"])
+
+
+def test_command_line_fails_on_missing_input(tmp_path, capsys):
+    assert measure.main(["sine", str(tmp_path / "none.txt"), "--vdd", "1.2", "--window", "0:1e-6"]) == 1
+
+
+def test_command_line_prints_figures(tmp_path, capsys):
+    path = write(tmp_path / "w.txt", ramp_table([0.0] * 7))
+    assert measure.main(["sine", str(path), "--vdd", "1.2", "--window", "0:6e-6"]) == 0
+    assert "codes = 8" in capsys.readouterr().out
+
+
+def test_wrdata_names_are_bare():
+    assert measure._bare("v(xdut.t0)") == "t0"
+    assert math.isclose(measure.LSB, 0.06)
+
+
+# TRIM
+
+def write_trim(folder, gain, offsets=None):
+    """DC sweeps of seven ideal comparators whose threshold falls by gain volts per code."""
+    offsets = offsets or {}
+    for code in (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127):
+        sweep = [0.002 * k for k in range(541)]
+        table = {"time": sweep}
+        for index in range(7):
+            limit = measure.THRESHOLDS[index] - gain * (code - 64) + offsets.get((index, code), 0.0)
+            table[f"c{index}"] = [0.6 - 20 * (volts - limit) for volts in sweep]
+        write(folder / f"trim_{code}.txt", table)
+
+
+def test_trim_range_and_step_from_known_gain(tmp_path):
+    write_trim(tmp_path, 0.003)
+    figures = measure.trim(tmp_path, VDD)
+    assert figures["range_lsb"] == pytest.approx(63 * 0.003 / 0.06, rel=0.01)
+    assert figures["step_lsb"] == pytest.approx(0.05, rel=0.01)
+
+
+@pytest.mark.parametrize("slice_index", [1, 5])
+def test_trim_largest_step_found_on_either_slice(tmp_path, slice_index):
+    # The MSB of one slice is 9 mV strong, so its 63 to 64 step grows to 12 mV.
+    write_trim(tmp_path, 0.003, {(slice_index, code): -0.009 for code in (64, 127)})
+    figures = measure.trim(tmp_path, VDD)
+    assert figures["step_lsb"] == pytest.approx(0.2, rel=0.01)
+    assert (figures["step_slice"], figures["step_code"]) == (slice_index, 64)
+
+
+def test_trim_missing_code_fails(tmp_path):
+    write_trim(tmp_path, 0.003)
+    (tmp_path / "trim_31.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.trim(tmp_path, VDD)

@@ -1,0 +1,86 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import measure  # noqa: E402
+import parked  # noqa: E402
+
+VDD = 1.2
+
+
+def quiet_table(end, points=2001):
+    time = [end * k / (points - 1) for k in range(points)]
+    return {"time": time, "vin": [0.5] * points, **{name: [0.0] * points for name in measure.BITS}}
+
+
+def toggle(table, name, moments):
+    """Switch an output at each moment, starting low."""
+    level, marks = 0.0, sorted(moments)
+    values = []
+    for moment in table["time"]:
+        while marks and moment >= marks[0]:
+            level = VDD - level
+            marks.pop(0)
+        values.append(level)
+    table[name] = values
+
+
+def test_park_schedule_times_and_windows():
+    schedule, windows, end = parked.park_schedule([(0, 0.40), (0, 0.41)], 1e-6, 0.5e-6)
+    assert schedule[0] == (0.0, 0.40)
+    assert windows == [(0, pytest.approx(1.03e-6), pytest.approx(1.5e-6)), (0, pytest.approx(1.53e-6), pytest.approx(2.0e-6))]
+    assert end == pytest.approx(2.0e-6)
+
+
+def test_park_schedule_visits_reset_level_first():
+    schedule, windows, end = parked.park_schedule([(2, 0.50, 0.44)], 1e-6, 200e-9, reset=100e-9)
+    assert (pytest.approx(1.02e-6), 0.44) == schedule[2]
+    assert windows[0][1] == pytest.approx(1.13e-6)
+    assert end == pytest.approx(1.3e-6)
+
+
+def test_trigger_figure_counts_extra_and_other_slices():
+    table = quiet_table(7e-6)
+    windows = [(i, i * 1e-6 + parked.SETTLE, (i + 1) * 1e-6) for i in range(7)]
+    assert parked.trigger_figure(table, VDD, windows) == {"extra_transitions": 0}
+    toggle(table, "t3", [3.2e-6])
+    assert parked.trigger_figure(table, VDD, windows) == {"extra_transitions": 0}
+    toggle(table, "t3", [3.2e-6, 3.4e-6, 3.6e-6])
+    toggle(table, "t5", [2.5e-6])
+    # slice 3 switched three times (two extra) and slice 5 once inside slice 2's parking
+    assert parked.trigger_figure(table, VDD, windows) == {"extra_transitions": 3}
+
+
+@pytest.mark.parametrize("moved", [(0, 0.3), (6, 0.35)])
+def test_ripple_figure_is_next_offset_past_largest_move(moved):
+    offsets = [lsb for _ in range(7) for lsb in parked.RIPPLE_OFFSETS_LSB for _side in (0, 1)]
+    windows = [(k // 10, k * 100e-9, (k + 1) * 100e-9) for k in range(70)]
+    table = quiet_table(7e-6, points=7001)
+    assert parked.ripple_figure(table, VDD, windows, offsets) == {"shift_lsb": parked.RIPPLE_OFFSETS_LSB[0]}
+    slice_index, lsb = moved
+    position = next(k for k, (index, _, _) in enumerate(windows) if index == slice_index and offsets[k] == lsb)
+    toggle(table, measure.BITS[slice_index], [windows[position][1] + 20e-9, windows[position][1] + 60e-9])
+    expected = parked.RIPPLE_OFFSETS_LSB[parked.RIPPLE_OFFSETS_LSB.index(lsb) + 1]
+    assert parked.ripple_figure(table, VDD, windows, offsets) == {"shift_lsb": expected}
+
+
+def test_ripple_figure_moving_at_largest_offset_is_unbounded():
+    offsets = [parked.RIPPLE_OFFSETS_LSB[-1]]
+    table = quiet_table(1e-6)
+    toggle(table, "t0", [0.5e-6])
+    assert parked.ripple_figure(table, VDD, [(0, 0.0, 1e-6)], offsets) == {"shift_lsb": float("inf")}
+
+
+def test_ripple_figure_needs_one_offset_per_window():
+    with pytest.raises(ValueError):
+        parked.ripple_figure(quiet_table(1e-6), VDD, [(0, 0.0, 1e-6)], [])
+
+
+def test_outside_signoff_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
+    assert parked.main(["trigger"]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
