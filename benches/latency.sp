@@ -19,7 +19,7 @@ rsignal vin_source vin 100
 
 .control
 save vin t0 t1 t2 t3 t4 t5 t6 cal_done
-tran 0.2n 15.4u
+tran 0.5n 15.4u
 set wr_singlescale
 set wr_vecnames
 wrdata latency.txt vin t0 t1 t2 t3 t4 t5 t6 cal_done

@@ -89,9 +89,52 @@ def spike_shaper():
     return "\n".join(lines)
 
 
+TRIM_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127)
+TRIM_START, TRIM_SEGMENT = 1.5e-6, 1e-6
+
+
+def trim_deck():
+    """Every slice gets the same code in turn, and VIN ramps through all seven thresholds at each."""
+    lines = ["plexflash trim: ramps of the signal path at the codes around each carry", "",
+             "* Written by scripts/harness.py; edit the script, not this file.",
+             "* Under superposition the steps at the carries (2^k - 1 to 2^k) are the only distinct",
+             "* steps of a binary trim, so these fourteen codes give the range and the largest step.",
+             f"* Code k of {', '.join(map(str, TRIM_CODES))} is set at {TRIM_START * 1e6:g} us + k us, and VIN",
+             "* ramps from 0.1 to 1.05 V over the next 0.9 us.",
+             ".param vdd=1.2", ".include ../spice/plexflash.spice", "",
+             "vsupply vdd 0 pwl(0 0 1u {vdd})", "vrefl_source vrefl 0 0.33", "vrefh_source vrefh 0 0.81",
+             "vcal cal 0 0", "vsel sel 0 0"]
+    ramp = ["0 0.1"]
+    for k in range(len(TRIM_CODES)):
+        start = TRIM_START + k * TRIM_SEGMENT
+        ramp.append(f"{(start + 50e-9) * 1e9:.0f}n 0.1 {(start + 950e-9) * 1e9:.0f}n 1.05 {(start + 970e-9) * 1e9:.0f}n 0.1")
+    lines.append(f"vsignal vin_source 0 pwl({' '.join(ramp)})")
+    lines.append("rsignal vin_source vin 100")
+    for bit in range(7):
+        points = ["0 0"]
+        for k, code in enumerate(TRIM_CODES):
+            start = TRIM_START + k * TRIM_SEGMENT
+            level = "{vdd}" if (code >> bit) & 1 else "0"
+            points.append(f"{start * 1e9:.1f}n {level_before(k, bit)} {start * 1e9 + 0.2:.1f}n {level}")
+        lines.append(f"vbit{bit} bit{bit} 0 pwl({' '.join(points)})")
+    ports = ["vin", "vrefl", "vrefh", *(f"t{i}" for i in range(7)), "cal", *(["sel"] * 7),
+             *(f"bit{b}" for _ in range(7) for b in range(7)), "vdd", "0", "plexflash"]
+    end = TRIM_START + len(TRIM_CODES) * TRIM_SEGMENT
+    lines += ["", "xdut " + " ".join(ports[:14]), wrap(ports[14:]), "", "vload vdd_load 0 {vdd}",
+              *(f"xload{i} t{i}_b t{i} vdd_load 0 sg13g2_inv_1" for i in range(7)), "",
+              ".control", "save vin t0 t1 t2 t3 t4 t5 t6", f"tran 1n {end * 1e6:g}u",
+              "set wr_singlescale", "set wr_vecnames", "wrdata trim.txt vin t0 t1 t2 t3 t4 t5 t6", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def level_before(k, bit):
+    return "{vdd}" if k and (TRIM_CODES[k - 1] >> bit) & 1 else "0"
+
+
 def main():
     (ROOT / "benches" / "harness.spice").write_text(harness())
     (ROOT / "benches" / "spike_shaper.spice").write_text(spike_shaper())
+    (ROOT / "benches" / "trim.sp").write_text(trim_deck())
 
 
 if __name__ == "__main__":

@@ -186,18 +186,19 @@ def transitions(table, vdd, windows):
     return {"extra_transitions": extra}
 
 
-def trim(folder, vdd, codes=(0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127)):
-    """Range and largest step of the trim, from DC sweeps of VIN at each code (files trim_CODE.txt)."""
-    comparators = [f"c{i}" for i in range(7)]
+TRIM_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127)
+
+
+def trim(table, vdd, start, segment, codes=TRIM_CODES):
+    """Range and largest step of the trim. Code k is held from start + k segment, while VIN ramps up."""
     thresholds = {}
-    for code in codes:
-        table = read_table(Path(folder) / f"trim_{code}.txt", comparators)
-        for index, name in enumerate(comparators):
-            # The comparator inverts, so its output falls as VIN rises through the threshold.
-            found = [moment for moment, sign in crossings(table["time"], table[name], vdd / 2) if sign < 0]
-            if len(found) != 1:
-                raise MeasureError(f"comparator {index} at code {code}: {len(found)} falling crossings, not one")
-            thresholds[index, code] = found[0]
+    for k, code in enumerate(codes):
+        window = (start + k * segment, start + (k + 1) * segment)
+        found, _ = ramp_thresholds(table, vdd / 2, window[0], window[1], 1)
+        for index in range(7):
+            if index not in found:
+                raise MeasureError(f"comparator {index} never switched up at code {code}")
+            thresholds[index, code] = found[index]
     ranges, steps = [], []
     for index in range(7):
         middle = thresholds[index, 64]
@@ -232,7 +233,7 @@ def _step(text):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["chain", "sine", "latency", "spike", "trim"])
-    parser.add_argument("waves", help="wrdata file, or for trim the folder of trim_CODE.txt files")
+    parser.add_argument("waves", help="wrdata file")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--raw", type=_window)
     parser.add_argument("--up", type=_window)
@@ -247,7 +248,10 @@ def main(argv=None):
                 parser.error("chain needs --raw, --up and --down")
             figures = chain(read_table(args.waves, ["vin", "cal_done", *BITS]), args.vdd, args.raw, args.up, args.down)
         elif args.bench == "trim":
-            figures = trim(args.waves, args.vdd)
+            if len(args.window) != 1:
+                parser.error("trim needs one --window START:STOP covering the fourteen codes")
+            start, stop = args.window[0]
+            figures = trim(read_table(args.waves, ["vin", *BITS]), args.vdd, start, (stop - start) / len(TRIM_CODES))
         elif args.bench == "sine":
             if len(args.window) != 1:
                 parser.error("sine needs one --window")

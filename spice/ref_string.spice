@@ -10,16 +10,16 @@ xsw vrefl en bottom vss sg13_lv_nmos w=240u l=0.13u ng=24
 
 * SEGMENTS
 * 2 kOhm in all, 0.24 mA from the references. Each tap is placed for its own load, since only
-* the selected tap sees node a (31 kOhm to 0.36 VDD): lengths from scripts/ref_taps.py.
+* the selected tap sees node a (31 kOhm to 0.393 VDD): lengths from scripts/ref_taps.py.
 * w = 4 um keeps each segment's random error near 0.3%.
-xr0 bottom tap0 vss rppd w=4u l=3.455u b=0
-xr1 tap0 tap1 vss rppd w=4u l=3.615u b=0
-xr2 tap1 tap2 vss rppd w=4u l=3.645u b=0
-xr3 tap2 tap3 vss rppd w=4u l=3.65u b=0
-xr4 tap3 tap4 vss rppd w=4u l=3.63u b=0
-xr5 tap4 tap5 vss rppd w=4u l=3.59u b=0
-xr6 tap5 tap6 vss rppd w=4u l=3.525u b=0
-xr7 tap6 vrefh vss rppd w=4u l=3.445u b=0
+xr0 bottom tap0 vss rppd w=4u l=3.435u b=0
+xr1 tap0 tap1 vss rppd w=4u l=3.6u b=0
+xr2 tap1 tap2 vss rppd w=4u l=3.635u b=0
+xr3 tap2 tap3 vss rppd w=4u l=3.645u b=0
+xr4 tap3 tap4 vss rppd w=4u l=3.635u b=0
+xr5 tap4 tap5 vss rppd w=4u l=3.595u b=0
+xr6 tap5 tap6 vss rppd w=4u l=3.54u b=0
+xr7 tap6 vrefh vss rppd w=4u l=3.46u b=0
 .ends ref_string
 
 .subckt ref_string_inv_small y a vdd vss

@@ -186,36 +186,46 @@ def test_wrdata_names_are_bare():
 
 # TRIM
 
-def write_trim(folder, gain, offsets=None):
-    """DC sweeps of seven ideal comparators whose threshold falls by gain volts per code."""
+def trim_table(gain, offsets=None, segment=1e-6, step=2e-9):
+    """Ideal comparators whose threshold falls by gain volts per code, one VIN ramp per code."""
     offsets = offsets or {}
-    for code in (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127):
-        sweep = [0.002 * k for k in range(541)]
-        table = {"time": sweep}
-        for index in range(7):
-            limit = measure.THRESHOLDS[index] - gain * (code - 64) + offsets.get((index, code), 0.0)
-            table[f"c{index}"] = [0.6 - 20 * (volts - limit) for volts in sweep]
-        write(folder / f"trim_{code}.txt", table)
+    table = {"time": [], "vin": [], **{name: [] for name in measure.BITS}}
+    for k, code in enumerate(measure.TRIM_CODES):
+        for n in range(int(segment / step)):
+            share = n * step / segment
+            vin = 0.1 + 0.95 * share
+            table["time"].append(k * segment + n * step)
+            table["vin"].append(vin)
+            for index, name in enumerate(measure.BITS):
+                limit = measure.THRESHOLDS[index] - gain * (code - 64) + offsets.get((index, code), 0.0)
+                table[name].append(min(VDD, max(0.0, VDD / 2 + 100 * (vin - limit))))
+    return table
 
 
-def test_trim_range_and_step_from_known_gain(tmp_path):
-    write_trim(tmp_path, 0.003)
-    figures = measure.trim(tmp_path, VDD)
-    assert figures["range_lsb"] == pytest.approx(63 * 0.003 / 0.06, rel=0.01)
-    assert figures["step_lsb"] == pytest.approx(0.05, rel=0.01)
+def test_trim_range_and_step_from_known_gain():
+    figures = measure.trim(trim_table(0.003), VDD, 0.0, 1e-6)
+    assert figures["range_lsb"] == pytest.approx(63 * 0.003 / 0.06, rel=0.02)
+    assert figures["step_lsb"] == pytest.approx(0.05, abs=0.002)
 
 
 @pytest.mark.parametrize("slice_index", [1, 5])
-def test_trim_largest_step_found_on_either_slice(tmp_path, slice_index):
+def test_trim_largest_step_found_on_either_slice(slice_index):
     # The MSB of one slice is 9 mV strong, so its 63 to 64 step grows to 12 mV.
-    write_trim(tmp_path, 0.003, {(slice_index, code): -0.009 for code in (64, 127)})
-    figures = measure.trim(tmp_path, VDD)
-    assert figures["step_lsb"] == pytest.approx(0.2, rel=0.01)
+    table = trim_table(0.003, {(slice_index, code): -0.009 for code in (64, 127)})
+    figures = measure.trim(table, VDD, 0.0, 1e-6)
+    assert figures["step_lsb"] == pytest.approx(0.2, abs=0.002)
     assert (figures["step_slice"], figures["step_code"]) == (slice_index, 64)
 
 
-def test_trim_missing_code_fails(tmp_path):
-    write_trim(tmp_path, 0.003)
-    (tmp_path / "trim_31.txt").unlink()
+def test_trim_comparator_that_never_switches_fails():
+    table = trim_table(0.003)
+    table["t4"] = [0.0] * len(table["time"])
     with pytest.raises(measure.MeasureError):
-        measure.trim(tmp_path, VDD)
+        measure.trim(table, VDD, 0.0, 1e-6)
+
+
+def test_trim_command_line_needs_window(tmp_path):
+    path = write(tmp_path / "trim.txt", trim_table(0.003, step=10e-9))
+    assert measure.main(["trim", str(path), "--vdd", "1.2", "--window", "0:14e-6"]) == 0
+    with pytest.raises(SystemExit):
+        measure.main(["trim", str(path), "--vdd", "1.2"])

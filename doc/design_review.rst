@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, each time by reviewers who saw only the
+specification and the plan. The first review (F1 to F9) worked each case by hand from the kit's
+model files. The second (S1 to S5) read the plan and the specification, and its cases were then
+checked here by the shortest simulation that shows them. The table keeps the failing case, its
+severity, what was done about it, and the bench or run that covers it. Rows in `signoff/plexflash.toml`
+are named as in the sign-off output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Binary trim from minimum fingers: the MSB step is random (sigma one to three steps,
+       0.6 LSB worst over 21 slices) and 126 unit gates load vc with 40 to 54 fF per slice.
+     - blocks
+     - Trim units sit off vc, on a replica bias at the slice's trip point, with their drains
+       switched onto the comparator output. Each unit is sized for a current sigma of 5% or less.
+     - ``trim`` bench with three mismatch samples a corner (rows trim_step, trim_range);
+       ``chain`` with mismatch (cal_error)
+   * - F2
+     - At minimum length Vtn + abs(Vtp) is above VDD at ss_cold, so the trim gain falls three to
+       five times against ff_hot and six bits give 1.3 LSB of range.
+     - blocks
+     - Long-channel inverter, replica and trim units. Seven bits, range sized at ss_cold and step at
+       ff_hot.
+     - ``trim`` at every corner; k sweep (``scripts/ksweep.py``) at three corners
+   * - F3
+     - A 30 mV spike reaches vc as 5 to 6 mV and needs about 3.6 tau to clear at ff_hot, longer than
+       a 5 ns hold, so the output toggles twice more.
+     - blocks
+     - Hold of at least 13 ns at ff_hot and at most 60 ns at ss_cold from an rppd and cap_cmim delay.
+     - ``spike`` row at every corner; hold per corner in the trigger's block bench
+   * - F4
+     - With the input parked on a threshold the released trigger sags off the rails, its delay
+       chain re-arms the feedback, and the slice runs as a relaxation oscillator.
+     - blocks
+     - A small static hysteresis in the trigger and a delay stage with hysteresis of its own.
+     - ``trigger`` row (trigger_settles) at every corner, parked on each measured threshold and at
+       plus and minus 0.03 LSB; ``power`` row at midscale
+   * - F5
+     - The bank gates at ss_cold sit near threshold at midscale: 44 kOhm, 19 mV of drop and a bank A
+       against bank B mismatch of 0.13 LSB.
+     - likely miss
+     - Gates of 8/0.5 um N and 16/0.5 um P (the long channel has the lower Vt): 2.1 kOhm at worst
+       over 0.33 to 0.81 V at ss_cold.
+     - DC sweep of the gate at ss_cold (``doc/blocks.rst``); ``chain`` at ss_cold with mismatch
+   * - F6
+     - 50 Ohm of reference impedance moves taps 0 and 6 by 11 mV, and loading by R_in moves tap 1
+       by 1.6 mV.
+     - likely miss
+     - References of 5 Ohm or less in every bench. String of 2 kOhm. Taps placed by rppd ratio for
+       their own load (``scripts/ref_taps.py``). Enable switch 240/0.13 um with its mean resistance
+       taken out of the bottom segment, 3.4 Ohm of spread.
+     - ``chain`` at every corner with 5 Ohm references
+   * - F7
+     - A trip point moves with VDD as 0.5 + d/(2H), so slice 6 sees 0.49 LSB of ripple shift at
+       ss_cold.
+     - likely miss
+     - Superseded by S1, which corrects the formula. The k sweep reports dVtrip/dVDD per slice.
+     - ``ripple`` row at every corner
+   * - F8
+     - Three clocks per decision leave 50 ns of settling, so at ss_cold the comparator resolves
+       only 2 mV at vc.
+     - likely miss
+     - Four clocks per decision, a parameter of ``cal_fsm``. With a two-flop synchronizer that gives
+       100 ns of settling (200 ns for a slice's first decision), not the 150 ns of the plan.
+     - ``chain`` at ss_cold; the logic bench checks the decision timing
+   * - F9
+     - The overdrive at vc builds with tau after the 50% crossing, so at ss_cold the input network
+       costs 1.7 tau and the latency margin falls under 1 ns.
+     - margin risk
+     - tau kept at or under 1.5 ns by keeping the trim off vc.
+     - ``latency`` row at every corner
+   * - S1
+     - The ripple budget assumed Vtn equal to abs(Vtp). With 0.2 V and 0.36 V the trip point moves
+       as (Vtrip - Vtn)/(VDD - Vtn - abs(Vtp)) per volt of VDD, and slice 6 misses 0.4 LSB even at tt
+       with a VDD share of 0.381.
+     - likely miss
+     - The attenuator's VDD share is lowered to 0.27 and the k values were chosen after it.
+     - ``ripple`` row at every corner; k sweep table
+   * - S2
+     - A level-sensitive cal_req held high restarts calibration on every clock, and a stale
+       cal_done can be read during a new calibration.
+     - likely miss
+     - cal_req is synchronised and acted on at its rising edge only, and cal_done clears when a
+       request is accepted.
+     - logic bench (held request, second request during calibration); planted fault
+       ``level_request``
+   * - S3
+     - A ramp with and without ripple reads the first crossing after a ripple peak, which can pass a
+       true shift of 0.42 LSB, and several edges per crossing make the reading ambiguous.
+     - likely miss
+     - The ``ripple`` bench parks VIN at fixed offsets below the rising and above the falling
+       threshold, two ripple periods each, and reports the next offset past the largest one that
+       still moved the output.
+     - ``ripple`` row
+   * - S4
+     - 15 mV of final overdrive at ss_cold moves a 15 fF comparator output too slowly for a 4 ns
+       comparator budget, so latency reaches 15.5 ns.
+     - likely miss
+     - Channel length, width and output load sized together at ss_cold; the trim's drains kept off
+       the output.
+     - ``latency`` row at every corner
+   * - S5
+     - The crossing runs left out fast and hot at low supply and the passives opposed to the
+       transistors, where the trigger's hold is shortest against the slowest comparator.
+     - margin risk
+     - Both added to the crossing runs of each block's shortest bench.
+     - crossing runs, written in ``doc/crossings.rst``

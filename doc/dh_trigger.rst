@@ -1,0 +1,294 @@
+Dynamic-hysteresis trigger
+==========================
+
+Each comparator drives a CMOS Schmitt trigger whose positive feedback is gated by a delayed
+negative feedback, after the trigger of "Asynchronous Parallel Resistorless ADC" (Stanoeva and
+Popov), section 3.3. After every switching the feedback holds the output for 21 to 42 ns, and a
+delayed copy of the output then releases it, so the trigger switches at one threshold in both
+directions and the hysteresis exists in time rather than in voltage. The cell is hand-written in
+``spice/dh_trigger.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Use
+   * - in
+     - in
+     - comparator output
+   * - out
+     - out
+     - thermometer bit T_i, high when in is low; loaded by one sg13g2_inv_1
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+Circuit
+-------
+
+- Input stack: two PMOS (0.35/0.13 um) and two NMOS (0.3/0.13 um) in series from vdd to vss. The
+  PMOS stack midpoint ``stack_p`` and the NMOS midpoint ``stack_n`` are the nodes that the
+  feedback acts on. The stack output is the internal node ``trip``.
+- Output buffers: ``trip`` drives three minimum inverters in a row (``trip_b``, ``out``,
+  ``out_b``). The external load sees only the second one, so ``trip`` carries little load.
+- Gated positive feedback: two series PMOS (0.8/0.13 um) pull ``stack_n`` to vdd while ``out_b``
+  is low and ``delayed`` is low, which holds a high output. Two series NMOS (0.4/0.13 um) pull
+  ``stack_p`` to vss while ``out_b`` and ``delayed`` are high, which holds a low output.
+- Delayed negative feedback: ``out_b`` charges a 150 fF cap_cmim through a 150 kOhm rppd
+  (w 0.5 um, eight 36 um legs). A Schmitt receiver with 0.32 to 0.34 V of hysteresis turns the
+  slow RC edge into one clean edge on ``delayed``, which is the output delayed and not inverted.
+- Static hysteresis: two series NMOS (0.3/0.2 um) gated by in, in series with a switch gated by
+  ``trip``, add current into ``stack_n`` while the output is high.
+
+Operation
+---------
+
+Take the output low and released, so that ``delayed`` is low. When in falls through the
+threshold, ``trip`` rises and, three inversions later, ``out_b`` falls and turns on the PMOS hold
+path, because ``delayed`` is still low. ``stack_n`` is then held at vdd, so the NMOS input devices
+cannot pull ``trip`` down while the hold lasts. In a DC sweep with ``delayed`` held (tt, ss_cold,
+ff_hot, ss_hot, ff_cold, sf, fs), the held rising trip point lies 0.42 to 0.50 V above the released
+one, and a held low output stays low down to in = 0.02 V. The 0.25 V glitches of the testbench are
+therefore rejected with margin. When the RC edge crosses the receiver's threshold, ``delayed`` rises, the PMOS path
+opens and the trigger is released. The NMOS hold path is now armed for the next switching,
+which it turns into a fast regenerative edge. The falling input direction is the mirror image.
+
+The hold is set by the RC time constant and the receiver's thresholds. It follows rsh and the
+cmim capacitance like the input network's tau, and it changes by a factor of two across the
+corners, from 21.5 ns at ff_hot to 41.5 ns at ss_cold, inside the 13 to 60 ns window of the
+architecture.
+
+Parked input
+------------
+
+With the input parked on the threshold, a released trigger that has no static hysteresis sits
+with ``trip`` at mid-rail. Its armed hold path then regenerates it to the other rail, the hold
+expires, the other path is armed and the cycle repeats (design review, F4). Two measures stop
+this:
+
+- The static NMOS path gives 7.5 to 12 mV of hysteresis at the trigger input, so the released
+  trigger is bistable around its threshold and ``trip`` stays on one branch. Its devices take
+  their gate from in and their source at ``stack_n``, exactly as the lower input NMOS does, so
+  their current scales with the stack current in weak inversion (ss_cold) as in strong inversion.
+  At l = 0.2 um the NMOS Vt lies well below its value at minimum length, which makes up for the
+  weaker weak-inversion gain and keeps the hysteresis nearly flat over the corners. Divided by
+  the comparator gain of 20 to 40, 12 mV is 0.6 mV at the comparator input (0.04 LSB), inside the
+  0.05 LSB line for half the hysteresis in the architecture's error budget.
+- The hold paths are gated from ``out_b``, three inversions after ``trip``, so a path arms only
+  when ``trip`` has already crossed the buffer threshold. With the static path removed, the
+  released hysteresis from a DC sweep (tt, ss_cold, ff_hot, sf, fs) is between -0.25 and 0 mV,
+  against -1.5 to -4.5 mV with the paths gated from the first buffer.
+
+The folds of the released transfer curve of ``trip`` lie well away from the first buffer's
+threshold, so ``out`` is at a rail on both branches. In the parked runs it ends within 0.01 mV of
+a rail at every corner.
+
+A DC sweep of the released trigger with the kit's mismatch models (50 fixed seeds at tt, ss_cold,
+ff_hot, sf and fs, run outside the project's benches) gave a static hysteresis between 3.5 and
+22.5 mV. The spread comes mostly from the lower input NMOS and the static pair. The injected
+current only ever adds to the hysteresis, so it stays positive in every sample.
+
+Block testbench
+---------------
+
+``benches/dh_trigger_block.sp`` drives in from a source through 20 kOhm, with 10 fF on in, and
+loads out with one sg13g2_inv_1. Every run starts from a 100 ns VDD ramp. The figures are taken
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Measurement
+   * - hold_ns
+     - from out crossing VDD/2 to ``delayed`` crossing VDD/2, after 2 ns input edges, the smaller
+       of the two directions
+   * - delay_ns
+     - from in crossing VDD/2 to out crossing VDD/2 for the same edges, the larger direction
+   * - cin_ff
+     - charge drawn by the in pin during the falling edge, divided by VDD
+   * - extra_transitions_glitch
+     - out crossings beyond the two edges, with two 2 ns glitches per edge that reach VDD/2 ± 0.25 V
+       about 1.5 and 8.5 ns after out switches
+   * - hysteresis_mv, threshold_v
+     - difference and mean of the rising and falling trip points. A coarse triangle at 0.1 mV/ns
+       finds them, and a ramp at 5 uV/ns through each one, long after the last switching, gives
+       the figures
+   * - extra_transitions_park
+     - in is ramped from 100 mV below and from 100 mV above to the threshold, to ±5 and ±15 mV
+       from it and to each trip point, and held for 2 us. Crossings of VDD/2 beyond the first are
+       summed over the 14 runs
+   * - park_rail_error_mv
+     - largest distance of out from its nearest rail at the end of a parked run
+
+The glitch amplitude follows from the spike case: a 30 mV spike at VIN reaches vc as 5 to 6 mV,
+which the comparator gain of up to 40 turns into about 0.24 V at the trigger input.
+
+Results
+-------
+
+Schematic, block testbench, one run per corner. The corners with names other than tt, ss_cold and
+ff_hot are the crossings that run outside CI. Passives follow the transistors (ss with wcs, ff
+with bcs) except in the last two rows, where they are opposed to them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 6 6 9 8 8 9 9 7 9 9
+
+   * - Corner
+     - MOS
+     - VDD (V)
+     - T (C)
+     - R, C
+     - hold (ns)
+     - delay (ns)
+     - hyst. (mV)
+     - threshold (V)
+     - Cin (fF)
+     - extra, glitch
+     - extra, park
+   * - tt
+     - tt
+     - 1.2
+     - 27
+     - typ
+     - 28.2
+     - 0.54
+     - 10.0
+     - 0.601
+     - 4.62
+     - 0
+     - 0
+   * - ss_cold
+     - ss
+     - 1.08
+     - -40
+     - wcs
+     - 41.5
+     - 0.90
+     - 12.1
+     - 0.543
+     - 4.31
+     - 0
+     - 0
+   * - ff_hot
+     - ff
+     - 1.32
+     - 85
+     - bcs
+     - 21.5
+     - 0.34
+     - 7.5
+     - 0.656
+     - 4.86
+     - 0
+     - 0
+   * - ss_hot
+     - ss
+     - 1.2
+     - 85
+     - wcs
+     - 33.9
+     - 0.65
+     - 9.4
+     - 0.601
+     - 4.44
+     - 0
+     - 0
+   * - ff_cold
+     - ff
+     - 1.08
+     - -40
+     - bcs
+     - 24.1
+     - 0.58
+     - 11.3
+     - 0.546
+     - 4.80
+     - 0
+     - 0
+   * - ff_hot_1v08
+     - ff
+     - 1.08
+     - 85
+     - bcs
+     - 22.4
+     - 0.47
+     - 8.2
+     - 0.546
+     - 4.73
+     - 0
+     - 0
+   * - sf
+     - sf
+     - 1.2
+     - 27
+     - typ
+     - 26.9
+     - 0.60
+     - 9.9
+     - 0.637
+     - 4.58
+     - 0
+     - 0
+   * - fs
+     - fs
+     - 1.2
+     - 27
+     - typ
+     - 27.8
+     - 0.60
+     - 10.2
+     - 0.566
+     - 4.68
+     - 0
+     - 0
+   * - ss_cold_bcs
+     - ss
+     - 1.08
+     - -40
+     - bcs
+     - 29.2
+     - 0.90
+     - 12.1
+     - 0.543
+     - 4.30
+     - 0
+     - 0
+   * - ff_hot_wcs
+     - ff
+     - 1.32
+     - 85
+     - wcs
+     - 31.0
+     - 0.34
+     - 7.5
+     - 0.656
+     - 4.88
+     - 0
+     - 0
+
+In every parked run out ended within 0.01 mV of a rail. Every figure is inside its requirement:
+hold of at least 13 ns at ff_hot and at most 60 ns at ss_cold (and over all crossings), delay of
+at most 2 ns, hysteresis of at most 30 mV, input capacitance under 5 fF, no extra transition.
+
+One run takes about 21 s of CPU time on one thread (20.3 to 21.8 s over the ten corners). It
+simulates 0.8 us of edges, 14.7 us for the hysteresis and 35 us of parked input. The table was
+made from the project root with::
+
+    for corner in tt ss_cold ff_hot ss_hot ff_cold ff_hot_1v08 sf fs ss_cold_bcs ff_hot_wcs; do
+        scripts/run_block.sh $corner benches/dh_trigger_block.sp
+    done
+
+``scripts/run_block.sh`` copies the deck into ``build/run_block/dh_trigger_block/CORNER/`` with the
+corner's model sections, ``vdd`` and temperature, writes the ``.spiceinit`` there and prints the
+figures. The deck also runs by hand at tt, from any folder that holds that ``.spiceinit``.
+
+.. figure:: dh_trigger_hold.png
+
+   Switching and release at tt. The output switches about 0.5 ns after in crosses VDD/2, ignores
+   both glitches and is released when ``delayed`` follows it 28 to 29 ns later. The data are the
+   ``dh_trigger_edges.txt`` file that the bench writes in its run folder, plotted with matplotlib.

@@ -1,0 +1,131 @@
+Design failures
+===============
+
+Each failure met on the way, with its cause and fix. Every run named here was on the schematic.
+
+Dynamic-hysteresis trigger
+--------------------------
+Each entry gives the failing version, its cause and the fix. All runs were on the schematic. None
+of the versions oscillated with the input parked, and the hold stayed inside 13 to 60 ns in every
+version that was run at the corners.
+
+- **Glitch passed during the hold (tt).** The first version used the textbook feedback: NMOS from
+  vdd to ``stack_n`` and PMOS from ``stack_p`` to vss, each gated by the output and by the delayed
+  output. Source followers cannot pull the stack midpoints beyond a threshold from the rail, so
+  with 1 um feedback devices the held trip points were only 0.21 V above and 0.23 V below the
+  released one. The 0.25 V glitches of the block testbench flipped the output four extra times.
+  Fix: the hold paths became a PMOS pair that pulls ``stack_n`` to vdd and an NMOS pair that pulls
+  ``stack_p`` to vss, gated by the inverted output. The held rising trip point is now 0.42 to 0.50 V
+  above the released one, and a held low output stays low down to in = 0.02 V.
+- **Static hysteresis did not track the corners.** Always-on feedback devices of 2 to 6 um length,
+  gated by the output, gave 24 mV at tt but 153 mV at ss_cold and -10 mV at ff_hot in a slow-ramp
+  open-loop run. Their gates see the full supply while the input stack trips in weak inversion at
+  ss_cold, and long lv devices have a lower Vt than the stack. The negative value at ff_hot came
+  from the armed hold path, which then engaged before the stack had crossed mid-rail.
+  Fix: the static current now comes from NMOS gated by in and sourced at ``stack_n``, so it scales
+  with the stack current, and the hold paths are gated three inversions after the stack node. The
+  hysteresis is 7.5 to 12 mV at all ten corners.
+- **Output sagged off the rails with the input parked.** With out taken from the stack node, the
+  parked runs at tt ended with out at 0.84, 0.37 and 0.22 V: static hysteresis makes the stack
+  bistable, but its branches near the folds lie mid-rail. Fix: out is buffered by two inverters
+  from the stack node, whose folds lie well away from the buffer threshold. out now ends within
+  0.01 mV of a rail in every parked run.
+- **Output droop from the delay RC.** Driving the rppd straight from the output left out 40 mV
+  below vdd for tens of nanoseconds after each edge, from the RC charging current through the
+  stacked PMOS. Fix: the RC is driven from ``out_b``.
+- **Spread of the static hysteresis with mismatch.** With one 0.15/0.18 um static device, a DC
+  sweep with the kit's mismatch models (30 seeds) gave 3.7 to 22.7 mV at ss_cold (sigma 5.1 mV),
+  dominated by that device and the lower input NMOS. Fix: two 0.3/0.2 um devices in series, which
+  carry the current of one small device with four times the area. With 50 seeds a corner the
+  hysteresis stays between 3.5 and 22.5 mV.
+
+Testbench versions that read wrong values:
+
+- The trip points were first read from v(in) when out crossed VDD/2. The switching kicks in through
+  the 20 kOhm source by tens of mV, which gave -40 mV of hysteresis at tt. The bench now reads the
+  source voltage, which equals v(in) on a slow ramp.
+- A triangle at 0.03 mV/ns read the hysteresis at ss_cold as 14.8 mV against about 10.5 mV from a DC
+  sweep, because the trigger regenerates slowly near its trip point in weak inversion. The bench
+  now finds the trip points with a coarse triangle and measures each again at 5 uV/ns.
+
+Comparator and trim
+-------------------
+Versions of the comparator that failed on the schematic during its design, each with its cause
+and fix.
+
+Trim drains on the output
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every trim switch taking its drain straight onto out and wide switches on the high bits,
+the comparator alone needed 4.3 to 6.3 ns at ss_cold to answer 15 mV of overdrive, against
+1.4 ns without the trim. The output node grew from 3.5 fF (inverter alone) to 9 to 16 fF at
+ss_cold and 45 to 70 fF at ff_hot.
+
+Fix: the P switches are gated to VSS, so at ss_cold they are saturated and hide the P unit drains
+from out. Switches are no wider than the large bits need to stay saturated. Latency at ss_cold
+is now 3.6 to 4.3 ns, still above 4 ns on four slices (listed in the comparator note).
+
+Shared trim cascode
+~~~~~~~~~~~~~~~~~~~
+
+A shared NMOS and PMOS cascode between the switches and out, with gates biased by source
+followers from rep, was simulated to take the N unit drains off the output as well. On a few
+trim units of bias current the follower nodes were weak. First the trim units fell into triode
+(range 21 to 28 mV), and once the branches were sized up the output still showed 24 to 32 fF,
+with no gain in latency.
+
+Fix: dropped in favour of the switch arrangement above.
+
+Replica of the main inverter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A replica built from the inverter's own 0.5 um fingers left the 8 um N units much stronger than
+the 5 um P units at ss_cold, since the long NMOS loses about 60 mV of threshold against 0.5 um
+and the long PMOS only 18 mV. Code 64 then sat 50 mV below the untrimmed trip point of slice 0 at
+ss_cold, and the supply sensitivity of that slice rose to 0.6 at 10 MHz.
+
+Fix: the replica is built from 32 N and 32 P trim units, which balances the units at rep in
+every corner.
+
+Non-monotonic MSB step
+~~~~~~~~~~~~~~~~~~~~~~
+
+With minimum switches on every bit, the MSB N switch dropped 0.22 V at ff_hot and pushed the
+64-unit group into triode. The step from code 63 to code 64 became negative, 7 to 9 mV at vc.
+
+Fix: switch widths double from bit 4 up to 1.2 um at the MSB.
+
+P units below minimum width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the P unit width scaled by np/nn, small np gave fingers narrower than the 0.15 um minimum,
+outside the model's range, and the trip point jumped by 55 mV between np = 6 and np = 8.
+
+Fix: the P unit width follows np alone (0.0128 um x np) and the k sweep keeps np at 12 or more.
+
+Headroom at ss_cold
+~~~~~~~~~~~~~~~~~~~
+
+Keeping both devices 0.15 V above threshold at ss_cold cannot be done in this kit. For 0.15 um
+fingers Vtn + abs(Vtp) leaves 0.24 V of the 1.08 V supply at 0.5 um and 0.29 V at 1 um, against
+0.30 V of margins plus the 90 mV spread of the seven trip points.
+
+Fix: the attenuator share is chosen for the largest headroom that meets the ripple limit, and the
+trim range at ss_cold is checked directly. The rule itself stays unmet.
+
+Chain and benches
+-----------------
+
+- **Trim outputs 32 and up aliased in co-simulation.** ngspice's stock Verilator shim tests output
+  bits with a 32-bit shift, so bits 32 to 57 of the d_cosim output vector came out as copies of
+  bits 0 to 25, and slices 3 to 6 received wrong trim codes. Fix: ``make cosim`` builds a copy of
+  the shim with a 64-bit shift (``Makefile``, logic section).
+- **DC sweeps of the trim did not converge.** The first ``trim`` bench swept VIN in DC at each code.
+  The triggers' static hysteresis makes the chain bistable, gmin and source stepping failed at every
+  new code, and the transient fallback stopped with a time step too small. Fix: the bench ramps VIN
+  in a transient at each code, 0.95 V in 0.9 us, and reads the rising edge of each T.
+- **Time step too small in the chain.** With ``method=gear reltol=1e-4`` the chain stopped at
+  4.47 us (tt), where VIN returns to 0.33 V before calibration, and the trim ramp stopped at 5.3 us.
+  The same decks ran through with trapezoidal integration, with a looser reltol, or with gear of
+  order 2 and tighter absolute tolerances. Fix: ``method=gear maxord=2 reltol=1e-4 abstol=1e-11
+  vntol=1e-5 rshunt=1e12`` for every bench. The 1 TOhm shunt carries 1 pA at most.
