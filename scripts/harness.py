@@ -89,7 +89,7 @@ def spike_shaper():
     return "\n".join(lines)
 
 
-TRIM_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127)
+TRIM_CODES = (0, 63, 64, 65, 66, 67, 68, 71, 72, 79, 80, 95, 96, 127)
 TRIM_START, TRIM_SEGMENT = 1.5e-6, 1e-6
 
 
@@ -97,17 +97,17 @@ def trim_deck():
     """Every slice gets the same code in turn, and VIN ramps through all seven thresholds at each."""
     lines = ["plexflash trim: ramps of the signal path at the codes around each carry", "",
              "* Written by scripts/harness.py; edit the script, not this file.",
-             "* Under superposition the steps at the carries (2^k - 1 to 2^k) are the only distinct",
-             "* steps of a binary trim, so these fourteen codes give the range and the largest step.",
+             "* Codes 0 and 127 give the range. The other pairs are the carries into each bit nearest",
+             "* to code 64, which keep every threshold inside the ramp at every corner.",
              f"* Code k of {', '.join(map(str, TRIM_CODES))} is set at {TRIM_START * 1e6:g} us + k us, and VIN",
-             "* ramps from 0.1 to 1.05 V over the next 0.9 us.",
+             "* ramps from 0.05 to 1.07 V over the next 0.9 us.",
              ".param vdd=1.2", ".include ../spice/plexflash.spice", "",
              "vsupply vdd 0 pwl(0 0 1u {vdd})", "vrefl_source vrefl 0 0.33", "vrefh_source vrefh 0 0.81",
              "vcal cal 0 0", "vsel sel 0 0"]
-    ramp = ["0 0.1"]
+    ramp = ["0 0.05"]
     for k in range(len(TRIM_CODES)):
         start = TRIM_START + k * TRIM_SEGMENT
-        ramp.append(f"{(start + 50e-9) * 1e9:.0f}n 0.1 {(start + 950e-9) * 1e9:.0f}n 1.05 {(start + 970e-9) * 1e9:.0f}n 0.1")
+        ramp.append(f"{(start + 50e-9) * 1e9:.0f}n 0.05 {(start + 950e-9) * 1e9:.0f}n 1.07 {(start + 970e-9) * 1e9:.0f}n 0.05")
     lines.append(f"vsignal vin_source 0 pwl({' '.join(ramp)})")
     lines.append("rsignal vin_source vin 100")
     for bit in range(7):

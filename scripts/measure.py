@@ -186,26 +186,35 @@ def transitions(table, vdd, windows):
     return {"extra_transitions": extra}
 
 
-TRIM_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127)
+TRIM_CODES = (0, 63, 64, 65, 66, 67, 68, 71, 72, 79, 80, 95, 96, 127)
+CARRIES = ((64, 65), (65, 66), (67, 68), (71, 72), (79, 80), (95, 96), (63, 64))
 
 
 def trim(table, vdd, start, segment, codes=TRIM_CODES):
-    """Range and largest step of the trim. Code k is held from start + k segment, while VIN ramps up."""
-    thresholds = {}
+    """Range and largest step of the trim. Code k is held from start + k segment, while VIN ramps up.
+
+    The steps are read at the carry into each bit nearest to code 64. A threshold at code 0 or 127 that
+    lies beyond the ramp counts as the ramp's end, so the range is then a lower bound.
+    """
+    thresholds, ends = {}, {}
     for k, code in enumerate(codes):
         window = (start + k * segment, start + (k + 1) * segment)
         found, _ = ramp_thresholds(table, vdd / 2, window[0], window[1], 1)
+        inside = [volts for moment, volts in zip(table["time"], table["vin"]) if window[0] <= moment <= window[1]]
+        ends[code] = (min(inside), max(inside))
         for index in range(7):
-            if index not in found:
+            if index in found:
+                thresholds[index, code] = found[index]
+            elif code not in (0, 127):
                 raise MeasureError(f"comparator {index} never switched up at code {code}")
-            thresholds[index, code] = found[index]
     ranges, steps = [], []
     for index in range(7):
         middle = thresholds[index, 64]
-        ranges.append(min(thresholds[index, 0] - middle, middle - thresholds[index, 127]) / LSB)
-        for upper in (1, 2, 4, 8, 16, 32, 64):
-            step = (thresholds[index, upper - 1] - thresholds[index, upper]) / LSB
-            steps.append((abs(step), index, upper))
+        up = thresholds.get((index, 0), ends[0][1]) - middle
+        down = middle - thresholds.get((index, 127), ends[127][0])
+        ranges.append(min(up, down) / LSB)
+        for lower, upper in CARRIES:
+            steps.append((abs(thresholds[index, lower] - thresholds[index, upper]) / LSB, index, upper))
     largest = max(steps)
     return {"range_lsb": min(ranges), "step_lsb": largest[0], "step_slice": largest[1], "step_code": largest[2]}
 
@@ -249,7 +258,7 @@ def main(argv=None):
             figures = chain(read_table(args.waves, ["vin", "cal_done", *BITS]), args.vdd, args.raw, args.up, args.down)
         elif args.bench == "trim":
             if len(args.window) != 1:
-                parser.error("trim needs one --window START:STOP covering the fourteen codes")
+                parser.error("trim needs one --window START:STOP covering every code")
             start, stop = args.window[0]
             figures = trim(read_table(args.waves, ["vin", *BITS]), args.vdd, start, (stop - start) / len(TRIM_CODES))
         elif args.bench == "sine":

@@ -39,7 +39,7 @@ END
 
 # The copy leaves the deck's folder, so relative includes are made absolute.
 sed -e "s/ mos_tt\$/ mos_$1/" -e "s/ res_typ\$/ res_$2/" -e "s/ cap_typ\$/ cap_$3/" \
-    -e "s/^\.param vdd=.*/.param vdd=$4/" -e "s/^\.temp .*/.temp $5/" \
+    -e "s/^\.param vdd=.*/.param vdd=$4\n.temp $5/" \
     -e "s|^\.include \([^/]\)|.include $deck_dir/\1|" \
     "$deck" > "$run/deck.sp"
 

@@ -193,7 +193,7 @@ def trim_table(gain, offsets=None, segment=1e-6, step=2e-9):
     for k, code in enumerate(measure.TRIM_CODES):
         for n in range(int(segment / step)):
             share = n * step / segment
-            vin = 0.1 + 0.95 * share
+            vin = 0.05 + 1.02 * share
             table["time"].append(k * segment + n * step)
             table["vin"].append(vin)
             for index, name in enumerate(measure.BITS):
@@ -204,17 +204,26 @@ def trim_table(gain, offsets=None, segment=1e-6, step=2e-9):
 
 def test_trim_range_and_step_from_known_gain():
     figures = measure.trim(trim_table(0.003), VDD, 0.0, 1e-6)
-    assert figures["range_lsb"] == pytest.approx(63 * 0.003 / 0.06, rel=0.02)
+    assert figures["range_lsb"] == pytest.approx(63 * 0.003 / 0.06, rel=0.01)
     assert figures["step_lsb"] == pytest.approx(0.05, abs=0.002)
 
 
 @pytest.mark.parametrize("slice_index", [1, 5])
 def test_trim_largest_step_found_on_either_slice(slice_index):
     # The MSB of one slice is 9 mV strong, so its 63 to 64 step grows to 12 mV.
-    table = trim_table(0.003, {(slice_index, code): -0.009 for code in (64, 127)})
+    table = trim_table(0.003, {(slice_index, code): -0.009 for code in (64, 65, 66, 67, 68, 71, 72, 79, 80, 95, 96, 127)})
     figures = measure.trim(table, VDD, 0.0, 1e-6)
     assert figures["step_lsb"] == pytest.approx(0.2, abs=0.002)
     assert (figures["step_slice"], figures["step_code"]) == (slice_index, 64)
+
+
+def test_trim_range_beyond_ramp_is_a_bound():
+    # 0.009 V a code puts code 0 of the upper slices and code 127 of the lower ones off the ramp.
+    figures = measure.trim(trim_table(0.009), VDD, 0.0, 1e-6)
+    ends = (0.05, 0.05 + 1.02 * (1 - 2e-9 / 1e-6))
+    expected = min(min(ends[1] - measure.THRESHOLDS[6], measure.THRESHOLDS[0] - ends[0]), 63 * 0.009) / 0.06
+    assert figures["range_lsb"] == pytest.approx(expected, rel=0.01)
+    assert figures["step_lsb"] == pytest.approx(0.15, abs=0.002)
 
 
 def test_trim_comparator_that_never_switches_fails():
