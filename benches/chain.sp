@@ -12,9 +12,10 @@ plexflash chain: start-up, untrimmed ramp, calibration, ramps up and down
 vsupply vdd 0 pwl(0 0 1u {vdd})
 
 * INPUT
-* 100 Ohm of source impedance, the detector's output stage
+* 100 Ohm and 0.5 pF, the detector's output stage
 vsignal vin_source 0 pwl(0 0.33 1.2u 0.33 4.2u 0.81 4.5u 0.33 15.5u 0.33 19.5u 0.81 23.5u 0.33)
 rsignal vin_source vin 100
+cvin vin 0 0.5p
 
 .control
 save vin t0 t1 t2 t3 t4 t5 t6 cal_done

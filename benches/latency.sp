@@ -16,6 +16,7 @@ vbase vin_source base pwl(0 0.33 {t_steps+250n} 0.33 {t_steps+300n} 0.39 {t_step
 + {t_steps+2250n} 0.63 {t_steps+2300n} 0.69)
 vstep base 0 pulse(0 0.12 {t_steps} 0.2n 0.2n 199.8n 400n)
 rsignal vin_source vin 100
+cvin vin 0 0.5p
 
 .control
 save vin t0 t1 t2 t3 t4 t5 t6 cal_done

@@ -9,6 +9,7 @@ plexflash power: calibration, then VIN held at midscale (0.57 V, threshold 3)
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vsignal vin_source 0 0.57
 rsignal vin_source vin 100
+cvin vin 0 0.5p
 
 * Average over 2 us, 0.5 us after cal_done, with the string off.
 .meas tran supply_current avg i(vsupply) from=12.5u to=14.5u

@@ -9,6 +9,7 @@ plexflash sine: calibration, then a full-scale 2 MHz sine for two periods
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vsignal vin_source 0 sin(0.57 0.24 2meg 12.5u)
 rsignal vin_source vin 100
+cvin vin 0 0.5p
 
 .control
 save vin t0 t1 t2 t3 t4 t5 t6 cal_done

@@ -13,6 +13,7 @@ vsupply vdd 0 pwl(0 0 1u {vdd})
 vsignal vin_ramp 0 pwl(0 0.33 12.5u 0.33 16.5u 0.81 20.5u 0.33)
 bspike vin_source vin_ramp v = 0.03 * (v(spike_down) - v(spike_up))
 rsignal vin_source vin 100
+cvin vin 0 0.5p
 
 .control
 save vin t0 t1 t2 t3 t4 t5 t6 cal_done

@@ -1,10 +1,10 @@
 plexflash trim: ramps of the signal path at the codes around each carry
 
 * Written by scripts/harness.py; edit the script, not this file.
-* Codes 0 and 127 give the range. The other pairs are the carries into each bit nearest
-* to code 64, which keep every threshold inside the ramp at every corner.
-* Code k of 0, 63, 64, 65, 66, 67, 68, 71, 72, 79, 80, 95, 96, 127 is set at 1.5 us + k us, and VIN
-* ramps from 0.05 to 1.07 V over the next 0.9 us.
+* Each 1 us segment sets a code pair (slices 0 to 3 from the low list, 4 to 6 from the high
+* list), holds VIN at 0.05 V for 200 ns and ramps it to 1.07 V by 950 ns.
+* Low codes: 0 63 64 62 61 60 59 56 55 48 47 32 31 127
+* High codes: 0 63 64 65 66 67 68 71 72 79 80 95 96 127
 .param vdd=1.2
 .include ../spice/plexflash.spice
 
@@ -13,20 +13,29 @@ vrefl_source vrefl 0 0.33
 vrefh_source vrefh 0 0.81
 vcal cal 0 0
 vsel sel 0 0
-vsignal vin_source 0 pwl(0 0.05 1550n 0.05 2450n 1.07 2470n 0.05 2550n 0.05 3450n 1.07 3470n 0.05 3550n 0.05 4450n 1.07 4470n 0.05 4550n 0.05 5450n 1.07 5470n 0.05 5550n 0.05 6450n 1.07 6470n 0.05 6550n 0.05 7450n 1.07 7470n 0.05 7550n 0.05 8450n 1.07 8470n 0.05 8550n 0.05 9450n 1.07 9470n 0.05 9550n 0.05 10450n 1.07 10470n 0.05 10550n 0.05 11450n 1.07 11470n 0.05 11550n 0.05 12450n 1.07 12470n 0.05 12550n 0.05 13450n 1.07 13470n 0.05 13550n 0.05 14450n 1.07 14470n 0.05 14550n 0.05 15450n 1.07 15470n 0.05)
+vsignal vin_source 0 pwl(0 0.05 1700n 0.05 2450n 1.07 2470n 0.05 2700n 0.05 3450n 1.07 3470n 0.05 3700n 0.05 4450n 1.07 4470n 0.05 4700n 0.05 5450n 1.07 5470n 0.05 5700n 0.05 6450n 1.07 6470n 0.05 6700n 0.05 7450n 1.07 7470n 0.05 7700n 0.05 8450n 1.07 8470n 0.05 8700n 0.05 9450n 1.07 9470n 0.05 9700n 0.05 10450n 1.07 10470n 0.05 10700n 0.05 11450n 1.07 11470n 0.05 11700n 0.05 12450n 1.07 12470n 0.05 12700n 0.05 13450n 1.07 13470n 0.05 13700n 0.05 14450n 1.07 14470n 0.05 14700n 0.05 15450n 1.07 15470n 0.05)
 rsignal vin_source vin 100
-vbit0 bit0 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n {vdd} 5500.0n {vdd} 5500.2n 0 6500.0n 0 6500.2n {vdd} 7500.0n {vdd} 7500.2n 0 8500.0n 0 8500.2n {vdd} 9500.0n {vdd} 9500.2n 0 10500.0n 0 10500.2n {vdd} 11500.0n {vdd} 11500.2n 0 12500.0n 0 12500.2n {vdd} 13500.0n {vdd} 13500.2n 0 14500.0n 0 14500.2n {vdd})
-vbit1 bit1 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n 0 5500.0n 0 5500.2n {vdd} 6500.0n {vdd} 6500.2n {vdd} 7500.0n {vdd} 7500.2n 0 8500.0n 0 8500.2n {vdd} 9500.0n {vdd} 9500.2n 0 10500.0n 0 10500.2n {vdd} 11500.0n {vdd} 11500.2n 0 12500.0n 0 12500.2n {vdd} 13500.0n {vdd} 13500.2n 0 14500.0n 0 14500.2n {vdd})
-vbit2 bit2 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n 0 5500.0n 0 5500.2n 0 6500.0n 0 6500.2n 0 7500.0n 0 7500.2n {vdd} 8500.0n {vdd} 8500.2n {vdd} 9500.0n {vdd} 9500.2n 0 10500.0n 0 10500.2n {vdd} 11500.0n {vdd} 11500.2n 0 12500.0n 0 12500.2n {vdd} 13500.0n {vdd} 13500.2n 0 14500.0n 0 14500.2n {vdd})
-vbit3 bit3 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n 0 5500.0n 0 5500.2n 0 6500.0n 0 6500.2n 0 7500.0n 0 7500.2n 0 8500.0n 0 8500.2n 0 9500.0n 0 9500.2n {vdd} 10500.0n {vdd} 10500.2n {vdd} 11500.0n {vdd} 11500.2n 0 12500.0n 0 12500.2n {vdd} 13500.0n {vdd} 13500.2n 0 14500.0n 0 14500.2n {vdd})
-vbit4 bit4 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n 0 5500.0n 0 5500.2n 0 6500.0n 0 6500.2n 0 7500.0n 0 7500.2n 0 8500.0n 0 8500.2n 0 9500.0n 0 9500.2n 0 10500.0n 0 10500.2n 0 11500.0n 0 11500.2n {vdd} 12500.0n {vdd} 12500.2n {vdd} 13500.0n {vdd} 13500.2n 0 14500.0n 0 14500.2n {vdd})
-vbit5 bit5 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n 0 5500.0n 0 5500.2n 0 6500.0n 0 6500.2n 0 7500.0n 0 7500.2n 0 8500.0n 0 8500.2n 0 9500.0n 0 9500.2n 0 10500.0n 0 10500.2n 0 11500.0n 0 11500.2n 0 12500.0n 0 12500.2n 0 13500.0n 0 13500.2n {vdd} 14500.0n {vdd} 14500.2n {vdd})
-vbit6 bit6 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n 0 3500.0n 0 3500.2n {vdd} 4500.0n {vdd} 4500.2n {vdd} 5500.0n {vdd} 5500.2n {vdd} 6500.0n {vdd} 6500.2n {vdd} 7500.0n {vdd} 7500.2n {vdd} 8500.0n {vdd} 8500.2n {vdd} 9500.0n {vdd} 9500.2n {vdd} 10500.0n {vdd} 10500.2n {vdd} 11500.0n {vdd} 11500.2n {vdd} 12500.0n {vdd} 12500.2n {vdd} 13500.0n {vdd} 13500.2n {vdd} 14500.0n {vdd} 14500.2n {vdd})
+cvin vin 0 0.5p
+vlow0 low0 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n 0 5500.0n 0 5500.2n {vdd} 6500.0n {vdd} 6500.2n 0 7500.0n 0 7500.2n {vdd} 8500.0n {vdd} 8500.2n 0 9500.0n 0 9500.2n {vdd} 10500.0n {vdd} 10500.2n 0 11500.0n 0 11500.2n {vdd} 12500.0n {vdd} 12500.2n 0 13500.0n 0 13500.2n {vdd} 14500.0n {vdd} 14500.2n {vdd})
+vlow1 low1 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n {vdd} 5500.0n {vdd} 5500.2n 0 6500.0n 0 6500.2n 0 7500.0n 0 7500.2n {vdd} 8500.0n {vdd} 8500.2n 0 9500.0n 0 9500.2n {vdd} 10500.0n {vdd} 10500.2n 0 11500.0n 0 11500.2n {vdd} 12500.0n {vdd} 12500.2n 0 13500.0n 0 13500.2n {vdd} 14500.0n {vdd} 14500.2n {vdd})
+vlow2 low2 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n {vdd} 5500.0n {vdd} 5500.2n {vdd} 6500.0n {vdd} 6500.2n {vdd} 7500.0n {vdd} 7500.2n 0 8500.0n 0 8500.2n 0 9500.0n 0 9500.2n {vdd} 10500.0n {vdd} 10500.2n 0 11500.0n 0 11500.2n {vdd} 12500.0n {vdd} 12500.2n 0 13500.0n 0 13500.2n {vdd} 14500.0n {vdd} 14500.2n {vdd})
+vlow3 low3 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n {vdd} 5500.0n {vdd} 5500.2n {vdd} 6500.0n {vdd} 6500.2n {vdd} 7500.0n {vdd} 7500.2n {vdd} 8500.0n {vdd} 8500.2n {vdd} 9500.0n {vdd} 9500.2n 0 10500.0n 0 10500.2n 0 11500.0n 0 11500.2n {vdd} 12500.0n {vdd} 12500.2n 0 13500.0n 0 13500.2n {vdd} 14500.0n {vdd} 14500.2n {vdd})
+vlow4 low4 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n {vdd} 5500.0n {vdd} 5500.2n {vdd} 6500.0n {vdd} 6500.2n {vdd} 7500.0n {vdd} 7500.2n {vdd} 8500.0n {vdd} 8500.2n {vdd} 9500.0n {vdd} 9500.2n {vdd} 10500.0n {vdd} 10500.2n {vdd} 11500.0n {vdd} 11500.2n 0 12500.0n 0 12500.2n 0 13500.0n 0 13500.2n {vdd} 14500.0n {vdd} 14500.2n {vdd})
+vlow5 low5 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n {vdd} 5500.0n {vdd} 5500.2n {vdd} 6500.0n {vdd} 6500.2n {vdd} 7500.0n {vdd} 7500.2n {vdd} 8500.0n {vdd} 8500.2n {vdd} 9500.0n {vdd} 9500.2n {vdd} 10500.0n {vdd} 10500.2n {vdd} 11500.0n {vdd} 11500.2n {vdd} 12500.0n {vdd} 12500.2n {vdd} 13500.0n {vdd} 13500.2n 0 14500.0n 0 14500.2n {vdd})
+vlow6 low6 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n 0 3500.0n 0 3500.2n {vdd} 4500.0n {vdd} 4500.2n 0 5500.0n 0 5500.2n 0 6500.0n 0 6500.2n 0 7500.0n 0 7500.2n 0 8500.0n 0 8500.2n 0 9500.0n 0 9500.2n 0 10500.0n 0 10500.2n 0 11500.0n 0 11500.2n 0 12500.0n 0 12500.2n 0 13500.0n 0 13500.2n 0 14500.0n 0 14500.2n {vdd})
+vhigh0 high0 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n {vdd} 5500.0n {vdd} 5500.2n 0 6500.0n 0 6500.2n {vdd} 7500.0n {vdd} 7500.2n 0 8500.0n 0 8500.2n {vdd} 9500.0n {vdd} 9500.2n 0 10500.0n 0 10500.2n {vdd} 11500.0n {vdd} 11500.2n 0 12500.0n 0 12500.2n {vdd} 13500.0n {vdd} 13500.2n 0 14500.0n 0 14500.2n {vdd})
+vhigh1 high1 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n 0 5500.0n 0 5500.2n {vdd} 6500.0n {vdd} 6500.2n {vdd} 7500.0n {vdd} 7500.2n 0 8500.0n 0 8500.2n {vdd} 9500.0n {vdd} 9500.2n 0 10500.0n 0 10500.2n {vdd} 11500.0n {vdd} 11500.2n 0 12500.0n 0 12500.2n {vdd} 13500.0n {vdd} 13500.2n 0 14500.0n 0 14500.2n {vdd})
+vhigh2 high2 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n 0 5500.0n 0 5500.2n 0 6500.0n 0 6500.2n 0 7500.0n 0 7500.2n {vdd} 8500.0n {vdd} 8500.2n {vdd} 9500.0n {vdd} 9500.2n 0 10500.0n 0 10500.2n {vdd} 11500.0n {vdd} 11500.2n 0 12500.0n 0 12500.2n {vdd} 13500.0n {vdd} 13500.2n 0 14500.0n 0 14500.2n {vdd})
+vhigh3 high3 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n 0 5500.0n 0 5500.2n 0 6500.0n 0 6500.2n 0 7500.0n 0 7500.2n 0 8500.0n 0 8500.2n 0 9500.0n 0 9500.2n {vdd} 10500.0n {vdd} 10500.2n {vdd} 11500.0n {vdd} 11500.2n 0 12500.0n 0 12500.2n {vdd} 13500.0n {vdd} 13500.2n 0 14500.0n 0 14500.2n {vdd})
+vhigh4 high4 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n 0 5500.0n 0 5500.2n 0 6500.0n 0 6500.2n 0 7500.0n 0 7500.2n 0 8500.0n 0 8500.2n 0 9500.0n 0 9500.2n 0 10500.0n 0 10500.2n 0 11500.0n 0 11500.2n {vdd} 12500.0n {vdd} 12500.2n {vdd} 13500.0n {vdd} 13500.2n 0 14500.0n 0 14500.2n {vdd})
+vhigh5 high5 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n 0 5500.0n 0 5500.2n 0 6500.0n 0 6500.2n 0 7500.0n 0 7500.2n 0 8500.0n 0 8500.2n 0 9500.0n 0 9500.2n 0 10500.0n 0 10500.2n 0 11500.0n 0 11500.2n 0 12500.0n 0 12500.2n 0 13500.0n 0 13500.2n {vdd} 14500.0n {vdd} 14500.2n {vdd})
+vhigh6 high6 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n 0 3500.0n 0 3500.2n {vdd} 4500.0n {vdd} 4500.2n {vdd} 5500.0n {vdd} 5500.2n {vdd} 6500.0n {vdd} 6500.2n {vdd} 7500.0n {vdd} 7500.2n {vdd} 8500.0n {vdd} 8500.2n {vdd} 9500.0n {vdd} 9500.2n {vdd} 10500.0n {vdd} 10500.2n {vdd} 11500.0n {vdd} 11500.2n {vdd} 12500.0n {vdd} 12500.2n {vdd} 13500.0n {vdd} 13500.2n {vdd} 14500.0n {vdd} 14500.2n {vdd})
 
 xdut vin vrefl vrefh t0 t1 t2 t3 t4 t5 t6 cal sel sel sel
-+ sel sel sel sel bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit0 bit1
-+ bit2 bit3 bit4 bit5 bit6 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit0 bit1 bit2 bit3 bit4 bit5 bit6
-+ bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit0 bit1 bit2 bit3 bit4 bit5 bit6 vdd 0 plexflash
++ sel sel sel sel low0 low1 low2 low3 low4 low5 low6 low0 low1 low2 low3 low4 low5 low6 low0 low1
++ low2 low3 low4 low5 low6 low0 low1 low2 low3 low4 low5 low6 high0 high1 high2 high3 high4 high5
++ high6 high0 high1 high2 high3 high4 high5 high6 high0 high1 high2 high3 high4 high5 high6 vdd 0
++ plexflash
 
 vload vdd_load 0 {vdd}
 xload0 t0_b t0 vdd_load 0 sg13g2_inv_1

@@ -89,46 +89,46 @@ def spike_shaper():
     return "\n".join(lines)
 
 
-TRIM_CODES = (0, 63, 64, 65, 66, 67, 68, 71, 72, 79, 80, 95, 96, 127)
+# Slices 0 to 3 take the carries below code 64 and slices 4 to 6 those above it, so that every
+# threshold stays on the ramp at every corner. Codes 0 and 127 give the range.
+TRIM_LOW = (0, 63, 64, 62, 61, 60, 59, 56, 55, 48, 47, 32, 31, 127)
+TRIM_HIGH = (0, 63, 64, 65, 66, 67, 68, 71, 72, 79, 80, 95, 96, 127)
 TRIM_START, TRIM_SEGMENT = 1.5e-6, 1e-6
 
 
 def trim_deck():
-    """Every slice gets the same code in turn, and VIN ramps through all seven thresholds at each."""
     lines = ["plexflash trim: ramps of the signal path at the codes around each carry", "",
              "* Written by scripts/harness.py; edit the script, not this file.",
-             "* Codes 0 and 127 give the range. The other pairs are the carries into each bit nearest",
-             "* to code 64, which keep every threshold inside the ramp at every corner.",
-             f"* Code k of {', '.join(map(str, TRIM_CODES))} is set at {TRIM_START * 1e6:g} us + k us, and VIN",
-             "* ramps from 0.05 to 1.07 V over the next 0.9 us.",
+             "* Each 1 us segment sets a code pair (slices 0 to 3 from the low list, 4 to 6 from the high",
+             "* list), holds VIN at 0.05 V for 200 ns and ramps it to 1.07 V by 950 ns.",
+             f"* Low codes: {' '.join(map(str, TRIM_LOW))}",
+             f"* High codes: {' '.join(map(str, TRIM_HIGH))}",
              ".param vdd=1.2", ".include ../spice/plexflash.spice", "",
              "vsupply vdd 0 pwl(0 0 1u {vdd})", "vrefl_source vrefl 0 0.33", "vrefh_source vrefh 0 0.81",
              "vcal cal 0 0", "vsel sel 0 0"]
     ramp = ["0 0.05"]
-    for k in range(len(TRIM_CODES)):
+    for k in range(len(TRIM_LOW)):
         start = TRIM_START + k * TRIM_SEGMENT
-        ramp.append(f"{(start + 50e-9) * 1e9:.0f}n 0.05 {(start + 950e-9) * 1e9:.0f}n 1.07 {(start + 970e-9) * 1e9:.0f}n 0.05")
+        ramp.append(f"{(start + 200e-9) * 1e9:.0f}n 0.05 {(start + 950e-9) * 1e9:.0f}n 1.07 {(start + 970e-9) * 1e9:.0f}n 0.05")
     lines.append(f"vsignal vin_source 0 pwl({' '.join(ramp)})")
-    lines.append("rsignal vin_source vin 100")
-    for bit in range(7):
-        points = ["0 0"]
-        for k, code in enumerate(TRIM_CODES):
-            start = TRIM_START + k * TRIM_SEGMENT
-            level = "{vdd}" if (code >> bit) & 1 else "0"
-            points.append(f"{start * 1e9:.1f}n {level_before(k, bit)} {start * 1e9 + 0.2:.1f}n {level}")
-        lines.append(f"vbit{bit} bit{bit} 0 pwl({' '.join(points)})")
-    ports = ["vin", "vrefl", "vrefh", *(f"t{i}" for i in range(7)), "cal", *(["sel"] * 7),
-             *(f"bit{b}" for _ in range(7) for b in range(7)), "vdd", "0", "plexflash"]
-    end = TRIM_START + len(TRIM_CODES) * TRIM_SEGMENT
+    lines += ["rsignal vin_source vin 100", "cvin vin 0 0.5p"]
+    for group, codes in (("low", TRIM_LOW), ("high", TRIM_HIGH)):
+        for bit in range(7):
+            points, before = ["0 0"], "0"
+            for k, code in enumerate(codes):
+                start = TRIM_START + k * TRIM_SEGMENT
+                level = "{vdd}" if (code >> bit) & 1 else "0"
+                points.append(f"{start * 1e9:.1f}n {before} {start * 1e9 + 0.2:.1f}n {level}")
+                before = level
+            lines.append(f"v{group}{bit} {group}{bit} 0 pwl({' '.join(points)})")
+    bits = [f"{'low' if i < 4 else 'high'}{b}" for i in range(7) for b in range(7)]
+    ports = ["vin", "vrefl", "vrefh", *(f"t{i}" for i in range(7)), "cal", *(["sel"] * 7), *bits, "vdd", "0", "plexflash"]
+    end = TRIM_START + len(TRIM_LOW) * TRIM_SEGMENT
     lines += ["", "xdut " + " ".join(ports[:14]), wrap(ports[14:]), "", "vload vdd_load 0 {vdd}",
               *(f"xload{i} t{i}_b t{i} vdd_load 0 sg13g2_inv_1" for i in range(7)), "",
               ".control", "save vin t0 t1 t2 t3 t4 t5 t6", f"tran 1n {end * 1e6:g}u",
               "set wr_singlescale", "set wr_vecnames", "wrdata trim.txt vin t0 t1 t2 t3 t4 t5 t6", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def level_before(k, bit):
-    return "{vdd}" if k and (TRIM_CODES[k - 1] >> bit) & 1 else "0"
 
 
 def main():

@@ -186,34 +186,39 @@ def transitions(table, vdd, windows):
     return {"extra_transitions": extra}
 
 
-TRIM_CODES = (0, 63, 64, 65, 66, 67, 68, 71, 72, 79, 80, 95, 96, 127)
-CARRIES = ((64, 65), (65, 66), (67, 68), (71, 72), (79, 80), (95, 96), (63, 64))
+TRIM_LOW = (0, 63, 64, 62, 61, 60, 59, 56, 55, 48, 47, 32, 31, 127)
+TRIM_HIGH = (0, 63, 64, 65, 66, 67, 68, 71, 72, 79, 80, 95, 96, 127)
+CARRIES_LOW = ((62, 63), (61, 62), (59, 60), (55, 56), (47, 48), (31, 32), (63, 64))
+CARRIES_HIGH = ((64, 65), (65, 66), (67, 68), (71, 72), (79, 80), (95, 96), (63, 64))
+TRIM_SETTLE, TRIM_RAMP_END = 150e-9, 960e-9
 
 
-def trim(table, vdd, start, segment, codes=TRIM_CODES):
-    """Range and largest step of the trim. Code k is held from start + k segment, while VIN ramps up.
+def trim(table, vdd, start, segment):
+    """Range and largest step of the trim, from one VIN ramp a code in segments from start.
 
-    The steps are read at the carry into each bit nearest to code 64. A threshold at code 0 or 127 that
-    lies beyond the ramp counts as the ramp's end, so the range is then a lower bound.
+    Slices 0 to 3 step through TRIM_LOW and read the carries into each bit just below code 64,
+    slices 4 to 6 step through TRIM_HIGH and read those just above. A threshold at code 0 or 127
+    that lies beyond the ramp counts as the ramp's end, so the range is then a lower bound.
     """
     thresholds, ends = {}, {}
-    for k, code in enumerate(codes):
-        window = (start + k * segment, start + (k + 1) * segment)
+    for k, (low, high) in enumerate(zip(TRIM_LOW, TRIM_HIGH)):
+        window = (start + k * segment + TRIM_SETTLE, start + k * segment + TRIM_RAMP_END)
         found, _ = ramp_thresholds(table, vdd / 2, window[0], window[1], 1)
         inside = [volts for moment, volts in zip(table["time"], table["vin"]) if window[0] <= moment <= window[1]]
-        ends[code] = (min(inside), max(inside))
+        ends[k] = (min(inside), max(inside))
         for index in range(7):
-            if index in found:
+            code = low if index < 4 else high
+            if index in found and value_at(table["time"], table[BITS[index]], window[0]) < vdd / 2:
                 thresholds[index, code] = found[index]
             elif code not in (0, 127):
-                raise MeasureError(f"comparator {index} never switched up at code {code}")
+                raise MeasureError(f"comparator {index} did not switch up from low at code {code}")
     ranges, steps = [], []
     for index in range(7):
         middle = thresholds[index, 64]
         up = thresholds.get((index, 0), ends[0][1]) - middle
-        down = middle - thresholds.get((index, 127), ends[127][0])
+        down = middle - thresholds.get((index, 127), ends[len(TRIM_LOW) - 1][0])
         ranges.append(min(up, down) / LSB)
-        for lower, upper in CARRIES:
+        for lower, upper in CARRIES_LOW if index < 4 else CARRIES_HIGH:
             steps.append((abs(thresholds[index, lower] - thresholds[index, upper]) / LSB, index, upper))
     largest = max(steps)
     return {"range_lsb": min(ranges), "step_lsb": largest[0], "step_slice": largest[1], "step_code": largest[2]}
@@ -260,7 +265,7 @@ def main(argv=None):
             if len(args.window) != 1:
                 parser.error("trim needs one --window START:STOP covering every code")
             start, stop = args.window[0]
-            figures = trim(read_table(args.waves, ["vin", *BITS]), args.vdd, start, (stop - start) / len(TRIM_CODES))
+            figures = trim(read_table(args.waves, ["vin", *BITS]), args.vdd, start, (stop - start) / len(TRIM_LOW))
         elif args.bench == "sine":
             if len(args.window) != 1:
                 parser.error("sine needs one --window")

@@ -42,7 +42,7 @@ def calibration_deck(vdd):
         f'.include "{ROOT}/spice/plexflash.spice"', harness,
         "vsupply vdd 0 pwl(0 0 1u {vdd})",
         f"vsignal vin_source 0 pwl(0 0.33 {RAMP_UP:.6g} 0.33 {RAMP_DOWN:.6g} 0.81 {RAMP_END:.6g} 0.33)",
-        "rsignal vin_source vin 100", measures,
+        "rsignal vin_source vin 100", "cvin vin 0 0.5p", measures,
         ".control", "save vin t0 t1 t2 t3 t4 t5 t6 cal_done " + " ".join(f"trim_{i}_{b}" for i in range(7) for b in range(7)),
         f"tran 1n {RAMP_END:.6g}", "set wr_singlescale", "set wr_vecnames",
         "wrdata ramps.txt vin t0 t1 t2 t3 t4 t5 t6 cal_done", ".endc", ".end", ""])
@@ -60,7 +60,7 @@ def parked_deck(codes, schedule, end, supply):
     return "\n".join([
         "* parked input", *header_lines(), f'.include "{ROOT}/spice/plexflash.spice"',
         supply, "vrefl_source vrefl 0 0.33", "vrefh_source vrefh 0 0.81", *trims,
-        f"vsignal vin_source 0 pwl({points})", "rsignal vin_source vin 100",
+        f"vsignal vin_source 0 pwl({points})", "rsignal vin_source vin 100", "cvin vin 0 0.5p",
         "xdut " + " ".join(ports[:14]), *wrap(ports[14:]),
         "vload vdd_load 0 {vdd}", *(f"xload{i} t{i}_b t{i} vdd_load 0 sg13g2_inv_1" for i in range(7)),
         ".control", "save vin t0 t1 t2 t3 t4 t5 t6", f"tran 1n {end:.9g}", "set wr_singlescale", "set wr_vecnames",

@@ -187,16 +187,18 @@ def test_wrdata_names_are_bare():
 # TRIM
 
 def trim_table(gain, offsets=None, segment=1e-6, step=2e-9):
-    """Ideal comparators whose threshold falls by gain volts per code, one VIN ramp per code."""
+    """Ideal comparators whose threshold falls by gain volts per code, one VIN ramp per code pair."""
     offsets = offsets or {}
     table = {"time": [], "vin": [], **{name: [] for name in measure.BITS}}
-    for k, code in enumerate(measure.TRIM_CODES):
+    for k, (low, high) in enumerate(zip(measure.TRIM_LOW, measure.TRIM_HIGH)):
         for n in range(int(segment / step)):
-            share = n * step / segment
+            moment = n * step
+            share = min(1.0, max(0.0, (moment - 200e-9) / 750e-9)) if moment < 950e-9 else 0.0
             vin = 0.05 + 1.02 * share
-            table["time"].append(k * segment + n * step)
+            table["time"].append(k * segment + moment)
             table["vin"].append(vin)
             for index, name in enumerate(measure.BITS):
+                code = low if index < 4 else high
                 limit = measure.THRESHOLDS[index] - gain * (code - 64) + offsets.get((index, code), 0.0)
                 table[name].append(min(VDD, max(0.0, VDD / 2 + 100 * (vin - limit))))
     return table
@@ -211,7 +213,8 @@ def test_trim_range_and_step_from_known_gain():
 @pytest.mark.parametrize("slice_index", [1, 5])
 def test_trim_largest_step_found_on_either_slice(slice_index):
     # The MSB of one slice is 9 mV strong, so its 63 to 64 step grows to 12 mV.
-    table = trim_table(0.003, {(slice_index, code): -0.009 for code in (64, 65, 66, 67, 68, 71, 72, 79, 80, 95, 96, 127)})
+    strong = [code for code in range(128) if code & 64]
+    table = trim_table(0.003, {(slice_index, code): -0.009 for code in strong})
     figures = measure.trim(table, VDD, 0.0, 1e-6)
     assert figures["step_lsb"] == pytest.approx(0.2, abs=0.002)
     assert (figures["step_slice"], figures["step_code"]) == (slice_index, 64)
@@ -220,7 +223,7 @@ def test_trim_largest_step_found_on_either_slice(slice_index):
 def test_trim_range_beyond_ramp_is_a_bound():
     # 0.009 V a code puts code 0 of the upper slices and code 127 of the lower ones off the ramp.
     figures = measure.trim(trim_table(0.009), VDD, 0.0, 1e-6)
-    ends = (0.05, 0.05 + 1.02 * (1 - 2e-9 / 1e-6))
+    ends = (0.05, 1.07)
     expected = min(min(ends[1] - measure.THRESHOLDS[6], measure.THRESHOLDS[0] - ends[0]), 63 * 0.009) / 0.06
     assert figures["range_lsb"] == pytest.approx(expected, rel=0.01)
     assert figures["step_lsb"] == pytest.approx(0.15, abs=0.002)
