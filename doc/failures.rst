@@ -123,9 +123,25 @@ Chain and benches
 - **DC sweeps of the trim did not converge.** The first ``trim`` bench swept VIN in DC at each code.
   The triggers' static hysteresis makes the chain bistable, gmin and source stepping failed at every
   new code, and the transient fallback stopped with a time step too small. Fix: the bench ramps VIN
-  in a transient at each code, 0.95 V in 0.9 us, and reads the rising edge of each T.
-- **Time step too small in the chain.** With ``method=gear reltol=1e-4`` the chain stopped at
-  4.47 us (tt), where VIN returns to 0.33 V before calibration, and the trim ramp stopped at 5.3 us.
-  The same decks ran through with trapezoidal integration, with a looser reltol, or with gear of
-  order 2 and tighter absolute tolerances. Fix: ``method=gear maxord=2 reltol=1e-4 abstol=1e-11
-  vntol=1e-5 rshunt=1e12`` for every bench. The 1 TOhm shunt carries 1 pA at most.
+  in a transient at each code and reads the rising edge of each T.
+- **Trim steps by superposition were wrong.** A version read the bit weights at codes 64 + 2^b
+  and 32 against 96 and built every carry from them. At ss_cold that gave 0.43 LSB at the MSB
+  carry, where codes 63 and 64 measured directly were 0.095 LSB apart: the trim gain changes by
+  tens of percent over the 0.35 V that those codes span at VIN. Fix: each carry is read directly,
+  at the carry into each bit nearest code 64.
+- **Thresholds off the ramp.** With every slice on the same code, slice 0 at ff_hot fell below
+  the ramp from code 80 on, and codes 0 and 127 left the ramp at every corner. Two reads at 51 mV
+  came from outputs that had not yet fallen when the code changed. Fix: slices 0 to 3 take the
+  carries below code 64 and slices 4 to 6 those above it, each segment holds VIN low for 200 ns
+  before its ramp, and a threshold at code 0 or 127 beyond the ramp counts as the ramp's end, which
+  makes the range a lower bound.
+- **Time step too small in the benches.** Most benches stopped at some point with a step of
+  1e-21 s, mostly while a comparator crossed its threshold, under every single set of options
+  tried: gear at reltol 1e-4 (chain at 4.47 us), gear of order 2 with tighter absolute tolerances
+  (sine, trim, parked ripple, the trigger's block bench), trapezoidal at reltol 1e-4 (chain at
+  17.6 us) and 1e-3 (the ripple bench's calibration), gear at reltol 1e-3 with 0.5 pF at VIN
+  (chain at 1.88 us). The cause was not found. Fix, as far as it goes: 0.5 pF at the detector's
+  output in every bench, ``method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-17`` as the common set,
+  which ran the chain at all three corners, and for the trim, sine and parked decks a set of their
+  own, ``method=gear maxord=2 reltol=1e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12 cshunt=1e-15``,
+  which ran the trim and sine decks at tt. Runs that still stop are listed in ``signoff/pending``.

@@ -1,0 +1,97 @@
+Testbenches and run times
+=========================
+
+Every bench is a plain ngspice deck under ``benches/``, or a command that writes such decks, and is
+listed in ``signoff/plexflash.toml``. Each transient starts from a 1 us VDD ramp with rst_n low, so
+start-up is part of every chain run. VIN comes through 100 Ohm and 0.5 pF, the references through
+5 Ohm, and every T drives one sg13g2_inv_1 on a supply of its own. The calibration logic runs as
+the Verilator model of ``rtl/cal_fsm.sv`` through d_cosim, with bridges of 0.1 to 0.2 ns whose levels
+follow the corner's VDD.
+
+The benches run with ``method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-17``. The trim and sine
+decks and the parked runs of the trigger and ripple benches stopped with a time step too small
+under that set, and take ``method=gear maxord=2 reltol=1e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12
+cshunt=1e-15`` in their own decks. The 1 fF on every node stands for wiring; the 1 TOhm shunt
+carries 1 pA at most (``doc/failures.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 46 12 15 15
+
+   * - Bench
+     - What it runs
+     - Simulated
+     - Runs in CI
+     - CPU a run
+   * - chain
+     - untrimmed ramp, calibration, ramp up and down (``scripts/measure.py chain``)
+     - 23.5 us
+     - 3 corners + 15 samples
+     - CHAIN_CPU
+   * - trim
+     - fourteen code pairs, one VIN ramp each (``scripts/measure.py trim``)
+     - 15.5 us
+     - 3 corners + 9 samples
+     - TRIM_CPU
+   * - sine
+     - calibration, two periods of a full-scale 2 MHz sine
+     - 13.5 us
+     - 3
+     - SINE_CPU
+   * - latency
+     - calibration, 14 steps of 2 LSB centred on the thresholds, 200 ns apart
+     - 15.4 us
+     - 3
+     - LATENCY_CPU
+   * - spike
+     - calibration, slow ramps, a 30 mV 2 ns spike 1 ns after every output edge
+     - 20.5 us
+     - 3
+     - SPIKE_CPU
+   * - trigger
+     - calibration and ramps, then VIN parked on each threshold and 0.03 LSB either side,
+       0.5 us each (``scripts/parked.py trigger``)
+     - 20.5 + 12 us
+     - 3
+     - TRIGGER_CPU
+   * - ripple
+     - calibration and ramps, then VIN parked 0.2 to 0.5 LSB from each threshold for two periods of
+       a 20 mV 10 MHz ripple on VDD (``scripts/parked.py ripple``)
+     - 20.5 + 22.5 us
+     - 3
+     - RIPPLE_CPU
+   * - power
+     - calibration, VIN at 0.57 V, average supply current over 2 us
+     - 14.5 us
+     - 1
+     - POWER_CPU
+   * - zin
+     - DC sweep of VIN over 0.33 to 0.81 V, small-signal resistance
+     - DC
+     - 3
+     - under 1 min
+   * - dh_trigger
+     - trigger alone: edges, glitches, slow triangles, parked input
+     - 0.8 + 14 us
+     - 3
+     - under 1 min
+   * - logic
+     - Verilator self-checking bench and Icarus reset test of cal_fsm
+     - RTL
+     - 1
+     - under 1 min
+   * - flow
+     - cal_fsm through OpenROAD-flow-scripts, slow and fast corners, 5% derate
+     - -
+     - 1
+     - about 3 min
+
+The ripple bench reports the next offset tried past the largest one at which the output still
+moved, so its figure bounds the shift from above in steps of 0.05 to 0.1 LSB. When no offset moved
+the output, the figure is the smallest offset tried, 0.2 LSB.
+
+The trim bench reads the carry into each bit nearest code 64, directly: slices 0 to 3 the carries
+below it, slices 4 to 6 those above, so that every threshold stays on the ramp at every corner. The
+other carries of a binary trim repeat these bits at other codes, where the trim gain differs by the
+change of the inverter's gm along the range. Codes 0 and 127 give the range, and where their
+threshold leaves the ramp, the ramp's end is taken, so the range is then a lower bound.
