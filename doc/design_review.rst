@@ -36,8 +36,10 @@ are named as in the sign-off output.
      - A 30 mV spike reaches vc as 5 to 6 mV and needs about 3.6 tau to clear at ff_hot, longer than
        a 5 ns hold, so the output toggles twice more.
      - blocks
-     - Hold of at least 13 ns at ff_hot and at most 60 ns at ss_cold from an rppd and cap_cmim delay.
-     - ``spike`` row at every corner; hold per corner in the trigger's block bench
+     - Hold of at least 13 ns at ff_hot and at most 60 ns at ss_cold from an rppd and cap_cmim delay
+       (21.5 ns at ff_hot, 41.5 ns at ss_cold on the block bench).
+     - ``spike`` row at every corner; row trigger_hold (``dh_trigger`` bench) at every corner;
+       planted fault ``short_hold``
    * - F4
      - With the input parked on a threshold the released trigger sags off the rails, its delay
        chain re-arms the feedback, and the slice runs as a relaxation oscillator.
@@ -51,7 +53,8 @@ are named as in the sign-off output.
      - likely miss
      - Gates of 8/0.5 um N and 16/0.5 um P (the long channel has the lower Vt): 2.1 kOhm at worst
        over 0.33 to 0.81 V at ss_cold.
-     - DC sweep of the gate at ss_cold (``doc/blocks.rst``); ``chain`` at ss_cold with mismatch
+     - DC sweep of the gate at ss_cold (``tests/cases/mux_gate.sp``, ``doc/blocks.rst``); ``chain``
+       at ss_cold with mismatch
    * - F6
      - 50 Ohm of reference impedance moves taps 0 and 6 by 11 mV, and loading by R_in moves tap 1
        by 1.6 mV.
@@ -84,7 +87,9 @@ are named as in the sign-off output.
        as (Vtrip - Vtn)/(VDD - Vtn - abs(Vtp)) per volt of VDD, and slice 6 misses 0.4 LSB even at tt
        with a VDD share of 0.381.
      - likely miss
-     - The attenuator's VDD share is lowered to 0.27 and the k values were chosen after it.
+     - The attenuator's VDD share is lowered to 0.295, the largest that keeps 20 mV x 4 x abs(s - share)
+       at 0.3 LSB or less on every slice at tt, ss_cold and ff_hot (s measured 0.35 to 0.51). The k
+       values were chosen after it.
      - ``ripple`` row at every corner; k sweep table
    * - S2
      - A level-sensitive cal_req held high restarts calibration on every clock, and a stale
@@ -106,12 +111,14 @@ are named as in the sign-off output.
      - 15 mV of final overdrive at ss_cold moves a 15 fF comparator output too slowly for a 4 ns
        comparator budget, so latency reaches 15.5 ns.
      - likely miss
-     - Channel length, width and output load sized together at ss_cold; the trim's drains kept off
-       the output.
+     - Main inverter at 0.5 um, trim units on 8 and 5 um channels with switches gated so that the
+       P side is hidden at ss_cold. The comparator alone answers 15 mV in 3.6 to 4.3 ns at ss_cold
+       (``doc/comparator.rst``), still above the 4 ns line on four slices.
      - ``latency`` row at every corner
    * - S5
      - The crossing runs left out fast and hot at low supply and the passives opposed to the
        transistors, where the trigger's hold is shortest against the slowest comparator.
      - margin risk
-     - Both added to the crossing runs of each block's shortest bench.
-     - crossing runs, written in ``doc/crossings.rst``
+     - Both added to the crossing runs. The trigger's block bench ran at all ten crossings,
+       including ss with bcs passives and ff with wcs passives (hold 29.2 and 31.0 ns).
+     - ``doc/dh_trigger.rst``; the other blocks' crossing runs are listed in ``signoff/pending``

@@ -291,4 +291,5 @@ figures. The deck also runs by hand at tt, from any folder that holds that ``.sp
 
    Switching and release at tt. The output switches about 0.5 ns after in crosses VDD/2, ignores
    both glitches and is released when ``delayed`` follows it 28 to 29 ns later. The data are the
-   ``dh_trigger_edges.txt`` file that the bench writes in its run folder, plotted with matplotlib.
+   ``dh_trigger_edges.txt`` file that the bench writes in its run folder, plotted by
+   ``scripts/plot_dh_trigger.py``.
