@@ -6,10 +6,6 @@ plexflash sine: calibration, then a full-scale 2 MHz sine for two periods
 .include ../spice/plexflash.spice
 .include harness.spice
 
-* The common options stopped this deck at the start of the sine, so it uses the slow-ramp set of
-* scripts/harness.py (second-order gear, 1 fF on every node).
-.option method=gear maxord=2 reltol=1e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12 cshunt=1e-15
-
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vsignal vin_source 0 sin(0.57 0.24 2meg 12.5u)
 rsignal vin_source vin 100

@@ -8,10 +8,6 @@ plexflash trim: ramps of the signal path at the codes around each carry
 .param vdd=1.2
 .include ../spice/plexflash.spice
 
-* This deck stopped with a time step too small under the benches' common options. Second-order
-* gear, tighter absolute tolerances and 1 fF on every node, a wiring estimate, run it through.
-.option method=gear maxord=2 reltol=1e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12 cshunt=1e-15
-
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vrefl_source vrefl 0 0.33
 vrefh_source vrefh 0 0.81

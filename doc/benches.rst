@@ -8,11 +8,9 @@ start-up is part of every chain run. VIN comes through 100 Ohm and 0.5 pF, the r
 the Verilator model of ``rtl/cal_fsm.sv`` through d_cosim, with bridges of 0.1 to 0.2 ns whose levels
 follow the corner's VDD.
 
-The benches run with ``method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-17``. The trim and sine
-decks and the parked runs of the trigger and ripple benches stopped with a time step too small
-under that set, and take ``method=gear maxord=2 reltol=1e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12
-cshunt=1e-15`` in their own decks. The 1 fF on every node stands for wiring; the 1 TOhm shunt
-carries 1 pA at most (``doc/failures.rst``).
+Every bench runs with ``method=gear maxord=2 reltol=1e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12
+cshunt=1e-15``. The 1 fF on every node stands for wiring, and the 1 TOhm shunt carries 1 pA at
+most. Other sets stopped runs with a time step too small (``doc/failures.rst``).
 
 .. list-table::
    :header-rows: 1

@@ -135,13 +135,14 @@ Chain and benches
   carries below code 64 and slices 4 to 6 those above it, each segment holds VIN low for 200 ns
   before its ramp, and a threshold at code 0 or 127 beyond the ramp counts as the ramp's end, which
   makes the range a lower bound.
-- **Time step too small in the benches.** Most benches stopped at some point with a step of
-  1e-21 s, mostly while a comparator crossed its threshold, under every single set of options
-  tried: gear at reltol 1e-4 (chain at 4.47 us), gear of order 2 with tighter absolute tolerances
-  (sine, trim, parked ripple, the trigger's block bench), trapezoidal at reltol 1e-4 (chain at
-  17.6 us) and 1e-3 (the ripple bench's calibration), gear at reltol 1e-3 with 0.5 pF at VIN
-  (chain at 1.88 us). The cause was not found. Fix, as far as it goes: 0.5 pF at the detector's
-  output in every bench, ``method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-17`` as the common set,
-  which ran the chain at all three corners, and for the trim, sine and parked decks a set of their
-  own, ``method=gear maxord=2 reltol=1e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12 cshunt=1e-15``,
-  which ran the trim and sine decks at tt. Runs that still stop are listed in ``signoff/pending``.
+- **Time step too small in the benches.** Runs stopped with a step of 1e-21 s, mostly while a
+  comparator crossed its threshold, under several sets of options: gear at reltol 1e-4 (chain at
+  4.47 us at tt), gear of order 2 with tighter absolute tolerances (sine, trim, parked ripple, the
+  trigger's block bench), trapezoidal at reltol 1e-4 (chain at 17.6 us) and 1e-3 (the ripple
+  bench's calibration), gear at reltol 1e-3 with 0.5 pF at VIN (chain at 1.88 us), and gear at
+  reltol 1e-4 with 0.01 fF on every node (two of five chain samples at tt, one at ff_hot, and the
+  trim ramps at tt and ff_hot). The cause was not found. Fix, as far as it goes: 0.5 pF at the
+  detector's output in every bench and ``method=gear maxord=2 reltol=1e-4 abstol=1e-11 vntol=1e-5
+  rshunt=1e12 cshunt=1e-15`` for every run. With that set the two failing chain samples at tt, the
+  trim ramps and the sine at tt ran through. Runs that still stop are listed in
+  ``signoff/pending``.

@@ -94,7 +94,6 @@ def spike_shaper():
 TRIM_LOW = (0, 63, 64, 62, 61, 60, 59, 56, 55, 48, 47, 32, 31, 127)
 TRIM_HIGH = (0, 63, 64, 65, 66, 67, 68, 71, 72, 79, 80, 95, 96, 127)
 TRIM_START, TRIM_SEGMENT = 1.5e-6, 1e-6
-SLOW_RAMP_OPTIONS = "method=gear maxord=2 reltol=1e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12 cshunt=1e-15"
 
 
 def trim_deck():
@@ -105,9 +104,6 @@ def trim_deck():
              f"* Low codes: {' '.join(map(str, TRIM_LOW))}",
              f"* High codes: {' '.join(map(str, TRIM_HIGH))}",
              ".param vdd=1.2", ".include ../spice/plexflash.spice", "",
-             "* This deck stopped with a time step too small under the benches' common options. Second-order",
-             "* gear, tighter absolute tolerances and 1 fF on every node, a wiring estimate, run it through.",
-             f".option {SLOW_RAMP_OPTIONS}", "",
              "vsupply vdd 0 pwl(0 0 1u {vdd})", "vrefl_source vrefl 0 0.33", "vrefh_source vrefh 0 0.81",
              "vcal cal 0 0", "vsel sel 0 0"]
     ramp = ["0 0.05"]

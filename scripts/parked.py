@@ -13,7 +13,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import harness
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -59,7 +58,7 @@ def parked_deck(codes, schedule, end, supply):
              *(f"trim_{i}_{b}" for i in range(7) for b in range(7)), "vdd", "0", "plexflash"]
     points = " ".join(f"{moment:.9g} {volts:.6f}" for moment, volts in schedule)
     return "\n".join([
-        "* parked input", *header_lines(), f".option {harness.SLOW_RAMP_OPTIONS}", f'.include "{ROOT}/spice/plexflash.spice"',
+        "* parked input", *header_lines(), f'.include "{ROOT}/spice/plexflash.spice"',
         supply, "vrefl_source vrefl 0 0.33", "vrefh_source vrefh 0 0.81", *trims,
         f"vsignal vin_source 0 pwl({points})", "rsignal vin_source vin 100", "cvin vin 0 0.5p",
         "xdut " + " ".join(ports[:14]), *wrap(ports[14:]),
