@@ -25,44 +25,44 @@ most. Other sets stopped runs with a time step too small (``doc/failures.rst``).
      - untrimmed ramp, calibration, ramp up and down (``scripts/measure.py chain``)
      - 23.5 us
      - 3 corners + 15 samples
-     - CHAIN_CPU
+     - 9 to 10 min
    * - trim
      - fourteen code pairs, one VIN ramp each (``scripts/measure.py trim``)
      - 15.5 us
      - 3 corners + 9 samples
-     - TRIM_CPU
+     - 7 to 9 min
    * - sine
      - calibration, two periods of a full-scale 2 MHz sine
      - 13.5 us
      - 3
-     - SINE_CPU
+     - 8 to 9 min
    * - latency
      - calibration, 14 steps of 2 LSB centred on the thresholds, 200 ns apart
      - 15.4 us
      - 3
-     - LATENCY_CPU
+     - 11 to 12 min
    * - spike
      - calibration, slow ramps, a 30 mV 2 ns spike 1 ns after every output edge
      - 20.5 us
      - 3
-     - SPIKE_CPU
+     - 14 to 15 min
    * - trigger
      - calibration and ramps, then VIN parked on each threshold and 0.03 LSB either side,
        0.5 us each (``scripts/parked.py trigger``)
      - 20.5 + 12 us
      - 3
-     - TRIGGER_CPU
+     - 13 to 15 min
    * - ripple
      - calibration and ramps, then VIN parked 0.2 to 0.5 LSB from each threshold for two periods of
        a 20 mV 10 MHz ripple on VDD (``scripts/parked.py ripple``)
      - 20.5 + 22.5 us
      - 3
-     - RIPPLE_CPU
+     - about 25 min
    * - power
      - calibration, VIN at 0.57 V, average supply current over 2 us
      - 14.5 us
      - 1
-     - POWER_CPU
+     - about 6 min
    * - zin
      - DC sweep of VIN over 0.33 to 0.81 V, small-signal resistance
      - DC
@@ -83,6 +83,11 @@ most. Other sets stopped runs with a time step too small (``doc/failures.rst``).
      - -
      - 1
      - about 3 min
+
+Run times are wall-clock minutes of single-threaded ngspice runs while eight ran at once, in the CI
+run of ``signoff run`` on 8 cores. The whole run took 68 minutes (467 CPU-minutes), over the 30-minute aim: the
+chain's fifteen mismatch samples and the two parked benches cost most. Runs that stopped early
+are left out of the ranges.
 
 The ripple bench reports the next offset tried past the largest one at which the output still
 moved, so its figure bounds the shift from above in steps of 0.05 to 0.1 LSB. When no offset moved

@@ -17,7 +17,34 @@ thermometer code T0..T6 with thresholds at 0.39 + 0.06 i V. Only sg13_lv MOS, rp
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from `signoff run signoff/plexflash.toml`, run by `.ci/run` on a clean clone (68 minutes on 8 cores), simulated on
+the schematic netlists (no layout is extracted yet), at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C,
+passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). Rows with mismatch give the worst of the
+nominal run and the fixed-seed samples that ran. Rows marked open are listed in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Whole chain calibrates and quantizes a ramp, code faults | 0 | 0 | 0 | 0 | met |
+| Threshold error after calibration, with mismatch (LSB) | 0.4 | 0.137 | 0.196 | 0.176 | open: 5 of 15 sample runs stopped (solver) |
+| Threshold error before trim, with mismatch (LSB) | reported | 0.51 | 3.10 | 2.09 | reported |
+| Trim range, smaller direction (LSB) | at least 3 | stopped | 4.48 | stopped | open: solver stops at tt and ff_hot |
+| Largest trim step, with mismatch (LSB) | 0.25 | 0.131 | 0.127 | 0.151 | open: 1 of 9 sample runs stopped |
+| Input resistance (kOhm) | at least 20 | 30.1 | 31.7 | 27.4 | met |
+| Codes of a 2 MHz full-scale sine after calibration | 8 | 8 | 8 | 8 | met |
+| Bubbles in that sine | 0 | 0 | 0 | 0 | met |
+| Latency, 2-LSB step centred on a threshold (ns) | 12 | 5.54 | 9.89 | 4.63 | met |
+| Extra transitions, 30 mV 2 ns spike 1 ns after a switching | 0 | 0 | 0 | 0 | met |
+| Extra transitions, input parked on each threshold | 0 | 0 | 0 | 0 | met |
+| Threshold shift under 20 mV 10 MHz VDD ripple (LSB) | 0.4 | 0.3 | 0.3 | stopped | open: solver stop at ff_hot |
+| Power, midscale, after calibration (mW) | 2 | 0.638 | - | - | met |
+| Trigger hold, block bench (ns), own row | 13 to 60 | 29.1 | 42.6 | 22.1 | met |
+| Model transition points against transistors (LSB) | 0.2 | - | - | - | open: model not built |
+| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | - | - | met |
+| Flow: violations, setup and hold slack (ns), slow and fast corners | 0, 0, 0 | 0, 38.7, 0.067 | - | - | met |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. This revision ends `SIGNOFF OPEN`:
+the Verilog-A model, the drawn bank and the datasheet are not built yet, and some runs stop in
+ngspice with a time step too small (`doc/failures.rst`).
 
 ## Set-up and use
 
