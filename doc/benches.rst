@@ -89,6 +89,10 @@ run of ``signoff run`` on 8 cores. The whole run took 68 minutes (467 CPU-minute
 chain's fifteen mismatch samples and the two parked benches cost most. Runs that stopped early
 are left out of the ranges.
 
+The latency bench centres each step on the specification's threshold (0.39 + 0.06 i V), not on the
+calibrated one, which lies within the calibration error of it. On the CI run's waveform at ss_cold,
+T0 followed VIN's crossing by 8.4 ns and T6 by 9.3 ns.
+
 The ripple bench reports the next offset tried past the largest one at which the output still
 moved, so its figure bounds the shift from above in steps of 0.05 to 0.1 LSB. When no offset moved
 the output, the figure is the smallest offset tried, 0.2 LSB.

@@ -132,7 +132,11 @@ Results
 
 Schematic, block testbench, one run per corner. The corners with names other than tt, ss_cold and
 ff_hot are the crossings that run outside CI. Passives follow the transistors (ss with wcs, ff
-with bcs) except in the last two rows, where they are opposed to them.
+with bcs) except in the last two rows, where they are opposed to them. The table was made with the
+deck's earlier solver options (``method=gear reltol=1e-4``). With the options that every bench now
+uses, the CI run of ``signoff run`` gave a hold of 29.1 ns at tt, 42.6 ns at ss_cold and 22.1 ns at
+ff_hot, and no extra transition with the input parked. The crossing corners were not rerun with the
+new options.
 
 .. list-table::
    :header-rows: 1
