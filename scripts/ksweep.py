@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import math
 import os
 import re
 import shutil
@@ -43,8 +44,8 @@ AVT_P = 2.2e-3 * 1e-6
 # TRIM AND MAIN UNIT GEOMETRY, AS IN spice/comparator.spice
 MAIN_N = (0.15e-6, 0.5e-6)
 MAIN_P = (0.15e-6, 0.5e-6)
-TRIM_N = (0.016e-6, 8e-6)
-TRIM_P = (0.0128e-6, 5e-6)
+TRIM_LENGTH_N = 8e-6
+TRIM_LENGTH_P = 5e-6
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -156,6 +157,11 @@ def pick_pair(pairs_trip, target):
     return min(pairs_trip, key=lambda p: (abs(pairs_trip[p] - target), abs(sum(p) - 36)))
 
 
+def trim_widths(nn, np_):
+    """Trim unit widths of spice/comparator.spice, 16 and 12.8 nm per main finger on the 10 nm grid."""
+    return (math.floor(1.6 * nn + 0.5) * 10e-9, math.floor(1.28 * np_ + 0.5) * 10e-9)
+
+
 # NGSPICE
 class Runner:
     def __init__(self, folder, netlist):
@@ -246,11 +252,12 @@ def unit_sigma(runner, corner, slices, reps, trips):
     lines = runner.header(corner) + ["vdd vdd 0 {vdd}"]
     names = []
     for k, (nn, np_) in enumerate(slices):
+        wn, wp = trim_widths(nn, np_)
         lines += [f"vg{k} g{k} 0 {reps[k]:.6f}",
                   f"vdn{k} dn{k} 0 {trips[k]:.6f}",
                   f"vdp{k} dp{k} 0 {trips[k]:.6f}",
-                  f"xn{k} dn{k} g{k} 0 0 sg13_lv_nmos w={TRIM_N[0] * nn:.4e} l={TRIM_N[1]:.4e}",
-                  f"xp{k} dp{k} g{k} vdd vdd sg13_lv_pmos w={TRIM_P[0] * np_:.4e} l={TRIM_P[1]:.4e}"]
+                  f"xn{k} dn{k} g{k} 0 0 sg13_lv_nmos w={wn:.4e} l={TRIM_LENGTH_N:.4e}",
+                  f"xp{k} dp{k} g{k} vdd vdd sg13_lv_pmos w={wp:.4e} l={TRIM_LENGTH_P:.4e}"]
     n = len(slices)
     lines += [".control", "op"] + [f"let in{k} = abs(i(vdn{k}))" for k in range(n)] + \
         [f"let ip{k} = abs(i(vdp{k}))" for k in range(n)]
@@ -263,8 +270,9 @@ def unit_sigma(runner, corner, slices, reps, trips):
     g = parse_values(log, [f"gn{k}" for k in range(n)] + [f"gp{k}" for k in range(n)])
     out = []
     for k, (nn, np_) in enumerate(slices):
-        sig_n = g[f"gn{k}"] * AVT_N / np.sqrt(TRIM_N[0] * nn * TRIM_N[1])
-        sig_p = g[f"gp{k}"] * AVT_P / np.sqrt(TRIM_P[0] * np_ * TRIM_P[1])
+        wn, wp = trim_widths(nn, np_)
+        sig_n = g[f"gn{k}"] * AVT_N / np.sqrt(wn * TRIM_LENGTH_N)
+        sig_p = g[f"gp{k}"] * AVT_P / np.sqrt(wp * TRIM_LENGTH_P)
         out.append((sig_n, sig_p))
     return out
 

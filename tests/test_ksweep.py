@@ -1,3 +1,5 @@
+import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -91,6 +93,28 @@ def test_log_check_raises(code, out, err):
 def test_log_check_passes_model_warnings():
     out = "Warning: Model issue on line 233 :\nUnknown model type pspnqs103va - ignored\n"
     assert "Warning" in ksweep.check_log(subprocess.CompletedProcess(["ngspice"], 0, out, ""))
+
+
+# TRIM UNIT WIDTHS
+@pytest.mark.parametrize("nn, np_, wn, wp", [
+    (17, 19, 0.27e-6, 0.24e-6),
+    (13, 23, 0.21e-6, 0.29e-6),
+    (10, 27, 0.16e-6, 0.35e-6),
+])
+def test_trim_widths_on_grid(nn, np_, wn, wp):
+    widths = ksweep.trim_widths(nn, np_)
+    assert widths == pytest.approx((wn, wp), abs=1e-12)
+    assert [round(w / 10e-9, 6) % 1 for w in widths] == [0, 0]
+
+
+def test_trim_widths_follow_comparator_netlist():
+    text = (Path(__file__).resolve().parents[1] / "spice/comparator.spice").read_text()
+    params = dict(re.findall(r"^\.param (w[np])=\{(.+)\}$", text, re.MULTILINE))
+    assert sorted(params) == ["wn", "wp"]
+    for nn, np_ in ksweep.GRID:
+        scope = {"floor": math.floor, "nn": nn, "np": np_}
+        netlist = [eval(params[name].replace("10n", "10e-9"), scope) for name in ("wn", "wp")]
+        assert ksweep.trim_widths(nn, np_) == pytest.approx(netlist, abs=1e-12)
 
 
 # SCALING AND SELECTION
