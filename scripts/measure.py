@@ -48,6 +48,16 @@ def read_table(path, names):
     return columns
 
 
+def require_window(table, start, stop):
+    """Fail unless the record covers start to stop; a run that stopped early must not read as a figure."""
+    time = table["time"]
+    slack = max(1e-12, 1e-9 * abs(stop))
+    if time[-1] < stop - slack:
+        raise MeasureError(f"record ends at {time[-1]:g} s, before the window that ends at {stop:g} s")
+    if time[0] > start + slack:
+        raise MeasureError(f"record starts at {time[0]:g} s, after the window that starts at {start:g} s")
+
+
 def _bare(word):
     """v(xdut.t0) and t0 both name the column t0."""
     word = word.lower()
@@ -135,6 +145,8 @@ def worst_error_lsb(thresholds):
 
 def chain(table, vdd, raw, up, down):
     """Figures of the chain bench. raw, up and down are (start, stop) windows of the three ramps."""
+    for window in (raw, up, down):
+        require_window(table, *window)
     level = vdd / 2
     faults = 0
     if value_at(table["time"], table["cal_done"], up[0]) < level:
@@ -157,6 +169,7 @@ def chain(table, vdd, raw, up, down):
 
 
 def sine(table, vdd, window):
+    require_window(table, *window)
     sequence = states(table, vdd / 2, *window)
     codes = {sum(bits) for _, bits in sequence if is_thermometer(bits)}
     return {"codes": len(codes), "bubbles": sum(not is_thermometer(bits) for _, bits in sequence)}
@@ -164,6 +177,8 @@ def sine(table, vdd, window):
 
 def latency(table, vdd, steps):
     """steps: (slice, edge, start, stop). The delay runs from VIN crossing the slice's threshold to T crossing VDD/2."""
+    for _, _, start, stop in steps:
+        require_window(table, start, stop)
     worst = 0.0
     for index, edge, start, stop in steps:
         given = [moment for moment, sign in crossings(table["time"], table["vin"], THRESHOLDS[index], start, stop) if sign == edge]
@@ -178,6 +193,8 @@ def latency(table, vdd, steps):
 
 def transitions(table, vdd, windows):
     """Crossings of VDD/2 beyond one per comparator in each window; a comparator that never switched counts one."""
+    for window in windows:
+        require_window(table, *window)
     extra = 0
     for start, stop in windows:
         for name in BITS:
@@ -203,6 +220,7 @@ def trim(table, vdd, start, segment):
     thresholds, ends = {}, {}
     for k, (low, high) in enumerate(zip(TRIM_LOW, TRIM_HIGH)):
         window = (start + k * segment + TRIM_SETTLE, start + k * segment + TRIM_RAMP_END)
+        require_window(table, *window)
         found, _ = ramp_thresholds(table, vdd / 2, window[0], window[1], 1)
         inside = [volts for moment, volts in zip(table["time"], table["vin"]) if window[0] <= moment <= window[1]]
         ends[k] = (min(inside), max(inside))

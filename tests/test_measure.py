@@ -175,7 +175,7 @@ def test_command_line_fails_on_missing_input(tmp_path, capsys):
 
 def test_command_line_prints_figures(tmp_path, capsys):
     path = write(tmp_path / "w.txt", ramp_table([0.0] * 7))
-    assert measure.main(["sine", str(path), "--vdd", "1.2", "--window", "0:6e-6"]) == 0
+    assert measure.main(["sine", str(path), "--vdd", "1.2", "--window", "0:5.4e-6"]) == 0
     assert "codes = 8" in capsys.readouterr().out
 
 
@@ -241,3 +241,58 @@ def test_trim_command_line_needs_window(tmp_path):
     assert measure.main(["trim", str(path), "--vdd", "1.2", "--window", "0:14e-6"]) == 0
     with pytest.raises(SystemExit):
         measure.main(["trim", str(path), "--vdd", "1.2"])
+
+
+# RECORDS THAT STOP EARLY
+
+def cut(table, points):
+    return {name: values[:points] for name, values in table.items()}
+
+
+@pytest.mark.parametrize("points", [1200, 1350])
+def test_trim_record_that_stops_early_fails(tmp_path, capsys, points):
+    # 1200 points drop the last two segments; 1350 stops inside the code 127 ramp.
+    path = write(tmp_path / "trim.txt", cut(trim_table(0.003, step=10e-9), points))
+    assert measure.main(["trim", str(path), "--vdd", "1.2", "--window", "0:14e-6"]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("error: record ends at ") and "Traceback" not in err
+
+
+def test_trim_record_that_stops_at_a_segment_fails_in_the_function():
+    table = trim_table(0.003)
+    table = cut(table, sum(moment < 12e-6 for moment in table["time"]))
+    with pytest.raises(measure.MeasureError, match="record ends at 1.1996e-05 s, before the window that ends at 1.296e-05 s"):
+        measure.trim(table, VDD, 0.0, 1e-6)
+
+
+def test_chain_record_that_stops_in_the_down_ramp_fails():
+    up, down = ramp_table([0.0] * 7), ramp_table([0.0] * 7, falling=True)
+    table = cut(joined(joined(up, up), down), 3 * len(up["time"]) - 2000)
+    n = len(up["time"]) * STEP
+    with pytest.raises(measure.MeasureError, match="record ends at"):
+        measure.chain(table, VDD, (0, n - STEP), (n, 2 * n - STEP), (2 * n, 3 * n - STEP))
+
+
+@pytest.mark.parametrize("bench, option", [
+    ("sine", ["--window", "0:5.4e-6"]),
+    ("spike", ["--window", "0:2e-6", "--window", "2e-6:5.4e-6"]),
+    ("latency", ["--step", "0:up:0:1e-6", "--step", "6:up:4e-6:5.4e-6"]),
+])
+def test_record_that_stops_early_fails(tmp_path, capsys, bench, option):
+    path = write(tmp_path / "w.txt", cut(ramp_table([0.0] * 7), 3000))
+    assert measure.main([bench, str(path), "--vdd", "1.2", *option]) == 1
+    assert capsys.readouterr().err == "error: record ends at 2.999e-06 s, before the window that ends at 5.4e-06 s\n"
+
+
+def test_latency_record_that_stops_before_the_output_fails():
+    # VIN crosses at 10 ns but the record stops before T0 follows at 17 ns.
+    time = [k * 0.1e-9 for k in range(150)]
+    table = {"time": time, "vin": [0.33 if moment < 10e-9 else 0.45 for moment in time],
+             **{name: [0.0] * len(time) for name in measure.BITS}}
+    with pytest.raises(measure.MeasureError, match="record ends at"):
+        measure.latency(table, VDD, [(0, 1, 0, 90e-9)])
+
+
+def test_record_that_ends_on_the_window_passes():
+    table = ramp_table([0.0] * 7)
+    assert measure.sine(table, VDD, (0, 5.4e-6))["codes"] == 8
