@@ -38,7 +38,9 @@ Circuit
 The N and P units are scaled copies of the replica's own devices, so an N unit and a P unit carry
 the same current at rep in every corner and the code-64 offset stays at one unit.
 Their widths follow nn and np, which keeps the unit current a fixed fraction (about 1/100) of the
-main inverter's current from slice to slice.
+main inverter's current from slice to slice. An N unit is 16 nm per main N finger and a P unit
+12.8 nm per main P finger, rounded to the nearest 10 nm (0.27 and 0.24 um for 17/19), because the
+kit's PCells leave a finger under 0.3 um off that grid without contacts.
 
 Channel lengths
 ---------------
@@ -137,27 +139,27 @@ Share  Worst ripple (LSB)  Headroom (mV)  Rounding (mV)
 =====  =====  =====  =======  =========  ============  =====  ============  ===========  ===================  ==============  ================  ==================  ============
 Slice  nn/np  k      Corner   Trip (mV)  Offset (LSB)  s      Ripple (LSB)  s at 10 MHz  Ripple 10 MHz (LSB)  Range up (LSB)  Range down (LSB)  Largest step (LSB)  Current (uA)
 =====  =====  =====  =======  =========  ============  =====  ============  ===========  ===================  ==============  ================  ==================  ============
-0      20/15  0.750  tt       451.6      +0.01         0.350  0.07          0.406        0.15                 5.50            6.97              0.129               70.0
-0      20/15  0.750  ss_cold  461.1      +3.00         0.374  0.10          0.469        0.23                 4.41            6.15              0.107               21.9
-0      20/15  0.750  ff_hot   446.5      -2.69         0.338  0.06          0.387        0.12                 7.12            8.45              0.144               134.2
-1      18/17  0.944  tt       467.2      +0.04         0.373  0.10          0.418        0.16                 5.71            6.92              0.124               72.9
-1      18/17  0.944  ss_cold  468.4      +2.48         0.397  0.14          0.469        0.23                 4.59            5.97              0.105               22.7
-1      18/17  0.944  ff_hot   471.2      -2.05         0.362  0.09          0.405        0.15                 7.42            8.50              0.143               140.2
-2      17/20  1.177  tt       482.2      +0.05         0.396  0.14          0.428        0.18                 5.87            6.83              0.120               78.5
-2      17/20  1.177  ss_cold  475.4      +1.96         0.419  0.17          0.468        0.23                 4.76            5.82              0.103               24.4
-2      17/20  1.177  ff_hot   495.4      -1.43         0.386  0.12          0.421        0.17                 7.62            8.45              0.141               151.3
-3      14/20  1.429  tt       495.8      -0.05         0.417  0.16          0.441        0.20                 6.09            6.83              0.117               72.8
-3      14/20  1.429  ss_cold  481.7      +1.37         0.439  0.19          0.472        0.24                 4.87            5.61              0.094               22.2
-3      14/20  1.429  ff_hot   517.2      -0.98         0.409  0.15          0.438        0.19                 7.96            8.59              0.141               141.0
-4      13/23  1.769  tt       510.9      -0.04         0.441  0.20          0.452        0.21                 6.23            6.71              0.113               76.2
-4      13/23  1.769  ss_cold  488.7      +0.84         0.461  0.22          0.471        0.23                 5.01            5.44              0.092               23.2
-4      13/23  1.769  ff_hot   541.7      -0.35         0.434  0.18          0.455        0.21                 8.14            8.51              0.138               147.7
-5      11/24  2.182  tt       525.8      -0.04         0.465  0.23          0.466        0.23                 6.43            6.66              0.110               72.5
-5      11/24  2.182  ss_cold  495.5      +0.29         0.484  0.25          0.475        0.24                 5.12            5.23              0.089               21.7
-5      11/24  2.182  ff_hot   565.9      +0.27         0.459  0.22          0.474        0.24                 8.45            8.55              0.136               141.1
-6      10/27  2.700  tt       541.1      -0.02         0.489  0.26          0.479        0.24                 6.56            6.53              0.105               73.5
-6      10/27  2.700  ss_cold  502.4      -0.25         0.507  0.28          0.476        0.24                 5.25            5.04              0.084               21.9
-6      10/27  2.700  ff_hot   590.9      +0.93         0.485  0.25          0.493        0.26                 8.62            8.44              0.136               143.3
+0      20/15  0.750  tt       451.6      +0.01         0.350  0.07          0.406        0.15                 5.47            6.92              0.128               69.8
+0      20/15  0.750  ss_cold  461.1      +3.00         0.374  0.10          0.469        0.23                 4.38            6.10              0.109               21.8
+0      20/15  0.750  ff_hot   446.5      -2.69         0.338  0.06          0.387        0.12                 7.08            8.40              0.145               133.8
+1      18/17  0.944  tt       467.1      +0.04         0.373  0.10          0.418        0.16                 5.76            6.99              0.125               73.2
+1      18/17  0.944  ss_cold  468.4      +2.48         0.397  0.14          0.469        0.23                 4.63            6.04              0.107               22.8
+1      18/17  0.944  ff_hot   471.2      -2.05         0.362  0.09          0.405        0.15                 7.47            8.57              0.145               140.8
+2      17/20  1.177  tt       482.2      +0.05         0.396  0.14          0.427        0.18                 5.91            6.87              0.120               78.7
+2      17/20  1.177  ss_cold  475.4      +1.96         0.419  0.17          0.465        0.23                 4.78            5.85              0.102               24.5
+2      17/20  1.177  ff_hot   495.4      -1.43         0.387  0.12          0.420        0.17                 7.66            8.49              0.141               151.7
+3      14/20  1.429  tt       495.8      -0.05         0.417  0.16          0.439        0.19                 6.10            6.84              0.117               72.9
+3      14/20  1.429  ss_cold  481.7      +1.37         0.439  0.19          0.469        0.23                 4.87            5.61              0.094               22.2
+3      14/20  1.429  ff_hot   517.2      -0.98         0.409  0.15          0.437        0.19                 7.98            8.59              0.141               141.1
+4      13/23  1.769  tt       510.9      -0.04         0.441  0.20          0.454        0.21                 6.21            6.69              0.111               76.0
+4      13/23  1.769  ss_cold  488.7      +0.84         0.461  0.22          0.474        0.24                 5.00            5.42              0.089               23.1
+4      13/23  1.769  ff_hot   541.6      -0.35         0.434  0.18          0.456        0.21                 8.12            8.48              0.138               147.5
+5      11/24  2.182  tt       525.8      -0.04         0.465  0.23          0.466        0.23                 6.51            6.75              0.110               73.0
+5      11/24  2.182  ss_cold  495.4      +0.29         0.484  0.25          0.475        0.24                 5.21            5.32              0.088               22.0
+5      11/24  2.182  ff_hot   565.9      +0.27         0.459  0.22          0.474        0.24                 8.55            8.65              0.138               141.8
+6      10/27  2.700  tt       541.1      -0.02         0.489  0.26          0.478        0.24                 6.59            6.56              0.104               73.7
+6      10/27  2.700  ss_cold  502.4      -0.25         0.507  0.28          0.475        0.24                 5.28            5.07              0.084               22.0
+6      10/27  2.700  ff_hot   590.9      +0.93         0.485  0.25          0.492        0.26                 8.66            8.48              0.137               143.7
 =====  =====  =====  =======  =========  ============  =====  ============  ===========  ===================  ==============  ================  ==================  ============
 
 Gate load on vc (tt, output held at the trip point, so without Miller gain), current sigma of the smallest trim unit (worst of the three corners) and headroom of the slice's target at ss_cold:
@@ -166,10 +168,10 @@ Gate load on vc (tt, output held at the trip point, so without Miller gain), cur
 Slice  nn/np  Gate load (fF)  Unit sigma N (%)  Unit sigma P (%)  Headroom N (mV)  Headroom P (mV)
 =====  =====  ==============  ================  ================  ===============  ===============
 0      20/15  22.1            3.4               1.9               51               188
-1      18/17  22.2            3.4               1.8               66               173
+1      18/17  22.2            3.3               1.8               66               173
 2      17/20  23.5            3.3               1.7               81               158
 3      14/20  21.6            3.4               1.8               96               143
-4      13/23  22.8            3.4               1.7               111              128
+4      13/23  22.8            3.4               1.8               111              128
 5      11/24  22.1            3.5               1.8               126              113
 6      10/27  23.2            3.5               1.8               141              98
 =====  =====  ==============  ================  ================  ===============  ===============
@@ -179,12 +181,12 @@ Latency at ss_cold, 15 mV overdrive through 6 kOhm, 5 fF load:
 =====  ===================  ==================
 Slice  Output falling (ns)  Output rising (ns)
 =====  ===================  ==================
-0      3.62                 4.07
-1      3.69                 3.98
-2      3.76                 3.85
-3      3.91                 3.96
+0      3.61                 4.07
+1      3.70                 3.98
+2      3.78                 3.85
+3      3.92                 3.97
 4      4.02                 3.89
-5      4.17                 3.99
+5      4.18                 3.99
 6      4.28                 3.97
 =====  ===================  ==================
 
@@ -199,7 +201,8 @@ Every figure comes from the schematic with the kit's corner models, from the com
 
     python3 scripts/ksweep.py
 
-which runs two ngspice processes at a time in a scratch folder and takes about 10 minutes.
+which runs two ngspice processes at a time in a scratch folder. The last run took 12 minutes
+(20 CPU-minutes) and kept the finger pairs of ``spice/comp_bank.spice``.
 
 Open points
 -----------
