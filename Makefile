@@ -37,3 +37,22 @@ $(COSIM_DIR)/cal_fsm_cosim.so: $(LOGIC_RTL)
 	! grep -q '(1 << ' $(COSIM_DIR)/src/verilator_shim.cpp
 	cd $(COSIM_DIR) && ngspice -b $(VLNGGEN) -- $(addprefix ../../,$(LOGIC_RTL)) --top-module cal_fsm_cosim >vlnggen.log 2>&1
 	mv $(COSIM_DIR)/.so $@
+
+# CROSSINGS
+.PHONY: crossing
+
+# Shortest bench of each block at the crossing corners, outside CI. Every run goes on after a
+# failed one, and the target fails at the end if any did.
+CROSSING_CORNERS := ss_cold ff_hot_1v08 ss_cold_bcs ff_hot_wcs
+CROSSING_DECKS := tests/cases/comparator_trim.sp tests/cases/mux_gate.sp tests/cases/enable_switch.sp \
+	tests/cases/ref_taps.sp tests/cases/attenuator.sp
+
+crossing:
+	@status=0; \
+	for deck in $(CROSSING_DECKS); do \
+		for corner in $(CROSSING_CORNERS); do \
+			echo "== $$deck $$corner"; \
+			scripts/run_block.sh $$corner $$deck || status=1; \
+		done; \
+	done; \
+	exit $$status

@@ -49,4 +49,4 @@ if ! ngspice -b deck.sp > run.log 2>&1 || grep -q -e '^Error' -e 'failed!' run.l
     grep -e '^Error' -e 'failed!' run.log >&2 || tail -20 run.log >&2
     exit 1
 fi
-grep -E '^[a-z_]+ = ' run.log
+grep -E '^[a-z_][a-z0-9_]* = ' run.log
