@@ -29,7 +29,7 @@ with its own two local inverters, so every analog switch is driven by a transist
 At ss_cold both devices sit near threshold at midscale. A channel of 0.5 um has the lower Vt of the
 long channel and keeps the gate at 2.03 kOhm at worst, against 5 kOhm allowed.
 
-.. list-table:: Gate resistance at ss_cold (1.08 V, -40 C), ``tests/cases/mux_gate.sp``, schematic
+.. list-table:: Gate resistance at ss_cold (1.08 V, -40 C), ``scripts/run_block.sh ss_cold tests/cases/mux_gate.sp``, schematic
    :header-rows: 1
 
    * - Level (V)
@@ -54,12 +54,209 @@ Eight rppd segments of about 250 Ohm, 4 um wide, carry 0.24 mA from the 0.33 V a
 references while CAL is high. Only the selected tap is loaded, by node a (31 kOhm to 0.393 VDD), so
 each tap is placed for its own load: ``scripts/ref_taps.py --share 0.295`` gives the segment
 lengths. The enable switch at the bottom is a 240/0.13 um NMOS. Its resistance is 4.9 Ohm at tt,
-10.5 Ohm at ss_cold and 3.8 Ohm at ff_hot (``tests/cases/enable_switch.sp``, schematic). The mean of
+10.5 Ohm at ss_cold and 3.8 Ohm at ff_hot (``scripts/run_block.sh CORNER tests/cases/enable_switch.sp``,
+schematic). The mean of
 the extremes, 7.1 Ohm, is taken out of the bottom segment, which leaves 3.4 Ohm of spread, or
 0.8 mV at tap 0. The references' 5 Ohm source impedance adds up to 1.2 mV at the end taps.
 
-The tap error was not simulated on its own. It is inside the chain's calibrated threshold error,
-which compares each threshold with its nominal value.
+``tests/cases/ref_taps.sp`` simulates the tap error on its own. It holds one copy of the string,
+the mux and the attenuator for each tap, with CAL high, that tap selected and both references
+behind 5 Ohm, and compares each selected tap with 0.39 + 0.06 i V. The largest error is 1.03 mV at
+tt and 0.83 mV at ff_hot (``scripts/run_block.sh CORNER tests/cases/ref_taps.sp``, schematic),
+against 2 mV allowed. Segment mismatch is not included.
+
+Crossing corners
+----------------
+
+Outside CI, the shortest bench of each block also runs at four corners where the passives or the
+supply move against the transistors. ``make crossing`` runs every deck below at each of them
+through ``scripts/run_block.sh``, which prints the figures and keeps the run in
+``build/run_block/DECK/CORNER/``. Every figure in this section comes from one run of
+``make crossing`` on the schematic netlists with the kit's corner sections. The run took
+83 CPU-seconds on one core, about 16 s of it for each comparator run.
+
+.. list-table:: Crossing corners (names as in ``scripts/run_block.sh``)
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - VDD (V)
+     - T (C)
+     - R, C
+   * - ss_cold
+     - ss
+     - 1.08
+     - -40
+     - wcs
+   * - ff_hot_1v08
+     - ff
+     - 1.08
+     - 85
+     - bcs
+   * - ss_cold_bcs
+     - ss
+     - 1.08
+     - -40
+     - bcs
+   * - ff_hot_wcs
+     - ff
+     - 1.32
+     - 85
+     - wcs
+
+.. list-table:: Block decks
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Deck
+     - What it measures
+   * - ``tests/cases/mux_gate.sp``
+     - ``cal_mux_gate`` enabled, 1 mV across it, DC sweep of its level from 0.33 to 0.81 V. Largest
+       resistance and the level where it occurs.
+   * - ``tests/cases/enable_switch.sp``
+     - the string's enable switch at 0.24 mA, and its difference from the 7.1 Ohm taken out of
+       segment 0
+   * - ``tests/cases/ref_taps.sp``
+     - every tap with its own node a load and CAL high, references behind 5 Ohm. Error against
+       0.39 + 0.06 i V, largest magnitude over the seven taps.
+   * - ``tests/cases/attenuator.sp``
+     - a swept from 0.33 to 0.81 V. Gain and offset of vc from the end points, offset over VDD
+       (the share), and the smallest input resistance.
+   * - ``tests/cases/comparator_trim.sp``
+     - slice 0 (nn 20, np 15), which has the smallest upward range, the largest offset at ss_cold
+       and the largest step at ff_hot in the k sweep. DC transfer curves at codes 0, 1, 63, 64,
+       126 and 127, trip point where out equals vc, input-referred with 1 LSB = 15 mV at vc.
+       Delay for a step of 15 mV either side of the code-64 switching level through 6 kOhm,
+       with out driving one dh_trigger loaded by one sg13g2_inv_1.
+
+.. list-table:: Input network at the crossing corners, ``make crossing``, schematic
+   :header-rows: 1
+   :widths: 16 18 12 16 12 8 8
+
+   * - Corner
+     - Gate, largest R (kOhm)
+     - Switch R (Ohm)
+     - Tap error, largest (mV)
+     - R_in (kOhm)
+     - Gain
+     - Share
+   * - ss_cold
+     - 2.04 at 0.625 V
+     - 10.5
+     - 1.12 (tap 6)
+     - 32.5
+     - 0.250
+     - 0.295
+   * - ff_hot_1v08
+     - 0.83 at 0.75 V
+     - 6.4
+     - 1.39 (tap 6)
+     - 27.1
+     - 0.250
+     - 0.295
+   * - ss_cold_bcs
+     - 2.04 at 0.625 V
+     - 10.5
+     - 1.66 (tap 0)
+     - 26.6
+     - 0.250
+     - 0.295
+   * - ff_hot_wcs
+     - 0.53 at 0.81 V
+     - 3.8
+     - 0.64 (tap 6)
+     - 33.2
+     - 0.250
+     - 0.295
+   * - Requirement
+     - under 5
+     -
+     - within 2
+     - at least 20
+     -
+     -
+
+.. list-table:: Comparator slice 0 at the crossing corners, ``make crossing``, schematic
+   :header-rows: 1
+   :widths: 14 10 10 10 10 11 11 12 12
+
+   * - Corner
+     - Code 64 trip (mV)
+     - Offset (LSB)
+     - Range up (LSB)
+     - Range down (LSB)
+     - Step 63 to 64 (LSB)
+     - Step at the ends (LSB)
+     - Comparator delay (ns)
+     - Slice delay (ns)
+   * - ss_cold
+     - 461.0
+     - +2.99
+     - 4.39
+     - 6.10
+     - 0.084
+     - 0.108
+     - 3.72
+     - 6.37
+   * - ff_hot_1v08
+     - 365.4
+     - -3.38
+     - 5.61
+     - 6.71
+     - 0.089
+     - 0.115
+     - 1.79
+     - 2.74
+   * - ss_cold_bcs
+     - 461.0
+     - +2.99
+     - 4.39
+     - 6.10
+     - 0.084
+     - 0.108
+     - 3.72
+     - 6.37
+   * - ff_hot_wcs
+     - 446.5
+     - -2.69
+     - 7.08
+     - 8.40
+     - 0.112
+     - 0.144
+     - 1.27
+     - 1.93
+   * - Requirement
+     -
+     - inside the range
+     - at least 3
+     - at least 3
+     - at most 0.25
+     - at most 0.25
+     - 4 (budget line)
+     -
+
+The offset is that of code 64 against the slice's target, 0.25 x 0.39 V + 0.295 VDD, so a
+negative offset must be trimmed upwards. The comparator delay runs from the step's midpoint to
+the comparator output crossing VDD/2, the slice delay to the trigger output crossing VDD/2. The
+cal_mux gate and the enable switch hold MOS devices only, so ss_cold_bcs repeats ss_cold there.
+The comparator's DC figures do not depend on the passives either, and its delay moves by 3 ps.
+
+Every block still works at the four crossings and meets its requirement:
+
+* cal_mux: 2.04 kOhm at worst (ss, 0.625 V), against 5 kOhm.
+* ref_string: 1.66 mV at worst, on tap 0 at ss_cold_bcs, against 2 mV. The bcs string draws
+  0.26 mA, so the enable switch's 3.4 Ohm above its nominal and the 5 Ohm of VREFL both weigh
+  more there. This corner uses 83 % of the allowance, and segment mismatch comes on top.
+* attenuator: gain 0.250 and share 0.295 at every crossing, input resistance 26.6 kOhm at least
+  (ss_cold_bcs), against 20 kOhm.
+* comparator: the range is 4.39 LSB at least each way and covers the offset in its direction with
+  2.2 LSB to spare (ff_hot_1v08, -3.38 LSB against 5.61 LSB up). The largest step is 0.144 LSB
+  (ff_hot_wcs, 126 to 127), against 0.25 LSB. The comparator takes 3.72 ns at worst (ss), inside
+  its 4 ns line of the 12 ns latency budget.
+
+The trigger takes 2.65 ns after the comparator's slow edge at ss, against its 2 ns line, so the
+slice as a whole (6.37 ns) uses 0.37 ns of the 2.5 ns latency margin. The latency row of the CI
+run (9.89 ns at ss_cold) already includes it.
 
 Top level
 ---------

@@ -57,7 +57,7 @@ Channel lengths
   gain at ff_hot within 1.7 times that at ss_cold, and 7 bits then give both the range at ss_cold
   and the step at ff_hot.
 * Switches, 0.13 um. The N switch is on with its gate at VDD and runs in triode. The P switch is
-  on with its gate at VSS, so at ss_cold, where |Vtp| of a 0.13 um device exceeds the output
+  on with its gate at VSS, so at ss_cold, where abs(Vtp) of a 0.13 um device exceeds the output
   voltage, it is saturated and works as a cascode that hides the P unit drains from out. Switch
   widths double from bit 4 upwards so that the large bits stay saturated at every corner.
 
