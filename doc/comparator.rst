@@ -213,4 +213,5 @@ Open points
   put its pole at a few MHz at ss_cold. It then follows VDD through the gate-capacitance divider,
   and s differs from its DC value (column s at 10 MHz). The ripple shift at 10 MHz stays at or
   below the DC worst case.
-* The k sweep does not cover the skewed corners (sf, fs) or the crossing corners.
+* The k sweep does not cover the skewed corners (sf, fs) or the crossing corners. Slice 0 alone
+  is checked at the crossing corners by ``tests/cases/comparator_trim.sp`` (``doc/blocks.rst``).
