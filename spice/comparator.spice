@@ -47,6 +47,11 @@ xsp5 out bb5 tp5 vdd sg13_lv_pmos w=0.6u l=0.13u $ twice bit 4
 xsp6 out bb6 tp6 vdd sg13_lv_pmos w=1.2u l=0.13u $ twice bit 5
 
 * BIT BUFFERS
+* The logic's trim bits reach the switch gates only through this local pair on the slice's own
+* rails, so no standard-cell supply noise or routed bit line sits on a switch gate next to out. The
+* second stage keeps the code's direction, so the logic, the trim bench and the k sweep share one
+* code. The pairs are 28 of the slice's 83 transistors and took 18 % of the CPU time of the first
+* 7 us of the chain at tt.
 xbn0 bn0 b0 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter, the bits change only during calibration
 xbp0 bn0 b0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS width for a centred switching point
 xdn0 bb0 bn0 vss vss sg13_lv_nmos w=0.15u l=0.13u $ second stage restores the bit polarity for both switches

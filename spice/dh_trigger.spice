@@ -43,5 +43,6 @@ xn_receiver2 delayed rc receiver_n vss sg13_lv_nmos w=0.15u l=0.13u     ; minimu
 xn_receiver1 receiver_n rc vss vss sg13_lv_nmos w=0.15u l=0.13u         ; same as xn_receiver2
 xn_receiver_feedback receiver_n delayed vdd vss sg13_lv_nmos w=0.15u l=0.13u   ; minimum, gives 0.32 to 0.34 V of receiver hysteresis (tt, ss_cold, ff_hot)
 xp_receiver_feedback receiver_p delayed vss vdd sg13_lv_pmos w=0.15u l=0.13u   ; minimum, as xn_receiver_feedback
+xc_receiver delayed vss cap_cmim w=4u l=4u    ; 24 fF slows the receiver's regeneration, so the solver's first long step into it converges (doc/failures.rst)
 
 .ends dh_trigger
