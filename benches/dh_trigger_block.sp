@@ -5,7 +5,7 @@ dh_trigger block testbench
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/dh_trigger.spice
-.option method=gear maxord=2 reltol=1e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12 cshunt=1e-15
+.option method=gear maxord=2 reltol=1e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12 cshunt=1e-15 chgtol=1e-16
 
 * STIMULUS
 * mode 1: 2 ns edges, each followed by two 2 ns glitches reaching VDD/2 +- glitch

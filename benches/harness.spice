@@ -9,15 +9,19 @@
 .model cal_fsm_vl d_cosim simulation="$ROOT/build/cosim/cal_fsm_cosim.so" delay=1n
 
 * CLOCK, RESET, REQUEST
-vclk clk_source 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
-rclk clk_source clk 50
+* The clock feeds only the logic, so it is made digital. An analog pulse cost every period about
+* 24 extra time points at its edges in the chain at tt.
+vclk_control clk_control 0 0
+aclk clk_control d_clk clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[20meg 20meg] duty_cycle=0.5 init_phase=0
++ rise_delay=0.1n fall_delay=0.1n
 vrst rst_source 0 pwl(0 0 {t_reset} 0 {t_reset+0.2n} {vdd})
 rrst rst_source rst_n 50
 vreq cal_req 0 0
 
 * CALIBRATION LOGIC
-aadc [t6 t5 t4 t3 t2 t1 t0 cal_req rst_n clk]
-+ [d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_cal_req d_rst_n d_clk] to_digital
+aadc [t6 t5 t4 t3 t2 t1 t0 cal_req rst_n]
++ [d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_cal_req d_rst_n] to_digital
 afsm [d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_cal_req d_rst_n d_clk]
 + [
 + d_trim_6_6 d_trim_6_5 d_trim_6_4 d_trim_6_3 d_trim_6_2 d_trim_6_1 d_trim_6_0 d_trim_5_6

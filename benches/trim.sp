@@ -2,7 +2,9 @@ plexflash trim: ramps of the signal path at the codes around each carry
 
 * Written by scripts/harness.py; edit the script, not this file.
 * Each 1 us segment sets a code pair (slices 0 to 3 from the low list, 4 to 6 from the high
-* list), holds VIN at 0.05 V for 200 ns and ramps it to 1.07 V by 950 ns.
+* list), holds VIN at -0.3 V for 200 ns and ramps it to VDD + 0.1 V by 950 ns, past the
+* threshold at code 0 or 127 at every corner. VIN goes below ground only in this bench, to reach
+* the code 127 threshold of the lowest slices at ff_hot.
 * Low codes: 0 63 64 62 61 60 59 56 55 48 47 32 31 127
 * High codes: 0 63 64 65 66 67 68 71 72 79 80 95 96 127
 .param vdd=1.2
@@ -13,7 +15,7 @@ vrefl_source vrefl 0 0.33
 vrefh_source vrefh 0 0.81
 vcal cal 0 0
 vsel sel 0 0
-vsignal vin_source 0 pwl(0 0.05 1700n 0.05 2450n 1.07 2470n 0.05 2700n 0.05 3450n 1.07 3470n 0.05 3700n 0.05 4450n 1.07 4470n 0.05 4700n 0.05 5450n 1.07 5470n 0.05 5700n 0.05 6450n 1.07 6470n 0.05 6700n 0.05 7450n 1.07 7470n 0.05 7700n 0.05 8450n 1.07 8470n 0.05 8700n 0.05 9450n 1.07 9470n 0.05 9700n 0.05 10450n 1.07 10470n 0.05 10700n 0.05 11450n 1.07 11470n 0.05 11700n 0.05 12450n 1.07 12470n 0.05 12700n 0.05 13450n 1.07 13470n 0.05 13700n 0.05 14450n 1.07 14470n 0.05 14700n 0.05 15450n 1.07 15470n 0.05)
+vsignal vin_source 0 pwl(0 -0.3 1700n -0.3 2450n {vdd+0.1} 2470n -0.3 2700n -0.3 3450n {vdd+0.1} 3470n -0.3 3700n -0.3 4450n {vdd+0.1} 4470n -0.3 4700n -0.3 5450n {vdd+0.1} 5470n -0.3 5700n -0.3 6450n {vdd+0.1} 6470n -0.3 6700n -0.3 7450n {vdd+0.1} 7470n -0.3 7700n -0.3 8450n {vdd+0.1} 8470n -0.3 8700n -0.3 9450n {vdd+0.1} 9470n -0.3 9700n -0.3 10450n {vdd+0.1} 10470n -0.3 10700n -0.3 11450n {vdd+0.1} 11470n -0.3 11700n -0.3 12450n {vdd+0.1} 12470n -0.3 12700n -0.3 13450n {vdd+0.1} 13470n -0.3 13700n -0.3 14450n {vdd+0.1} 14470n -0.3 14700n -0.3 15450n {vdd+0.1} 15470n -0.3)
 rsignal vin_source vin 100
 cvin vin 0 0.5p
 vlow0 low0 0 pwl(0 0 1500.0n 0 1500.2n 0 2500.0n 0 2500.2n {vdd} 3500.0n {vdd} 3500.2n 0 4500.0n 0 4500.2n 0 5500.0n 0 5500.2n {vdd} 6500.0n {vdd} 6500.2n 0 7500.0n 0 7500.2n {vdd} 8500.0n {vdd} 8500.2n 0 9500.0n 0 9500.2n {vdd} 10500.0n {vdd} 10500.2n 0 11500.0n 0 11500.2n {vdd} 12500.0n {vdd} 12500.2n 0 13500.0n 0 13500.2n {vdd} 14500.0n {vdd} 14500.2n {vdd})
@@ -48,7 +50,7 @@ xload6 t6_b t6 vdd_load 0 sg13g2_inv_1
 
 .control
 save vin t0 t1 t2 t3 t4 t5 t6
-tran 1n 15.5u
+tran 1n 15.5u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata trim.txt vin t0 t1 t2 t3 t4 t5 t6

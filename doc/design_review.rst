@@ -37,7 +37,7 @@ are named as in the sign-off output.
        a 5 ns hold, so the output toggles twice more.
      - blocks
      - Hold of at least 13 ns at ff_hot and at most 60 ns at ss_cold from an rppd and cap_cmim delay
-       (21.5 ns at ff_hot, 41.5 ns at ss_cold on the block bench).
+       (25.0 ns at ff_hot, 50.4 ns at ss_cold on the block bench, schematic).
      - ``spike`` row at every corner; row trigger_hold (``dh_trigger`` bench) at every corner;
        planted fault ``short_hold``
    * - F4

@@ -135,14 +135,63 @@ Chain and benches
   carries below code 64 and slices 4 to 6 those above it, each segment holds VIN low for 200 ns
   before its ramp, and a threshold at code 0 or 127 beyond the ramp counts as the ramp's end, which
   makes the range a lower bound.
-- **Time step too small in the benches.** Runs stopped with a step of 1e-21 s, mostly while a
-  comparator crossed its threshold, under several sets of options: gear at reltol 1e-4 (chain at
-  4.47 us at tt), gear of order 2 with tighter absolute tolerances (sine, trim, parked ripple, the
-  trigger's block bench), trapezoidal at reltol 1e-4 (chain at 17.6 us) and 1e-3 (the ripple
-  bench's calibration), gear at reltol 1e-3 with 0.5 pF at VIN (chain at 1.88 us), and gear at
-  reltol 1e-4 with 0.01 fF on every node (two of five chain samples at tt, one at ff_hot, and the
-  trim ramps at tt and ff_hot). The cause was not found. Fix, as far as it goes: 0.5 pF at the
-  detector's output in every bench and ``method=gear maxord=2 reltol=1e-4 abstol=1e-11 vntol=1e-5
-  rshunt=1e12 cshunt=1e-15`` for every run. With that set the two failing chain samples at tt, the
-  trim ramps and the sine at tt ran through. Runs that still stop are listed in
-  ``signoff/pending``.
+- **Time step too small in the benches.** Earlier option sets (gear at reltol 1e-4 and 1e-3,
+  trapezoidal, tighter absolute tolerances, 0.01 fF on every node, 0.5 pF at VIN) each stopped a
+  different set of runs with a step of 1e-21 s. The cause and the fix are in the next section.
+
+Time step too small
+-------------------
+
+About a quarter of the chain and trim runs stopped with ``Timestep too small``, the step falling
+from its maximum to 1.25e-21 s in twelve cuts by 8. The trim bench, which has no XSPICE device,
+stopped too, and so did the trigger's own block bench.
+
+We reduced the stop in copies of the benches:
+
+- In every recorded stop one trigger was regenerating: the receiver's Schmitt stage on its RC
+  edge (``delayed`` moving at 35 to 110 mV/ns), or the main stack at its trip point. The step had
+  grown to its maximum just before, with the circuit otherwise quiet.
+- A single trigger with a recorded RC edge stopped in the same way. Restarting it from the node
+  voltages of the last accepted point ran straight through, so the state at the stop is solvable.
+- The smallest case is one parked run of the block bench at ff_hot (source 20.0148 kOhm, VIN
+  parked on the falling trip point from above), which stops at 525.2 ns in 0.5 s of CPU time.
+  There ``trip`` rose exponentially for 10 ns while every step stayed at the 1 ns maximum, and
+  the step that also had to carry ``trip_b``, ``out``, ``out_b`` and the hold path through the
+  regeneration failed.
+
+The cause is the truncation-error tolerance. ngspice limits a step by the local error of every
+charge, against reltol x max(q, chgtol) / step, and the default chgtol of 1e-14 C is ten times the
+charge that a minimum node of this circuit moves in a full swing. The step control was therefore
+blind to the regeneration of the trigger's small nodes and took its maximum step into it. Once that
+Newton iteration fails, ngspice cuts the step and retries from the failed iterate, because the
+kit's MOS models are OSDI devices, which (as read in ngspice's OSDI loader) start from the previous
+solution vector rather than from a prediction of the accepted states. Every smaller retry then fails as well. This also explains
+why the option sets above only moved the stop: each changed the step history, not the blindness.
+
+Fix: ``chgtol=1e-16`` in every run, a tenth of the charge of a minimum node swinging 0.1 V. With it
+the same parked run shortens its step from 522 ns on, down to a few picoseconds through the
+edge, and runs through. The 24 fF capacitor on ``delayed`` (``xc_receiver``) slows the receiver's regeneration
+against its minimum feedback devices, which the step control then follows in every trigger.
+
+Runs of the trigger's block bench at tt, ss_cold and ff_hot, eight per corner with the source
+resistance stepped by 3.7 Ohm to vary the step history. The deck kept its own steps (2 ns
+maximum in the slow ramps, 1 ns in the parked runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Stopped
+   * - landed options, no ``xc_receiver``
+     - 2 of 24
+   * - landed options, with ``xc_receiver``
+     - 2 of 24
+   * - ``chgtol=1e-16``, no ``xc_receiver``
+     - 1 of 16 (tt and ff_hot)
+   * - ``chgtol=1e-16``, with ``xc_receiver``
+     - 0 of 24
+
+With the landed options and ``xc_receiver``, a maximum step of 1 ns gave 0 of 24 and 0.5 ns 0 of 24
+in the same sweep, but a whole CI run with reltol 1e-3, ``xtrtol=7`` and a 2 ns maximum step stopped 10
+of about 40 runs before it was ended. The capacitor lengthens the hold by 13 to 19 %
+(Dynamic-hysteresis trigger, Results).

@@ -35,15 +35,19 @@ def harness():
 .model cal_fsm_vl d_cosim simulation="$ROOT/build/cosim/cal_fsm_cosim.so" delay=1n
 
 * CLOCK, RESET, REQUEST
-vclk clk_source 0 pulse(0 {{vdd}} 0 0.2n 0.2n 24.8n 50n)
-rclk clk_source clk 50
+* The clock feeds only the logic, so it is made digital. An analog pulse cost every period about
+* 24 extra time points at its edges in the chain at tt.
+vclk_control clk_control 0 0
+aclk clk_control d_clk clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[20meg 20meg] duty_cycle=0.5 init_phase=0
++ rise_delay=0.1n fall_delay=0.1n
 vrst rst_source 0 pwl(0 0 {{t_reset}} 0 {{t_reset+0.2n}} {{vdd}})
 rrst rst_source rst_n 50
 vreq cal_req 0 0
 
 * CALIBRATION LOGIC
-aadc [{" ".join(bits)} cal_req rst_n clk]
-+ [{" ".join("d_" + name for name in bits)} d_cal_req d_rst_n d_clk] to_digital
+aadc [{" ".join(bits)} cal_req rst_n]
++ [{" ".join("d_" + name for name in bits)} d_cal_req d_rst_n] to_digital
 afsm [{" ".join("d_" + name for name in bits)} d_cal_req d_rst_n d_clk]
 + [
 {wrap(logic_out[:-1] + [logic_out[-1] + "]"])} cal_fsm_vl
@@ -100,16 +104,18 @@ def trim_deck():
     lines = ["plexflash trim: ramps of the signal path at the codes around each carry", "",
              "* Written by scripts/harness.py; edit the script, not this file.",
              "* Each 1 us segment sets a code pair (slices 0 to 3 from the low list, 4 to 6 from the high",
-             "* list), holds VIN at 0.05 V for 200 ns and ramps it to 1.07 V by 950 ns.",
+             "* list), holds VIN at -0.3 V for 200 ns and ramps it to VDD + 0.1 V by 950 ns, past the",
+             "* threshold at code 0 or 127 at every corner. VIN goes below ground only in this bench, to reach",
+             "* the code 127 threshold of the lowest slices at ff_hot.",
              f"* Low codes: {' '.join(map(str, TRIM_LOW))}",
              f"* High codes: {' '.join(map(str, TRIM_HIGH))}",
              ".param vdd=1.2", ".include ../spice/plexflash.spice", "",
              "vsupply vdd 0 pwl(0 0 1u {vdd})", "vrefl_source vrefl 0 0.33", "vrefh_source vrefh 0 0.81",
              "vcal cal 0 0", "vsel sel 0 0"]
-    ramp = ["0 0.05"]
+    ramp = ["0 -0.3"]
     for k in range(len(TRIM_LOW)):
         start = TRIM_START + k * TRIM_SEGMENT
-        ramp.append(f"{(start + 200e-9) * 1e9:.0f}n 0.05 {(start + 950e-9) * 1e9:.0f}n 1.07 {(start + 970e-9) * 1e9:.0f}n 0.05")
+        ramp.append(f"{(start + 200e-9) * 1e9:.0f}n -0.3 {(start + 950e-9) * 1e9:.0f}n {{vdd+0.1}} {(start + 970e-9) * 1e9:.0f}n -0.3")
     lines.append(f"vsignal vin_source 0 pwl({' '.join(ramp)})")
     lines += ["rsignal vin_source vin 100", "cvin vin 0 0.5p"]
     for group, codes in (("low", TRIM_LOW), ("high", TRIM_HIGH)):
@@ -126,7 +132,7 @@ def trim_deck():
     end = TRIM_START + len(TRIM_LOW) * TRIM_SEGMENT
     lines += ["", "xdut " + " ".join(ports[:14]), wrap(ports[14:]), "", "vload vdd_load 0 {vdd}",
               *(f"xload{i} t{i}_b t{i} vdd_load 0 sg13g2_inv_1" for i in range(7)), "",
-              ".control", "save vin t0 t1 t2 t3 t4 t5 t6", f"tran 1n {end * 1e6:g}u",
+              ".control", "save vin t0 t1 t2 t3 t4 t5 t6", f"tran 1n {end * 1e6:g}u 0 2n",
               "set wr_singlescale", "set wr_vecnames", "wrdata trim.txt vin t0 t1 t2 t3 t4 t5 t6", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -55,15 +55,32 @@ def test_trigger_figure_counts_extra_and_other_slices():
 
 @pytest.mark.parametrize("moved", [(0, 0.3), (6, 0.35)])
 def test_ripple_figure_is_next_offset_past_largest_move(moved):
-    offsets = [lsb for _ in range(7) for lsb in parked.RIPPLE_OFFSETS_LSB for _side in (0, 1)]
-    windows = [(k // 10, k * 100e-9, (k + 1) * 100e-9) for k in range(70)]
-    table = quiet_table(7e-6, points=7001)
+    offsets, windows, table = ripple_windows()
     assert parked.ripple_figure(table, VDD, windows, offsets) == {"shift_lsb": parked.RIPPLE_OFFSETS_LSB[0]}
     slice_index, lsb = moved
-    position = next(k for k, (index, _, _) in enumerate(windows) if index == slice_index and offsets[k] == lsb)
-    toggle(table, measure.BITS[slice_index], [windows[position][1] + 20e-9, windows[position][1] + 60e-9])
+    move(table, windows, offsets, slice_index, lsb)
     expected = parked.RIPPLE_OFFSETS_LSB[parked.RIPPLE_OFFSETS_LSB.index(lsb) + 1]
     assert parked.ripple_figure(table, VDD, windows, offsets) == {"shift_lsb": expected}
+
+
+@pytest.mark.parametrize("first, second", [((0, 0.35), (6, 0.3)), ((0, 0.3), (6, 0.35))])
+def test_ripple_figure_takes_the_larger_move_in_either_order(first, second):
+    offsets, windows, table = ripple_windows()
+    move(table, windows, offsets, *first)
+    move(table, windows, offsets, *second)
+    assert parked.ripple_figure(table, VDD, windows, offsets) == {"shift_lsb": 0.4}
+
+
+def ripple_windows():
+    per_slice = 2 * len(parked.RIPPLE_OFFSETS_LSB)
+    offsets = [lsb for _ in range(7) for lsb in parked.RIPPLE_OFFSETS_LSB for _side in (0, 1)]
+    windows = [(k // per_slice, k * 100e-9, (k + 1) * 100e-9) for k in range(7 * per_slice)]
+    return offsets, windows, quiet_table(7 * per_slice * 100e-9, points=7 * per_slice * 100 + 1)
+
+
+def move(table, windows, offsets, slice_index, lsb):
+    position = next(k for k, (index, _, _) in enumerate(windows) if index == slice_index and offsets[k] == lsb)
+    toggle(table, measure.BITS[slice_index], [windows[position][1] + 20e-9, windows[position][1] + 60e-9])
 
 
 def test_ripple_figure_moving_at_largest_offset_is_unbounded():
