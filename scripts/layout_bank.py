@@ -30,7 +30,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "PolyRes": (128, 0),
     "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
     "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
 }
@@ -251,6 +251,8 @@ def resistor(kit, device):
     params = {"w": size(p["w"]), "l": size(p["l"]), "b": int(round(p.get("b", 0)))}
     trans = pya.Trans(1, False, 0, 0)
     cell = kit.place(element, "rppd", params, trans)
+    for box in kit.boxes(cell, "PolyRes", trans):
+        element.core += box
     heads = sorted(kit.boxes(cell, "Metal1", trans), key=lambda b: b.center().y)
     heads = [heads[0], heads[-1]]
     element.pins += [(heads[0].center().x, heads[0].bottom, device["nets"][0], "down"),
@@ -413,7 +415,7 @@ def split_logic(kit, devices, width):
     for device in devices:
         ng, w, l = fingers(device)
         element = mos(kit, device["model"], w, l, ng, device["nets"])
-        if current and used + element.core.width() + GAP > width:
+        if current and used + element.core.width() + GAP > width * 0.85:
             rows.append(current)
             current, used = [], 0
         current.append(element)
@@ -463,7 +465,7 @@ def slice_rows(kit, plan, devices, vc):
             for r in range(plan.trim_rows)]
         rows[polarity + "_main"] = [Row(main_row(kit, [d for d in main if kind(d) == polarity], model,
                                                  plan.positions[polarity], supply), polarity, polarity == "p",
-                                        tap_pitch=10 ** 9)]
+                                        tap_pitch=TAP_PITCH)]
     width = max(r.elements[0].core.width() for r in rows["n_trim"] + rows["p_trim"])
     for polarity in ("n", "p"):
         rows[polarity + "_logic"] = [Row(r, polarity, polarity == "p")
@@ -480,7 +482,7 @@ def dummy_rows(kit, plan, dummies):
             if kind(device) == polarity:
                 ng, w, l = fingers(device)
                 elements += [mos(kit, model, w, l, 1, [supply] * 4) for _ in range(ng)]
-        rows[polarity + "_main"] = [Row(elements, polarity, polarity == "p", tap_pitch=10 ** 9)]
+        rows[polarity + "_main"] = [Row(elements, polarity, polarity == "p")]
     return rows
 
 
@@ -649,10 +651,19 @@ def main():
                         canvas.box("Metal1", pya.Box(x0 + px - STUB // 2, pin_y - 100, x0 + px + STUB // 2, ty + VIA_END))
                     else:
                         canvas.box("Metal1", pya.Box(x0 + px - STUB // 2, ty - VIA_END, x0 + px + STUB // 2, pin_y + 100))
-                    canvas.via("Via1", x0 + px, ty)
                     spans.setdefault((net, ty), []).append(x0 + px)
             for (net, ty), xs in spans.items():
-                tracks_of.setdefault(net, []).append([ty, sorted(xs)])
+                xs = sorted(xs)
+                group = [xs[0]]
+                for x in xs[1:] + [None]:
+                    if x is not None and x - group[-1] < 450:
+                        group.append(x)
+                        continue
+                    canvas.via("Via1", group[0], ty)
+                    if len(group) > 1:
+                        canvas.box("Metal1", pya.Box(group[0] - STUB // 2, ty - STUB // 2, group[-1] + STUB // 2, ty + STUB // 2))
+                    group = [x]
+                tracks_of.setdefault(net, []).append([ty, xs])
         column["tracks"] = tracks_of
 
         # spines: every net on more than one track, and the supplies
@@ -662,9 +673,9 @@ def main():
                 continue
             ys = [p[0] for p in pieces]
             if net == "vss":
-                ys.append(vss_bus)
+                ys += [vss_bus - 500, vss_bus + 500]
             if net == "vdd":
-                ys.append(vdd_bus)
+                ys += [vdd_bus - 500, vdd_bus + 500]
             if len(ys) < 2:
                 continue
             xs = [x for p in pieces for x in p[1]]
