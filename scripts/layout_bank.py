@@ -18,6 +18,7 @@ SPINE = 200          # Metal3 spine
 SPINE_PITCH = 500
 SPINE_GAP = 700      # end to end, two spines in one slot
 GAP = 500            # core to core, two elements in a row
+FINGER_GAP = 300     # two unit fingers of a main row
 TAP_GAP = 800        # an ntap's buried layer keeps 0.5 um from P+ diffusion
 TAP_PITCH = 12000
 UNIT_PITCH = 700     # trim units
@@ -364,8 +365,9 @@ def trim_row(kit, model, w, l, drains, gate, rail_net, pitch):
 class Row:
     """Elements left to right with ties between them; a P row is mirrored so that its gates face down."""
 
-    def __init__(self, elements, kind, mirrored, taps=True, tap_pitch=TAP_PITCH):
+    def __init__(self, elements, kind, mirrored, taps=True, tap_pitch=TAP_PITCH, gap=GAP):
         self.elements = elements
+        self.gap = gap
         self.kind = kind
         self.mirrored = mirrored
         self.taps = taps
@@ -373,7 +375,7 @@ class Row:
         self.placed = []
         self.trans = pya.Trans()
 
-    def build(self, kit, width=None):
+    def build(self, kit):
         tie, net = ("ptap1", "vss") if self.kind == "n" else ("ntap1", "vdd")
         gap = GAP if self.kind == "n" else TAP_GAP
         items = []
@@ -384,17 +386,14 @@ class Row:
                 since = 0
             if element is not None:
                 items.append(element)
-                since = (since or 0) + element.core.width() + GAP
+                since = (since or 0) + element.core.width() + self.gap
         x = 0
         previous = None
         for element in items:
-            spacing = 0 if previous is None else (gap if element.tap or previous.tap else GAP)
+            spacing = 0 if previous is None else (gap if element.tap or previous.tap else self.gap)
             element.move(pya.Trans(x + spacing - element.core.left, -element.core.bottom))
             x = element.core.right
             previous = element
-        if width is not None and width > x and items and items[-1].tap:
-            items[-1].move(pya.Trans(width - x, 0))
-            x = width
         self.placed = items
         self.width = x
         self.height = max(e.core.top for e in items) if items else 0
@@ -465,7 +464,7 @@ def slice_rows(kit, plan, devices, vc):
             for r in range(plan.trim_rows)]
         rows[polarity + "_main"] = [Row(main_row(kit, [d for d in main if kind(d) == polarity], model,
                                                  plan.positions[polarity], supply), polarity, polarity == "p",
-                                        tap_pitch=TAP_PITCH)]
+                                        tap_pitch=10 ** 9, gap=FINGER_GAP)]
     width = max(r.elements[0].core.width() for r in rows["n_trim"] + rows["p_trim"])
     for polarity in ("n", "p"):
         rows[polarity + "_logic"] = [Row(r, polarity, polarity == "p")
@@ -482,7 +481,7 @@ def dummy_rows(kit, plan, dummies):
             if kind(device) == polarity:
                 ng, w, l = fingers(device)
                 elements += [mos(kit, model, w, l, 1, [supply] * 4) for _ in range(ng)]
-        rows[polarity + "_main"] = [Row(elements, polarity, polarity == "p")]
+        rows[polarity + "_main"] = [Row(elements, polarity, polarity == "p", tap_pitch=10 ** 9, gap=FINGER_GAP)]
     return rows
 
 
@@ -591,9 +590,6 @@ def main():
         widths[group] = max(widths.get(group, 0), column["width"])
     for column in columns:
         column["width"] = widths["slice" if column["devices"] else "dummy"]
-        for row in column["sequence"]:
-            if row is not None and row.taps:
-                row.build(kit, column["width"])
     rows = len(columns[0]["sequence"])
     vc_channel = sum(counts[k] for k in ORDER[:ORDER.index("p_main")])
 
@@ -661,7 +657,7 @@ def main():
                         continue
                     canvas.via("Via1", group[0], ty)
                     if len(group) > 1:
-                        canvas.box("Metal1", pya.Box(group[0] - STUB // 2, ty - STUB // 2, group[-1] + STUB // 2, ty + STUB // 2))
+                        canvas.box("Metal1", pya.Box(group[0] - STUB // 2, ty - VIA_END, group[-1] + STUB // 2, ty + VIA_END))
                     group = [x]
                 tracks_of.setdefault(net, []).append([ty, xs])
         column["tracks"] = tracks_of
