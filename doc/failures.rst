@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each failure met on the way, with its cause and fix. Every run named here was on the schematic.
+Each failure met on the way, with its cause and fix. Every simulation named here was on the
+schematic. The bank layout section names the DRC and LVS runs on the drawn bank.
 
 Dynamic-hysteresis trigger
 --------------------------
@@ -146,3 +147,14 @@ Chain and benches
   rshunt=1e12 cshunt=1e-15`` for every run. With that set the two failing chain samples at tt, the
   trim ramps and the sine at tt ran through. Runs that still stop are listed in
   ``signoff/pending``.
+
+Bank layout
+-----------
+Failures of the drawn comparator bank, each found by ``signoff run signoff/comp_bank.toml`` on the
+GDS that ``scripts/layout_bank.py`` writes.
+
+- **TopMetal1 spacing between the two trigger capacitors (TM1.b).** With the 24 fF receiver
+  capacitor added to the trigger, each slice carries two MIM capacitors in one column over its
+  N trim array. They were stacked 6 um plate to plate, and the top-plate tab of the upper one
+  reaches 4.4 um below its plate, which left 1.56 um of TopMetal1 space against 1.64 um. DRC
+  reported seven violations, one per slice. Fix: 6.5 um plate to plate (``CAP_GAP``).

@@ -26,6 +26,7 @@ RAIL_GAP = 300       # P+ rail to the units' N+ sources
 WELL_RAIL_GAP = 800
 BUS = 2000           # vdd and vss on Metal4
 SLICE_GAP = 1000
+CAP_GAP = 6500       # plate to plate in y; the next top-plate tab reaches 4.4 um below its plate (TM1.b)
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -699,7 +700,7 @@ def main():
                     pieces = column["tracks"][net]
                     column["spines"].append([net, min([ly] + [p[0] for p in pieces]),
                                              max([ly] + [p[0] for p in pieces]), float(x)])
-            y0 += l + 6000
+            y0 += l + CAP_GAP
 
     for column in columns:
         x0 = column["x"]
