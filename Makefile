@@ -56,3 +56,14 @@ crossing:
 		done; \
 	done; \
 	exit $$status
+
+# LAYOUT
+.PHONY: layout
+
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+# -zz rather than -b: batch mode skips the autorun macros, which load the kit's PCell libraries.
+# The script runs on every call, since it takes seconds and a patched copy may carry old times.
+layout:
+	test -d $(KIT_KLAYOUT)/tech
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/layout_bank.py
