@@ -175,16 +175,16 @@ def sine(table, vdd, window):
     return {"codes": len(codes), "bubbles": sum(not is_thermometer(bits) for _, bits in sequence)}
 
 
-def latency(table, vdd, steps):
-    """steps: (slice, edge, start, stop). The delay runs from VIN crossing the slice's threshold to T crossing VDD/2."""
+def latency(table, vdd, steps, source="vin", thresholds=THRESHOLDS):
+    """steps: (slice, edge, start, stop). The delay runs from the source crossing the slice's threshold to T crossing VDD/2."""
     for _, _, start, stop in steps:
         require_window(table, start, stop)
     worst = 0.0
     for index, edge, start, stop in steps:
-        given = [moment for moment, sign in crossings(table["time"], table["vin"], THRESHOLDS[index], start, stop) if sign == edge]
+        given = [moment for moment, sign in crossings(table["time"], table[source], thresholds[index], start, stop) if sign == edge]
         seen = [moment for moment, sign in crossings(table["time"], table[BITS[index]], vdd / 2, start, stop) if sign == edge]
         if not given:
-            raise MeasureError(f"VIN never crossed threshold {index} between {start:g} and {stop:g} s")
+            raise MeasureError(f"{source} never crossed threshold {index} between {start:g} and {stop:g} s")
         # An output that never followed is at least as late as its window is long.
         delay = seen[0] - given[0] if seen and seen[0] >= given[0] else stop - given[0]
         worst = max(worst, delay)
@@ -264,7 +264,7 @@ def _step(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["chain", "sine", "latency", "spike", "trim"])
+    parser.add_argument("bench", choices=["chain", "sine", "latency", "bank_step", "spike", "trim"])
     parser.add_argument("waves", help="wrdata file")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--raw", type=_window)
@@ -292,6 +292,11 @@ def main(argv=None):
             if not args.step:
                 parser.error("latency needs --step")
             figures = latency(read_table(args.waves, ["vin", *BITS]), args.vdd, args.step)
+        elif args.bench == "bank_step":
+            # Each step is centred on its slice's own trip point, so the overdrive crosses zero.
+            if not args.step:
+                parser.error("bank_step needs --step")
+            figures = latency(read_table(args.waves, ["overdrive", *BITS]), args.vdd, args.step, "overdrive", [0.0] * 7)
         else:
             if not args.window:
                 parser.error("spike needs --window")

@@ -131,6 +131,47 @@ def test_latency_output_that_never_switches_counts_its_window():
     assert measure.latency(table, VDD, [(0, 1, 0, 90e-9)])["latency_ns"] == pytest.approx(80.0, abs=0.15)
 
 
+def step_table(rise_ns=6.0, fall_ns=9.0, swapped=False):
+    """Overdrive steps up at 20 ns and down at 60 ns; T3 follows after rise_ns and fall_ns."""
+    time = [k * 0.1e-9 for k in range(1000)]
+    overdrive = [0.015 if 20e-9 <= moment < 60e-9 else -0.015 for moment in time]
+    follows = [20e-9 + rise_ns * 1e-9 <= moment < 60e-9 + fall_ns * 1e-9 for moment in time]
+    if swapped:
+        follows = [not high for high in follows]
+    table = {"time": time, "overdrive": overdrive, **{name: [0.0] * len(time) for name in measure.BITS}}
+    table["t3"] = [VDD if high else 0.0 for high in follows]
+    return table
+
+
+BANK_STEPS = ["--step", "3:up:10e-9:50e-9", "--step", "3:down:50e-9:90e-9"]
+
+
+def test_bank_step_reads_slowest_edge(tmp_path, capsys):
+    path = write(tmp_path / "w.txt", step_table())
+    assert measure.main(["bank_step", str(path), "--vdd", "1.2", *BANK_STEPS]) == 0
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(9.0, abs=0.15)
+    path = write(tmp_path / "w.txt", step_table(rise_ns=12.0, fall_ns=3.0))
+    assert measure.main(["bank_step", str(path), "--vdd", "1.2", *BANK_STEPS]) == 0
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(12.0, abs=0.15)
+
+
+def test_bank_step_swapped_output_counts_its_window(tmp_path, capsys):
+    path = write(tmp_path / "w.txt", step_table(swapped=True))
+    assert measure.main(["bank_step", str(path), "--vdd", "1.2", *BANK_STEPS]) == 0
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(30.0, abs=0.15)
+
+
+def test_bank_step_fails_without_overdrive_or_on_garbage(tmp_path, capsys):
+    table = step_table()
+    table["vin"] = table.pop("overdrive")
+    path = write(tmp_path / "w.txt", table)
+    assert measure.main(["bank_step", str(path), "--vdd", "1.2", *BANK_STEPS]) == 1
+    assert "no column overdrive" in capsys.readouterr().err
+    path.write_text("time overdrive t0 t1 t2 t3 t4 t5 t6\n0 -0.015 0 0 0 0 0 0 0\n1e-9 0.015 0 0 0 x 0 0 0\n")
+    assert measure.main(["bank_step", str(path), "--vdd", "1.2", *BANK_STEPS]) == 1
+    assert measure.main(["bank_step", str(tmp_path / "none.txt"), "--vdd", "1.2", *BANK_STEPS]) == 1
+
+
 def test_transitions_counts_extra_and_missing():
     table = ramp_table([0.0] * 7)
     assert measure.transitions(table, VDD, [(0, table["time"][-1])]) == {"extra_transitions": 0}
