@@ -46,8 +46,9 @@ cload5 t5 0 5f
 cload6 t6 0 5f
 
 * Twice the default truncation-error ratio takes 10 % off the run time on the extracted bank and
-* moved the latency at tt by under 0.01 ns.
-.option trtol=14
+* moved the latency at tt by under 0.01 ns. Without the shunts the run at ff_hot stopped with a
+* time step too small at 376 ns.
+.option trtol=14 rshunt=1e12 cshunt=1e-15
 
 .control
 save v(drive) v(centre) t0 t1 t2 t3 t4 t5 t6
