@@ -58,7 +58,7 @@ crossing:
 	exit $$status
 
 # LAYOUT
-.PHONY: layout
+.PHONY: layout layout-picture
 
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -67,3 +67,6 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	test -d $(KIT_KLAYOUT)/tech
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/layout_bank.py
+
+layout-picture: layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/layout_png.py

@@ -158,3 +158,15 @@ GDS that ``scripts/layout_bank.py`` writes.
   N trim array. They were stacked 6 um plate to plate, and the top-plate tab of the upper one
   reaches 4.4 um below its plate, which left 1.56 um of TopMetal1 space against 1.64 um. DRC
   reported seven violations, one per slice. Fix: 6.5 um plate to plate (``CAP_GAP``).
+- **Latency of the drawn bank over the limit.** ``signoff sim signoff/comp_bank.toml bank_step``
+  gave 17.5 ns at tt on the extracted bank against 5.7 ns on the schematic with the same deck
+  (limit 12 ns). The extracted netlist puts about 70 fF of wiring on each comparator output, of
+  which 25 fF is to vss, and 35 fF on each trigger output, 10 fF of it coupled to the trigger's
+  inverted output. Each output runs on several channel tracks up to 29 um long and a Metal3 spine
+  of about 58 um, between tracks at 0.5 um pitch. With the wiring capacitance on the comparator
+  outputs removed from the extracted netlist, the slices 0 and 1 answered in 7.6 to 13.5 ns, and
+  with that on the trigger outputs removed in 5.2 to 15.5 ns, against 10.4 to 18.6 ns with both
+  (tt). The rest was not traced. Note that the extracted devices carry drain and source areas,
+  which the schematic leaves out.
+  Not fixed yet: the comparator output must be routed within the main rows, with the trim
+  switches and the trigger input beside the inverter's drains.
