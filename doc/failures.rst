@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each failure met on the way, with its cause and fix. Every run named here was on the schematic.
+Each failure met on the way, with its cause and fix. Every simulation named here was on the
+schematic. The bank layout section names the DRC and LVS runs on the drawn bank.
 
 Dynamic-hysteresis trigger
 --------------------------
@@ -195,3 +196,26 @@ With the landed options and ``xc_receiver``, a maximum step of 1 ns gave 0 of 24
 in the same sweep, but a whole CI run with reltol 1e-3, ``xtrtol=7`` and a 2 ns maximum step stopped 10
 of about 40 runs before it was ended. The capacitor lengthens the hold by 13 to 19 %
 (Dynamic-hysteresis trigger, Results).
+
+Bank layout
+-----------
+Failures of the drawn comparator bank, each found by ``signoff run signoff/comp_bank.toml`` on the
+GDS that ``scripts/layout_bank.py`` writes.
+
+- **TopMetal1 spacing between the two trigger capacitors (TM1.b).** With the 24 fF receiver
+  capacitor added to the trigger, each slice carries two MIM capacitors in one column over its
+  N trim array. They were stacked 6 um plate to plate, and the top-plate tab of the upper one
+  reaches 4.4 um below its plate, which left 1.56 um of TopMetal1 space against 1.64 um. DRC
+  reported seven violations, one per slice. Fix: 6.5 um plate to plate (``CAP_GAP``).
+- **Latency of the drawn bank over the limit.** ``signoff sim signoff/comp_bank.toml bank_step``
+  gave 17.5 ns at tt on the extracted bank against 5.7 ns on the schematic with the same deck
+  (limit 12 ns). The extracted netlist puts about 70 fF of wiring on each comparator output, of
+  which 25 fF is to vss, and 35 fF on each trigger output, 10 fF of it coupled to the trigger's
+  inverted output. Each output runs on several channel tracks up to 29 um long and a Metal3 spine
+  of about 58 um, between tracks at 0.5 um pitch. With the wiring capacitance on the comparator
+  outputs removed from the extracted netlist, the slices 0 and 1 answered in 7.6 to 13.5 ns, and
+  with that on the trigger outputs removed in 5.2 to 15.5 ns, against 10.4 to 18.6 ns with both
+  (tt). The rest was not traced. Note that the extracted devices carry drain and source areas,
+  which the schematic leaves out.
+  Not fixed yet: the comparator output must be routed within the main rows, with the trim
+  switches and the trigger input beside the inverter's drains.
