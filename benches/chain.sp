@@ -19,7 +19,7 @@ cvin vin 0 0.5p
 
 .control
 save vin t0 t1 t2 t3 t4 t5 t6 cal_done
-tran 1n 23.5u 0 2n
+tran 1n 23.5u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata chain.txt vin t0 t1 t2 t3 t4 t5 t6 cal_done

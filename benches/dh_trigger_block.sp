@@ -61,7 +61,7 @@ destroy all
 alterparam mode = 2
 reset
 save v(src) v(out) v(vdd)
-tran 2n 5300n
+tran 2n 5300n 0 1n
 meas tran trip_up find v(src) when v(out)=$vh_s fall=1 td=300n
 meas tran trip_down find v(src) when v(out)=$vh_s rise=1 td=300n
 set up_coarse = $&trip_up
@@ -81,7 +81,7 @@ alterparam vpark = $&stop
 alterparam tslow = 4u
 reset
 save v(src) v(out) v(vdd)
-tran 2n 4700n
+tran 2n 4700n 0 1n
 meas tran trip_up find v(src) when v(out)=$vh_s fall=1 td=300n
 set trip_up_s = $&trip_up
 destroy all
@@ -94,7 +94,7 @@ alterparam vnear = $&near
 alterparam vpark = $&stop
 reset
 save v(src) v(out) v(vdd)
-tran 2n 4700n
+tran 2n 4700n 0 1n
 meas tran trip_down find v(src) when v(out)=$vh_s rise=1 td=300n
 let hysteresis_mv = ($trip_up_s - trip_down) * 1e3
 let threshold_v = ($trip_up_s + trip_down) / 2

@@ -20,7 +20,7 @@ cvin vin 0 0.5p
 
 .control
 save vin t0 t1 t2 t3 t4 t5 t6 cal_done
-tran 0.5n 15.4u 0 2n
+tran 0.5n 15.4u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata latency.txt vin t0 t1 t2 t3 t4 t5 t6 cal_done

@@ -16,5 +16,5 @@ cvin vin 0 0.5p
 .meas tran done_level find v(cal_done) at=12.5u
 .meas tran power_mw param='-supply_current*vdd*1000'
 .save i(vsupply) v(cal_done)
-.tran 1n 14.5u 0 2n
+.tran 1n 14.5u 0 1n
 .end

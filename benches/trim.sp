@@ -50,7 +50,7 @@ xload6 t6_b t6 vdd_load 0 sg13g2_inv_1
 
 .control
 save vin t0 t1 t2 t3 t4 t5 t6
-tran 1n 15.5u 0 2n
+tran 1n 15.5u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata trim.txt vin t0 t1 t2 t3 t4 t5 t6

@@ -9,7 +9,7 @@ the Verilator model of ``rtl/cal_fsm.sv`` through d_cosim, with bridges of 0.1 t
 follow the corner's VDD.
 
 Every whole-chain bench runs with ``method=gear maxord=2 reltol=1e-3 abstol=1e-11 vntol=1e-5 rshunt=1e12
-cshunt=1e-15 xtrtol=7 chgtol=1e-16`` and a maximum step of 2 ns. The 1 fF on every node stands for
+cshunt=1e-15 xtrtol=7 chgtol=1e-16`` and a maximum step of 1 ns. The 1 fF on every node stands for
 wiring, and the 1 TOhm shunt carries 1 pA at most. ``chgtol`` is the setting that keeps the step
 control on the triggers' small nodes (Design failures, Time step too small). ``xtrtol=7`` keeps
 ngspice's usual truncation tolerance, which it otherwise lowers to 1 wherever an XSPICE device is

@@ -132,7 +132,7 @@ def trim_deck():
     end = TRIM_START + len(TRIM_LOW) * TRIM_SEGMENT
     lines += ["", "xdut " + " ".join(ports[:14]), wrap(ports[14:]), "", "vload vdd_load 0 {vdd}",
               *(f"xload{i} t{i}_b t{i} vdd_load 0 sg13g2_inv_1" for i in range(7)), "",
-              ".control", "save vin t0 t1 t2 t3 t4 t5 t6", f"tran 1n {end * 1e6:g}u 0 2n",
+              ".control", "save vin t0 t1 t2 t3 t4 t5 t6", f"tran 1n {end * 1e6:g}u 0 1n",
               "set wr_singlescale", "set wr_vecnames", "wrdata trim.txt vin t0 t1 t2 t3 t4 t5 t6", ".endc", ".end", ""]
     return "\n".join(lines)
 
