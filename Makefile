@@ -11,6 +11,7 @@ chain: cosim
 test: cosim layout
 	python3 -m pytest -q tests
 	signoff run $(CONFIG) -j $$(nproc)
+	signoff run signoff/comp_bank.toml -j $$(nproc)
 
 clean:
 	rm -rf build

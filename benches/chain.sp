@@ -23,5 +23,6 @@ tran 1n 23.5u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata chain.txt vin t0 t1 t2 t3 t4 t5 t6 cal_done
+rusage time tranpoints traniter
 .endc
 .end

@@ -141,5 +141,6 @@ end
 let extra_transitions_park = $extra_park
 let park_rail_error_mv = $rail_error
 print extra_transitions_park park_rail_error_mv
+rusage time tranpoints traniter
 .endc
 .end

@@ -24,5 +24,6 @@ tran 0.5n 15.4u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata latency.txt vin t0 t1 t2 t3 t4 t5 t6 cal_done
+rusage time tranpoints traniter
 .endc
 .end

@@ -54,5 +54,6 @@ tran 1n 15.5u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata trim.txt vin t0 t1 t2 t3 t4 t5 t6
+rusage time tranpoints traniter
 .endc
 .end

@@ -37,5 +37,6 @@ let rin = deriv(v(vin)) / deriv(-i(vsignal))
 meas dc rin_min min rin
 let rin_kohm = rin_min / 1000
 print rin_kohm
+rusage time tranpoints traniter
 .endc
 .end

@@ -97,12 +97,19 @@ The latency bench centres each step on the specification's threshold (0.39 + 0.0
 calibrated one, which lies within the calibration error of it. On the CI run's waveform at ss_cold,
 T0 followed VIN's crossing by 8.4 ns and T6 by 9.3 ns.
 
-The ripple bench reports the next offset tried past the largest one at which the output still
-moved, so its figure bounds the shift from above in steps of 0.05 to 0.1 LSB. When no offset moved
-the output, the figure is the smallest offset tried, 0.2 LSB.
+The ripple bench parks VIN 0.3, 0.35 and 0.4 LSB below each rising and above each falling threshold
+and reports the next offset tried past the largest one at which the output still moved, so its
+figure bounds the shift from above in steps of 0.05 LSB. When no offset moved the output, the figure
+is the smallest offset tried, 0.3 LSB. Offsets of 0.2 and 0.5 LSB were run before as well. In that CI run
+the output moved at 0.2 LSB and never at 0.3 LSB or more at tt and ss_cold (the ff_hot run had
+stopped), so both were dropped, which cuts the parked run from 21 to 12.6 us.
 
 The trim bench reads the carry into each bit nearest code 64, directly: slices 0 to 3 the carries
 below it, slices 4 to 6 those above, so that every threshold stays on the ramp at every corner. The
 other carries of a binary trim repeat these bits at other codes, where the trim gain differs by the
-change of the inverter's gm along the range. Codes 0 and 127 give the range, and where their
-threshold leaves the ramp, the ramp's end is taken, so the range is then a lower bound.
+change of the inverter's gm along the range. Codes 0 and 127 give the range. Each ramp runs from
+-0.3 V to VDD + 0.1 V, which reaches the code 0 threshold of every slice at every corner and the
+code 127 threshold of every slice except slices 0 and 1 at ff_hot. There the trim moves the
+threshold further down than -0.3 V, and the measurement takes the ramp's end, a lower bound of more
+than 8 LSB. The range figure, the smaller direction of the worst slice, then comes from the code 0
+side, which the ramp reaches.

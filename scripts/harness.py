@@ -133,7 +133,7 @@ def trim_deck():
     lines += ["", "xdut " + " ".join(ports[:14]), wrap(ports[14:]), "", "vload vdd_load 0 {vdd}",
               *(f"xload{i} t{i}_b t{i} vdd_load 0 sg13g2_inv_1" for i in range(7)), "",
               ".control", "save vin t0 t1 t2 t3 t4 t5 t6", f"tran 1n {end * 1e6:g}u 0 1n",
-              "set wr_singlescale", "set wr_vecnames", "wrdata trim.txt vin t0 t1 t2 t3 t4 t5 t6", ".endc", ".end", ""]
+              "set wr_singlescale", "set wr_vecnames", "wrdata trim.txt vin t0 t1 t2 t3 t4 t5 t6", "rusage time tranpoints traniter", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

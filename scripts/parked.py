@@ -45,7 +45,7 @@ def calibration_deck(vdd):
         "rsignal vin_source vin 100", "cvin vin 0 0.5p", measures,
         ".control", "save vin t0 t1 t2 t3 t4 t5 t6 cal_done " + " ".join(f"trim_{i}_{b}" for i in range(7) for b in range(7)),
         f"tran 1n {RAMP_END:.6g} 0 1n", "set wr_singlescale", "set wr_vecnames",
-        "wrdata ramps.txt vin t0 t1 t2 t3 t4 t5 t6 cal_done", ".endc", ".end", ""])
+        "wrdata ramps.txt vin t0 t1 t2 t3 t4 t5 t6 cal_done", "rusage time tranpoints traniter", ".endc", ".end", ""])
 
 
 def parked_deck(codes, schedule, end, supply):
@@ -64,7 +64,7 @@ def parked_deck(codes, schedule, end, supply):
         "xdut " + " ".join(ports[:14]), *wrap(ports[14:]),
         "vload vdd_load 0 {vdd}", *(f"xload{i} t{i}_b t{i} vdd_load 0 sg13g2_inv_1" for i in range(7)),
         ".control", "save vin t0 t1 t2 t3 t4 t5 t6", f"tran 1n {end:.9g} 0 1n", "set wr_singlescale", "set wr_vecnames",
-        "wrdata parked.txt vin t0 t1 t2 t3 t4 t5 t6", ".endc", ".end", ""])
+        "wrdata parked.txt vin t0 t1 t2 t3 t4 t5 t6", "rusage time tranpoints traniter", ".endc", ".end", ""])
 
 
 def wrap(words, width=90):
