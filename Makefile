@@ -70,3 +70,12 @@ layout:
 
 layout-picture: layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/layout_png.py
+
+# EXTRACTED NETLIST
+.PHONY: extracted
+
+# Magic's netlist has a device for every finger. Benches simulate the merged copy, in which
+# exactly parallel fingers are one instance with m.
+extracted: layout
+	signoff extract signoff/comp_bank.toml comp_bank
+	python3 scripts/merge_extracted.py build/extracted/comp_bank.spice build/extracted/comp_bank_merged.spice

@@ -1,0 +1,103 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "merge_extracted.py"
+
+NETLIST = """\
+* cell, extracted by Magic
+.subckt cell a y vdd vss
+X0 y a vss vss sg13_lv_nmos ad=0.1p pd=1.3u as=0.2p ps=1.4u w=0.3u l=0.13u pre_layout=0
+X1 y a vss vss sg13_lv_nmos ad=0.1p pd=1.3u as=0.4p ps=2.2u w=0.3u l=0.13u pre_layout=0
+X2 y a vdd vdd sg13_lv_pmos ad=0.1p pd=1.3u as=0.1p ps=1.3u w=0.3u l=0.13u pre_layout=0
+X3 y a vdd vss sg13_lv_nmos ad=0.1p pd=1.3u as=0.1p ps=1.3u w=0.3u l=0.13u pre_layout=0
+X4 y a vss vss sg13_lv_nmos ad=0.1p pd=1.3u as=0.1p ps=1.3u w=0.3u l=0.5u pre_layout=0
+X5 a y cap_cmim w=5u l=5u
+Cw0 y vss 1.5e-15
+.ends cell
+"""
+
+
+def run(tmp_path, text):
+    source = tmp_path / "cell.spice"
+    target = tmp_path / "cell_merged.spice"
+    if text is not None:
+        source.write_text(text)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(source), str(target)],
+                            capture_output=True, text=True)
+    return result, target
+
+
+def instances(text):
+    table = {}
+    for line in text.splitlines():
+        if line[:1] in "XC":
+            fields = line.split()
+            table[fields[0]] = fields
+    return table
+
+
+def parameters(fields):
+    return dict(field.split("=") for field in fields if "=" in field)
+
+
+def test_parallel_fingers_merge(tmp_path):
+    result, target = run(tmp_path, NETLIST)
+    assert result.returncode == 0, result.stderr
+    text = target.read_text()
+    assert text.splitlines()[0].startswith("* Written by scripts/merge_extracted.py")
+    table = instances(text)
+    assert "X1" not in table
+    merged = parameters(table["X0"])
+    assert merged["m"] == "2"
+    assert merged["w"] == "0.3u" and merged["l"] == "0.13u"
+
+    # m times the per-unit value is the sum over the fingers
+    assert 2 * float(merged["as"]) == pytest.approx(0.6e-12)
+    assert 2 * float(merged["ps"]) == pytest.approx(3.6e-6)
+    assert 2 * float(merged["ad"]) == pytest.approx(0.2e-12)
+    assert 2 * float(merged["pd"]) == pytest.approx(2.6e-6)
+
+
+def test_other_devices_stay(tmp_path):
+    result, target = run(tmp_path, NETLIST)
+    assert result.returncode == 0, result.stderr
+    table = instances(target.read_text())
+    source = instances(NETLIST)
+    for name in ("X2", "X3", "X4", "X5", "Cw0"):
+        assert table[name] == source[name]
+    assert "wrote" in result.stdout and "6 instances, 5 after merging" in result.stdout
+
+
+def test_existing_multiplier_adds(tmp_path):
+    text = NETLIST.replace("l=0.13u pre_layout=0\nX1", "l=0.13u pre_layout=0 m=3\nX1")
+    result, target = run(tmp_path, text)
+    assert result.returncode == 0, result.stderr
+    merged = parameters(instances(target.read_text())["X0"])
+    assert merged["m"] == "4"
+    assert 4 * float(merged["as"]) == pytest.approx(3 * 0.2e-12 + 0.4e-12)
+
+
+def test_missing_file_fails(tmp_path):
+    result, target = run(tmp_path, None)
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not target.exists()
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "garbage \x01 not a netlist\n",
+    NETLIST.replace("w=0.3u l=0.13u pre_layout=0\nX1", "w=0.3x5 l=0.13u pre_layout=0\nX1"),
+    NETLIST.replace("X2 y a vdd vdd sg13_lv_pmos", "X2 y a vdd sg13_lv_pmos"),
+    NETLIST.replace(".ends cell\n", ""),
+])
+def test_garbled_file_fails(tmp_path, text):
+    result, target = run(tmp_path, text)
+    assert result.returncode != 0
+    assert result.stderr.startswith("merge_extracted:")
+    assert "Traceback" not in result.stderr
+    assert not target.exists()
