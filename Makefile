@@ -75,7 +75,9 @@ layout-picture: layout
 .PHONY: extracted
 
 # Magic's netlist has a device for every finger. Benches simulate the merged copy, in which
-# exactly parallel fingers are one instance with m.
+# exactly parallel fingers are one instance with m. Magic's netlist is extracted with the
+# configuration's own netlist taken away and kept in its own folder, because signoff extract
+# otherwise copies the merged netlist to build/extracted/comp_bank.spice.
 extracted: layout
-	signoff extract signoff/comp_bank.toml comp_bank
-	python3 scripts/merge_extracted.py build/extracted/comp_bank.spice build/extracted/comp_bank_merged.spice
+	signoff extract signoff/comp_bank.toml comp_bank -D simulated= --to build/extracted/magic
+	python3 scripts/merge_extracted.py build/extracted/magic/comp_bank.spice build/extracted/comp_bank_merged.spice

@@ -5,7 +5,7 @@ import re
 import sys
 from collections import OrderedDict
 
-DEFAULT_INPUT = "build/extracted/comp_bank.spice"
+DEFAULT_INPUT = "build/extracted/magic/comp_bank.spice"
 DEFAULT_OUTPUT = "build/extracted/comp_bank_merged.spice"
 
 # The kit's MOS wrappers pass m to PSP's MULT, which scales every current, charge and
@@ -13,6 +13,7 @@ DEFAULT_OUTPUT = "build/extracted/comp_bank_merged.spice"
 MERGED_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 JUNCTION_PARAMETERS = ("as", "ad", "ps", "pd")
 MOS_TERMINALS = 4
+HEADER = "* Written by scripts/merge_extracted.py"
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
          "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -115,6 +116,8 @@ def merge(text, source):
     groups = OrderedDict()
     scope = None
     devices = 0
+    if text.startswith(HEADER):
+        raise NetlistError("already written by scripts/merge_extracted.py, not an extraction")
     for number, line in logical_lines(text):
         word = line.split()[0].lower() if line.split() else ""
         if word == ".subckt":
@@ -143,7 +146,7 @@ def merge(text, source):
         raise NetlistError("no MOS devices found")
 
     fingers = sum(len(group) for group in groups.values())
-    lines = [f"* Written by scripts/merge_extracted.py from {source}: parallel MOS fingers merged with m"]
+    lines = [f"{HEADER} from {source}: parallel MOS fingers merged with m"]
     for entry in output:
         lines.append(merged_line(entry) if isinstance(entry, list) else entry)
     summary = (devices, devices - fingers + len(groups), fingers, len(groups))

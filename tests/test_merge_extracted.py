@@ -101,3 +101,12 @@ def test_garbled_file_fails(tmp_path, text):
     assert result.stderr.startswith("merge_extracted:")
     assert "Traceback" not in result.stderr
     assert not target.exists()
+
+
+def test_merged_netlist_is_refused(tmp_path):
+    result, target = run(tmp_path, NETLIST)
+    assert result.returncode == 0, result.stderr
+    again = subprocess.run([sys.executable, str(SCRIPT), str(target), str(tmp_path / "again.spice")],
+                           capture_output=True, text=True)
+    assert again.returncode != 0
+    assert "already written by scripts/merge_extracted.py" in again.stderr
