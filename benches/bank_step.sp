@@ -50,9 +50,13 @@ cload6 t6 0 5f
 * time step too small at 376 ns.
 .option trtol=14 rshunt=1e12 cshunt=1e-15
 
+* The maximum step is 0.5 ns because the latency is read between time points. With 10 ns the
+* solver took about 3 ns steps, and the same bank gave 16.67 or 17.62 ns at tt depending on how
+* its fingers were merged. At 0.5 ns both gave 18.72 ns, within 0.06 ns of a 0.2 ns step.
+
 .control
 save v(drive) v(centre) t0 t1 t2 t3 t4 t5 t6
-tran 1n 1230n 0 10n
+tran 1n 1230n 0 0.5n
 let overdrive = v(drive) - v(centre)
 set wr_singlescale
 set wr_vecnames
