@@ -52,7 +52,7 @@ cload6 t6 0 5f
 
 * The maximum step is 0.5 ns because the latency is read between time points. With 10 ns the
 * solver took about 3 ns steps, and the same bank gave 16.67 or 17.62 ns at tt depending on how
-* its fingers were merged. At 0.5 ns both gave 18.72 ns, within 0.06 ns of a 0.2 ns step.
+* its fingers were merged. At 0.5 ns they gave 18.71 and 18.72 ns, within 0.06 ns of a 0.2 ns step.
 
 .control
 save v(drive) v(centre) t0 t1 t2 t3 t4 t5 t6

@@ -83,7 +83,11 @@ Results
 All figures below come from the extracted layout (Magic extraction of the GDS, wiring
 capacitance only), from::
 
+    make extracted
     signoff run signoff/comp_bank.toml -j 2
+
+LVS matches both Magic's netlist and the merged netlist that the benches simulate (see
+Simulated netlist) against the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -111,20 +115,12 @@ the step's crossing of the trip point to t_i crossing VDD/2. Outputs carry 5 fF 
 
    * - Corner
      - Latency (ns)
-     - CPU time (s)
    * - tt
-     - 17.62
-     - 116
+     - 18.72
    * - ss_cold
-     - 33.45
-     - 112
+     - 34.39
    * - ff_hot
-     - 20.41
-     - 111
-
-The CPU times are those of one corner each, extraction included, from::
-
-    signoff sim signoff/comp_bank.toml bank_step --corner CORNER -j 1
+     - 21.79
 
 The limit is 12 ns, so the drawn bank misses it at every corner. On the schematic, an earlier
 version of the deck (250 ns per slice) gave 5.7 ns at tt. That run was ngspice on the deck that
@@ -134,6 +130,71 @@ the following command writes, with its solver options removed::
 
 The cause found so far is the wiring on the comparator and trigger outputs (see Design failures,
 Bank layout).
+
+Simulated netlist
+-----------------
+
+Magic writes one device for every finger, so the extracted bank holds 3195 instances (3174 MOS
+fingers, 14 MIM capacitors and 7 rppd) and 4684 wiring capacitors. ``make extracted`` runs
+``scripts/merge_extracted.py`` on it, which writes ``build/extracted/comp_bank_merged.spice``
+with every group of exactly parallel MOS fingers as one instance. The bank then holds 619
+instances (598 MOS), with the same capacitors. signoff simulates this netlist, because
+``signoff/comp_bank.toml`` names it as the cell's own extracted netlist.
+
+Fingers are merged when they have the same model, the same net on each terminal (drain, gate,
+source and bulk in that order), the same w and l, and the same other parameters. The merged
+instance keeps the first finger's name and gets m, the sum of the fingers' m. Its as, ad, ps
+and pd are the fingers' totals divided by m. Resistors, capacitors and every device that is not
+in parallel with another are copied unchanged.
+
+The merge is exact for this netlist:
+
+* The kit's MOS subcircuits pass m to PSP as MULT, which scales every current, charge and noise
+  source of the device, the junctions included.
+* PSP's junction currents and charges are linear in the area and in the perimeter less the
+  finger width, so the per-unit mean times m gives the same junctions as the separate fingers.
+  A finger with as = 0 (for which the kit's subcircuit computes the junctions itself) or with a
+  perimeter below its width (which PSP clips at zero) is merged only with fingers of its kind.
+* The extraction has no wiring resistance, so parallel fingers share their nets exactly.
+
+bank_step was run on both netlists with the step at most 0.5 ns. The CPU times are user plus
+system time of the whole command, from ``/usr/bin/time``, on one core, with signoff's own
+extraction and LVS included in both (extracted layout):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Latency, Magic's netlist (ns)
+     - Latency, merged (ns)
+     - CPU time, Magic's netlist (s)
+     - CPU time, merged (s)
+   * - tt
+     - 18.714
+     - 18.716
+     - 192
+     - 44
+   * - ss_cold
+     - 34.392
+     - 34.387
+     - 217
+     - 50
+   * - ff_hot
+     - 21.791
+     - 21.793
+     - 187
+     - 50
+
+The merged netlist was simulated with the first command and Magic's with the second, in which
+``-D simulated=`` takes the own netlist away::
+
+    /usr/bin/time signoff sim signoff/comp_bank.toml bank_step --corner CORNER -j 1
+    /usr/bin/time signoff sim signoff/comp_bank.toml bank_step --corner CORNER -j 1 -D simulated=
+
+The two agree within 0.005 ns, and the merged bank runs about four times faster. Note that the
+latency is read between time points, so it depends on the step. With the former maximum step of
+10 ns, the solver took about 3 ns steps, and at tt Magic's netlist gave 17.62 ns and the merged
+one 16.67 ns.
 
 Open points
 -----------
