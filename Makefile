@@ -8,7 +8,7 @@ all: cosim
 chain: cosim
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 
-test: cosim
+test: cosim layout
 	python3 -m pytest -q tests
 	signoff run $(CONFIG) -j $$(nproc)
 
