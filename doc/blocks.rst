@@ -261,6 +261,5 @@ run (9.89 ns at ss_cold) already includes it.
 Top level
 ---------
 
-``spice/plexflash.spice`` joins the four leaf cells and adds estimated wire loads: 8 fF on node a
-and 6 fF on each tap, from about 0.1 fF/um over the floorplan's distances. The wiring of vc
-along the bank comes from the extracted bank layout.
+``spice/plexflash.spice`` joins the four leaf cells and adds estimated wire loads: 8 fF on node a,
+15 fF on vc and 6 fF on each tap, from about 0.1 fF/um over the floorplan's distances.
