@@ -115,6 +115,7 @@ def read_bank():
         elif model in subckts:
             owner = next(s for s in slices if s["out"] == pins[0])
             owner["devices"] += flatten(subckts, model, pins, values, instance)
+            owner["trigger"] = pins[1]
         else:
             dummies.append({"name": instance, "model": model, "nets": pins, "params": values})
     return bank["ports"], slices, dummies
@@ -438,16 +439,46 @@ def main_row(kit, devices, model, positions, supply):
         raise ValueError("more main fingers than positions")
     first = (positions - len(used)) // 2
     nets = [[supply] * 4] * first + used + [[supply] * 4] * (positions - first - len(used))
-    return [mos(kit, model, unit[0] * 1e-9, unit[1] * 1e-9, 1, n) for n in nets]
+    elements = [mos(kit, model, unit[0] * 1e-9, unit[1] * 1e-9, 1, n) for n in nets]
+
+    # Every second finger is mirrored, so neighbouring fingers face each other drain to drain
+    # and source to source, and no drain strip of out runs beside a source strip of the next finger.
+    for element in elements[1::2]:
+        element.move(pya.Trans(2, True, 0, 0))
+    return elements
 
 
-def slice_rows(kit, plan, devices, vc):
+def flipped(element):
+    element.move(pya.Trans(0, True, 0, 0))
+    return element
+
+
+def slice_rows(kit, plan, item):
+    devices, vc, out, trigger = item["devices"], item["vc"], item["out"], item["trigger"]
     mosfets = [d for d in devices if is_mos(d)]
     replica = {d["nets"][1] for d in mosfets if d["nets"][0] == d["nets"][1]}
     main = [d for d in mosfets if d["nets"][1] == vc]
     trim = [d for d in mosfets if d["nets"][1] in replica]
-    logic = [d for d in mosfets if d not in main and d not in trim]
+    switches = [d for d in mosfets if d["nets"][0] == out and d not in main]
+    inputs = [d for d in mosfets if d["nets"][1] == out]
+    drivers = [d for d in mosfets if d["nets"][0] == trigger]
+    loads = [d for d in mosfets if d["nets"][1] == trigger]
+    near = switches + inputs + drivers + loads
+    logic = [d for d in mosfets if d not in main and d not in trim and d not in near]
     rows = {}
+
+    # Rows beside the main rows: the trim switches and the trigger's output drivers are turned
+    # so that their drains face the main row, the trigger inputs and the output's loads keep
+    # their gates towards it. out and the trigger output then stay in the channel next to the
+    # main inverter's drains and cross to the other half on one short spine each.
+    for polarity in ("n", "p"):
+        elements = []
+        for device in near:
+            if kind(device) == polarity:
+                ng, w, l = fingers(device)
+                element = mos(kit, device["model"], w, l, ng, device["nets"])
+                elements.append(flipped(element) if device in switches + drivers else element)
+        rows[polarity + "_near"] = [Row(elements, polarity, polarity == "p")]
 
     for polarity, model, supply in (("n", "sg13_lv_nmos", "vss"), ("p", "sg13_lv_pmos", "vdd")):
         units = [d for d in trim if kind(d) == polarity]
@@ -486,7 +517,7 @@ def dummy_rows(kit, plan, dummies):
     return rows
 
 
-ORDER = ["passive", "n_trim", "n_logic", "n_main", "p_main", "p_logic", "p_trim"]
+ORDER = ["passive", "n_trim", "n_logic", "n_near", "n_main", "p_main", "p_near", "p_logic", "p_trim"]
 
 
 class Plan:
@@ -504,9 +535,10 @@ class Plan:
 
 
 # CHANNELS
-def plan_channel(below, above, fixed=None):
+def plan_channel(below, above, fixed=None, quiet=()):
     """Tracks bottom to top: nets with pins from below, one net shared by both sides, nets from above.
-    Any other net on both sides gets one track in each half, joined by its spine."""
+    Any other net on both sides gets one track in each half, joined by its spine.
+    A quiet net keeps an empty track on either side."""
     if fixed:
         return list(fixed)
     low, high = [], []
@@ -517,12 +549,17 @@ def plan_channel(below, above, fixed=None):
         if net not in high:
             high.append(net)
     both = [n for n in low if n in high]
-    shared = max(both, key=lambda n: sum(1 for _, m in below + above if m == n)) if both else None
+    shared = max(both, key=lambda n: (n in quiet, sum(1 for _, m in below + above if m == n))) if both else None
     tracks = [(n, "low") for n in low if n != shared]
     if shared:
         tracks.append((shared, "both"))
     tracks += [(n, "high") for n in high if n != shared]
-    return tracks
+    spaced = []
+    for track in tracks:
+        if spaced and spaced[-1][0] and (track[0] in quiet or spaced[-1][0] in quiet):
+            spaced.append(("", "both"))
+        spaced.append(track)
+    return spaced
 
 
 def slot_of(tracks, net, side):
@@ -568,7 +605,7 @@ def main():
     # columns: end dummies, seven slices, end dummies
     columns = []
     for item in slices:
-        item["rows"] = slice_rows(kit, plan, item["devices"], item["vc"])
+        item["rows"] = slice_rows(kit, plan, item)
         columns.append(item)
     left = [d for d in dummies if d["name"].endswith("0")]
     right = [d for d in dummies if not d["name"].endswith("0")]
@@ -592,6 +629,7 @@ def main():
     for column in columns:
         column["width"] = widths["slice" if column["devices"] else "dummy"]
     rows = len(columns[0]["sequence"])
+    quiet = {item["out"] for item in slices} | {item["trigger"] for item in slices}
     vc_channel = sum(counts[k] for k in ORDER[:ORDER.index("p_main")])
 
     # channel k lies below row k; pins of row k - 1 that point up and of row k that point down
@@ -602,7 +640,7 @@ def main():
             below = [(x, n) for x, y, n, s in (column["sequence"][k - 1].pins() if k > 0 and column["sequence"][k - 1] else []) if s == "up"]
             above = [(x, n) for x, y, n, s in (column["sequence"][k].pins() if k < rows and column["sequence"][k] else []) if s == "down"]
             fixed = ["vss", "", "vc", "", "vdd"] if k == vc_channel else None
-            tracks = plan_channel(below, above, fixed and [(n, "both") for n in fixed])
+            tracks = plan_channel(below, above, fixed and [(n, "both") for n in fixed], quiet)
             column["channels"].append((below, above, tracks))
     track_counts = [max(len(c["channels"][k][2]) for c in columns) for k in range(rows + 1)]
     channel_height = [2 * CHANNEL_MARGIN + max(t - 1, 0) * TRACK_PITCH if t else 2 * CHANNEL_MARGIN for t in track_counts]
@@ -710,8 +748,12 @@ def main():
         for net, low, high, want in sorted(column["spines"], key=lambda s: (s[0] not in ("vss", "vdd"), -(s[2] - s[1]))):
             low, high = low - VIA_END, high + VIA_END
             for slot in sorted(slots, key=lambda s: abs(s - want)):
-                if all(high + SPINE_GAP <= a or low >= b + SPINE_GAP for a, b in taken[slot]):
-                    taken[slot].append((low, high))
+                # a quiet spine keeps the slots on either side free over its length
+                reach = [slot - SPINE_PITCH, slot, slot + SPINE_PITCH] if net in quiet else [slot]
+                if all(s in taken and all(high + SPINE_GAP <= a or low >= b + SPINE_GAP for a, b in taken[s])
+                       for s in reach):
+                    for s in reach:
+                        taken[s].append((low, high))
                     spine_x[net] = slot
                     break
             else:
