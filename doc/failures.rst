@@ -217,5 +217,13 @@ GDS that ``scripts/layout_bank.py`` writes.
   with that on the trigger outputs removed in 5.2 to 15.5 ns, against 10.4 to 18.6 ns with both
   (tt). The rest was not traced. Note that the extracted devices carry drain and source areas,
   which the schematic leaves out.
-  Not fixed yet: the comparator output must be routed within the main rows, with the trim
-  switches and the trigger input beside the inverter's drains.
+  Rerouted, not fixed: near rows beside the main rows now hold the trim switches, the trigger's
+  inputs and its output stage, so out stays on one track in each channel next to the main rows
+  and one spine of 8.2 um, and t_i crosses on a spine of 14.7 um. out and t_i keep an empty
+  track and a free spine slot on either side. The extracted netlist then has 32.2 to 32.8 fF on
+  the comparator outputs and 5.6 to 5.7 fF on the trigger outputs (0.8 fF to out_b), but
+  ``signoff run signoff/comp_bank.toml`` still gave 15.9 ns at tt, 30.9 ns at ss_cold and
+  20.7 ns at ff_hot on the extracted bank. The slowest steps do not follow the output wiring.
+  At ff_hot the rising steps took 5.4 to 9.2 ns and the falling ones 10.7 to 20.7 ns.
+  What remains is the centring of the steps on the schematic's trip points and the wiring of
+  the trigger's inner nodes (trip, trip_b, stack_n and stack_p, 19 to 25 fF each).

@@ -3,7 +3,7 @@ Comparator bank layout
 
 The seven comparator slices, their triggers and the end dummies are drawn by a klayout.db script
 from the bank, comparator and trigger netlists, with the kit's PCells for every device. The bank
-measures 390.36 x 166.96 um. ``make layout`` writes the GDS to ``build/gds/comp_bank.gds``, and
+measures 390.36 x 167.46 um. ``make layout`` writes the GDS to ``build/gds/comp_bank.gds``, and
 ``make layout-picture`` renders the picture below from it with KLayout's layout view.
 
 .. image:: comp_bank_layout.png
@@ -20,10 +20,12 @@ in the same orientation, 1 um from its neighbours. From the bottom up a slice ho
 
 * the trigger's delay resistor (rppd),
 * three rows of N trim units with the N replica,
-* the N logic rows (trim switches, bit buffers, the trigger's NMOS),
+* the N logic row (bit buffers and the trigger's other NMOS),
+* the N near row (trim switches, trigger inputs and output stage),
 * the N row of the main inverter,
 * the P row of the main inverter,
-* the P logic rows,
+* the P near row,
+* the P logic row,
 * three rows of P trim units with the P replica.
 
 The two MIM capacitors of the trigger (150 fF delay and 24 fF receiver) sit on Metal5 and
@@ -38,7 +40,9 @@ Both devices of the main inverter are built from one unit finger, 0.15 um by 0.5
 schematic. Every slice has the same number of finger positions, 20 in the N row and 27 in the
 P row, the largest nn and np of the bank. A slice's own fingers are centred in its row, and the
 positions left over are drawn as dummy fingers with gate, drain and source on the row's supply.
-The rows are therefore the same in every slice, and the finger ratio alone sets k.
+The rows are therefore the same in every slice, and the finger ratio alone sets k. Every second
+finger is mirrored, so that neighbouring fingers face each other drain to drain and source to
+source.
 
 End dummies
 ~~~~~~~~~~~
@@ -66,9 +70,25 @@ vc and outputs
 
 vc runs on one Metal2 track in the channel between the N and P rows of the main inverter, along
 all seven slices. The gates of both rows land on it with short Metal1 stubs, so no vc spine
-is needed in any slice. Each comparator output reaches its trim switches and the trigger within
-its own slice, on channel tracks and one Metal3 spine of about 58 um. Each trigger output
-t0 to t6 is labelled on its own Metal3 spine.
+is needed in any slice.
+
+The comparator output is kept inside the main rows. Each main row has a near row on its far
+side, and the channel between the two carries out on one Metal2 track (25 to 41 um, the span of
+the fingers it joins). The near row holds:
+
+* the trim switches (xsn, xsp), turned so that their drains face the main row's drains,
+* the trigger's input devices, with their gates towards the main row,
+* the trigger's output drivers (xn_out, xp_out), turned like the switches, and the inverter that
+  they drive (xn_out_b, xp_out_b), with its gates towards the main row.
+
+One Metal3 spine of 8.2 um joins the N and P halves of out across the vc channel. The trigger
+output t_i runs in the same two channels on tracks of 8 and 9 um and crosses on its own spine of
+14.7 um, where it is labelled. The trim unit drains reach the switch sources on their own tracks
+and spines, which may be long because they carry DC currents only.
+
+out and t_i keep an empty track on either side in every channel and a free spine slot on either
+side, so neither runs beside out_b or any other signal at the 0.5 um track pitch. The rest of the
+trigger is in the logic rows, with the bit buffers.
 
 Ties
 ~~~~
@@ -93,52 +113,60 @@ capacitance only), from::
    * - DRC (kit KLayout deck)
      - no violation
    * - LVS (Magic and netgen)
-     - 606 devices and 59 ports match
+     - 661 devices and 59 ports match
    * - Wiring capacitance
-     - 6588 fF
+     - 6549 fF
    * - Area
-     - 65673 um2
+     - 65870 um2
    * - Planted fault (floating trim unit)
      - caught by LVS
 
 The bench ``bank_step`` drives vc through a 5.6 kOhm rppd, the attenuator's resistance at vc,
 with every slice at code 64. For slice i it steps vc by 15 mV (one LSB at vc) up and then down
 about that slice's code-64 trip point from the k sweep, and the figure is the slowest delay from
-the step's crossing of the trip point to t_i crossing VDD/2. Outputs carry 5 fF each.
+the step's crossing of the trip point to t_i crossing VDD/2. Outputs carry 5 fF each. The
+latencies below are those of the extracted layout, from the same ``signoff run`` as the table
+above.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Latency (ns)
-     - CPU time (s)
+     - Slowest step
    * - tt
-     - 17.62
-     - 116
+     - 15.87
+     - slice 1, falling
    * - ss_cold
-     - 33.45
-     - 112
+     - 30.94
+     - slice 3, rising
    * - ff_hot
-     - 20.41
-     - 111
+     - 20.70
+     - slice 0, falling
 
-The CPU times are those of one corner each, extraction included, from::
+The limit is 12 ns, so the drawn bank misses it at every corner. The extracted netlist
+(``signoff extract signoff/comp_bank.toml comp_bank``) puts 32.2 to 32.8 fF of wiring on the
+comparator outputs c0 to c6 and 5.6 to 5.7 fF on the trigger outputs t0 to t6, of which 0.8 fF is
+to out_b.
 
-    signoff sim signoff/comp_bank.toml bank_step --corner CORNER -j 1
-
-The limit is 12 ns, so the drawn bank misses it at every corner. On the schematic, an earlier
-version of the deck (250 ns per slice) gave 5.7 ns at tt. That run was ngspice on the deck that
-the following command writes, with its solver options removed::
+On the schematic, an earlier version of the deck (250 ns per slice) gave 5.7 ns at tt. That run
+was ngspice on the deck that the following command writes, with its solver options removed::
 
     signoff sim signoff/comp_bank.toml bank_step --corner tt --schematic
 
-The cause found so far is the wiring on the comparator and trigger outputs (see Design failures,
+The command itself, on the present deck, stopped at 109 ns with a time step too small (node vc),
+so there is no schematic figure for the present deck.
+
+The shorter outputs took off little, and the steps are not equally slow (see Design failures,
 Bank layout).
 
 Open points
 -----------
 
-* The latency row is missed on the extracted bank. The comparator outputs must be rerouted
-  shorter, with the trim switches and the trigger input next to the main inverter's drains.
+* The latency row is missed on the extracted bank. At ff_hot the rising steps take 5.4 to 9.2 ns
+  and the falling ones 10.7 to 20.7 ns, which points at the step centring more than at the
+  output wiring.
+* The trigger's inner nodes still carry long wires: trip 20.8 fF, trip_b 24.9 fF, stack_n
+  20.3 fF and stack_p 18.7 fF in slice 0 of the extracted netlist.
 * The steps are centred on the schematic's code-64 trip points. The drawn slices trip a few mV
   lower at tt, so the falling step has less overdrive than the rising one.
