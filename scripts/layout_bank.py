@@ -26,6 +26,7 @@ RAIL_GAP = 300       # P+ rail to the units' N+ sources
 WELL_RAIL_GAP = 800
 BUS = 2000           # vdd and vss on Metal4
 SLICE_GAP = 1000
+CRITICAL = ("trip", "trip_b", "stack_n", "stack_p", "hold_p", "hold_n")   # trigger nets kept shortest
 CAP_GAP = 6500       # plate to plate in y; the next top-plate tab reaches 4.4 um below its plate (TM1.b)
 
 LAYERS = {
@@ -114,8 +115,12 @@ def read_bank():
                            "devices": flatten(subckts, model, pins, values, instance)})
         elif model in subckts:
             owner = next(s for s in slices if s["out"] == pins[0])
-            owner["devices"] += flatten(subckts, model, pins, values, instance)
+            group = flatten(subckts, model, pins, values, instance)
+            for device in group:
+                device["trigger"] = True
+            owner["devices"] += group
             owner["trigger"] = pins[1]
+            owner["trigger_name"] = instance
         else:
             dummies.append({"name": instance, "model": model, "nets": pins, "params": values})
     return bank["ports"], slices, dummies
@@ -453,32 +458,86 @@ def flipped(element):
     return element
 
 
+def trigger_order(kit, devices):
+    """Both trigger rows, left to right, each device turned or not, so that the inner nets are short.
+    A seeded annealing over swaps and turns of the half-perimeter of every net but the rails, the
+    regenerating nets weighted four times."""
+    rows = [[d for d in devices if kind(d) == polarity] for polarity in ("n", "p")]
+    shapes = {}
+    for device in devices:
+        ng, w, l = fingers(device)
+        element = mos(kit, device["model"], w, l, ng, device["nets"])
+        width = element.core.width()
+        pins = [(x - element.core.left, net) for x, y, net, side in element.pins if net not in ("vdd", "vss")]
+        shapes[device["name"]] = (width, pins, [(width - x, net) for x, net in pins])
+
+    def cost(state):
+        spans = {}
+        for row, turns in state:
+            x = 0
+            for device, turn in zip(row, turns):
+                width, pins, mirrored = shapes[device["name"]]
+                for dx, net in (mirrored if turn else pins):
+                    low, high = spans.get(net, (x + dx, x + dx))
+                    spans[net] = (min(low, x + dx), max(high, x + dx))
+                x += width + GAP
+        return sum((high - low) * (4 if net.rsplit("/", 1)[-1] in CRITICAL else 1) for net, (low, high) in spans.items())
+
+    random = __import__("random").Random(7)
+    state = [(list(row), [False] * len(row)) for row in rows]
+    now = cost(state)
+    best, best_state = now, [(list(r), list(t)) for r, t in state]
+    steps = 6000
+    for step in range(steps):
+        heat = 2000.0 * (1.0 - step / float(steps)) + 1.0
+        trial = [(list(r), list(t)) for r, t in state]
+        row, turns = trial[random.randrange(2)]
+        a, b = random.randrange(len(row)), random.randrange(len(row))
+        if random.random() < 0.3:
+            turns[a] = not turns[a]
+        else:
+            row[a], row[b] = row[b], row[a]
+            turns[a], turns[b] = turns[b], turns[a]
+        value = cost(trial)
+        if value <= now or random.random() < math.exp((now - value) / heat):
+            state, now = trial, value
+            if now < best:
+                best, best_state = now, [(list(r), list(t)) for r, t in state]
+    return best_state
+
+
 def slice_rows(kit, plan, item):
-    devices, vc, out, trigger = item["devices"], item["vc"], item["out"], item["trigger"]
-    mosfets = [d for d in devices if is_mos(d)]
+    devices, vc, out = item["devices"], item["vc"], item["out"]
+    mosfets = [d for d in devices if is_mos(d) and not d.get("trigger")]
     replica = {d["nets"][1] for d in mosfets if d["nets"][0] == d["nets"][1]}
     main = [d for d in mosfets if d["nets"][1] == vc]
     trim = [d for d in mosfets if d["nets"][1] in replica]
     switches = [d for d in mosfets if d["nets"][0] == out and d not in main]
-    inputs = [d for d in mosfets if d["nets"][1] == out]
-    drivers = [d for d in mosfets if d["nets"][0] == trigger]
-    loads = [d for d in mosfets if d["nets"][1] == trigger]
-    near = switches + inputs + drivers + loads
-    logic = [d for d in mosfets if d not in main and d not in trim and d not in near]
+    logic = [d for d in mosfets if d not in main and d not in trim and d not in switches]
     rows = {}
 
-    # Rows beside the main rows: the trim switches and the trigger's output drivers are turned
-    # so that their drains face the main row, the trigger inputs and the output's loads keep
-    # their gates towards it. out and the trigger output then stay in the channel next to the
-    # main inverter's drains and cross to the other half on one short spine each.
+    # Rows beside the main rows hold the trim switches, turned so that their drains face the
+    # main row. out then stays in the channel next to the main inverter's drains.
     for polarity in ("n", "p"):
         elements = []
-        for device in near:
+        for device in switches:
             if kind(device) == polarity:
                 ng, w, l = fingers(device)
-                element = mos(kit, device["model"], w, l, ng, device["nets"])
-                elements.append(flipped(element) if device in switches + drivers else element)
+                elements.append(flipped(mos(kit, device["model"], w, l, ng, device["nets"])))
         rows[polarity + "_near"] = [Row(elements, polarity, polarity == "p")]
+
+    # The trigger is one group of two rows above the P near row, the N row in a hole of the
+    # well. Their gates share the channel between them and their drains lie in the channels
+    # just outside, so every inner net stays within these three channels.
+    for polarity, (order, turns) in zip(("n", "p"), trigger_order(kit, [d for d in devices if d.get("trigger") and is_mos(d)])):
+        elements = []
+        for device, turn in zip(order, turns):
+            ng, w, l = fingers(device)
+            element = mos(kit, device["model"], w, l, ng, device["nets"])
+            if turn:
+                element.move(pya.Trans(2, True, 0, 0))
+            elements.append(element)
+        rows["trigger_" + polarity] = [Row(elements, polarity, polarity == "p")]
 
     for polarity, model, supply in (("n", "sg13_lv_nmos", "vss"), ("p", "sg13_lv_pmos", "vdd")):
         units = [d for d in trim if kind(d) == polarity]
@@ -517,7 +576,8 @@ def dummy_rows(kit, plan, dummies):
     return rows
 
 
-ORDER = ["passive", "n_trim", "n_logic", "n_near", "n_main", "p_main", "p_near", "p_logic", "p_trim"]
+ORDER = ["n_trim", "n_logic", "n_near", "n_main", "p_main", "p_near", "trigger_n", "trigger_p", "passive",
+         "p_logic", "p_trim"]
 
 
 class Plan:
@@ -535,10 +595,11 @@ class Plan:
 
 
 # CHANNELS
-def plan_channel(below, above, fixed=None, quiet=()):
-    """Tracks bottom to top: nets with pins from below, one net shared by both sides, nets from above.
-    Any other net on both sides gets one track in each half, joined by its spine.
-    A quiet net keeps an empty track on either side."""
+def plan_channel(below, above, fixed=None, quiet=(), close=(), merge=False):
+    """Tracks bottom to top: nets with pins from below, nets shared by both sides, nets from above.
+    Without merge one net is shared, and any other net on both sides gets one track in each half,
+    joined by its spine. Nets in close lie nearest the rows. A quiet net keeps an empty track on
+    either side."""
     if fixed:
         return list(fixed)
     low, high = [], []
@@ -549,17 +610,44 @@ def plan_channel(below, above, fixed=None, quiet=()):
         if net not in high:
             high.append(net)
     both = [n for n in low if n in high]
-    shared = max(both, key=lambda n: (n in quiet, sum(1 for _, m in below + above if m == n))) if both else None
-    tracks = [(n, "low") for n in low if n != shared]
-    if shared:
-        tracks.append((shared, "both"))
-    tracks += [(n, "high") for n in high if n != shared]
+    if merge:
+        shared = merged_order(below, above, both)
+    else:
+        shared = [max(both, key=lambda n: (n in quiet, sum(1 for _, m in below + above if m == n)))] if both else []
+    low = sorted([n for n in low if n not in shared], key=lambda n: n not in close)
+    high = sorted([n for n in high if n not in shared], key=lambda n: n in close)
+    tracks = [(n, "low") for n in low] + [(n, "both") for n in shared] + [(n, "high") for n in high]
     spaced = []
     for track in tracks:
         if spaced and spaced[-1][0] and (track[0] in quiet or spaced[-1][0] in quiet):
             spaced.append(("", "both"))
         spaced.append(track)
     return spaced
+
+
+def merged_order(below, above, both):
+    """Nets on both sides, each on one track, ordered so that no stub from above reaches down past
+    a stub from below that lies within one Metal1 space of it. A net caught in a cycle keeps two tracks."""
+    reach = STUB + 240
+    nets = list(both)
+    while nets:
+        under = {n: set() for n in nets}   # nets that must lie below n
+        for a in nets:
+            for b in nets:
+                if a != b and any(net == a and any(m == b and abs(x - y) < reach for y, m in below)
+                                  for x, net in above):
+                    under[a].add(b)
+        order, left = [], list(nets)
+        while left:
+            free = [n for n in left if not (under[n] & set(left))]
+            if not free:
+                break
+            order.append(free[0])
+            left.remove(free[0])
+        if not left:
+            return order
+        nets.remove(max(left, key=lambda n: len(under[n] & set(left))))
+    return []
 
 
 def slot_of(tracks, net, side):
@@ -631,6 +719,9 @@ def main():
     rows = len(columns[0]["sequence"])
     quiet = {item["out"] for item in slices} | {item["trigger"] for item in slices}
     vc_channel = sum(counts[k] for k in ORDER[:ORDER.index("p_main")])
+    keys = [key for key in ORDER for _ in range(counts[key])]
+    close = {item["trigger_name"] + "/" + net for item in slices
+             for net in CRITICAL}
 
     # channel k lies below row k; pins of row k - 1 that point up and of row k that point down
     heights = [max((c["sequence"][i].height for c in columns if c["sequence"][i]), default=0) for i in range(rows)]
@@ -640,7 +731,8 @@ def main():
             below = [(x, n) for x, y, n, s in (column["sequence"][k - 1].pins() if k > 0 and column["sequence"][k - 1] else []) if s == "up"]
             above = [(x, n) for x, y, n, s in (column["sequence"][k].pins() if k < rows and column["sequence"][k] else []) if s == "down"]
             fixed = ["vss", "", "vc", "", "vdd"] if k == vc_channel else None
-            tracks = plan_channel(below, above, fixed and [(n, "both") for n in fixed], quiet)
+            merge = 0 < k < rows and keys[k - 1] == "trigger_n" and keys[k] == "trigger_p"
+            tracks = plan_channel(below, above, fixed and [(n, "both") for n in fixed], quiet, close, merge)
             column["channels"].append((below, above, tracks))
     track_counts = [max(len(c["channels"][k][2]) for c in columns) for k in range(rows + 1)]
     channel_height = [2 * CHANNEL_MARGIN + max(t - 1, 0) * TRACK_PITCH if t else 2 * CHANNEL_MARGIN for t in track_counts]
@@ -717,13 +809,12 @@ def main():
             spines.append([net, min(ys), max(ys), sum(xs) / float(len(xs))])
         column["spines"] = spines
 
-    # Metal5 caps over the N trim array of their slice
+    # Metal5 caps over the trigger of their slice
     for column in columns:
         column["caps"] = []
         caps = [d for d in column["devices"] if d["model"] == "cap_cmim"]
-        trim_rows = [i for i, k in enumerate([k for k in ORDER for _ in range(counts[k])]) if k == "n_trim"]
         x = column["x"] + 2000
-        y0 = row_y[trim_rows[0]] + 5000
+        y0 = row_y[keys.index("trigger_n")] + 2000
         for device in caps:
             w, l = nm(device["params"]["w"]), nm(device["params"]["l"])
             column["caps"].append((device, x, y0, w, l))
@@ -809,8 +900,18 @@ def main():
     canvas.label("Metal2", "vc", vc_box)
 
     # wells and supply buses
-    nwell_bottom = channel_y[vc_channel] + channel_height[vc_channel] // 2 + 250
-    canvas.box("NWell", pya.Box(-1500, nwell_bottom, total_width + 1500, channel_y[rows] + 300))
+    bands = []
+    for k, key in enumerate(keys):
+        if not (key.startswith("p_") or key == "trigger_p"):
+            continue
+        low = channel_y[k] + channel_height[k] // 2 + (250 if k == vc_channel else 0)
+        high = channel_y[rows] + 300 if k == rows - 1 else channel_y[k + 1] + channel_height[k + 1] // 2
+        if bands and bands[-1][1] == low:
+            bands[-1][1] = high
+        else:
+            bands.append([low, high])
+    for low, high in bands:
+        canvas.box("NWell", pya.Box(-1500, low, total_width + 1500, high))
     for net, bus in (("vss", vss_bus), ("vdd", vdd_bus)):
         box = pya.Box(-1500, bus - BUS // 2, total_width + 1500, bus + BUS // 2)
         canvas.box("Metal4", box)
