@@ -1,7 +1,5 @@
-comp_bank step: 2-LSB steps at vc centred on each slice's code-64 trip point
+comp_bank step: 2-LSB steps at vc centred on each slice's own trip point
 .param vdd=1.2
-
-* trip0 to trip6 come from the corners of signoff/comp_bank.toml.
 
 .include ../spice/comp_bank.spice
 
@@ -11,14 +9,18 @@ vsupply vdd 0 {vdd}
 vhigh high 0 {vdd}
 
 * VC SOURCE
-* Slice i: vc is centred on trip i from 40 ns + 170 ns i, steps 15 mV (one LSB at vc) up 40 ns
-* later and down 80 ns after that. The centre moves on to the next trip point 160 ns into the
-* slot, while the step is low.
-.param lsb_vc=15m
+* The first run ramps vc from 0.4 V to 0.64 V and back at 1 mV/ns, across the trip points of
+* every corner, and the control section sets trip0 to trip6 to the middle of each slice's rising
+* and falling trip point at vc. The second run holds vc on trip i from 40 ns + 170 ns i, steps it
+* 15 mV (one LSB at vc) up 40 ns later and down 80 ns after that. The centre moves on to the next
+* trip point 160 ns into the slot, while the step is low.
+.param sweep=1 lsb_vc=15m
+.param trip0=0 trip1=0 trip2=0 trip3=0 trip4=0 trip5=0 trip6=0
 vcentre centre 0 pwl(0 {trip0} 200n {trip0} 210n {trip1} 370n {trip1} 380n {trip2} 540n {trip2}
 + 550n {trip3} 710n {trip3} 720n {trip4} 880n {trip4} 890n {trip5} 1050n {trip5} 1060n {trip6}
 + 1230n {trip6})
-vstep drive centre pulse({-lsb_vc} {lsb_vc} 80n 0.2n 0.2n 79.8n 170n)
+vramp ramp centre pwl(0 {0.4*sweep} 20n {0.4*sweep} 260n {0.64*sweep} 500n {0.4*sweep})
+vstep drive ramp pulse({-lsb_vc*(1-sweep)} {lsb_vc*(1-sweep)} 80n 0.2n 0.2n 79.8n 170n)
 
 * The attenuator seen from vc is a 5.6 kOhm Thevenin source. One rppd leg of the attenuator's
 * width, 21.5 um long, has that resistance at tt and follows the legs over the corners.
@@ -51,11 +53,40 @@ cload6 t6 0 5f
 .option trtol=14 rshunt=1e12 cshunt=1e-15
 
 .control
-save v(drive) v(centre) t0 t1 t2 t3 t4 t5 t6
-tran 1n 1230n 0 10n
-let overdrive = v(drive) - v(centre)
-set wr_singlescale
-set wr_vecnames
-wrdata bank_step.txt overdrive t0 t1 t2 t3 t4 t5 t6
+* TRIP POINTS
+save v(vc) v(vdd) t0 t1 t2 t3 t4 t5 t6
+tran 1n 500n 0 2n
+let half = v(vdd)[0] / 2
+let missing = 0
+foreach slice 0 1 2 3 4 5 6
+  let rise = -1
+  let fall = -1
+  meas tran rise find v(vc) when v(t$slice)=$&half rise=1
+  meas tran fall find v(vc) when v(t$slice)=$&half fall=1
+  if rise < 0
+    let missing = 1
+  end
+  if fall < 0
+    let missing = 1
+  end
+  let centre = (rise + fall) / 2
+  echo slice $slice trips at $&rise V rising and $&fall V falling
+  alterparam trip$slice = $&centre
+end
+
+* STEPS
+* A slice that never tripped on the ramp leaves no waveform file, so the figure fails.
+if missing = 0
+  alterparam sweep = 0
+  reset
+  save v(drive) v(centre) t0 t1 t2 t3 t4 t5 t6
+  tran 1n 1230n 0 10n
+  let overdrive = v(drive) - v(centre)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata bank_step.txt overdrive t0 t1 t2 t3 t4 t5 t6
+else
+  echo error: a slice did not trip on the ramp
+end
 .endc
 .end
