@@ -227,3 +227,18 @@ GDS that ``scripts/layout_bank.py`` writes.
   At ff_hot the rising steps took 5.4 to 9.2 ns and the falling ones 10.7 to 20.7 ns.
   What remains is the centring of the steps on the schematic's trip points and the wiring of
   the trigger's inner nodes (trip, trip_b, stack_n and stack_p, 19 to 25 fF each).
+- **Steps centred off the drawn trip points, and long trigger wiring.** Two changes followed.
+  First, ``bank_step`` now finds each slice's own trip points before it steps. A first transient
+  ramps vc through all seven trip points and back at code 64, the control section measures vc
+  where each t_i crosses VDD/2 on the way up and on the way down, and the steps of the second
+  transient are centred on the middle of the two. The corners no longer carry trip points from
+  the k sweep. On the extracted bank the new centres lie 0.3 to 5.2 mV below the old ones at tt
+  and up to 11.6 mV below them at ff_hot, so the old centres gave one edge far less than 15 mV of
+  overdrive. Second, every slice's trigger was
+  redrawn as one group of two rows (Comparator bank layout, Trigger). In slice 0 of the extracted
+  netlist trip went from 20.8 to 8.2 fF, trip_b from 24.9 to 6.7 fF, stack_n from 20.3 to 4.7 fF
+  and stack_p from 18.7 to 5.7 fF. With both changes the rising and falling steps take about the
+  same time, and ``signoff run signoff/comp_bank.toml`` gives 12.9 ns at tt, 26.6 ns at ss_cold
+  and 8.8 ns at ff_hot on the extracted bank (limit 12 ns). Not fixed at tt and ss_cold. The comparator outputs still carry 32 to 33 fF
+  of wiring against a few fF of device load in the schematic, and the extracted devices carry
+  drain and source areas that the schematic leaves out. Neither was traced further.

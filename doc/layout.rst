@@ -3,7 +3,7 @@ Comparator bank layout
 
 The seven comparator slices, their triggers and the end dummies are drawn by a klayout.db script
 from the bank, comparator and trigger netlists, with the kit's PCells for every device. The bank
-measures 390.36 x 167.46 um. ``make layout`` writes the GDS to ``build/gds/comp_bank.gds``, and
+measures 390.36 x 170.40 um. ``make layout`` writes the GDS to ``build/gds/comp_bank.gds``, and
 ``make layout-picture`` renders the picture below from it with KLayout's layout view.
 
 .. image:: comp_bank_layout.png
@@ -15,21 +15,22 @@ Floorplan
 ---------
 
 The bank is a row of nine columns: an end dummy column, the seven slices and a second end dummy
-column. Every slice has the same width (44.88 um) and the same 13 rows, and every slice is placed
+column. Every slice has the same width (44.88 um) and the same 15 rows, and every slice is placed
 in the same orientation, 1 um from its neighbours. From the bottom up a slice holds:
 
-* the trigger's delay resistor (rppd),
 * three rows of N trim units with the N replica,
-* the N logic row (bit buffers and the trigger's other NMOS),
-* the N near row (trim switches, trigger inputs and output stage),
+* the N logic row (bit buffers),
+* the N near row (trim switches),
 * the N row of the main inverter,
 * the P row of the main inverter,
-* the P near row,
-* the P logic row,
+* the P near row (trim switches),
+* the trigger's N row and P row,
+* the trigger's delay resistor (rppd),
+* the P logic row (bit buffers),
 * three rows of P trim units with the P replica.
 
 The two MIM capacitors of the trigger (150 fF delay and 24 fF receiver) sit on Metal5 and
-TopMetal1 above the N trim rows, 6.5 um apart. Routing runs in horizontal Metal2 channels
+TopMetal1 above the trigger rows, 6.5 um apart. Routing runs in horizontal Metal2 channels
 between the rows, joined by vertical Metal3 spines. vdd and vss are Metal4 buses along the top
 and the bottom of the bank.
 
@@ -73,29 +74,38 @@ all seven slices. The gates of both rows land on it with short Metal1 stubs, so 
 is needed in any slice.
 
 The comparator output is kept inside the main rows. Each main row has a near row on its far
-side, and the channel between the two carries out on one Metal2 track (25 to 41 um, the span of
-the fingers it joins). The near row holds:
-
-* the trim switches (xsn, xsp), turned so that their drains face the main row's drains,
-* the trigger's input devices, with their gates towards the main row,
-* the trigger's output drivers (xn_out, xp_out), turned like the switches, and the inverter that
-  they drive (xn_out_b, xp_out_b), with its gates towards the main row.
-
-One Metal3 spine of 8.2 um joins the N and P halves of out across the vc channel. The trigger
-output t_i runs in the same two channels on tracks of 8 and 9 um and crosses on its own spine of
-14.7 um, where it is labelled. The trim unit drains reach the switch sources on their own tracks
-and spines, which may be long because they carry DC currents only.
+side, and the channel between the two carries out on one Metal2 track (the span of the fingers
+it joins). The near rows hold the trim switches (xsn, xsp), turned so that their drains face the
+main row's drains. One Metal3 spine joins the N and P halves of out across the vc channel and
+goes on to the trigger's inputs just above the P near row. The trim unit drains reach the switch
+sources on their own tracks and spines, which may be long because they carry DC currents only.
 
 out and t_i keep an empty track on either side in every channel and a free spine slot on either
-side, so neither runs beside out_b or any other signal at the 0.5 um track pitch. The rest of the
-trigger is in the logic rows, with the bit buffers.
+side, so neither runs beside out_b or any other signal at the 0.5 um track pitch.
+
+Trigger
+~~~~~~~
+
+All 23 transistors of a slice's trigger sit in two rows of their own: the NMOS in a gap of the
+NWell just above the P near row, the PMOS above them. The gates of both rows face the channel
+between them, and the drains lie in the channels just below and above, so trip, trip_b,
+stack_n, stack_p, hold_p, hold_n and the receiver's inner nodes stay within these three channels
+and their spines of about 11 um. In the shared gate channel a net with gates in both rows takes
+a single track wherever no Metal1 stub of another net from the opposite row would cross it.
+
+The order of the devices in both rows, and which of them are mirrored, comes from a seeded
+annealing run in the layout script that shortens the span of every trigger net, with the
+regenerating nets weighted four times. In the two drain channels these nets take the tracks
+nearest the trigger rows. The delay resistor lies in the row just above, and the two MIM
+capacitors over the trigger, so out_b, rc and delayed leave the group only for a few um.
 
 Ties
 ~~~~
 
 Every trim row sits on its own tie rail (ptap1 for N, ntap1 for P), which also carries the
-units' sources. The main rows have ties at their ends, and the logic rows have a tie at least
-every 12 um. One NWell covers the P half of the bank.
+units' sources. The main rows have ties at their ends, and the logic and trigger rows have a
+tie at least every 12 um. The NWell covers the P half of the bank, except for a band over the
+trigger's N row and the delay resistor's row.
 
 Results
 -------
@@ -113,20 +123,22 @@ capacitance only), from::
    * - DRC (kit KLayout deck)
      - no violation
    * - LVS (Magic and netgen)
-     - 661 devices and 59 ports match
+     - 606 devices and 59 ports match
    * - Wiring capacitance
-     - 6549 fF
+     - 6540 fF
    * - Area
-     - 65870 um2
+     - 67029 um2
    * - Planted fault (floating trim unit)
      - caught by LVS
 
 The bench ``bank_step`` drives vc through a 5.6 kOhm rppd, the attenuator's resistance at vc,
-with every slice at code 64. For slice i it steps vc by 15 mV (one LSB at vc) up and then down
-about that slice's code-64 trip point from the k sweep, and the figure is the slowest delay from
-the step's crossing of the trip point to t_i crossing VDD/2. Outputs carry 5 fF each. The
-latencies below are those of the extracted layout, from the same ``signoff run`` as the table
-above.
+with every slice at code 64. A first transient ramps vc from 0.4 V to 0.64 V and back at
+1 mV/ns, and the control section of the deck takes the middle of the vc values at which each t_i
+crosses VDD/2 on the way up and on the way down as that slice's trip point. The second transient
+steps vc by 15 mV (one LSB at vc) up and then down about each slice's own trip point, and the
+figure is the slowest delay from the step's crossing of the trip point to t_i crossing VDD/2.
+Outputs carry 5 fF each. The latencies below are those of the extracted layout, from the same
+``signoff run`` as the table above.
 
 .. list-table::
    :header-rows: 1
@@ -134,39 +146,73 @@ above.
    * - Corner
      - Latency (ns)
      - Slowest step
+     - Rising steps (ns)
+     - Falling steps (ns)
    * - tt
-     - 15.87
-     - slice 1, falling
+     - 12.89
+     - slice 2, rising
+     - 8.3 to 12.9
+     - 10.4 to 10.8
    * - ss_cold
-     - 30.94
+     - 26.60
      - slice 3, rising
+     - 21.6 to 26.6
+     - 19.3 to 24.9
    * - ff_hot
-     - 20.70
-     - slice 0, falling
+     - 8.84
+     - slice 6, rising
+     - 5.4 to 8.8
+     - 6.1 to 7.7
 
-The limit is 12 ns, so the drawn bank misses it at every corner. The extracted netlist
-(``signoff extract signoff/comp_bank.toml comp_bank``) puts 32.2 to 32.8 fF of wiring on the
-comparator outputs c0 to c6 and 5.6 to 5.7 fF on the trigger outputs t0 to t6, of which 0.8 fF is
-to out_b.
+The limit is 12 ns, so the drawn bank meets it at ff_hot only. The extracted netlist
+(``signoff extract signoff/comp_bank.toml comp_bank``) puts the following wiring capacitance on
+the trigger's nets (slice 0, the other slices within 0.4 fF) and on the outputs (all slices).
 
-On the schematic, an earlier version of the deck (250 ns per slice) gave 5.7 ns at tt. That run
-was ngspice on the deck that the following command writes, with its solver options removed::
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - trip
+     - 8.2
+   * - trip_b
+     - 6.7
+   * - stack_n
+     - 4.7
+   * - stack_p
+     - 5.7
+   * - hold_p
+     - 0.6
+   * - hold_n
+     - 1.2
+   * - receiver_p
+     - 4.6
+   * - receiver_n
+     - 2.1
+   * - out_b (to the delay resistor)
+     - 20.1
+   * - rc
+     - 15.2
+   * - delayed (to the receiver capacitor)
+     - 16.6
+   * - comparator outputs c0 to c6
+     - 32.5 to 33.2
+   * - trigger outputs t0 to t6
+     - 7.6
+
+On the schematic, the deck with a 0.5 mV/ns ramp and otherwise as now gave 5.2 ns at tt,
+from::
 
     signoff sim signoff/comp_bank.toml bank_step --corner tt --schematic
-
-The command itself, on the present deck, stopped at 109 ns with a time step too small (node vc),
-so there is no schematic figure for the present deck.
-
-The shorter outputs took off little, and the steps are not equally slow (see Design failures,
-Bank layout).
 
 Open points
 -----------
 
-* The latency row is missed on the extracted bank. At ff_hot the rising steps take 5.4 to 9.2 ns
-  and the falling ones 10.7 to 20.7 ns, which points at the step centring more than at the
-  output wiring.
-* The trigger's inner nodes still carry long wires: trip 20.8 fF, trip_b 24.9 fF, stack_n
-  20.3 fF and stack_p 18.7 fF in slice 0 of the extracted netlist.
-* The steps are centred on the schematic's code-64 trip points. The drawn slices trip a few mV
-  lower at tt, so the falling step has less overdrive than the rising one.
+* The latency row is missed on the extracted bank at tt (12.9 ns) and ss_cold (26.6 ns), with
+  rising and falling steps now about equally slow. The comparator outputs still carry 32 to
+  33 fF of wiring.
+* The ramp of ``bank_step`` reads 21 to 54 mV between the rising and falling trip points (ff_hot,
+  tt, ss_cold), far more than the trigger's static hysteresis, because t_i lags the ramp. The
+  middle of the two is used, which is exact only if both edges lag equally.
+* ``signoff sim signoff/comp_bank.toml bank_step --corner ff_hot`` took 190 s of CPU time on a
+  shared machine (170 s at ss_cold), about the 3 minutes set for a corner.
