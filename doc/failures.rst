@@ -217,5 +217,28 @@ GDS that ``scripts/layout_bank.py`` writes.
   with that on the trigger outputs removed in 5.2 to 15.5 ns, against 10.4 to 18.6 ns with both
   (tt). The rest was not traced. Note that the extracted devices carry drain and source areas,
   which the schematic leaves out.
-  Not fixed yet: the comparator output must be routed within the main rows, with the trim
-  switches and the trigger input beside the inverter's drains.
+  Rerouted, not fixed: near rows beside the main rows now hold the trim switches, the trigger's
+  inputs and its output stage, so out stays on one track in each channel next to the main rows
+  and one spine of 8.2 um, and t_i crosses on a spine of 14.7 um. out and t_i keep an empty
+  track and a free spine slot on either side. The extracted netlist then has 32.2 to 32.8 fF on
+  the comparator outputs and 5.6 to 5.7 fF on the trigger outputs (0.8 fF to out_b), but
+  ``signoff run signoff/comp_bank.toml`` still gave 15.9 ns at tt, 30.9 ns at ss_cold and
+  20.7 ns at ff_hot on the extracted bank. The slowest steps do not follow the output wiring.
+  At ff_hot the rising steps took 5.4 to 9.2 ns and the falling ones 10.7 to 20.7 ns.
+  What remains is the centring of the steps on the schematic's trip points and the wiring of
+  the trigger's inner nodes (trip, trip_b, stack_n and stack_p, 19 to 25 fF each).
+- **Steps centred off the drawn trip points, and long trigger wiring.** Two changes followed.
+  First, ``bank_step`` now finds each slice's own trip points before it steps. A first transient
+  ramps vc through all seven trip points and back at code 64, the control section measures vc
+  where each t_i crosses VDD/2 on the way up and on the way down, and the steps of the second
+  transient are centred on the middle of the two. The corners no longer carry trip points from
+  the k sweep. On the extracted bank the new centres lie 0.3 to 5.2 mV below the old ones at tt
+  and up to 11.6 mV below them at ff_hot, so the old centres gave one edge far less than 15 mV of
+  overdrive. Second, every slice's trigger was
+  redrawn as one group of two rows (Comparator bank layout, Trigger). In slice 0 of the extracted
+  netlist trip went from 20.8 to 8.2 fF, trip_b from 24.9 to 6.7 fF, stack_n from 20.3 to 4.7 fF
+  and stack_p from 18.7 to 5.7 fF. With both changes the rising and falling steps take about the
+  same time, and ``signoff run signoff/comp_bank.toml`` gives 12.9 ns at tt, 26.6 ns at ss_cold
+  and 8.8 ns at ff_hot on the extracted bank (limit 12 ns). Not fixed at tt and ss_cold. The comparator outputs still carry 32 to 33 fF
+  of wiring against a few fF of device load in the schematic, and the extracted devices carry
+  drain and source areas that the schematic leaves out. Neither was traced further.
