@@ -8,7 +8,7 @@ all: cosim
 chain: cosim
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 
-test: cosim layout
+test: cosim extracted
 	python3 -m pytest -q tests
 	signoff run $(CONFIG) -j $$(nproc)
 	signoff run signoff/comp_bank.toml -j $$(nproc)

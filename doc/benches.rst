@@ -88,10 +88,78 @@ edges cost the analog solver no time points.
      - 1
      - about 3 min
 
-Run times are wall-clock minutes of single-threaded ngspice runs while eight ran at once, in the CI
-run of ``signoff run`` on 8 cores. The whole run took 68 minutes (467 CPU-minutes), over the 30-minute aim: the
-chain's fifteen mismatch samples and the two parked benches cost most. Runs that stopped early
-are left out of the ranges.
+CPU TIMES_PLACEHOLDER
+
+Speed settings
+--------------
+
+Each setting was measured side by side on the chain bench at tt on the schematic, one ngspice
+thread with other runs sharing the eight cores (``signoff sim signoff/plexflash.toml chain --corner
+tt --samples 0``, CPU seconds from ``/usr/bin/time``, so about 20 % apart between runs that did not
+share the machine equally). A setting is kept only where the chain's figures agree within
+0.02 LSB and the latency within 0.2 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock, options, maximum step
+     - CPU (s)
+     - cal_error (LSB)
+     - raw_error (LSB)
+   * - analog 20 MHz pulse, reltol 1e-4, ``xtrtol=7``, 1 ns
+     - 959
+     - 0.12817
+     - 0.26302
+   * - analog pulse, reltol 1e-4, ``xtrtol=7``, 0.5 ns
+     - 1231
+     - 0.12839
+     - 0.26274
+   * - analog pulse, reltol 1e-4, ``xtrtol=7``, 2 ns, ``xc_receiver``
+     - 715
+     - 0.12771
+     - 0.26397
+   * - digital clock, reltol 1e-4, ``xtrtol=7``, 2 ns, ``xc_receiver``
+     - 212
+     - 0.12778
+     - 0.26398
+   * - digital clock, reltol 1e-3, ``xtrtol=7``, 2 ns, ``xc_receiver``
+     - 147
+     - 0.12737
+     - 0.26565
+   * - as above, 1 ns
+     - 198
+     - 0.12813
+     - 0.26306
+   * - as above, 0.5 ns
+     - 377
+     - 0.12833
+     - 0.26281
+   * - as above with ``chgtol=1e-16``, 2 ns
+     - 206
+     - 0.12792
+     - 0.26328
+   * - as above with ``chgtol=1e-16``, 5 ns
+     - 159
+     - 0.11615
+     - 0.26313
+   * - as above with ``chgtol=1e-16``, 1 ns (kept)
+     - KEPT_CPU
+     - KEPT_CAL
+     - KEPT_RAW
+
+The digital clock is the largest saving: the analog pulse source cost about 24 time points a
+period at its edges. reltol 1e-3 moved no figure by more than 0.003 LSB. The maximum step sets most
+of the time points, since a run at 1 ns has at least 23,500 of them and the activity adds about a
+third, so a longer step would pay. It is held at 1 ns for the solver (Design failures, Time step too
+small): at 5 ns the latency bench stopped at 15.32 us, and at 2 ns a whole CI run stopped 6 of 55
+runs. The latency bench at tt read 5.443 ns at 0.5 ns without chgtol, 5.544 ns at 0.5 ns and
+5.535 ns at 2 ns with it.
+
+Not kept or not measured: KLU for transients was not rerun (an earlier measurement gave 2 %).
+Saved nodes were already VIN, T0 to T6 and cal_done only. Removing the bit buffers (diagnosis
+only, first 7 us of the chain at tt) saved 18 %. They were kept, with their purpose written beside them in the
+comparator netlist. The ripple bench's parked run was cut from 21 to 12.6 us (below). Every bench still
+starts from the VDD ramp and calibrates with the co-simulated logic.
 
 The latency bench centres each step on the specification's threshold (0.39 + 0.06 i V), not on the
 calibrated one, which lies within the calibration error of it. On the CI run's waveform at ss_cold,

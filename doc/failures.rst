@@ -160,42 +160,84 @@ We reduced the stop in copies of the benches:
   the step that also had to carry ``trip_b``, ``out``, ``out_b`` and the hold path through the
   regeneration failed.
 
-The cause is the truncation-error tolerance. ngspice limits a step by the local error of every
-charge, against reltol x max(q, chgtol) / step, and the default chgtol of 1e-14 C is ten times the
-charge that a minimum node of this circuit moves in a full swing. The step control was therefore
-blind to the regeneration of the trigger's small nodes and took its maximum step into it. Once that
-Newton iteration fails, ngspice cuts the step and retries from the failed iterate, because the
-kit's MOS models are OSDI devices, which (as read in ngspice's OSDI loader) start from the previous
-solution vector rather than from a prediction of the accepted states. Every smaller retry then fails as well. This also explains
-why the option sets above only moved the stop: each changed the step history, not the blindness.
+The cause is the step control together with ngspice's restart after a failed step. ngspice limits
+a step by the local error of every charge, against trtol x reltol x max(q, chgtol) / step. The
+tolerance is relative to the whole charge q, its DC part included, so a node at a high voltage or on
+a large capacitor gets a loose one, and the default chgtol of 1e-14 C, about ten times the charge
+of a minimum node in a full swing, hides the smallest nodes entirely. The step control therefore
+barely saw a trigger start to regenerate and took its maximum step into the regeneration. When that
+Newton iteration fails, ngspice cuts the step by 8 and retries from the failed iterate: the kit's
+MOS models are OSDI devices, which (as read in ngspice's OSDI loader) start from the previous
+solution vector rather than from a prediction of the accepted states. Every smaller retry then
+fails as well. This also explains why the option sets above only moved the stop: each changed the
+step history, not the step that was taken into a regeneration.
 
-Fix: ``chgtol=1e-16`` in every run, a tenth of the charge of a minimum node swinging 0.1 V. With it
-the same parked run shortens its step from 522 ns on, down to a few picoseconds through the
-edge, and runs through. The 24 fF capacitor on ``delayed`` (``xc_receiver``) slows the receiver's regeneration
-against its minimum feedback devices, which the step control then follows in every trigger.
+Fix, in every transient bench:
+
+- a maximum step of 1 ns, so a regeneration cannot run far within one step,
+- ``chgtol=1e-16``, a tenth of the charge of a minimum node swinging 0.1 V, so the smallest nodes
+  count in the step control (in the parked run above the step then falls from 522 ns on, to a few
+  picoseconds through the edge),
+- the 24 fF capacitor on ``delayed`` (``xc_receiver``), which slows the receiver's regeneration
+  against its minimum feedback devices. It lengthens the hold by 13 to 19 % (Dynamic-hysteresis
+  trigger, Results).
+
+The DC deck ``zin`` keeps the default chgtol, because its operating point is found by ngspice's
+transient fallback, which stopped at ff_hot under 1e-16.
 
 Runs of the trigger's block bench at tt, ss_cold and ff_hot, eight per corner with the source
-resistance stepped by 3.7 Ohm to vary the step history. The deck kept its own steps (2 ns
-maximum in the slow ramps, 1 ns in the parked runs):
+resistance stepped by 3.7 Ohm to vary the step history. The maximum step is that of the slow
+ramps; the parked runs always ran at 1 ns:
 
 .. list-table::
    :header-rows: 1
 
-   * - Settings
+   * - Options
+     - Maximum step
+     - ``xc_receiver``
      - Stopped
-   * - landed options, no ``xc_receiver``
+   * - reltol 1e-4
+     - 2 ns
+     - no
      - 2 of 24
-   * - landed options, with ``xc_receiver``
+   * - reltol 1e-4
+     - 2 ns
+     - yes
      - 2 of 24
-   * - ``chgtol=1e-16``, no ``xc_receiver``
-     - 1 of 16 (tt and ff_hot)
-   * - ``chgtol=1e-16``, with ``xc_receiver``
+   * - reltol 1e-4
+     - 1 ns
+     - yes
+     - 0 of 24
+   * - reltol 1e-4
+     - 0.5 ns
+     - yes
+     - 0 of 24
+   * - reltol 1e-4, chgtol 1e-16
+     - 2 ns
+     - no
+     - 1 of 16 (tt, ff_hot)
+   * - reltol 1e-4, chgtol 1e-16
+     - 2 ns
+     - yes
+     - 0 of 24
+   * - reltol 1e-3, chgtol 1e-16
+     - 2 ns
+     - yes
+     - 1 of 24
+   * - reltol 1e-3, chgtol 1e-16, trtol 1
+     - 2 ns
+     - yes
+     - 1 of 24
+   * - reltol 1e-3, chgtol 1e-16
+     - 1 ns
+     - yes
      - 0 of 24
 
-With the landed options and ``xc_receiver``, a maximum step of 1 ns gave 0 of 24 and 0.5 ns 0 of 24
-in the same sweep, but a whole CI run with reltol 1e-3, ``xtrtol=7`` and a 2 ns maximum step stopped 10
-of about 40 runs before it was ended. The capacitor lengthens the hold by 13 to 19 %
-(Dynamic-hysteresis trigger, Results).
+Whole CI runs on the way, with reltol 1e-3 and ``xtrtol=7``: at a 2 ns maximum step without chgtol,
+10 of about 40 runs stopped before the run was ended; with ``chgtol=1e-16`` added, 6 of the 55
+transient runs stopped (latency at ff_hot at 0.88 us during the VDD ramp, the calibration of the
+trigger and ripple benches at ff_hot at 4.25 us, chain at ff_hot sample 4, trim at tt and at ff_hot
+sample 2). The CI run with every setting of the fix is in Testbenches and run times.
 
 Bank layout
 -----------
