@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before design work, each time by reviewers who saw only the
 specification and the plan. The first review (F1 to F9) worked each case by hand from the kit's
 model files. The second (S1 to S5) read the plan and the specification, and its cases were then
-checked here by the shortest simulation that shows them. The table keeps the failing case, its
+checked here by the shortest simulation that shows them. A review of the first working cut (R1 to
+R5) read its netlists, benches and records. The table keeps the failing case, its
 severity, what was done about it, and the bench or run that covers it. Rows in `signoff/plexflash.toml`
 are named as in the sign-off output.
 
@@ -120,5 +121,45 @@ are named as in the sign-off output.
        transistors, where the trigger's hold is shortest against the slowest comparator.
      - margin risk
      - Both added to the crossing runs. The trigger's block bench ran at all ten crossings,
-       including ss with bcs passives and ff with wcs passives (hold 29.2 and 31.0 ns).
-     - ``doc/dh_trigger.rst``; the other blocks' crossing runs are listed in ``signoff/pending``
+       including ss with bcs passives and ff with wcs passives (hold 35.7 and 35.6 ns).
+     - Dynamic-hysteresis trigger, Results; the other blocks' crossing runs in Block notes
+       (``make crossing``)
+   * - R1
+     - The trim units were 0.016 um x nn and 0.0128 um x np wide (0.272 um for nn = 17), and the
+       kit's PCells draw a finger under 0.3 um that is no multiple of 10 nm without contacts.
+     - blocks
+     - Every trim unit width is rounded to the 10 nm grid in the comparator netlist. The k sweep
+       was rerun and gave the same finger pairs.
+     - k sweep (``scripts/ksweep.py``, table and plot in the comparator notes); the drawn bank
+       passes DRC and LVS (``signoff run signoff/comp_bank.toml``); ``trim`` and ``chain`` rows in
+       the CI run, schematic
+   * - R2
+     - The hold paths' middle nodes ``hold_p`` and ``hold_n`` float when both devices are off, and
+       were seen 0.11 V above VDD at ss_cold.
+     - solver and charge
+     - No change: about 0.1 fC, small against the stack nodes, and a path conducts only after its
+       first device has set the node (Dynamic-hysteresis trigger, Floating hold-path nodes).
+     - copies of the trim bench with both nodes tied to their rails through 1 GOhm (stops
+       unchanged, 3 of 4); ``dh_trigger`` block bench at ten corners
+   * - R3
+     - Latency at ss_cold was 9.89 ns on the schematic against 12 ns, so the layout's wiring could
+       use up the margin.
+     - margin
+     - The comparator outputs were shortened first (about 70 fF of wiring to 33 fF), then the
+       trigger was drawn as one group (inner nodes 20 to 25 fF down to 1 to 8 fF). The extracted
+       bank still misses 12 ns at tt and ss_cold (R3_FIGURES).
+     - ``bank_step`` row of ``signoff/comp_bank.toml`` at three corners, extracted; whole-chain
+       latency at ss_cold on the extracted bank, outside CI (R3_CHAIN)
+   * - R4
+     - Every slice carried 28 transistors of bit buffers for bits that change only during
+       calibration, about a third of the circuit's transistors.
+     - cost
+     - Kept, with their purpose written beside them: local drivers on the slice's own rails, so no
+       routed logic line sits on a switch gate next to the comparator output. They took 18 % of
+       the CPU time of the first 7 us of the chain at tt.
+     - comparator netlist, bit buffers; speed settings in Testbenches and run times
+   * - R5
+     - ``scripts/measure.py trim`` ended in a Python traceback on a record that stopped early.
+     - measurement
+     - Every mode checks that its windows lie inside the record and prints a plain error.
+     - ``tests/test_measure.py`` (a record cut short in each mode fails with a plain error)
