@@ -90,6 +90,38 @@ edges cost the analog solver no time points.
 
 CPU TIMES_PLACEHOLDER
 
+Second seed
+-----------
+
+The chain ran once outside CI with another draw of the mismatch samples, to check that every run
+finishes (schematic, settings of this revision)::
+
+    signoff sim signoff/plexflash.toml chain --samples 5 --seed 7 -j 4
+
+All 18 runs (three corners, nominal and five samples each) ran to the end, with no code fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cal_error, nominal (LSB)
+     - cal_error, five samples (LSB)
+     - raw_error, five samples (LSB)
+   * - tt
+     - 0.128
+     - 0.128 to 0.166
+     - 0.316 to 0.433
+   * - ss_cold
+     - 0.161
+     - 0.131 to 0.176
+     - 2.907 to 3.158
+   * - ff_hot
+     - 0.170
+     - 0.135 to 0.169
+     - 1.989 to 2.052
+
+The run took 7511 CPU-seconds in all (about 7 minutes a run, beside a CI run on the same machine).
+
 Speed settings
 --------------
 
@@ -143,11 +175,12 @@ share the machine equally). A setting is kept only where the chain's figures agr
      - 0.11615
      - 0.26313
    * - as above with ``chgtol=1e-16``, 1 ns (kept)
-     - KEPT_CPU
-     - KEPT_CAL
-     - KEPT_RAW
+     - 392
+     - 0.12818
+     - 0.26298
 
-The digital clock is the largest saving: the analog pulse source cost about 24 time points a
+The kept row ran while a whole CI run shared the machine, which roughly doubles the CPU time of a
+run (the 1 ns run without chgtol took 198 s beside fewer runs). The digital clock is the largest saving: the analog pulse source cost about 24 time points a
 period at its edges. reltol 1e-3 moved no figure by more than 0.003 LSB. The maximum step sets most
 of the time points, since a run at 1 ns has at least 23,500 of them and the activity adds about a
 third, so a longer step would pay. It is held at 1 ns for the solver (Design failures, Time step too

@@ -149,7 +149,9 @@ are named as in the sign-off output.
        trigger was drawn as one group (inner nodes 20 to 25 fF down to 1 to 8 fF). The extracted
        bank still misses 12 ns at tt and ss_cold (R3_FIGURES).
      - ``bank_step`` row of ``signoff/comp_bank.toml`` at three corners, extracted; whole-chain
-       latency at ss_cold on the extracted bank, outside CI (R3_CHAIN)
+       latency at ss_cold on the extracted bank, outside CI: 31.96 ns against 9.58 ns
+       on the schematic in the CI run (``signoff sim signoff/plexflash.toml latency --corner ss_cold
+       --samples 0`` with the bank's layout and merged netlist in the configuration)
    * - R4
      - Every slice carried 28 transistors of bit buffers for bits that change only during
        calibration, about a third of the circuit's transistors.

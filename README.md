@@ -17,39 +17,50 @@ thermometer code T0..T6 with thresholds at 0.39 + 0.06 i V. Only sg13_lv MOS, rp
 
 ## Results
 
-Every figure comes from `signoff run signoff/plexflash.toml`, run by `.ci/run` on a clean clone (68 minutes on 8 cores), simulated on
-the schematic netlists (no layout is extracted yet), at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C,
-passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). Rows with mismatch give the worst of the
-nominal run and the fixed-seed samples that ran. Rows marked open are listed in `signoff/pending`.
+Every figure below comes from one run of `.ci/run` on a clean clone of this revision (`make test`:
+`signoff run signoff/plexflash.toml` and `signoff run signoff/comp_bank.toml`), at tt (1.2 V, 27 C),
+ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). Whole-chain rows
+simulate the schematic netlists (the drawn bank is not yet fast enough to stand in for them, see
+`signoff/pending`); the bank row simulates the extracted layout. "n + 5" means the nominal run and
+five fixed-seed mismatch samples, and the worst is given. Rows marked open are listed in
+`signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Whole chain calibrates and quantizes a ramp, code faults | 0 | 0 | 0 | 0 | met |
-| Threshold error after calibration, with mismatch (LSB) | 0.4 | 0.137 | 0.196 | 0.176 | open: 5 of 15 sample runs stopped (solver) |
-| Threshold error before trim, with mismatch (LSB) | reported | 0.51 | 3.10 | 2.09 | reported |
-| Trim range, smaller direction (LSB) | at least 3 | stopped | 4.48 | stopped | open: solver stops at tt and ff_hot |
-| Largest trim step, with mismatch (LSB) | 0.25 | 0.131 | 0.127 | 0.151 | open: 1 of 9 sample runs stopped |
-| Input resistance (kOhm) | at least 20 | 30.1 | 31.7 | 27.4 | met |
-| Codes of a 2 MHz full-scale sine after calibration | 8 | 8 | 8 | 8 | met |
-| Bubbles in that sine | 0 | 0 | 0 | 0 | met |
-| Latency, 2-LSB step centred on a threshold (ns) | 12 | 5.54 | 9.89 | 4.63 | met |
-| Extra transitions, 30 mV 2 ns spike 1 ns after a switching | 0 | 0 | 0 | 0 | met |
-| Extra transitions, input parked on each threshold | 0 | 0 | 0 | 0 | met |
-| Threshold shift under 20 mV 10 MHz VDD ripple (LSB) | 0.4 | 0.3 | 0.3 | stopped | open: solver stop at ff_hot |
-| Power, midscale, after calibration (mW) | 2 | 0.638 | - | - | met |
-| Trigger hold, block bench (ns), own row | 13 to 60 | 29.1 | 42.6 | 22.1 | met |
-| Model transition points against transistors (LSB) | 0.2 | - | - | - | open: model not built |
-| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | - | - | met |
-| Flow: violations, setup and hold slack (ns), slow and fast corners | 0, 0, 0 | 0, 38.7, 0.067 | - | - | met |
+| Row | Limit | Runs a corner | Netlist | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| Whole chain calibrates and quantizes a ramp, code faults | 0 | n + 5 | schematic | 0 | 0 | 0 | met |
+| Threshold error after calibration, with mismatch (LSB) | 0.4 | n + 5 | schematic | 0.142 | 0.282 | 0.183 | met |
+| Threshold error before trim, with mismatch (LSB) | reported | n + 5 | schematic | 0.52 | 3.34 | 2.28 | reported |
+| Trim range, smaller direction (LSB) | at least 3 | n | schematic | 5.73 | 4.42 | 7.44 | met |
+| Largest trim step, with mismatch (LSB) | 0.25 | n + 3 | schematic | 0.133 | 0.135 | 0.183 | open: 2 of 9 runs stopped |
+| Input resistance (kOhm) | at least 20 | n | schematic | 30.1 | 31.7 | 27.4 | met |
+| Codes of a 2 MHz full-scale sine after calibration | 8 | n | schematic | 8 | 8 | 8 | met |
+| Bubbles in that sine | 0 | n | schematic | 0 | 0 | 0 | met |
+| Latency, 2-LSB step centred on a threshold (ns) | 12 | n | schematic | 5.54 | 9.58 | 4.58 | met |
+| Extra transitions, 30 mV 2 ns spike 1 ns after a switching | 0 | n | schematic | 0 | 0 | 0 | met |
+| Extra transitions, input parked on each threshold | 0 | n | schematic | 0 | 0 | 0 | met |
+| Threshold shift under 20 mV 10 MHz VDD ripple (LSB) | 0.4 | n | schematic | 0.3 | 0.3 | 0.3 | met |
+| Power, midscale, after calibration (mW) | 2 | n | schematic | 0.639 | - | - | met |
+| Trigger hold, block bench (ns), own row | 13 to 60 | n | schematic | 34.5 | 50.4 | 25.0 | met |
+| Bank latency, vc step at code 64 (ns), own row | 12 | n | extracted | BANK_TT | BANK_SS | BANK_FF | open |
+| Model transition points against transistors (LSB) | 0.2 | - | - | - | - | - | open: model not built |
+| Logic bench failures, reset unknowns | 0, 0 | 1 | RTL | 0, 0 | - | - | met |
+| Flow: violations, setup and hold slack (ns), slow and fast corners | 0, 0, 0 | 1 | flow | 0, 38.7, 0.067 | - | - | met |
+
+The trim bench runs three samples at each corner, but the trim-range row is taken from the nominal
+runs only (the row has no samples); the seven sample runs that finished gave 4.37 to 7.52 LSB. Two of the nine trim
+sample runs (tt sample 1, ff_hot sample 1) stopped in ngspice, so their trim steps are missing.
+An earlier seed-7 run of the chain with five samples a corner finished every run (Testbenches and
+run times, Second seed). The bank is drawn, DRC and LVS clean, with a planted layout fault that LVS
+catches.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. This revision ends `SIGNOFF OPEN`:
-the Verilog-A model, the drawn bank and the datasheet are not built yet, and some runs stop in
-ngspice with a time step too small (`doc/failures.rst`).
+the Verilog-A model and the datasheet are not built, the drawn bank misses its latency row, two
+trim runs still stop in ngspice, and CI costs more than its CPU budget (`signoff/pending`).
 
 ## Set-up and use
 
-The machine needs ngspice 45, Verilator, Icarus Verilog, OpenROAD-flow-scripts (`$FLOW_HOME`), the
-IHP SG13G2 PDK (`$PDK_ROOT`) and the sign-off command `signoff`. `signoff` is the project's sign-off:
+The machine needs ngspice 45, Verilator, Icarus Verilog, KLayout, Magic, Netgen,
+OpenROAD-flow-scripts (`$FLOW_HOME`), the IHP SG13G2 PDK (`$PDK_ROOT`) and the sign-off command `signoff`. `signoff` is the project's sign-off:
 only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in `signoff/pending`.
 
@@ -59,8 +70,9 @@ Main job, the whole chain at the typical corner (start-up, calibration, ramps):
 
     make chain
 
-Tests, which build everything from source, run the unit tests and `signoff run` on
-`signoff/plexflash.toml`:
+Tests, which build everything from source (the co-simulated logic, the bank's GDS with `make layout`
+and its merged extracted netlist with `make extracted`), run the unit tests and `signoff run` on
+`signoff/plexflash.toml` and `signoff/comp_bank.toml`:
 
     make test
 
@@ -73,7 +85,7 @@ Tests, which build everything from source, run the unit tests and `signoff run` 
 | spice/ | one hand-written subcircuit a block: ref_string, cal_mux, attenuator, comparator, dh_trigger, comp_bank and the top, plexflash |
 | rtl/ | cal_fsm (start-up calibration) and its d_cosim wrapper |
 | benches/ | ngspice testbenches, one a row group of the specification |
-| scripts/ | measurements that the benches run, the k sweep, the logic and flow scripts |
+| scripts/ | measurements that the benches run, the k sweep, the logic and flow scripts, the bank layout generator and the extracted-netlist merge |
 | tb/ | self-checking logic bench (Verilator) and reset test (Icarus) |
 | flow/ | OpenROAD-flow-scripts configuration of cal_fsm |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
