@@ -239,6 +239,14 @@ transient runs stopped (latency at ff_hot at 0.88 us during the VDD ramp, the ca
 trigger and ripple benches at ff_hot at 4.25 us, chain at ff_hot sample 4, trim at tt and at ff_hot
 sample 2). The CI run with every setting of the fix is in Testbenches and run times.
 
+With every setting of the fix, the CI run stopped 2 of its 55 transient runs, both trim ramps
+(tt sample 1 at 4.19 us and ff_hot sample 1 at 8.16 us), and the chain under a second seed finished
+all 18 runs. In the tt stop, slice 6's trip node grew from 8 mV to 0.46 V over seven steps of 0.8
+to 1 ns, doubling each step, as VIN ramped at 2.3 mV/ns, and the next 1 ns step failed. The step
+control still does not see that slow start, so the fix is not complete: the stops are listed in
+``signoff/pending``. A 0.5 ns maximum step stopped none of the block-bench runs but doubles the
+cost of every bench.
+
 Bank layout
 -----------
 Failures of the drawn comparator bank, each found by ``signoff run signoff/comp_bank.toml`` on the

@@ -149,24 +149,18 @@ Outputs carry 5 fF each. The latencies below are those of the extracted layout, 
 
    * - Corner
      - Latency (ns)
-     - Slowest step
-     - Rising steps (ns)
-     - Falling steps (ns)
    * - tt
-     - 12.89
-     - slice 2, rising
-     - 8.3 to 12.9
-     - 10.4 to 10.8
+     - 12.87
    * - ss_cold
-     - 26.60
-     - slice 3, rising
-     - 21.6 to 26.6
-     - 19.3 to 24.9
+     - 27.65
    * - ff_hot
-     - 8.84
-     - slice 6, rising
-     - 5.4 to 8.8
-     - 6.1 to 7.7
+     - 8.90
+
+These come from the CI run of ``.ci/run`` on a clean clone of this revision, on the merged netlist
+with steps of at most 0.5 ns. The same deck with a 10 ns maximum step on Magic's netlist gave
+12.89, 26.60 and 8.84 ns. In that run the rising steps took 8.3 to 12.9 ns at tt, 21.6 to 26.6 ns
+at ss_cold and 5.4 to 8.8 ns at ff_hot, the falling ones 10.4 to 10.8, 19.3 to 24.9 and 6.1 to
+7.7 ns.
 
 The limit is 12 ns, so the drawn bank meets it at ff_hot only. The extracted netlist
 (``signoff extract signoff/comp_bank.toml comp_bank``) puts the following wiring capacitance on
@@ -278,7 +272,7 @@ one 16.67 ns.
 Open points
 -----------
 
-* The latency row is missed on the extracted bank at tt (12.9 ns) and ss_cold (26.6 ns), with
+* The latency row is missed on the extracted bank at tt (12.87 ns) and ss_cold (27.65 ns), with
   rising and falling steps now about equally slow. The comparator outputs still carry 32 to
   33 fF of wiring.
 * The ramp of ``bank_step`` reads 21 to 54 mV between the rising and falling trip points (ff_hot,
