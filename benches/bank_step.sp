@@ -38,14 +38,14 @@ xbank vc t0 t1 t2 t3 t4 t5 t6
 + vdd 0 comp_bank
 
 * OUTPUT LOADS
-* About one sg13g2_inv_1 input and its wire on each output.
-cload0 t0 0 5f
-cload1 t1 0 5f
-cload2 t2 0 5f
-cload3 t3 0 5f
-cload4 t4 0 5f
-cload5 t5 0 5f
-cload6 t6 0 5f
+* one kit inverter on each T, as in the whole-chain benches
+xload0 t0_b t0 vdd 0 sg13g2_inv_1
+xload1 t1_b t1 vdd 0 sg13g2_inv_1
+xload2 t2_b t2 vdd 0 sg13g2_inv_1
+xload3 t3_b t3 vdd 0 sg13g2_inv_1
+xload4 t4_b t4 vdd 0 sg13g2_inv_1
+xload5 t5_b t5 vdd 0 sg13g2_inv_1
+xload6 t6_b t6 vdd 0 sg13g2_inv_1
 
 * Twice the default truncation-error ratio took 10 % off the run time on the extracted bank and
 * moved the latency at tt by under 0.01 ns (with the earlier 10 ns maximum step). Without the

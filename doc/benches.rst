@@ -225,3 +225,7 @@ code 127 threshold of every slice except slices 0 and 1 at ff_hot. There the tri
 threshold further down than -0.3 V, and the measurement takes the ramp's end, a lower bound of more
 than 8 LSB. The range figure, the smaller direction of the worst slice, then comes from the code 0
 side, which the ramp reaches.
+While VIN is held at -0.3 V the pin draws about 0.12 mA (it sits 12 mV above the source, behind
+100 Ohm, at tt), so a threshold read below ground carries the error of that current. In the CI run
+the range figure came from thresholds above ground at every corner: the smaller direction was the
+code 0 side at tt and ff_hot, and every threshold at ss_cold lies above 0.2 V.

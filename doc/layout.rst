@@ -141,7 +141,7 @@ with every slice at code 64. A first transient ramps vc from 0.4 V to 0.64 V and
 crosses VDD/2 on the way up and on the way down as that slice's trip point. The second transient
 steps vc by 15 mV (one LSB at vc) up and then down about each slice's own trip point, and the
 figure is the slowest delay from the step's crossing of the trip point to t_i crossing VDD/2.
-Outputs carry 5 fF each. The latencies below are those of the extracted layout, from the same
+Each output drives one sg13g2_inv_1, as in the whole-chain benches. The latencies below are those of the extracted layout, from the same
 ``signoff run`` as the table above.
 
 .. list-table::
