@@ -29,42 +29,42 @@ edges cost the analog solver no time points.
      - untrimmed ramp, calibration, ramp up and down (``scripts/measure.py chain``)
      - 23.5 us
      - 3 corners + 15 samples
-     - 4.8 to 6.5
+     - 5.9 to 6.7
    * - trim
      - fourteen code pairs, one VIN ramp each from -0.3 V to VDD + 0.1 V (``scripts/measure.py trim``)
      - 15.5 us
      - 3 corners + 9 samples
-     - 5.9 to 7.4 (1.5 and 3.9 for the two runs that stopped)
+     - 6.5 to 8.1 (1.7 and 3.8 for the two runs that stopped)
    * - sine
      - calibration, two periods of a full-scale 2 MHz sine
      - 13.5 us
      - 3
-     - 4.4 to 5.1
+     - 4.3 to 4.5
    * - latency
      - calibration, 14 steps of 2 LSB centred on the thresholds, 200 ns apart
      - 15.4 us
      - 3
-     - 4.5 to 4.7
+     - 4.3 to 4.6
    * - spike
      - calibration, slow ramps, a 30 mV 2 ns spike 1 ns after every output edge
      - 20.5 us
      - 3
-     - 5.3 to 5.8
+     - 5.2 to 5.5
    * - trigger
      - calibration and ramps, then VIN parked on each threshold and 0.03 LSB either side, 0.5 us each (``scripts/parked.py trigger``)
      - 20.5 + 12 us
      - 3
-     - 11.8 to 12.5 (two runs)
+     - 12.2 to 12.8 (two runs)
    * - ripple
      - calibration and ramps, then VIN parked 0.3 to 0.4 LSB from each threshold for two periods of a 20 mV 10 MHz ripple on VDD (``scripts/parked.py ripple``)
      - 20.5 + 14.1 us
      - 3
-     - 13.1 to 14.4 (two runs)
+     - 13.9 to 15.3 (two runs)
    * - power
      - calibration, VIN at 0.57 V, average supply current over 2 us
      - 14.5 us
      - 1
-     - 3.5
+     - 3.7
    * - zin
      - DC sweep of VIN over 0.33 to 0.81 V, small-signal resistance
      - DC
@@ -93,12 +93,12 @@ edges cost the analog solver no time points.
 
 Minutes a run are ngspice's own analysis times in the CI run of ``.ci/run`` on a clean clone of
 this revision, eight runs at once on 8 cores. They are elapsed minutes, so they overstate each
-run's CPU time while the runs share the machine. The whole ``.ci/run`` took 42 minutes and
-288 CPU-minutes (user time of every process, from ``/usr/bin/time``), against 467 CPU-minutes for
+run's CPU time while the runs share the machine. The whole ``.ci/run`` took 45 minutes and
+306 CPU-minutes (user time of every process, from ``/usr/bin/time``), against 467 CPU-minutes for
 the first cut. That is still over the 150 CPU-minute budget and is listed in ``signoff/pending``: on
-2 cores it would take about 150 minutes. The chain (102 minutes summed over its 18 runs) and the
-trim (74 minutes over 12) cost most, and the longest single run, the calibration of the trigger
-bench at ss_cold, took 10.4 minutes. Two trim runs stopped (Design failures, Time step too small).
+2 cores it would take about 155 minutes. The chain (114 minutes summed over its 18 runs) and the
+trim (78 minutes over 12) cost most, and the longest single run, the calibration of the ripple
+bench at tt, took 10.8 minutes. Two trim runs stopped (Design failures, Time step too small).
 
 
 Second seed

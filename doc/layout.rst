@@ -150,14 +150,14 @@ Each output drives one sg13g2_inv_1, as in the whole-chain benches. The latencie
    * - Corner
      - Latency (ns)
    * - tt
-     - 12.87
+     - 12.86
    * - ss_cold
-     - 27.65
+     - 27.58
    * - ff_hot
-     - 8.90
+     - 8.89
 
 These come from the CI run of ``.ci/run`` on a clean clone of this revision, on the merged netlist
-with steps of at most 0.5 ns. The same deck with a 10 ns maximum step on Magic's netlist gave
+with steps of at most 0.5 ns and one kit inverter on each output. The same deck with a 10 ns maximum step on Magic's netlist gave
 12.89, 26.60 and 8.84 ns. In that run the rising steps took 8.3 to 12.9 ns at tt, 21.6 to 26.6 ns
 at ss_cold and 5.4 to 8.8 ns at ff_hot, the falling ones 10.4 to 10.8, 19.3 to 24.9 and 6.1 to
 7.7 ns.
@@ -272,7 +272,7 @@ one 16.67 ns.
 Open points
 -----------
 
-* The latency row is missed on the extracted bank at tt (12.87 ns) and ss_cold (27.65 ns), with
+* The latency row is missed on the extracted bank at tt (12.86 ns) and ss_cold (27.58 ns), with
   rising and falling steps now about equally slow. The comparator outputs still carry 32 to
   33 fF of wiring.
 * The ramp of ``bank_step`` reads 21 to 54 mV between the rising and falling trip points (ff_hot,

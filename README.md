@@ -18,8 +18,8 @@ thermometer code T0..T6 with thresholds at 0.39 + 0.06 i V. Only sg13_lv MOS, rp
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of this revision (`make test`:
-`signoff run signoff/plexflash.toml` and `signoff run signoff/comp_bank.toml`; 42 minutes and
-288 CPU-minutes on 8 cores), at tt (1.2 V, 27 C),
+`signoff run signoff/plexflash.toml` and `signoff run signoff/comp_bank.toml`; 45 minutes and
+306 CPU-minutes on 8 cores), at tt (1.2 V, 27 C),
 ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). Whole-chain rows
 simulate the schematic netlists (the drawn bank is not yet fast enough to stand in for them, see
 `signoff/pending`); the bank row simulates the extracted layout. "n + 5" means the nominal run and
@@ -42,7 +42,7 @@ five fixed-seed mismatch samples, and the worst is given. Rows marked open are l
 | Threshold shift under 20 mV 10 MHz VDD ripple (LSB) | 0.4 | n | schematic | 0.3 | 0.3 | 0.3 | met |
 | Power, midscale, after calibration (mW) | 2 | n | schematic | 0.639 | - | - | met |
 | Trigger hold, block bench (ns), own row | 13 to 60 | n | schematic | 34.5 | 50.4 | 25.0 | met |
-| Bank latency, vc step at code 64 (ns), own row | 12 | n | extracted | 12.87 | 27.65 | 8.90 | open: tt, ss_cold |
+| Bank latency, vc step at code 64 (ns), own row | 12 | n | extracted | 12.86 | 27.58 | 8.89 | open: tt, ss_cold |
 | Model transition points against transistors (LSB) | 0.2 | - | - | - | - | - | open: model not built |
 | Logic bench failures, reset unknowns | 0, 0 | 1 | RTL | 0, 0 | - | - | met |
 | Flow: violations, setup and hold slack (ns), slow and fast corners | 0, 0, 0 | 1 | flow | 0, 38.7, 0.067 | - | - | met |
