@@ -207,11 +207,13 @@ Simulated netlist
 -----------------
 
 Magic writes one device for every finger, so the extracted bank holds 3195 instances (3174 MOS
-fingers, 14 MIM capacitors and 7 rppd) and 4684 wiring capacitors. ``make extracted`` runs
-``scripts/merge_extracted.py`` on it, which writes ``build/extracted/comp_bank_merged.spice``
-with every group of exactly parallel MOS fingers as one instance. The bank then holds 619
-instances (598 MOS), with the same capacitors. signoff simulates this netlist, because
-``signoff/comp_bank.toml`` names it as the cell's own extracted netlist.
+fingers, 14 MIM capacitors and 7 rppd) and 5684 wiring capacitors, 4990 of them between two signal
+nets. ``make extracted`` runs ``scripts/merge_extracted.py`` on it, which writes
+``build/extracted/comp_bank_merged.spice``. There every group of exactly parallel MOS fingers is
+one instance, and every coupling capacitor under 0.2 fF between two signal nets is moved to vss
+at both of its ends. The bank then holds 633 instances (612 MOS) and 1778 capacitors. signoff
+simulates this netlist, because ``signoff/comp_bank.toml`` and ``signoff/plexflash.toml`` name it
+as the cell's own extracted netlist.
 
 Fingers are merged when they have the same model, the same net on each terminal (drain, gate,
 source and bulk in that order), the same w and l, and the same other parameters. The merged
@@ -228,6 +230,51 @@ The merge is exact for this netlist:
   A finger with as = 0 (for which the kit's subcircuit computes the junctions itself) or with a
   perimeter below its width (which PSP clips at zero) is merged only with fingers of its kind.
 * The extraction has no wiring resistance, so parallel fingers share their nets exactly.
+
+The capacitor step is not exact, but it keeps every net's total capacitance. The 3906 couplings
+under 0.2 fF hold 134 fF of the 3534 fF of coupling, yet as couplings they tie most nets of a
+slice to each other, and that density made the chain cost 1.4 times the schematic. Moved to vss,
+the chain at tt costs 1.17 times the schematic. Measured side by side on the CI revision's
+drawing (``signoff sim signoff/comp_bank.toml bank_step -D simulated=FILE`` and the chain with
+the bank extracted, ``signoff sim signoff/plexflash.toml chain --corner tt --samples 0``, CPU
+seconds from ``/usr/bin/time`` with other runs sharing the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - bank_step tt (ns)
+     - bank_step ss_cold (ns)
+     - chain tt cal_error (LSB)
+     - chain tt CPU (s)
+   * - schematic bank
+     - 5.7
+     - \-
+     - 0.12818
+     - 346
+   * - merged, every coupling kept
+     - 12.855
+     - 27.578
+     - 0.16323
+     - 492
+   * - merged, couplings under 0.2 fF to vss
+     - 12.862
+     - 27.617
+     - 0.16334
+     - 404
+   * - merged, couplings under 1 fF to vss
+     - 12.868
+     - 27.891
+     - \-
+     - \-
+   * - merged, every coupling to vss
+     - 14.845
+     - \-
+     - \-
+     - \-
+
+The 0.2 fF floor moves no figure by more than 0.04 ns or 0.001 LSB. Moving every coupling to vss
+slows the bank by 2 ns, so the larger couplings stay.
 
 bank_step was run on both netlists with the step at most 0.5 ns, on the drawing before the
 trigger was grouped and before the steps were centred on the drawn trip points. The CPU times are user plus

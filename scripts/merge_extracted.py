@@ -15,6 +15,13 @@ JUNCTION_PARAMETERS = ("as", "ad", "ps", "pd")
 MOS_TERMINALS = 4
 HEADER = "* Written by scripts/merge_extracted.py"
 
+# Coupling capacitors under this value between two signal nets go to vss at both ends. They are
+# four fifths of Magic's capacitors but 4 % of its coupling, and as couplings they made the chain
+# at tt cost 1.4 times the schematic (1.17 times without them).
+COUPLING_FLOOR = 0.2e-15
+SUPPLIES = ("vdd", "vss")
+GROUND = "vss"
+
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
          "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*")
@@ -110,8 +117,46 @@ def merged_line(group):
     return " ".join(fields)
 
 
+# CAPACITORS
+def parse_capacitor(number, line):
+    tokens = line.split()
+    if len(tokens) != 4:
+        raise NetlistError(f"line {number}: capacitor '{tokens[0]}' is not NAME NET NET VALUE")
+    value = spice_value(tokens[3], f"line {number}")
+    if value < 0:
+        raise NetlistError(f"line {number}: capacitor '{tokens[0]}' is negative")
+    return tokens[0], tokens[1], tokens[2], value
+
+
+def ground_small_couplings(entries, floor):
+    """entries: netlist lines and capacitor tuples in order. Returns the lines with every coupling
+    under floor moved to vss, added to each net's own capacitor to vss where there is one."""
+    grounded = {}
+    kept = []
+    for entry in entries:
+        if isinstance(entry, tuple):
+            name, first, second, value = entry
+            signal = first.lower() not in SUPPLIES and second.lower() not in SUPPLIES
+            if signal and first != second and value < floor:
+                for net in (first, second):
+                    grounded[net] = grounded.get(net, 0.0) + value
+                continue
+        kept.append(entry)
+
+    lines = []
+    for entry in kept:
+        if isinstance(entry, tuple):
+            name, first, second, value = entry
+            if GROUND in (first.lower(), second.lower()):
+                net = second if first.lower() == GROUND else first
+                value += grounded.pop(net, 0.0)
+            entry = f"{name} {first} {second} {value:.6g}"
+        lines.append(entry)
+    return lines, grounded
+
+
 # MERGING
-def merge(text, source):
+def merge(text, source, floor=COUPLING_FLOOR):
     output = []
     groups = OrderedDict()
     scope = None
@@ -128,6 +173,9 @@ def merge(text, source):
             if scope is None:
                 raise NetlistError(f"line {number}: .ends without .subckt")
             scope = None
+        if word.startswith("c") and scope is not None:
+            output.append(parse_capacitor(number, line))
+            continue
         if word.startswith("x"):
             devices += 1
             device = parse_instance(number, line)
@@ -146,16 +194,24 @@ def merge(text, source):
         raise NetlistError("no MOS devices found")
 
     fingers = sum(len(group) for group in groups.values())
-    lines = [f"{HEADER} from {source}: parallel MOS fingers merged with m"]
-    for entry in output:
-        lines.append(merged_line(entry) if isinstance(entry, list) else entry)
-    summary = (devices, devices - fingers + len(groups), fingers, len(groups))
+    couplings = sum(1 for entry in output if isinstance(entry, tuple))
+    output = [merged_line(entry) if isinstance(entry, list) else entry for entry in output]
+    output, grounded = ground_small_couplings(output, floor)
+
+    # A net with no capacitor of its own to vss gets one after the last line of the cell.
+    end = max(i for i, line in enumerate(output) if line.split()[:1] and line.split()[0].lower() == ".ends")
+    output[end:end] = [f"Cfloor{i} {net} {GROUND} {value:.6g}" for i, (net, value) in enumerate(sorted(grounded.items()))]
+    lines = [f"{HEADER} from {source}: parallel MOS fingers merged with m, couplings under "
+             f"{floor * 1e15:g} fF moved to {GROUND}"] + output
+    capacitors = sum(1 for line in output if line[:1] in "cC")
+    summary = (devices, devices - fingers + len(groups), fingers, len(groups), couplings, capacitors)
     return "\n".join(lines) + "\n", summary
 
 
 def main():
     parser = argparse.ArgumentParser(
-        description="Merge exactly parallel MOS fingers of an extracted netlist into one instance with m.")
+        description="Merge exactly parallel MOS fingers of an extracted netlist into one instance with m, "
+                    "and move small couplings to vss.")
     parser.add_argument("input", nargs="?", default=DEFAULT_INPUT)
     parser.add_argument("output", nargs="?", default=DEFAULT_OUTPUT)
     arguments = parser.parse_args()
@@ -166,7 +222,7 @@ def main():
     except (OSError, UnicodeDecodeError) as error:
         sys.exit(f"merge_extracted: cannot read {arguments.input}: {error}")
     try:
-        merged, (before, after, fingers, groups) = merge(text, arguments.input)
+        merged, (before, after, fingers, groups, couplings, capacitors) = merge(text, arguments.input)
     except NetlistError as error:
         sys.exit(f"merge_extracted: {arguments.input}: {error}")
 
@@ -179,7 +235,7 @@ def main():
     except OSError as error:
         sys.exit(f"merge_extracted: cannot write {arguments.output}: {error}")
     print(f"wrote {arguments.output}: {before} instances, {after} after merging "
-          f"{fingers} MOS fingers into {groups}")
+          f"{fingers} MOS fingers into {groups}, {couplings} capacitors reduced to {capacitors}")
 
 
 if __name__ == "__main__":

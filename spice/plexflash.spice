@@ -22,9 +22,8 @@ xbank vc t0 t1 t2 t3 t4 t5 t6
 
 * ESTIMATED WIRE LOADS
 * Metal at about 0.1 fF/um over the floorplan's distances: string taps to the mux 60 um,
-* node a 80 um, vc along the seven-slice bank 150 um.
+* node a 80 um. vc along the bank is in the bank's extracted netlist.
 cwire_a a vss 8f
-cwire_vc vc vss 15f
 cwire_tap0 tap0 vss 6f
 cwire_tap1 tap1 vss 6f
 cwire_tap2 tap2 vss 6f

@@ -94,6 +94,9 @@ def test_missing_file_fails(tmp_path):
     NETLIST.replace("w=0.3u l=0.13u pre_layout=0\nX1", "w=0.3x5 l=0.13u pre_layout=0\nX1"),
     NETLIST.replace("X2 y a vdd vdd sg13_lv_pmos", "X2 y a vdd sg13_lv_pmos"),
     NETLIST.replace(".ends cell\n", ""),
+    NETLIST.replace("Cw0 y vss 1.5e-15", "Cw0 y vss 1.5e-15 m=2"),
+    NETLIST.replace("Cw0 y vss 1.5e-15", "Cw0 y vss -1.5e-15"),
+    NETLIST.replace("Cw0 y vss 1.5e-15", "Cw0 y vss"),
 ])
 def test_garbled_file_fails(tmp_path, text):
     result, target = run(tmp_path, text)
@@ -110,3 +113,48 @@ def test_merged_netlist_is_refused(tmp_path):
                            capture_output=True, text=True)
     assert again.returncode != 0
     assert "already written by scripts/merge_extracted.py" in again.stderr
+
+
+def capacitors(text):
+    return {fields[0]: (fields[1], fields[2], float(fields[3]))
+            for fields in (line.split() for line in text.splitlines()) if fields[:1] and fields[0][0] == "C"}
+
+
+def test_small_couplings_go_to_vss(tmp_path):
+    extra = ("Cw1 a y 0.15f\n"          # under the floor: 0.15 fF to vss at a and at y
+             "Cw2 a y2 0.25e-15\n"      # over it: stays a coupling
+             "Cw3 a vdd 0.05e-15\n"     # to a supply: stays where it is
+             "Cw4 y y2 0.19e-15\n")     # under it: y2 has no capacitor to vss and gets one
+    text = NETLIST.replace("Cw0 y vss 1.5e-15\n", "Cw0 y vss 1.5e-15\n" + extra)
+    result, target = run(tmp_path, text)
+    assert result.returncode == 0, result.stderr
+    table = capacitors(target.read_text())
+    assert "Cw1" not in table and "Cw4" not in table
+    assert table["Cw2"] == ("a", "y2", pytest.approx(0.25e-15))
+    assert table["Cw3"] == ("a", "vdd", pytest.approx(0.05e-15))
+    assert table["Cw0"] == ("y", "vss", pytest.approx(1.5e-15 + 0.15e-15 + 0.19e-15))
+    floors = {nets[0]: value for name, (*nets, value) in
+              ((name, (first, second, value)) for name, (first, second, value) in table.items())
+              if name.startswith("Cfloor")}
+    assert floors == {"a": pytest.approx(0.15e-15), "y2": pytest.approx(0.19e-15)}
+    assert all(table[name][1] == "vss" for name in table if name.startswith("Cfloor"))
+    assert "5 capacitors reduced to 5" in result.stdout
+
+
+def test_net_totals_stay(tmp_path):
+    extra = "Cw1 a y 0.1e-15\nCw2 y a 0.3e-15\nCw3 a vss 2e-15\n"
+    text = NETLIST.replace("Cw0 y vss 1.5e-15\n", "Cw0 y vss 1.5e-15\n" + extra)
+    result, target = run(tmp_path, text)
+    assert result.returncode == 0, result.stderr
+
+    def totals(table):
+        sums = {}
+        for first, second, value in table.values():
+            for net in (first, second):
+                sums[net] = sums.get(net, 0.0) + value
+        return sums
+
+    before, after = totals(capacitors(text)), totals(capacitors(target.read_text()))
+    for net in ("a", "y"):
+        assert after[net] == pytest.approx(before[net])
+    assert capacitors(target.read_text())["Cw2"] == ("y", "a", pytest.approx(0.3e-15))
