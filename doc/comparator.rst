@@ -32,8 +32,11 @@ Circuit
   and a group of 2^b P units is switched onto out when the bit is low. The net pull-down current is
   c (In + Ip) - 127 Ip for code c, linear in the code, and code 64 leaves one unit of pull-down,
   a fraction of a step below the untrimmed trip point.
-* Local buffers: two minimum inverters per bit drive the N switch and the P switch, so every
-  switch is driven by a transistor of the block.
+* Switch gates: each trim bit from the logic drives its N switch and its P switch directly. A
+  switch sits in series with a saturated long-channel unit, so a disturbance on its gate barely
+  moves the unit current, and its gate-drain overlap (0.05 to 0.4 fF) is under 1 % of the load on
+  out. Two minimum inverters per bit stood between the logic and the switches before. They were
+  28 of a slice's 83 transistors and a third of the chain's CPU time, and were removed.
 
 The N and P units are scaled copies of the replica's own devices, so an N unit and a P unit carry
 the same current at rep in every corner and the code-64 offset stays at one unit.
@@ -195,7 +198,8 @@ Slice  Output falling (ns)  Output rising (ns)
 Latency is measured on the comparator alone at ss_cold: vc is driven through 6 kOhm from a step
 of 30 mV (0.1 ns edges) centred on the level where out crosses VDD/2, out carries 5 fF, and the
 time runs from the step's midpoint to the crossing of VDD/2. The static current is the whole
-slice (inverter, replica, trim and buffers) with vc at the trip point.
+slice (inverter, replica and trim) with vc at the trip point. The k sweep ran with the bit
+buffers still in the slice, which draw no static current and do not load out.
 
 Every figure comes from the schematic with the kit's corner models, from the command::
 

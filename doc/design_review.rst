@@ -156,10 +156,14 @@ are named as in the sign-off output.
      - Every slice carried 28 transistors of bit buffers for bits that change only during
        calibration, about a third of the circuit's transistors.
      - cost
-     - Kept, with their purpose written beside them: local drivers on the slice's own rails, so no
-       routed logic line sits on a switch gate next to the comparator output. They took 18 % of
-       the CPU time of the first 7 us of the chain at tt.
-     - comparator netlist, bit buffers; speed settings in Testbenches and run times
+     - Removed. The trim bits drive the switch gates directly: a switch is in series with a
+       saturated long-channel unit, and its gate-drain overlap is under 1 % of the load on the
+       comparator output, so the buffers had no purpose that a run could show. On the schematic
+       the chain at tt gave the same figures without them (cal_error 0.1282 LSB, raw_error
+       0.26299 LSB) in 231 instead of 347 CPU seconds, side by side. The slice lost its two
+       logic rows, and the drawn bank its height from 170.40 to 138.46 um.
+     - comparator netlist, trim switches; ``signoff sim signoff/plexflash.toml chain --corner tt
+       --samples 0`` with and without the buffers; CI run
    * - R5
      - ``scripts/measure.py trim`` ended in a Python traceback on a record that stopped early.
      - measurement

@@ -31,53 +31,22 @@ xtp5 tp5 rep vdd vdd sg13_lv_pmos w={32*wp} l=5u ng=32 $ 32 LSB units
 xtp6 tp6 rep vdd vdd sg13_lv_pmos w={64*wp} l=5u ng=64 $ 64 LSB units
 
 * TRIM SWITCHES
-xsn0 out bb0 tn0 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch, on when the bit is high; up to 8 units leave its drop negligible
-xsn1 out bb1 tn1 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
-xsn2 out bb2 tn2 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
-xsn3 out bb3 tn3 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
-xsn4 out bb4 tn4 vss sg13_lv_nmos w=0.3u l=0.13u $ width doubles from bit 4 on, so the MSB drop stays near 0.1 V at ss_cold and the unit stays saturated
-xsn5 out bb5 tn5 vss sg13_lv_nmos w=0.6u l=0.13u $ twice bit 4
-xsn6 out bb6 tn6 vss sg13_lv_nmos w=1.2u l=0.13u $ twice bit 5; a minimum switch here dropped 0.22 V at ff_hot and made code 63 to 64 non-monotonic
-xsp0 out bb0 tp0 vdd sg13_lv_pmos w=0.15u l=0.13u $ on when the bit is low; with its gate at vss it is saturated at ss_cold and works as a cascode, hiding the P unit drain from out
-xsp1 out bb1 tp1 vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum switch
-xsp2 out bb2 tp2 vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum switch
-xsp3 out bb3 tp3 vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum switch
-xsp4 out bb4 tp4 vdd sg13_lv_pmos w=0.3u l=0.13u $ width doubles from bit 4 on, so the P unit keeps 0.35 V or more across it at code 63
-xsp5 out bb5 tp5 vdd sg13_lv_pmos w=0.6u l=0.13u $ twice bit 4
-xsp6 out bb6 tp6 vdd sg13_lv_pmos w=1.2u l=0.13u $ twice bit 5
+* The logic's trim bits drive the switch gates directly. A switch sits in series with a saturated
+* 5 to 8 um unit, so a disturbance on its gate barely moves the unit current, and its gate-drain
+* overlap (0.05 to 0.4 fF) is under 1 % of the load on out.
+xsn0 out b0 tn0 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch, on when the bit is high; up to 8 units leave its drop negligible
+xsn1 out b1 tn1 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
+xsn2 out b2 tn2 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
+xsn3 out b3 tn3 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
+xsn4 out b4 tn4 vss sg13_lv_nmos w=0.3u l=0.13u $ width doubles from bit 4 on, so the MSB drop stays near 0.1 V at ss_cold and the unit stays saturated
+xsn5 out b5 tn5 vss sg13_lv_nmos w=0.6u l=0.13u $ twice bit 4
+xsn6 out b6 tn6 vss sg13_lv_nmos w=1.2u l=0.13u $ twice bit 5; a minimum switch here dropped 0.22 V at ff_hot and made code 63 to 64 non-monotonic
+xsp0 out b0 tp0 vdd sg13_lv_pmos w=0.15u l=0.13u $ on when the bit is low; with its gate at vss it is saturated at ss_cold and works as a cascode, hiding the P unit drain from out
+xsp1 out b1 tp1 vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum switch
+xsp2 out b2 tp2 vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum switch
+xsp3 out b3 tp3 vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum switch
+xsp4 out b4 tp4 vdd sg13_lv_pmos w=0.3u l=0.13u $ width doubles from bit 4 on, so the P unit keeps 0.35 V or more across it at code 63
+xsp5 out b5 tp5 vdd sg13_lv_pmos w=0.6u l=0.13u $ twice bit 4
+xsp6 out b6 tp6 vdd sg13_lv_pmos w=1.2u l=0.13u $ twice bit 5
 
-* BIT BUFFERS
-* The logic's trim bits reach the switch gates only through this local pair on the slice's own
-* rails, so no standard-cell supply noise or routed bit line sits on a switch gate next to out. The
-* second stage keeps the code's direction, so the logic, the trim bench and the k sweep share one
-* code. The pairs are 28 of the slice's 83 transistors and took 18 % of the CPU time of the first
-* 7 us of the chain at tt.
-xbn0 bn0 b0 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter, the bits change only during calibration
-xbp0 bn0 b0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS width for a centred switching point
-xdn0 bb0 bn0 vss vss sg13_lv_nmos w=0.15u l=0.13u $ second stage restores the bit polarity for both switches
-xdp0 bb0 bn0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS width
-xbn1 bn1 b1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter
-xbp1 bn1 b1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS width for a centred switching point
-xdn1 bb1 bn1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ second stage restores the bit polarity for both switches
-xdp1 bb1 bn1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS width
-xbn2 bn2 b2 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter
-xbp2 bn2 b2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS width for a centred switching point
-xdn2 bb2 bn2 vss vss sg13_lv_nmos w=0.15u l=0.13u $ second stage restores the bit polarity for both switches
-xdp2 bb2 bn2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS width
-xbn3 bn3 b3 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter
-xbp3 bn3 b3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS width for a centred switching point
-xdn3 bb3 bn3 vss vss sg13_lv_nmos w=0.15u l=0.13u $ second stage restores the bit polarity for both switches
-xdp3 bb3 bn3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS width
-xbn4 bn4 b4 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter
-xbp4 bn4 b4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS width for a centred switching point
-xdn4 bb4 bn4 vss vss sg13_lv_nmos w=0.15u l=0.13u $ second stage restores the bit polarity for both switches
-xdp4 bb4 bn4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS width
-xbn5 bn5 b5 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter
-xbp5 bn5 b5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS width for a centred switching point
-xdn5 bb5 bn5 vss vss sg13_lv_nmos w=0.15u l=0.13u $ second stage restores the bit polarity for both switches
-xdp5 bb5 bn5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS width
-xbn6 bn6 b6 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter
-xbp6 bn6 b6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS width for a centred switching point
-xdn6 bb6 bn6 vss vss sg13_lv_nmos w=0.15u l=0.13u $ second stage restores the bit polarity for both switches
-xdp6 bb6 bn6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS width
 .ends comparator
