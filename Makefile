@@ -3,9 +3,9 @@
 
 CONFIG := signoff/plexflash.toml
 
-all: cosim
+all: cosim extracted
 
-chain: cosim
+chain: cosim extracted
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 
 test: cosim extracted
