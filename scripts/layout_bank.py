@@ -564,6 +564,12 @@ def slice_rows(kit, plan, item):
     return rows
 
 
+def trim_drains(item):
+    mosfets = [d for d in item["devices"] if is_mos(d) and not d.get("trigger")]
+    replica = {d["nets"][1] for d in mosfets if d["nets"][0] == d["nets"][1]}
+    return {d["nets"][0] for d in mosfets if d["nets"][1] in replica and d["nets"][0] not in replica}
+
+
 def dummy_rows(kit, plan, dummies):
     rows = {}
     for polarity, model, supply in (("n", "sg13_lv_nmos", "vss"), ("p", "sg13_lv_pmos", "vdd")):
@@ -718,6 +724,7 @@ def main():
         column["width"] = widths["slice" if column["devices"] else "dummy"]
     rows = len(columns[0]["sequence"])
     quiet = {item["out"] for item in slices} | {item["trigger"] for item in slices}
+    drains = {net for item in slices for net in trim_drains(item)}
     vc_channel = sum(counts[k] for k in ORDER[:ORDER.index("p_main")])
     keys = [key for key in ORDER for _ in range(counts[key])]
     close = {item["trigger_name"] + "/" + net for item in slices
@@ -732,7 +739,8 @@ def main():
             above = [(x, n) for x, y, n, s in (column["sequence"][k].pins() if k < rows and column["sequence"][k] else []) if s == "down"]
             fixed = ["vss", "", "vc", "", "vdd"] if k == vc_channel else None
             merge = 0 < k < rows and keys[k - 1] == "trigger_n" and keys[k] == "trigger_p"
-            tracks = plan_channel(below, above, fixed and [(n, "both") for n in fixed], quiet, close, merge)
+            spaced = quiet | drains if "n_trim" in keys[max(k - 1, 0):k + 1] or "p_trim" in keys[k - 1:k + 1] else quiet
+            tracks = plan_channel(below, above, fixed and [(n, "both") for n in fixed], spaced, close, merge)
             column["channels"].append((below, above, tracks))
     track_counts = [max(len(c["channels"][k][2]) for c in columns) for k in range(rows + 1)]
     channel_height = [2 * CHANNEL_MARGIN + max(t - 1, 0) * TRACK_PITCH if t else 2 * CHANNEL_MARGIN for t in track_counts]
@@ -840,7 +848,7 @@ def main():
             low, high = low - VIA_END, high + VIA_END
             for slot in sorted(slots, key=lambda s: abs(s - want)):
                 # a quiet spine keeps the slots on either side free over its length
-                reach = [slot - SPINE_PITCH, slot, slot + SPINE_PITCH] if net in quiet else [slot]
+                reach = [slot - SPINE_PITCH, slot, slot + SPINE_PITCH] if net in quiet | drains else [slot]
                 if all(s in taken and all(high + SPINE_GAP <= a or low >= b + SPINE_GAP for a, b in taken[s])
                        for s in reach):
                     for s in reach:
