@@ -620,8 +620,8 @@ def plan_channel(below, above, fixed=None, quiet=(), close=(), merge=False):
         shared = merged_order(below, above, both)
     else:
         shared = [max(both, key=lambda n: (n in quiet, sum(1 for _, m in below + above if m == n)))] if both else []
-    low = sorted([n for n in low if n not in shared], key=lambda n: n not in close)
-    high = sorted([n for n in high if n not in shared], key=lambda n: n in close)
+    low = sorted([n for n in low if n not in shared], key=lambda n: (n not in close, -sum(m == n for _, m in below)))
+    high = sorted([n for n in high if n not in shared], key=lambda n: (n in close, sum(m == n for _, m in above)))
     tracks = [(n, "low") for n in low] + [(n, "both") for n in shared] + [(n, "high") for n in high]
     spaced = []
     for track in tracks:
@@ -707,6 +707,7 @@ def main():
               [{"rows": dummy_rows(kit, plan, right), "devices": []}]
 
     counts = {key: max(len(c["rows"].get(key, [])) for c in columns) for key in ORDER}
+    keys = [key for key in ORDER for _ in range(counts[key])]
     for column in columns:
         column["sequence"] = []
         for key in ORDER:
@@ -722,11 +723,22 @@ def main():
         widths[group] = max(widths.get(group, 0), column["width"])
     for column in columns:
         column["width"] = widths["slice" if column["devices"] else "dummy"]
+
+    # The trigger goes to the right-hand side of its slice, clear of the bit and trim spines
+    # that run past it on the left.
+    for column in columns:
+        group = [r for r, key in zip(column["sequence"], keys) if r is not None and key.startswith("trigger")]
+        if group:
+            shift = column["width"] - max(r.width for r in group) - 500
+            for row in group:
+                for element in row.placed:
+                    element.move(pya.Trans(shift, 0))
+                row.width += shift
     rows = len(columns[0]["sequence"])
     quiet = {item["out"] for item in slices} | {item["trigger"] for item in slices}
+    quiet |= {item["trigger_name"] + "/out_b" for item in slices}
     drains = {net for item in slices for net in trim_drains(item)}
     vc_channel = sum(counts[k] for k in ORDER[:ORDER.index("p_main")])
-    keys = [key for key in ORDER for _ in range(counts[key])]
     close = {item["trigger_name"] + "/" + net for item in slices
              for net in CRITICAL}
 
@@ -739,7 +751,10 @@ def main():
             above = [(x, n) for x, y, n, s in (column["sequence"][k].pins() if k < rows and column["sequence"][k] else []) if s == "down"]
             fixed = ["vss", "", "vc", "", "vdd"] if k == vc_channel else None
             merge = 0 < k < rows and keys[k - 1] == "trigger_n" and keys[k] == "trigger_p"
-            spaced = quiet | drains if "n_trim" in keys[max(k - 1, 0):k + 1] or "p_trim" in keys[k - 1:k + 1] else quiet
+            # Every on switch hangs its trim group's drains on out, so they are spaced like out
+            # wherever they run along the array.
+            trim = {"n_trim", "p_trim"} & set(keys[max(k - 1, 0):k + 1])
+            spaced = quiet | drains if trim else quiet
             tracks = plan_channel(below, above, fixed and [(n, "both") for n in fixed], spaced, close, merge)
             column["channels"].append((below, above, tracks))
     track_counts = [max(len(c["channels"][k][2]) for c in columns) for k in range(rows + 1)]
@@ -821,7 +836,7 @@ def main():
     for column in columns:
         column["caps"] = []
         caps = [d for d in column["devices"] if d["model"] == "cap_cmim"]
-        x = column["x"] + 2000
+        x = column["x"] + column["width"] - 2000 - max([nm(d["params"]["w"]) for d in caps] + [0])
         y0 = row_y[keys.index("trigger_n")] + 2000
         for device in caps:
             w, l = nm(device["params"]["w"]), nm(device["params"]["l"])
