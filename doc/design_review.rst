@@ -146,8 +146,11 @@ are named as in the sign-off output.
        use up the margin.
      - margin
      - The comparator outputs were shortened first (about 70 fF of wiring to 33 fF), then the
-       trigger was drawn as one group (inner nodes 20 to 25 fF down to 1 to 8 fF). The extracted
-       bank still misses 12 ns at tt and ss_cold (12.86 ns at tt, 27.58 ns at ss_cold, 8.89 ns at ff_hot on the bank alone).
+       trigger was drawn as one group (inner nodes 20 to 25 fF down to 1 to 8 fF), then the trim
+       drain nets were spaced and the trigger moved clear of the bit and trim spines. The
+       extracted bank meets 12 ns at tt (10.92 ns) and ff_hot (7.51 ns) and misses it at ss_cold
+       (22.40 ns on the bank alone). Layout alone cannot close ss_cold (Comparator bank layout,
+       Load on the comparator output).
      - ``bank_step`` row of ``signoff/comp_bank.toml`` at three corners, extracted; whole-chain
        latency at ss_cold on the extracted bank, outside CI: 31.96 ns against 9.58 ns
        on the schematic in the CI run (``signoff sim signoff/plexflash.toml latency --corner ss_cold

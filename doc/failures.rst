@@ -292,3 +292,21 @@ GDS that ``scripts/layout_bank.py`` writes.
   and 8.8 ns at ff_hot on the extracted bank (limit 12 ns). Not fixed at tt and ss_cold. The comparator outputs still carry 32 to 33 fF
   of wiring against a few fF of device load in the schematic, and the extracted devices carry
   drain and source areas that the schematic leaves out. Neither was traced further.
+- **Trim drains and trigger nets on the comparator output.** The load on out was traced on
+  copies of the merged netlist at ss_cold (Comparator bank layout, Load on the comparator
+  output). With every wiring capacitor removed the bank gave 9.59 ns against 27.58 ns, so the
+  junction areas of the drawn devices hardly matter and the wiring does. Removing the wiring on
+  c0 to c6 alone gave 21.91 ns (25.40 ns with it halved). The trim drain nets, which had been
+  drawn at the 0.5 um track pitch as DC nets, were worth 10.5 ns, because every switch that is on
+  joins its group's drains to out (tn6 and tp0 to tp5 at code 64, tp5 with 65.8 fF and tn6 with
+  53.6 fF). The trigger's inner nets were worth about 5 ns, partly through bit and trim spines
+  beside them and through out_b, which moves against trip. Three changes followed: the trim
+  drain nets are spaced like out in the trim channels and spines, the nets with the most pins
+  take the tracks nearest their row, and the trigger group sits at the right-hand side of the
+  slice with out_b spaced. tp5 fell to 37.3 fF, tn6 to 29.7 fF, trip to 7.4 fF and stack_p to
+  3.6 fF, and ``signoff run signoff/comp_bank.toml -j 2`` gave 10.92 ns at tt, 22.40 ns at
+  ss_cold and 7.51 ns at ff_hot on the extracted bank (limit 12 ns). Fixed at tt, not fixed at
+  ss_cold. On the schematic 3.6 uA moves c_i at 15 mV of overdrive, and 12 ns at ss_cold allows
+  the equivalent of about 14 fF more on each c_i. The layout would need to lose about 85 % of
+  the wiring on out, the trim drains and the trigger's inner nets, so ss_cold needs a change to
+  the circuit.

@@ -3,7 +3,7 @@ Comparator bank layout
 
 The seven comparator slices, their triggers and the end dummies are drawn by a klayout.db script
 from the bank, comparator and trigger netlists, with the kit's PCells for every device. The bank
-measures 390.36 x 170.40 um. ``make layout`` writes the GDS to ``build/gds/comp_bank.gds``, and
+measures 390.36 x 192.40 um. ``make layout`` writes the GDS to ``build/gds/comp_bank.gds``, and
 ``make layout-picture`` renders the picture below from it with KLayout's layout view.
 
 .. image:: comp_bank_layout.png
@@ -29,8 +29,9 @@ in the same orientation, 1 um from its neighbours. From the bottom up a slice ho
 * the P logic row (bit buffers),
 * three rows of P trim units with the P replica.
 
-The two MIM capacitors of the trigger (150 fF delay and 24 fF receiver) sit on Metal5 and
-TopMetal1 above the trigger rows, 6.5 um apart. Routing runs in horizontal Metal2 channels
+The trigger's rows are pushed to the right-hand side of the slice, and the two MIM capacitors
+of the trigger (150 fF delay and 24 fF receiver) sit on Metal5 and TopMetal1 above them, 6.5 um
+apart. Routing runs in horizontal Metal2 channels
 between the rows, joined by vertical Metal3 spines. vdd and vss are Metal4 buses along the top
 and the bottom of the bank.
 
@@ -77,11 +78,18 @@ The comparator output is kept inside the main rows. Each main row has a near row
 side, and the channel between the two carries out on one Metal2 track (the span of the fingers
 it joins). The near rows hold the trim switches (xsn, xsp), turned so that their drains face the
 main row's drains. One Metal3 spine joins the N and P halves of out across the vc channel and
-goes on to the trigger's inputs just above the P near row. The trim unit drains reach the switch
-sources on their own tracks and spines, which may be long because they carry DC currents only.
+goes on to the trigger's inputs just above the P near row.
 
-out and t_i keep an empty track on either side in every channel and a free spine slot on either
-side, so neither runs beside out_b or any other signal at the 0.5 um track pitch.
+The trim unit drains carry DC currents only, but they are not quiet. Every switch that is on
+joins its group's drain net to out (at code 64 the N group of bit 6 and the P groups of bits 0
+to 5), so the wiring of those nets loads out almost as if it were drawn on out itself. In the
+trim channels each drain net therefore keeps an empty track on either side, and its spine keeps
+a free slot on either side. In every channel the nets with the most pins take the tracks
+nearest their row, which keeps the stubs of the large groups (64 and 32 units) short.
+
+out, t_i and the trigger's out_b keep an empty track on either side in every channel and a free
+spine slot on either side, so none of them runs beside another signal at the 0.5 um track pitch.
+out_b moves against trip, so a run beside trip would count twice.
 
 Trigger
 ~~~~~~~
@@ -99,6 +107,10 @@ regenerating nets weighted four times. In the two drain channels these nets take
 nearest the trigger rows. The delay resistor lies in the row just above, and the two MIM
 capacitors over the trigger, so out_b, rc and delayed leave the group only for a few um.
 
+Both trigger rows sit at the right-hand end of the slice. The bit buffer, trim input and trim
+drain spines gather over the left half, where their pins are, and the trigger's inner nets
+then have no such spine beside them.
+
 Ties
 ~~~~
 
@@ -113,7 +125,7 @@ Results
 All figures below come from the extracted layout (Magic extraction of the GDS, wiring
 capacitance only), from::
 
-    make extracted
+    make layout && make extracted
     signoff run signoff/comp_bank.toml -j 2
 
 LVS matches both Magic's netlist and the merged netlist that the benches simulate (see
@@ -129,9 +141,9 @@ Simulated netlist) against the schematic.
    * - LVS (Magic and netgen)
      - 606 devices and 59 ports match
    * - Wiring capacitance
-     - 6540 fF
+     - 5608 fF
    * - Area
-     - 67029 um2
+     - 75682 um2
    * - Planted fault (floating trim unit)
      - caught by LVS
 
@@ -141,30 +153,36 @@ with every slice at code 64. A first transient ramps vc from 0.4 V to 0.64 V and
 crosses VDD/2 on the way up and on the way down as that slice's trip point. The second transient
 steps vc by 15 mV (one LSB at vc) up and then down about each slice's own trip point, and the
 figure is the slowest delay from the step's crossing of the trip point to t_i crossing VDD/2.
-Each output drives one sg13g2_inv_1, as in the whole-chain benches. The latencies below are those of the extracted layout, from the same
-``signoff run`` as the table above.
+Each output drives one sg13g2_inv_1, as in the whole-chain benches. The latencies below come
+from the same ``signoff run`` as the table above, on the merged netlist.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Latency (ns)
+     - Rising t_i (ns)
+     - Falling t_i (ns)
    * - tt
-     - 12.86
+     - 10.92
+     - 9.80 to 10.92
+     - 8.89 to 9.83
    * - ss_cold
-     - 27.58
+     - 22.40
+     - 20.71 to 22.40
+     - 17.52 to 21.53
    * - ff_hot
-     - 8.89
+     - 7.51
+     - 7.27 to 7.51
+     - 6.16 to 6.90
 
-These come from the CI run of ``.ci/run`` on a clean clone of this revision, on the merged netlist
-with steps of at most 0.5 ns and one kit inverter on each output. The same deck with a 10 ns maximum step on Magic's netlist gave
-12.89, 26.60 and 8.84 ns. In that run the rising steps took 8.3 to 12.9 ns at tt, 21.6 to 26.6 ns
-at ss_cold and 5.4 to 8.8 ns at ff_hot, the falling ones 10.4 to 10.8, 19.3 to 24.9 and 6.1 to
-7.7 ns.
+The rising and falling ranges over the seven slices were read from the same run's waveforms.
+The limit is 12 ns, so the drawn bank meets it at tt (1.08 ns of margin) and ff_hot, and misses
+it at ss_cold. The drawing before the trim drains were spaced and the trigger was moved gave
+12.86, 27.58 and 8.89 ns in the CI run.
 
-The limit is 12 ns, so the drawn bank meets it at ff_hot only. The extracted netlist
-(``signoff extract signoff/comp_bank.toml comp_bank``) puts the following wiring capacitance on
-the trigger's nets (slice 0, the other slices within 0.4 fF) and on the outputs (all slices).
+The extracted netlist puts the following wiring capacitance on the trigger's nets (slice 0, the
+other slices within 0.05 fF), on the trim drain nets of slice 0 and on the outputs (all slices).
 
 .. list-table::
    :header-rows: 1
@@ -172,36 +190,137 @@ the trigger's nets (slice 0, the other slices within 0.4 fF) and on the outputs 
    * - Net
      - Wiring (fF)
    * - trip
-     - 8.2
+     - 7.4
    * - trip_b
-     - 6.7
+     - 5.8
    * - stack_n
-     - 4.7
+     - 2.2
    * - stack_p
-     - 5.7
+     - 3.6
    * - hold_p
      - 0.6
    * - hold_n
-     - 1.2
+     - 0.9
    * - receiver_p
-     - 4.6
+     - 4.3
    * - receiver_n
-     - 2.1
+     - 2.3
    * - out_b (to the delay resistor)
-     - 20.1
+     - 8.9
    * - rc
-     - 15.2
+     - 8.0
    * - delayed (to the receiver capacitor)
-     - 16.6
+     - 11.2
+   * - N trim drains tn0 to tn6
+     - 7.3, 11.7, 15.5, 21.2, 29.8, 35.2, 29.7
+   * - P trim drains tp0 to tp6
+     - 10.9, 14.9, 17.5, 22.9, 30.3, 37.3, 31.4
    * - comparator outputs c0 to c6
-     - 32.5 to 33.2
+     - 31.2 to 32.1
    * - trigger outputs t0 to t6
-     - 7.6
+     - 6.2
 
-On the schematic, the deck with a 0.5 mV/ns ramp and otherwise as now gave 5.2 ns at tt,
-from::
+Of the 31.2 fF on c0, 8.6 fF go to vss and 7.4 fF to vdd (substrate, well and rails), 9.5 fF to
+the trim drain nets, 3.0 fF to the bit buffer and trim input nets, and the rest to the trigger
+and vc.
 
-    signoff sim signoff/comp_bank.toml bank_step --corner tt --schematic
+Load on the comparator output
+-----------------------------
+
+bank_step at ss_cold was run on copies of the merged netlist in which chosen wiring capacitors
+were removed or scaled. The copies were made for this purpose only and are not kept. The rows
+with the wiring on c0 to c6 halved and removed on the earlier drawing ran with
+``signoff sim signoff/comp_bank.toml bank_step --corner ss_cold --samples 0 -D simulated=COPY``.
+signoff refuses a copy that holds under half of Magic's wiring, so every other changed row ran
+the deck that signoff writes for ss_cold (``run.sp``) with ``ngspice -b`` on the copy. The rows
+as extracted come from ``signoff run``, and the deck run directly on the unchanged netlists gave
+the same 27.58 and 22.40 ns.
+
+On the earlier drawing, with the trim drains at the 0.5 um track pitch and the trigger at the
+left-hand side of the slice (extracted layout, ss_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring capacitance
+     - Latency (ns)
+   * - as extracted
+     - 27.58
+   * - on c0 to c6 halved
+     - 25.40
+   * - on c0 to c6 removed
+     - 21.91
+   * - on the trim drain nets removed (N and P)
+     - 17.05
+   * - on the N trim drain nets removed
+     - 24.45
+   * - on the P trim drain nets removed
+     - 20.61
+   * - on c0 to c6 and the trim drain nets removed
+     - 12.67
+   * - on the trigger's 13 inner nets removed
+     - 22.42
+   * - on vc removed
+     - 26.66
+   * - every wiring capacitor halved
+     - 18.08
+   * - every wiring capacitor removed
+     - 9.59
+
+On the present drawing (extracted layout, ss_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring capacitance
+     - Latency (ns)
+   * - as extracted
+     - 22.40
+   * - on c0 to c6 halved
+     - 20.30
+   * - on c0 to c6 removed
+     - 18.31
+   * - on the trim drain nets removed (N and P)
+     - 17.14
+   * - on trip, trip_b, stack_n, stack_p, static_top and static_mid removed
+     - 18.74
+
+The schematic gives 9.32 ns at ss_cold with the same deck
+(``signoff sim signoff/comp_bank.toml bank_step --corner ss_cold --samples 0 --schematic``). So
+the device junctions that the extraction adds are worth about 0.3 ns, and the wiring the rest.
+The wiring on out alone cannot close the gap. The trim drain nets matter as much as out itself,
+and the trigger's inner nets take 3.7 ns on the present drawing with about 19 fF of wiring
+between trip, trip_b, stack_n and stack_p, because the small input stack drives them while out
+is still slow.
+
+The output slews on a small current. For slice 0 (20/15, code 64) at ss_cold, with out held at
+VDD/2 and vc swept (ngspice DC run of the comparator schematic), the inverter's trip point is
+459.6 mV at vc, where the main NMOS and PMOS carry 7.6 and 7.8 uA. 15 mV of overdrive either way
+leaves 3.7 uA into out and 3.5 uA out of it. A capacitor added from each c_i to vss in the
+schematic bank (same deck, ``ngspice -b`` at ss_cold) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added on each c_i (fF)
+     - Latency (ns)
+   * - 0
+     - 9.42
+   * - 10
+     - 11.36
+   * - 20
+     - 12.82
+   * - 30
+     - 14.02
+
+That is about 0.15 ns per fF near the schematic, or 3.6 uA moving c_i by about 0.5 V. At ss_cold
+the whole extracted load, out's own wiring, the trim drain nets behind the on switches and the
+trigger's inner nets together, may therefore add no more than the equivalent of about 14 fF on
+each c_i. Every wiring capacitor removed gives 9.59 ns and every one halved 18.08 ns, so the
+layout would have to drop some 85 % of the wiring on these nets. We do not expect a drawing of
+the present devices to get there. The remedy lies in the circuit (more current in the main
+inverter near its trip point, a lighter trigger input stage, or trim drains kept away from out
+by saturated switches on both sides), which is outside the layout.
 
 Simulated netlist
 -----------------
@@ -272,9 +391,8 @@ one 16.67 ns.
 Open points
 -----------
 
-* The latency row is missed on the extracted bank at tt (12.86 ns) and ss_cold (27.58 ns), with
-  rising and falling steps now about equally slow. The comparator outputs still carry 32 to
-  33 fF of wiring.
+* The latency row is missed on the extracted bank at ss_cold (22.40 ns against 12 ns), see Load
+  on the comparator output. tt and ff_hot meet it.
 * The ramp of ``bank_step`` reads 21 to 54 mV between the rising and falling trip points (ff_hot,
   tt, ss_cold), far more than the trigger's static hysteresis, because t_i lags the ramp. The
   middle of the two is used, which is exact only if both edges lag equally.
