@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes the benches' shared netlists: benches/harness.spice and benches/spike_shaper.spice."""
 
+import math
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -94,45 +95,127 @@ def spike_shaper():
 
 
 # Slices 0 to 3 take the carries below code 64 and slices 4 to 6 those above it, so that every
-# threshold stays on the ramp at every corner. Codes 0 and 127 give the range.
-TRIM_LOW = (0, 63, 64, 62, 61, 60, 59, 56, 55, 48, 47, 32, 31, 127)
-TRIM_HIGH = (0, 63, 64, 65, 66, 67, 68, 71, 72, 79, 80, 95, 96, 127)
-TRIM_START, TRIM_SEGMENT = 1.5e-6, 1e-6
+# threshold stays on the ramp at every corner. Codes 0 and 127 give the range. VIN runs as a
+# triangle, so that every ramp reads thresholds. Both codes of a carry, and codes 0, 64 and 127,
+# share the ramp direction, so that the comparator's latency drops out of each difference.
+TRIM_LOW = (63, 60, 64, 59, 62, 56, 61, 55, 32, 48, 31, 47, 0, 127)
+TRIM_HIGH = (63, 67, 64, 68, 65, 71, 66, 72, 95, 79, 96, 80, 0, 127)
+TRIM_RISING = (1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 1)
+
+# TRIM RAMPS
+TRIM_START = 1.1e-6                 # first ramp
+TRIM_SLOPE = 6e-3 / 1e-9            # VIN, V/s, the same on every ramp
+# A code change can flip a trigger near its threshold for one hold, so the next ramp waits the
+# longest hold (60 ns) after the change.
+TRIM_DWELL = 80e-9                  # ramp end to the next ramp; the codes change 10 ns in
+TRIM_FALL = 20e-9                   # code 0 top to -0.3 V
+TRIM_VDD_MAX = 1.32
+LSB = 0.06
+THRESHOLDS = [0.39 + LSB * i for i in range(7)]
+TRIM_RAW = 3.5 * LSB                # untrimmed threshold error, any corner or sample
+TRIM_GAIN = 0.16 * LSB              # threshold shift a code, bound
+TRIM_MARGIN = 0.08                  # beyond the thresholds at either end; covers the latency at the slope
+
+
+def trim_levels(low, high):
+    """Lowest and highest VIN that the thresholds of a carry pair can reach, with margin."""
+    lowest = min(THRESHOLDS[0], THRESHOLDS[4] - (high - 64) * TRIM_GAIN) - TRIM_RAW - TRIM_MARGIN
+    highest = max(THRESHOLDS[6], THRESHOLDS[3] + (64 - low) * TRIM_GAIN) + TRIM_RAW + TRIM_MARGIN
+    return math.floor(lowest * 100) / 100, math.ceil(highest * 100) / 100
+
+
+def trim_segments():
+    """Per code pair: codes, direction, ramp start and end (time and VIN) and the measurement window.
+
+    VIN ends each ramp beyond every threshold of the next pair before the codes change. Code 0
+    ramps up to VDD + 0.1 V, where it waits for the highest VDD of the corners, and falls to
+    -0.3 V before code 127 ramps up from there.
+    """
+    segments, moment, level = [], TRIM_START, None
+    for low, high, rising in zip(TRIM_LOW, TRIM_HIGH, TRIM_RISING):
+        if (low, high) == (0, 0):
+            begin, finish, span = level, "{vdd+0.1}", TRIM_VDD_MAX + 0.1 - level
+        elif (low, high) == (127, 127):
+            begin, finish, span = -0.3, 0.9, 1.2
+        else:
+            bottom, top = trim_levels(low, high)
+            if level is None:
+                level = bottom
+            begin = min(level, bottom) if rising else max(level, top)
+            finish = top if rising else bottom
+            span = abs(finish - begin)
+        ramp = moment
+        peak = ramp + math.ceil(span / TRIM_SLOPE * 1e9 - 1e-6) * 1e-9
+        segments.append({"low": low, "high": high, "rising": rising, "begin": begin, "finish": finish,
+                         "change": ramp - TRIM_DWELL + 10e-9, "ramp": ramp, "peak": peak, "window": (ramp, peak + 9e-9)})
+        level = finish
+        moment = peak + TRIM_DWELL
+        if (low, high) == (0, 0):
+            moment += 10e-9 + TRIM_FALL
+    return segments
+
+
+def trim_windows():
+    """The --window options of scripts/measure.py trim, one a code pair."""
+    return " ".join(f"--window {start * 1e6:.4f}e-6:{stop * 1e6:.4f}e-6" for start, stop in
+                    (segment["window"] for segment in trim_segments()))
 
 
 def trim_deck():
+    segments = trim_segments()
+    nanoseconds = lambda moment: f"{moment * 1e9:.1f}n"
+    value = lambda level: level if isinstance(level, str) else f"{level:.2f}"
     lines = ["plexflash trim: ramps of the signal path at the codes around each carry", "",
              "* Written by scripts/harness.py; edit the script, not this file.",
-             "* Each 1 us segment sets a code pair (slices 0 to 3 from the low list, 4 to 6 from the high",
-             "* list), holds VIN at -0.3 V for 200 ns and ramps it to VDD + 0.1 V by 950 ns, past the",
-             "* threshold at code 0 or 127 at every corner. VIN goes below ground only in this bench, to reach",
-             "* the code 127 threshold of the lowest slices at ff_hot.",
+             "* VIN runs a triangle at 6 mV/ns, one ramp a code pair (slices 0 to 3 from the low list, 4 to 6",
+             "* from the high list), between levels beyond the thresholds that the pair can have at any",
+             "* corner. The codes change 10 ns after each turn. Code 0 ramps up to VDD + 0.1 V and code",
+             "* 127 from -0.3 V. VIN goes below ground only in this bench, to reach the code 127 threshold",
+             "* of the lowest slices at ff_hot.",
              f"* Low codes: {' '.join(map(str, TRIM_LOW))}",
              f"* High codes: {' '.join(map(str, TRIM_HIGH))}",
+             f"* Rising: {' '.join(map(str, TRIM_RISING))}",
+             f"* Windows: {trim_windows()}",
              ".param vdd=1.2", ".include ../spice/plexflash.spice", "",
              "vsupply vdd 0 pwl(0 0 1u {vdd})", "vrefl_source vrefl 0 0.33", "vrefh_source vrefh 0 0.81",
              "vcal cal 0 0", "vsel sel 0 0"]
-    ramp = ["0 -0.3"]
-    for k in range(len(TRIM_LOW)):
-        start = TRIM_START + k * TRIM_SEGMENT
-        ramp.append(f"{(start + 200e-9) * 1e9:.0f}n -0.3 {(start + 950e-9) * 1e9:.0f}n {{vdd+0.1}} {(start + 970e-9) * 1e9:.0f}n -0.3")
+
+    # VIN
+    ramp = [f"0 {value(segments[0]['begin'])}"]
+    for segment in segments:
+        if (segment["low"], segment["high"]) == (127, 127):
+            fall = segment["ramp"] - TRIM_DWELL - TRIM_FALL
+            ramp.append(f"{nanoseconds(fall)} {{vdd+0.1}} {nanoseconds(fall + TRIM_FALL)} -0.3")
+        elif ramp[-1].split()[-1] != value(segment["begin"]):
+            turn = segment["ramp"] - TRIM_DWELL
+            ramp.append(f"{nanoseconds(turn + 5e-9)} {value(segment['begin'])}")
+        ramp.append(f"{nanoseconds(segment['ramp'])} {value(segment['begin'])}")
+        if (segment["low"], segment["high"]) == (0, 0):
+            # Fixed slope at every VDD: the ramp ends early below the highest VDD and waits there.
+            reach = f"{{{segment['ramp']:.4e}+(vdd+0.1-{segment['begin']:.2f})/{TRIM_SLOPE:.4g}}}"
+            ramp.append(f"{reach} {{vdd+0.1}}")
+        else:
+            ramp.append(f"{nanoseconds(segment['peak'])} {value(segment['finish'])}")
     lines.append(f"vsignal vin_source 0 pwl({' '.join(ramp)})")
     lines += ["rsignal vin_source vin 100", "cvin vin 0 0.5p"]
-    for group, codes in (("low", TRIM_LOW), ("high", TRIM_HIGH)):
+
+    # TRIM CODES
+    for group in ("low", "high"):
         for bit in range(7):
             points, before = ["0 0"], "0"
-            for k, code in enumerate(codes):
-                start = TRIM_START + k * TRIM_SEGMENT
-                level = "{vdd}" if (code >> bit) & 1 else "0"
-                points.append(f"{start * 1e9:.1f}n {before} {start * 1e9 + 0.2:.1f}n {level}")
+            for segment in segments:
+                level = "{vdd}" if (segment[group] >> bit) & 1 else "0"
+                change = segment["change"] if segment["ramp"] > TRIM_START else TRIM_START - 100e-9
+                points.append(f"{nanoseconds(change)} {before} {nanoseconds(change + 0.2e-9)} {level}")
                 before = level
             lines.append(f"v{group}{bit} {group}{bit} 0 pwl({' '.join(points)})")
+
     bits = [f"{'low' if i < 4 else 'high'}{b}" for i in range(7) for b in range(7)]
     ports = ["vin", "vrefl", "vrefh", *(f"t{i}" for i in range(7)), "cal", *(["sel"] * 7), *bits, "vdd", "0", "plexflash"]
-    end = TRIM_START + len(TRIM_LOW) * TRIM_SEGMENT
+    end = segments[-1]["window"][1] + 1e-9
     lines += ["", "xdut " + " ".join(ports[:14]), wrap(ports[14:]), "", "vload vdd_load 0 {vdd}",
               *(f"xload{i} t{i}_b t{i} vdd_load 0 sg13g2_inv_1" for i in range(7)), "",
-              ".control", "save vin t0 t1 t2 t3 t4 t5 t6", f"tran 1n {end * 1e6:g}u 0 1n",
+              ".control", "save vin t0 t1 t2 t3 t4 t5 t6", f"tran 1n {nanoseconds(end)} 0 1n",
               "set wr_singlescale", "set wr_vecnames", "wrdata trim.txt vin t0 t1 t2 t3 t4 t5 t6", "rusage time tranpoints traniter", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -203,38 +203,43 @@ def transitions(table, vdd, windows):
     return {"extra_transitions": extra}
 
 
-TRIM_LOW = (0, 63, 64, 62, 61, 60, 59, 56, 55, 48, 47, 32, 31, 127)
-TRIM_HIGH = (0, 63, 64, 65, 66, 67, 68, 71, 72, 79, 80, 95, 96, 127)
+TRIM_LOW = (63, 60, 64, 59, 62, 56, 61, 55, 32, 48, 31, 47, 0, 127)
+TRIM_HIGH = (63, 67, 64, 68, 65, 71, 66, 72, 95, 79, 96, 80, 0, 127)
+TRIM_RISING = (1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 1)
 CARRIES_LOW = ((62, 63), (61, 62), (59, 60), (55, 56), (47, 48), (31, 32), (63, 64))
 CARRIES_HIGH = ((64, 65), (65, 66), (67, 68), (71, 72), (79, 80), (95, 96), (63, 64))
-TRIM_SETTLE, TRIM_RAMP_END = 150e-9, 960e-9
 
 
-def trim(table, vdd, start, segment):
-    """Range and largest step of the trim, from one VIN ramp a code in segments from start.
+def trim(table, vdd, windows):
+    """Range and largest step of the trim, from one VIN ramp a code pair, in the given windows.
 
     Slices 0 to 3 step through TRIM_LOW and read the carries into each bit just below code 64,
-    slices 4 to 6 step through TRIM_HIGH and read those just above. A threshold at code 0 or 127
-    that lies beyond the ramp counts as the ramp's end, so the range is then a lower bound.
+    slices 4 to 6 step through TRIM_HIGH and read those just above. A ramp rises where
+    TRIM_RISING is set and falls elsewhere. A threshold at code 0 or 127 that lies beyond its
+    rising ramp counts as the ramp's end, so the range is then a lower bound.
     """
+    if len(windows) != len(TRIM_LOW):
+        raise MeasureError(f"{len(windows)} windows for {len(TRIM_LOW)} code pairs")
+    level = vdd / 2
     thresholds, ends = {}, {}
-    for k, (low, high) in enumerate(zip(TRIM_LOW, TRIM_HIGH)):
-        window = (start + k * segment + TRIM_SETTLE, start + k * segment + TRIM_RAMP_END)
+    for window, low, high, rising in zip(windows, TRIM_LOW, TRIM_HIGH, TRIM_RISING):
         require_window(table, *window)
-        found, _ = ramp_thresholds(table, vdd / 2, window[0], window[1], 1)
+        edge = 1 if rising else -1
+        found, _ = ramp_thresholds(table, level, window[0], window[1], edge)
         inside = [volts for moment, volts in zip(table["time"], table["vin"]) if window[0] <= moment <= window[1]]
-        ends[k] = (min(inside), max(inside))
+        ends[low] = (min(inside), max(inside))
         for index in range(7):
             code = low if index < 4 else high
-            if index in found and value_at(table["time"], table[BITS[index]], window[0]) < vdd / 2:
+            before = value_at(table["time"], table[BITS[index]], window[0]) > level
+            if index in found and before != rising:
                 thresholds[index, code] = found[index]
             elif code not in (0, 127):
-                raise MeasureError(f"comparator {index} did not switch up from low at code {code}")
+                raise MeasureError(f"comparator {index} did not switch {'up from low' if rising else 'down from high'} at code {code}")
     ranges, steps = [], []
     for index in range(7):
         middle = thresholds[index, 64]
         up = thresholds.get((index, 0), ends[0][1]) - middle
-        down = middle - thresholds.get((index, 127), ends[len(TRIM_LOW) - 1][0])
+        down = middle - thresholds.get((index, 127), ends[127][0])
         ranges.append(min(up, down) / LSB)
         for lower, upper in CARRIES_LOW if index < 4 else CARRIES_HIGH:
             steps.append((abs(thresholds[index, lower] - thresholds[index, upper]) / LSB, index, upper))
@@ -280,10 +285,9 @@ def main(argv=None):
                 parser.error("chain needs --raw, --up and --down")
             figures = chain(read_table(args.waves, ["vin", "cal_done", *BITS]), args.vdd, args.raw, args.up, args.down)
         elif args.bench == "trim":
-            if len(args.window) != 1:
-                parser.error("trim needs one --window START:STOP covering every code")
-            start, stop = args.window[0]
-            figures = trim(read_table(args.waves, ["vin", *BITS]), args.vdd, start, (stop - start) / len(TRIM_LOW))
+            if len(args.window) != len(TRIM_LOW):
+                parser.error(f"trim needs {len(TRIM_LOW)} --window START:STOP, one a code pair in order")
+            figures = trim(read_table(args.waves, ["vin", *BITS]), args.vdd, args.window)
         elif args.bench == "sine":
             if len(args.window) != 1:
                 parser.error("sine needs one --window")

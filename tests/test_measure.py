@@ -227,28 +227,81 @@ def test_wrdata_names_are_bare():
 
 # TRIM
 
-def trim_table(gain, offsets=None, segment=1e-6, step=2e-9):
-    """Ideal comparators whose threshold falls by gain volts per code, one VIN ramp per code pair."""
-    offsets = offsets or {}
+UNEQUAL = [0.3e-6, 0.2e-6, 0.25e-6, 0.2e-6, 0.4e-6, 0.2e-6, 0.2e-6, 0.2e-6, 0.3e-6, 0.2e-6, 0.2e-6, 0.25e-6, 0.2e-6, 0.3e-6]
+
+
+def trim_windows(lengths):
+    """Each segment holds VIN for 60 ns, ramps it until 40 ns before its end and waits; the window covers the ramp."""
+    windows, start = [], 0.0
+    for length in lengths:
+        windows.append((start + 60e-9, start + length - 30e-9))
+        start += length
+    return windows
+
+
+def trim_table(gain, offsets=None, lengths=(1e-6,) * 14, step=2e-9, gains=None, lag=0.0, rising=None):
+    """Ideal comparators whose threshold falls by gain volts per code (gains, by slice, overrides), one VIN ramp per code pair.
+
+    A comparator switches lag volts past its threshold in the ramp's direction, as a latency would.
+    """
+    offsets, gains = offsets or {}, gains or {}
+    rising = measure.TRIM_RISING if rising is None else rising
     table = {"time": [], "vin": [], **{name: [] for name in measure.BITS}}
-    for k, (low, high) in enumerate(zip(measure.TRIM_LOW, measure.TRIM_HIGH)):
-        for n in range(int(segment / step)):
+    start = 0.0
+    for (low, high, up), length in zip(zip(measure.TRIM_LOW, measure.TRIM_HIGH, rising), lengths):
+        for n in range(round(length / step)):
             moment = n * step
-            share = min(1.0, max(0.0, (moment - 200e-9) / 750e-9)) if moment < 950e-9 else 0.0
-            vin = 0.05 + 1.02 * share
-            table["time"].append(k * segment + moment)
+            share = min(1.0, max(0.0, (moment - 60e-9) / (length - 100e-9)))
+            vin = 0.05 + 1.02 * (share if up else 1 - share)
+            table["time"].append(start + moment)
             table["vin"].append(vin)
             for index, name in enumerate(measure.BITS):
                 code = low if index < 4 else high
-                limit = measure.THRESHOLDS[index] - gain * (code - 64) + offsets.get((index, code), 0.0)
+                limit = measure.THRESHOLDS[index] - gains.get(index, gain) * (code - 64) + offsets.get((index, code), 0.0)
+                limit += lag if up else -lag
                 table[name].append(min(VDD, max(0.0, VDD / 2 + 100 * (vin - limit))))
+        start += length
     return table
 
 
+WINDOWS = trim_windows((1e-6,) * 14)
+
+
+def window_options(windows):
+    return [option for start, stop in windows for option in ("--window", f"{start:.6e}:{stop:.6e}")]
+
+
 def test_trim_range_and_step_from_known_gain():
-    figures = measure.trim(trim_table(0.003), VDD, 0.0, 1e-6)
+    figures = measure.trim(trim_table(0.003), VDD, WINDOWS)
     assert figures["range_lsb"] == pytest.approx(63 * 0.003 / 0.06, rel=0.01)
     assert figures["step_lsb"] == pytest.approx(0.05, abs=0.002)
+
+
+def test_trim_reads_segments_of_unequal_length():
+    # Short ramps are steep, so the record is sampled finer.
+    figures = measure.trim(trim_table(0.003, lengths=UNEQUAL, step=0.5e-9), VDD, trim_windows(UNEQUAL))
+    assert figures["range_lsb"] == pytest.approx(63 * 0.003 / 0.06, rel=0.01)
+    assert figures["step_lsb"] == pytest.approx(0.05, abs=0.002)
+
+
+def test_trim_latency_drops_out_of_steps_and_range():
+    # 10 mV of lag each way would move the steps read across directions by 0.33 LSB.
+    figures = measure.trim(trim_table(0.003, lag=0.01), VDD, WINDOWS)
+    assert figures["range_lsb"] == pytest.approx(63 * 0.003 / 0.06, rel=0.01)
+    assert figures["step_lsb"] == pytest.approx(0.05, abs=0.002)
+
+
+def test_trim_ramps_of_the_wrong_direction_fail():
+    with pytest.raises(measure.MeasureError, match="did not switch down from high"):
+        measure.trim(trim_table(0.003, rising=(1,) * 14), VDD, WINDOWS)
+    with pytest.raises(measure.MeasureError, match="did not switch up from low"):
+        measure.trim(trim_table(0.003, rising=[1 - up for up in measure.TRIM_RISING]), VDD, WINDOWS)
+
+
+def test_trim_windows_of_another_layout_fail():
+    # Windows of equal segments on a record of unequal ones put ramps across the window starts.
+    with pytest.raises(measure.MeasureError):
+        measure.trim(trim_table(0.003, lengths=UNEQUAL), VDD, WINDOWS)
 
 
 @pytest.mark.parametrize("slice_index", [1, 5])
@@ -256,14 +309,21 @@ def test_trim_largest_step_found_on_either_slice(slice_index):
     # The MSB of one slice is 9 mV strong, so its 63 to 64 step grows to 12 mV.
     strong = [code for code in range(128) if code & 64]
     table = trim_table(0.003, {(slice_index, code): -0.009 for code in strong})
-    figures = measure.trim(table, VDD, 0.0, 1e-6)
+    figures = measure.trim(table, VDD, WINDOWS)
     assert figures["step_lsb"] == pytest.approx(0.2, abs=0.002)
     assert (figures["step_slice"], figures["step_code"]) == (slice_index, 64)
 
 
+@pytest.mark.parametrize("slice_index", [2, 6])
+def test_trim_smallest_range_found_on_either_slice(slice_index):
+    figures = measure.trim(trim_table(0.003, gains={slice_index: 0.0015}), VDD, WINDOWS)
+    assert figures["range_lsb"] == pytest.approx(63 * 0.0015 / 0.06, rel=0.01)
+    assert figures["step_lsb"] == pytest.approx(0.05, abs=0.002)
+
+
 def test_trim_range_beyond_ramp_is_a_bound():
     # 0.009 V a code puts code 0 of the upper slices and code 127 of the lower ones off the ramp.
-    figures = measure.trim(trim_table(0.009), VDD, 0.0, 1e-6)
+    figures = measure.trim(trim_table(0.009), VDD, WINDOWS)
     ends = (0.05, 1.07)
     expected = min(min(ends[1] - measure.THRESHOLDS[6], measure.THRESHOLDS[0] - ends[0]), 63 * 0.009) / 0.06
     assert figures["range_lsb"] == pytest.approx(expected, rel=0.01)
@@ -274,14 +334,45 @@ def test_trim_comparator_that_never_switches_fails():
     table = trim_table(0.003)
     table["t4"] = [0.0] * len(table["time"])
     with pytest.raises(measure.MeasureError):
-        measure.trim(table, VDD, 0.0, 1e-6)
+        measure.trim(table, VDD, WINDOWS)
 
 
-def test_trim_command_line_needs_window(tmp_path):
+def test_trim_command_line_needs_a_window_a_code_pair(tmp_path, capsys):
+    path = write(tmp_path / "trim.txt", trim_table(0.003, step=5e-9))
+    assert measure.main(["trim", str(path), "--vdd", "1.2", *window_options(WINDOWS)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["step_lsb"]) == pytest.approx(0.05, abs=0.01)
+    assert float(printed["range_lsb"]) == pytest.approx(3.15, abs=0.05)
+    for options in ([], ["--window", "0:14e-6"], window_options(WINDOWS[:13])):
+        with pytest.raises(SystemExit):
+            measure.main(["trim", str(path), "--vdd", "1.2", *options])
+    with pytest.raises(measure.MeasureError, match="13 windows for 14 code pairs"):
+        measure.trim(trim_table(0.003), VDD, WINDOWS[:13])
+
+
+def test_trim_garbled_record_fails(tmp_path, capsys):
     path = write(tmp_path / "trim.txt", trim_table(0.003, step=10e-9))
-    assert measure.main(["trim", str(path), "--vdd", "1.2", "--window", "0:14e-6"]) == 0
-    with pytest.raises(SystemExit):
-        measure.main(["trim", str(path), "--vdd", "1.2"])
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace(lines[500].split()[3], "garbage", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert measure.main(["trim", str(path), "--vdd", "1.2", *window_options(WINDOWS)]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("error: ") and "not a number" in err and "Traceback" not in err
+
+
+def test_trim_deck_and_configuration_follow_the_harness():
+    root = Path(__file__).resolve().parent.parent
+    sys.path.insert(0, str(root / "scripts"))
+    import harness
+    import tomllib
+    assert (root / "benches" / "trim.sp").read_text() == harness.trim_deck()
+    assert (harness.TRIM_LOW, harness.TRIM_HIGH, harness.TRIM_RISING) == (measure.TRIM_LOW, measure.TRIM_HIGH, measure.TRIM_RISING)
+    config = tomllib.loads((root / "signoff" / "plexflash.toml").read_text())
+    post = next(bench["post"] for bench in config["bench"] if bench["name"] == "trim")
+    assert post.endswith(" " + harness.trim_windows())
+    segments = harness.trim_segments()
+    for segment, following in zip(segments, segments[1:]):
+        assert segment["change"] < segment["ramp"] == segment["window"][0] < segment["peak"] < segment["window"][1] < following["change"]
 
 
 # RECORDS THAT STOP EARLY
@@ -294,7 +385,7 @@ def cut(table, points):
 def test_trim_record_that_stops_early_fails(tmp_path, capsys, points):
     # 1200 points drop the last two segments; 1350 stops inside the code 127 ramp.
     path = write(tmp_path / "trim.txt", cut(trim_table(0.003, step=10e-9), points))
-    assert measure.main(["trim", str(path), "--vdd", "1.2", "--window", "0:14e-6"]) == 1
+    assert measure.main(["trim", str(path), "--vdd", "1.2", *window_options(WINDOWS)]) == 1
     err = capsys.readouterr().err
     assert err.startswith("error: record ends at ") and "Traceback" not in err
 
@@ -302,8 +393,8 @@ def test_trim_record_that_stops_early_fails(tmp_path, capsys, points):
 def test_trim_record_that_stops_at_a_segment_fails_in_the_function():
     table = trim_table(0.003)
     table = cut(table, sum(moment < 12e-6 for moment in table["time"]))
-    with pytest.raises(measure.MeasureError, match="record ends at 1.1996e-05 s, before the window that ends at 1.296e-05 s"):
-        measure.trim(table, VDD, 0.0, 1e-6)
+    with pytest.raises(measure.MeasureError, match="record ends at 1.1998e-05 s, before the window that ends at 1.297e-05 s"):
+        measure.trim(table, VDD, WINDOWS)
 
 
 def test_chain_record_that_stops_in_the_down_ramp_fails():
