@@ -31,10 +31,10 @@ edges cost the analog solver no time points.
      - 3 corners + 15 samples
      - 5.9 to 6.7
    * - trim
-     - fourteen code pairs, one VIN ramp each from -0.3 V to VDD + 0.1 V (``scripts/measure.py trim``)
-     - 15.5 us
+     - fourteen code pairs on a triangle of VIN at 6 mV/ns, one ramp each (``scripts/measure.py trim``, Trim bench)
+     - 4.6 us
      - 3 corners + 9 samples
-     - 6.5 to 8.1 (1.7 and 3.8 for the two runs that stopped)
+     - 2.8 to 4.3 (outside CI)
    * - sine
      - calibration, two periods of a full-scale 2 MHz sine
      - 13.5 us
@@ -98,7 +98,8 @@ run's CPU time while the runs share the machine. The whole ``.ci/run`` took 45 m
 the first cut. That is still over the 150 CPU-minute budget and is listed in ``signoff/pending``: on
 2 cores it would take about 155 minutes. The chain (114 minutes summed over its 18 runs) and the
 trim (78 minutes over 12) cost most, and the longest single run, the calibration of the ripple
-bench at tt, took 10.8 minutes. Two trim runs stopped (Design failures, Time step too small).
+bench at tt, took 10.8 minutes. Two trim runs stopped (Design failures, Time step too small). The
+trim bench has been rebuilt since (Trim bench), and its row gives the minutes of a run outside CI.
 
 
 Second seed
@@ -216,16 +217,200 @@ is the smallest offset tried, 0.3 LSB. Offsets of 0.2 and 0.5 LSB were run befor
 the output moved at 0.2 LSB and never at 0.3 LSB or more at tt and ss_cold (the ff_hot run had
 stopped), so both were dropped, which cuts the parked run from 21 to 12.6 us.
 
+Trim bench
+----------
+
 The trim bench reads the carry into each bit nearest code 64, directly: slices 0 to 3 the carries
 below it, slices 4 to 6 those above, so that every threshold stays on the ramp at every corner. The
 other carries of a binary trim repeat these bits at other codes, where the trim gain differs by the
-change of the inverter's gm along the range. Codes 0 and 127 give the range. Each ramp runs from
--0.3 V to VDD + 0.1 V, which reaches the code 0 threshold of every slice at every corner and the
-code 127 threshold of every slice except slices 0 and 1 at ff_hot. There the trim moves the
-threshold further down than -0.3 V, and the measurement takes the ramp's end, a lower bound of more
-than 8 LSB. The range figure, the smaller direction of the worst slice, then comes from the code 0
-side, which the ramp reaches.
-While VIN is held at -0.3 V the pin draws about 0.12 mA (it sits 12 mV above the source, behind
-100 Ohm, at tt), so a threshold read below ground carries the error of that current. In the CI run
-the range figure came from thresholds above ground at every corner: the smaller direction was the
-code 0 side at tt and ff_hot, and every threshold at ss_cold lies above 0.2 V.
+change of the inverter's gm along the range. Codes 0 and 127 give the range.
+
+After the VDD ramp, VIN runs a triangle at 6 mV/ns, one ramp per code pair, and every ramp reads
+seven thresholds. Both codes of each carry lie on ramps of the same direction, and so do codes 0,
+64 and 127, so that the comparator's latency drops out of each difference as far as it is the same
+at both codes. Eight ramps rise (low codes 63, 64, 62, 61, 32, 31, 0 and 127) and six fall (60,
+59, 56, 55, 48 and 47, with the high codes that ``scripts/harness.py`` pairs with them). The codes
+change 10 ns after each turn, while VIN lies beyond every threshold of both pairs, and the next ramp
+starts 70 ns later. A code change can flip a trigger whose threshold is within about 0.3 V of VIN
+for one hold, so the ramp waits out the longest hold (60 ns). A carry ramp spans the thresholds that
+its pair can have at any corner and sample: the nominal thresholds moved by the codes at no more
+than 0.16 LSB a code, 3.5 LSB of untrimmed error either way and 80 mV of margin for the latency.
+That is 0.10 to 1.04 V near code 64 and up to 0.03 to 1.18 V for codes 31, 32, 95 and 96. Code 0
+ramps from 0.10 V to VDD + 0.1 V and waits there until the ramp would have reached 1.42 V, so that
+its slope is the same at every corner. VIN then falls to -0.3 V and code 127 ramps from there to
+0.9 V. The ends of the trim are therefore reached as before: the code 0 threshold of every slice at
+every corner, and the code 127 threshold of every slice except slices 0 and 1 at ff_hot. There the
+trim moves the threshold below -0.3 V, the measurement takes the ramp's end, a lower bound of more
+than 8 LSB, and the range figure comes from the code 0 side. While VIN is held at -0.3 V the pin
+draws about 0.12 mA (it sits 12 mV above the source, behind 100 Ohm, at tt), so a threshold read
+below ground carries the error of that current.
+
+Each switching of a trigger, and each change of the codes with its 0.2 ns edges, costs the solver
+about 45 time points, against one a nanosecond while the circuit is quiet at the 1 ns maximum step.
+The earlier bench ramped up once per code pair over 15.5 us, so it switched every trigger 28 times.
+The triangle switches each trigger 15 times (14 measured crossings and the fall before code 127) in
+4.6 us. The cost is now mostly these switchings and code changes, and the 1.1 us before the first
+ramp. We measured the layouts side by side at tt, nominal, on the schematic
+(``signoff sim signoff/plexflash.toml trim --corner tt --samples 0``, CPU seconds from the deck's
+``rusage``, with other simulations sharing the machine). The 5 mV/ns row ran the same deck, with
+only the sources changed, through ngspice directly. The kept row is the tt nominal run of the full
+run below. The figures do not depend on how a deck is started: the 30 ns triangle gave the same
+figures on its own and in its full run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Slope (mV/ns)
+     - CPU (s)
+     - Time points
+     - range_lsb
+     - step_lsb (slice, code)
+   * - earlier bench: 14 rising ramps from -0.3 V to VDD + 0.1 V, 1 us each
+     - 2.1
+     - 415.6
+     - 30,472
+     - 5.7299
+     - 0.1154 (6, 96)
+   * - rising ramps over each pair's span, 80 ns hold, 20 ns fall
+     - 10
+     - 307.6
+     - 20,057
+     - 5.8469
+     - 0.1489 (0, 63)
+   * - as above
+     - 5
+     - 337.6
+     - 21,435
+     - 5.7746
+     - 0.1213 (6, 96)
+   * - triangle, next ramp 30 ns after the code change
+     - 6
+     - 205.7
+     - 14,024
+     - 5.8150
+     - 0.1182 (4, 68)
+   * - triangle, next ramp 70 ns after the code change (kept)
+     - 6
+     - 186.6
+     - 14,569
+     - 5.7954
+     - 0.1199 (3, 63)
+
+The latency does not drop out completely, because it depends on the code. Against the earlier
+bench, the rising thresholds at 10 mV/ns read 42 to 83 mV higher. Code 0 read up to 7 mV higher
+than code 64 on slice 0, and code 63 up to 2.5 mV lower than codes 62 and 64, so slice 0's step
+into code 63 moved by 0.049 LSB at 10 mV/ns and by 0.020 LSB at 5 mV/ns. The error grows with the
+slope, so the earlier bench at 2.1 mV/ns carries about a third of the error at 6 mV/ns. On the
+kept triangle every one of the 49 steps agreed with the earlier bench within 0.015 LSB (largest step
+0.1199 against 0.1154 LSB) and the range within 0.066 LSB (5.795 against 5.730 LSB), which comes
+from the code 0 side on both. The code 127 side of every slice reads 0.21 to 0.27 LSB larger than
+on the earlier bench, so it would bias the range upwards wherever that side set the figure.
+On falling ramps the thresholds read 70 to 86 mV lower than on the rising ones of the earlier bench,
+as the latency turns round. A steeper slope would save little more (the switchings stay) and would
+move the range by more than 0.1 LSB. The saving is a factor of 2.2 at tt in CPU time (415.6 to 186.6 s), which is
+less than the factor of 2.5 that the CPU budget needs from this bench.
+
+A triangle with 10 ns code edges instead of 0.2 ns cost more (217.3 s, 14,276 time points) and
+lost its figures: while the bits moved, slice 0 passed through codes with a threshold below VIN and
+its trigger held the output high into the next window, so the measurement stopped with "comparator 0
+did not switch up from low at code 64". The same happened with 0.2 ns edges at tt sample 2 when the
+next ramp started 30 ns after the change, which is why it now waits 70 ns.
+
+Every corner and sample, triangle at 6 mV/ns with 70 ns after the code change, schematic::
+
+    signoff sim signoff/plexflash.toml trim -j 2
+
+All 12 runs ran to the end. The run took 21.4 minutes on two cores and 2543 CPU-seconds in all
+(``/usr/bin/time``), against 78 CPU-minutes for the earlier bench in CI. The trim_range row takes
+the nominal runs (4.402 LSB at ss_cold at worst, limit 3) and the trim_step row every run
+(0.2408 LSB at ff_hot sample 1 at worst, limit 0.25). CPU seconds are ngspice's analysis times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - range_lsb
+     - step_lsb (slice, code)
+     - CPU (s)
+     - Time points
+   * - tt
+     - nominal
+     - 5.7954
+     - 0.1199 (3, 63)
+     - 186.6
+     - 14,569
+   * - tt
+     - sample 1
+     - 5.7266
+     - 0.1412 (5, 96)
+     - 191.9
+     - 14,552
+   * - tt
+     - sample 2
+     - 5.8447
+     - 0.1386 (6, 96)
+     - 222.5
+     - 14,524
+   * - tt
+     - sample 3
+     - 5.7644
+     - 0.1325 (6, 64)
+     - 211.0
+     - 14,362
+   * - ss_cold
+     - nominal
+     - 4.4020
+     - 0.1104 (4, 68)
+     - 168.4
+     - 14,164
+   * - ss_cold
+     - sample 1
+     - 4.3514
+     - 0.1383 (5, 96)
+     - 181.2
+     - 14,135
+   * - ss_cold
+     - sample 2
+     - 4.4314
+     - 0.1327 (4, 68)
+     - 185.1
+     - 14,128
+   * - ss_cold
+     - sample 3
+     - 4.3745
+     - 0.1166 (3, 63)
+     - 235.2
+     - 14,397
+   * - ff_hot
+     - nominal
+     - 7.6010
+     - 0.1557 (5, 96)
+     - 205.7
+     - 15,190
+   * - ff_hot
+     - sample 1
+     - 7.5310
+     - 0.2408 (6, 80)
+     - 258.0
+     - 14,988
+   * - ff_hot
+     - sample 2
+     - 7.6709
+     - 0.1700 (5, 96)
+     - 240.8
+     - 15,138
+   * - ff_hot
+     - sample 3
+     - 7.5878
+     - 0.1717 (5, 96)
+     - 231.6
+     - 15,012
+
+At ff_hot sample 1 slice 6 steps by 14.4 mV from code 79 to 80 on a falling ramp, against 6 to
+9 mV at its other carries and 9.0 mV at the same carry in the nominal run. The earlier bench has
+no figure for this run, because it stopped there in CI, and we did not check how much of the
+step comes from the latency's dependence on the code on falling ramps. The range came from the
+code 0 side in every run. Slice 6 at ff_hot had the smaller code 127 side, but a larger range
+than slice 0.

@@ -247,6 +247,18 @@ control still does not see that slow start, so the fix is not complete: the stop
 ``signoff/pending``. A 0.5 ns maximum step stopped none of the block-bench runs but doubles the
 cost of every bench.
 
+The trim bench now runs a triangle of VIN at 6 mV/ns instead of ramps at 2.3 mV/ns (Testbenches
+and run times, Trim bench). The steeper input did not remove the stop. In a first full run of the
+triangle (``signoff sim signoff/plexflash.toml trim -j 2``, schematic, next ramp 30 ns after each
+code change) ff_hot nominal stopped at 2.764 us with a step of 1.25e-21 s and "trouble with node
+xdut.vc". VIN was rising through 0.563 V on the ramp of low code 32 and high code 95. Slices 4, 5
+and 0 had switched (at 0.358, 0.456 and 0.458 V), and slice 1 was the next to switch: its code 32
+threshold lies near 0.57 V if it moves by the 0.245 V that slice 0 moved from code 64. The step had
+stayed at its 1 ns maximum over the 20 ns before. That run saved only VIN and T, so the trip node
+was not recorded. With the next ramp 70 ns after the change, one full run with the same command
+finished all 12 runs. The step history differs and the mechanism is unchanged, so this is one run
+without a stop, not a fix.
+
 Bank layout
 -----------
 Failures of the drawn comparator bank, each found by ``signoff run signoff/comp_bank.toml`` on the
