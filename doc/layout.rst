@@ -15,18 +15,16 @@ Floorplan
 ---------
 
 The bank is a row of nine columns: an end dummy column, the seven slices and a second end dummy
-column. Every slice has the same width (44.88 um) and the same 15 rows, and every slice is placed
+column. Every slice has the same width (44.88 um) and the same 13 rows, and every slice is placed
 in the same orientation, 1 um from its neighbours. From the bottom up a slice holds:
 
 * three rows of N trim units with the N replica,
-* the N logic row (bit buffers),
 * the N near row (trim switches),
 * the N row of the main inverter,
 * the P row of the main inverter,
 * the P near row (trim switches),
 * the trigger's N row and P row,
 * the trigger's delay resistor (rppd),
-* the P logic row (bit buffers),
 * three rows of P trim units with the P replica.
 
 The trigger's rows are pushed to the right-hand side of the slice, and the two MIM capacitors
@@ -107,15 +105,15 @@ regenerating nets weighted four times. In the two drain channels these nets take
 nearest the trigger rows. The delay resistor lies in the row just above, and the two MIM
 capacitors over the trigger, so out_b, rc and delayed leave the group only for a few um.
 
-Both trigger rows sit at the right-hand end of the slice. The bit buffer, trim input and trim
-drain spines gather over the left half, where their pins are, and the trigger's inner nets
+Both trigger rows sit at the right-hand end of the slice. The trim input and trim drain spines
+gather over the left half, where their pins are, and the trigger's inner nets
 then have no such spine beside them.
 
 Ties
 ~~~~
 
 Every trim row sits on its own tie rail (ptap1 for N, ntap1 for P), which also carries the
-units' sources. The main rows have ties at their ends, and the logic and trigger rows have a
+units' sources. The main rows have ties at their ends, and the near and trigger rows have a
 tie at least every 12 um. The NWell covers the P half of the bank, except for a band over the
 trigger's N row and the delay resistor's row.
 
@@ -336,19 +334,29 @@ as the cell's own extracted netlist.
 
 Fingers are merged when they have the same model, the same net on each terminal (drain, gate,
 source and bulk in that order), the same w and l, and the same other parameters. The merged
-instance keeps the first finger's name and gets m, the sum of the fingers' m. Its as, ad, ps
-and pd are the fingers' totals divided by m. Resistors, capacitors and every device that is not
-in parallel with another are copied unchanged.
+instance keeps the first finger's name and becomes one device whose w is the fingers' total
+width, whose ng is their number, and whose as, ad, ps and pd are the fingers' totals.
+Resistors, capacitors and every device that is not in parallel with another are copied
+unchanged.
 
-The merge is exact for this netlist:
+The merge is exact for the nominal netlist. The kit's MOS subcircuits pass ng to PSP as the
+finger count and hand externally given junctions through unchanged, and PSP's junctions are
+linear in the areas and perimeters. On a single group of 16 trim fingers and of 10 main fingers
+at tt, the merged device gave the same drain current, gm, gate capacitance and junction
+capacitances as the fingers under m, to the last printed digit (``ngspice -b`` on a deck that
+instantiates both). Fingers with as = 0, for which the kit's subcircuit computes the junctions
+from the finger count, are merged under m instead. The extraction has no wiring resistance, so
+parallel fingers share their nets exactly.
 
-* The kit's MOS subcircuits pass m to PSP as MULT, which scales every current, charge and noise
-  source of the device, the junctions included.
-* PSP's junction currents and charges are linear in the area and in the perimeter less the
-  finger width, so the per-unit mean times m gives the same junctions as the separate fingers.
-  A finger with as = 0 (for which the kit's subcircuit computes the junctions itself) or with a
-  perimeter below its width (which PSP clips at zero) is merged only with fingers of its kind.
-* The extraction has no wiring resistance, so parallel fingers share their nets exactly.
+Mismatch is where the two forms differ. The kit draws one width error (4 nm) and one length
+error per instance, and scales only the threshold and mobility terms with the area. Under m
+every finger of a group carries the same relative width error, so a 64-unit trim group moved by
+about 2 % as a whole. An earlier merge under m gave trim steps of 0.285 and 0.448 LSB at ff_hot in
+samples 1 and 2, both on the earlier trim bench and on the present one (``signoff sim
+signoff/plexflash.toml trim --corner ff_hot --samples 2``). As one device of the group's width, the
+width error is scaled by that width, as in the schematic, where every trim group is one device
+with ng fingers. Separate fingers with their own draws would lie between the two, so the merged
+netlist's width mismatch is the schematic's and not that of Magic's netlist.
 
 The capacitor step is not exact, but it keeps every net's total capacitance. The 3906 couplings
 under 0.2 fF hold 134 fF of the 3534 fF of coupling, yet as couplings they tie most nets of a

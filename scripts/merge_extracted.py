@@ -8,8 +8,8 @@ from collections import OrderedDict
 DEFAULT_INPUT = "build/extracted/magic/comp_bank.spice"
 DEFAULT_OUTPUT = "build/extracted/comp_bank_merged.spice"
 
-# The kit's MOS wrappers pass m to PSP's MULT, which scales every current, charge and
-# noise source, junctions included.
+# A group of parallel fingers becomes one device of their total width with ng fingers, which PSP
+# takes as nf with the summed junctions. Fingers whose junctions the kit computes stay under m.
 MERGED_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 JUNCTION_PARAMETERS = ("as", "ad", "ps", "pd")
 MOS_TERMINALS = 4
@@ -82,7 +82,7 @@ def merge_key(scope, device):
     values = dict(device["parameters"])
     if len(values) != len(device["parameters"]):
         raise NetlistError(f"{where}: a parameter is given twice")
-    for name in ("w", "l", "m") + JUNCTION_PARAMETERS:
+    for name in ("w", "l", "m", "ng") + JUNCTION_PARAMETERS:
         if name in values:
             values[name] = spice_value(values[name], where)
     if "w" not in values or "l" not in values:
@@ -100,18 +100,35 @@ def merge_key(scope, device):
 
 
 def merged_line(group):
+    """One multi-finger device: the fingers' widths, finger counts and junctions add up.
+
+    The kit's mismatch draws one width error for each instance, so m copies of a finger would all
+    carry the same relative width error. As one device of total width it is scaled by the group's
+    width, as in the schematic."""
     if len(group) == 1:
         return group[0]["text"]
     first = group[0]
     units = [device["values"].get("m", 1.0) for device in group]
-    total = sum(units)
-    replaced = {"m": format_value(total)}
+    if first["values"].get("as", 0.0) <= 1e-50:
+        return multiplied_line(group, units)
+    replaced = {"w": format_value(sum(unit * device["values"]["w"] for unit, device in zip(units, group))),
+                "ng": format_value(sum(unit * device["values"].get("ng", 1.0) for unit, device in zip(units, group)))}
     for name in JUNCTION_PARAMETERS:
         if name in first["values"]:
-            area = sum(unit * device["values"][name] for unit, device in zip(units, group))
-            replaced[name] = format_value(area / total)
-    parameters = [(name, replaced.pop(name, value)) for name, value in first["parameters"]]
+            replaced[name] = format_value(sum(unit * device["values"][name] for unit, device in zip(units, group)))
+    parameters = [(name, replaced.pop(name, value)) for name, value in first["parameters"] if name != "m"]
     parameters += list(replaced.items())
+    fields = [first["name"], *first["nets"], first["model"]]
+    fields += [f"{name}={value}" for name, value in parameters]
+    return " ".join(fields)
+
+
+def multiplied_line(group, units):
+    """Fingers whose junctions the kit's subcircuit computes (as = 0) stay single fingers under m,
+    because that computation depends on the finger count."""
+    first = group[0]
+    parameters = [(name, value) for name, value in first["parameters"] if name != "m"]
+    parameters.append(("m", format_value(sum(units))))
     fields = [first["name"], *first["nets"], first["model"]]
     fields += [f"{name}={value}" for name, value in parameters]
     return " ".join(fields)

@@ -51,14 +51,16 @@ def test_parallel_fingers_merge(tmp_path):
     table = instances(text)
     assert "X1" not in table
     merged = parameters(table["X0"])
-    assert merged["m"] == "2"
-    assert merged["w"] == "0.3u" and merged["l"] == "0.13u"
 
-    # m times the per-unit value is the sum over the fingers
-    assert 2 * float(merged["as"]) == pytest.approx(0.6e-12)
-    assert 2 * float(merged["ps"]) == pytest.approx(3.6e-6)
-    assert 2 * float(merged["ad"]) == pytest.approx(0.2e-12)
-    assert 2 * float(merged["pd"]) == pytest.approx(2.6e-6)
+    # one device of the fingers' total width, finger count and junctions, so that the kit's
+    # width mismatch is scaled by the group's width
+    assert "m" not in merged
+    assert float(merged["w"]) == pytest.approx(0.6e-6) and merged["l"] == "0.13u"
+    assert merged["ng"] == "2"
+    assert float(merged["as"]) == pytest.approx(0.6e-12)
+    assert float(merged["ps"]) == pytest.approx(3.6e-6)
+    assert float(merged["ad"]) == pytest.approx(0.2e-12)
+    assert float(merged["pd"]) == pytest.approx(2.6e-6)
 
 
 def test_other_devices_stay(tmp_path):
@@ -76,8 +78,19 @@ def test_existing_multiplier_adds(tmp_path):
     result, target = run(tmp_path, text)
     assert result.returncode == 0, result.stderr
     merged = parameters(instances(target.read_text())["X0"])
-    assert merged["m"] == "4"
-    assert 4 * float(merged["as"]) == pytest.approx(3 * 0.2e-12 + 0.4e-12)
+    assert "m" not in merged and merged["ng"] == "4"
+    assert float(merged["w"]) == pytest.approx(3 * 0.3e-6 + 0.3e-6)
+    assert float(merged["as"]) == pytest.approx(3 * 0.2e-12 + 0.4e-12)
+
+
+def test_computed_junctions_stay_under_m(tmp_path):
+    # as = 0: the kit computes the junctions from the finger count, so the fingers keep theirs
+    text = NETLIST.replace("ad=0.1p pd=1.3u as=0.2p ps=1.4u", "ad=0 pd=0 as=0 ps=0")
+    text = text.replace("ad=0.1p pd=1.3u as=0.4p ps=2.2u", "ad=0 pd=0 as=0 ps=0")
+    result, target = run(tmp_path, text)
+    assert result.returncode == 0, result.stderr
+    merged = parameters(instances(target.read_text())["X0"])
+    assert merged["m"] == "2" and merged["w"] == "0.3u" and "ng" not in merged
 
 
 def test_missing_file_fails(tmp_path):
