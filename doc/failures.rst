@@ -322,3 +322,11 @@ GDS that ``scripts/layout_bank.py`` writes.
   the equivalent of about 14 fF more on each c_i. The layout would need to lose about 85 % of
   the wiring on out, the trim drains and the trigger's inner nets, so ss_cold needs a change to
   the circuit.
+- **Trim steps of 0.45 LSB with mismatch on the merged netlist.** With the whole chain on the
+  drawn bank, the trim bench at ff_hot gave steps of 0.285 and 0.448 LSB in samples 1 and 2, on the
+  earlier trim bench and on the present one alike (``signoff sim signoff/plexflash.toml trim
+  --corner ff_hot --samples 2``). Cause: the merge wrote each group of parallel fingers as one
+  finger under m, and the kit draws one 4 nm width error per instance, so all 64 units of a bit-6
+  group moved together by about 2 % of a 0.18 um finger. Fix: the merge writes a group as one
+  device of the group's total width with ng fingers, as the schematic does (Comparator bank
+  layout, Simulated netlist). The same runs then gave 0.169 and 0.172 LSB.
