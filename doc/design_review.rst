@@ -164,7 +164,7 @@ are named as in the sign-off output.
        comparator output, so the buffers had no purpose that a run could show. On the schematic
        the chain at tt gave the same figures without them (cal_error 0.1282 LSB, raw_error
        0.26299 LSB) in 231 instead of 347 CPU seconds, side by side. The slice lost its two
-       logic rows, and the drawn bank its height from 170.40 to 138.46 um.
+       logic rows, and the drawn bank went from 192.40 to 160.46 um in height.
      - comparator netlist, trim switches; ``signoff sim signoff/plexflash.toml chain --corner tt
        --samples 0`` with and without the buffers; CI run
    * - R5

@@ -3,7 +3,7 @@ Comparator bank layout
 
 The seven comparator slices, their triggers and the end dummies are drawn by a klayout.db script
 from the bank, comparator and trigger netlists, with the kit's PCells for every device. The bank
-measures 390.36 x 192.40 um. ``make layout`` writes the GDS to ``build/gds/comp_bank.gds``, and
+measures 390.36 x 160.46 um. ``make layout`` writes the GDS to ``build/gds/comp_bank.gds``, and
 ``make layout-picture`` renders the picture below from it with KLayout's layout view.
 
 .. image:: comp_bank_layout.png
