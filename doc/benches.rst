@@ -201,10 +201,47 @@ runs. The latency bench at tt read 5.443 ns at 0.5 ns without chgtol, 5.544 ns a
 5.535 ns at 2 ns with it.
 
 Not kept or not measured: KLU for transients was not rerun (an earlier measurement gave 2 %).
-Saved nodes were already VIN, T0 to T6 and cal_done only. Removing the bit buffers (diagnosis
-only, first 7 us of the chain at tt) saved 18 %. They were kept, with their purpose written beside them in the
-comparator netlist. The ripple bench's parked run was cut from 21 to 12.6 us (below). Every bench still
-starts from the VDD ramp and calibrates with the co-simulated logic.
+Saved nodes were already VIN, T0 to T6 and cal_done only. The ripple bench's parked run was cut
+from 21 to 12.6 us (below). Every bench still starts from the VDD ramp and calibrates with the
+co-simulated logic.
+
+Three changes of the circuit and its netlist followed, each measured side by side on the chain
+at tt (``signoff sim signoff/plexflash.toml chain --corner tt --samples 0``, CPU seconds from
+``/usr/bin/time``, three or four runs sharing the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank netlist
+     - CPU (s)
+     - cal_error (LSB)
+     - raw_error (LSB)
+   * - schematic, with bit buffers
+     - 347
+     - 0.12820
+     - 0.26299
+   * - schematic, without bit buffers
+     - 231
+     - 0.12820
+     - 0.26299
+   * - extracted, with bit buffers, every coupling
+     - 492
+     - 0.16323
+     - 0.21735
+   * - extracted, with bit buffers, couplings under 0.2 fF to vss
+     - 404
+     - 0.16334
+     - 0.21718
+   * - extracted, without bit buffers, couplings under 0.2 fF to vss
+     - 208
+     - 0.15992
+     - 0.22295
+
+The bit buffers were removed from the slice (Design review, R4). The whole-chain benches now
+simulate the drawn bank, whose couplings under 0.2 fF are moved to vss (Comparator bank layout,
+Simulated netlist). The extracted rows of the table ran on two different drawings (before and
+after the bit buffers went), so their figures differ by the layout as well. The trim bench was
+rebuilt as a triangle (Trim bench, below).
 
 The latency bench centres each step on the specification's threshold (0.39 + 0.06 i V), not on the
 calibrated one, which lies within the calibration error of it. On the CI run's waveform at ss_cold,
