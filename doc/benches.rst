@@ -106,7 +106,7 @@ Second seed
 -----------
 
 The chain ran once outside CI with another draw of the mismatch samples, to check that every run
-finishes (schematic, settings of this revision)::
+finishes (extracted bank, without bit buffers, settings of this revision)::
 
     signoff sim signoff/plexflash.toml chain --samples 5 --seed 7 -j 4
 
@@ -120,19 +120,22 @@ All 18 runs (three corners, nominal and five samples each) ran to the end, with 
      - cal_error, five samples (LSB)
      - raw_error, five samples (LSB)
    * - tt
-     - 0.128
-     - 0.128 to 0.166
-     - 0.316 to 0.433
+     - 0.157
+     - 0.109 to 0.155
+     - 0.217 to 0.388
    * - ss_cold
-     - 0.161
-     - 0.131 to 0.176
-     - 2.907 to 3.158
+     - 0.275
+     - 0.229 to 0.329
+     - 3.137 to 3.314
    * - ff_hot
-     - 0.170
-     - 0.135 to 0.169
-     - 1.989 to 2.052
+     - 0.194
+     - 0.139 to 0.186
+     - 1.989 to 2.084
 
-The run took 7511 CPU-seconds in all (about 7 minutes a run, beside a CI run on the same machine).
+The run took 4234 CPU-seconds in all (about 4 minutes a run, beside a whole trim run and one
+other simulation on the same machine). The threshold error at ss_cold is larger than on the
+schematic bank (0.161 nominal before), because the drawn bank answers in about 30 ns there, and
+the ramps at 0.12 mV/ns then cross each threshold about 3.6 mV (0.06 LSB) late.
 
 Speed settings
 --------------
