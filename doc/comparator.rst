@@ -213,6 +213,13 @@ Open points
 
 * The 0.15 V headroom wish at ss_cold is unmet (see above).
 * Latency at ss_cold is 3.6 to 4.3 ns against about 4 ns in the latency budget.
+* The drawn bank misses its 12 ns latency row at ss_cold (22.39 ns). Wider main fingers help
+  little, and a clamp on out that limits its swing met the row but raised the hysteresis at VIN
+  past the parked-input row (Comparator bank layout, Circuit changes tried). Such a clamp must
+  rest at the trigger's threshold, not at the inverter's trip point, and it must stay out of the
+  k sweep's netlist, because the sweep takes the trip point where in = out and a clamp would pull
+  that point towards its own rest level. The inverter was not changed, so the k sweep was not
+  rerun.
 * At 10 MHz rep no longer follows the replica, because the trim and replica gates (4 to 5 pF)
   put its pole at a few MHz at ss_cold. It then follows VDD through the gate-capacitance divider,
   and s differs from its DC value (column s at 10 MHz). The ripple shift at 10 MHz stays at or

@@ -310,3 +310,22 @@ GDS that ``scripts/layout_bank.py`` writes.
   the equivalent of about 14 fF more on each c_i. The layout would need to lose about 85 % of
   the wiring on out, the trim drains and the trigger's inner nets, so ss_cold needs a change to
   the circuit.
+- **Output swing and trigger input stage at ss_cold.** At 15 mV of overdrive the comparator
+  output runs to within about 0.13 V of a rail, so after a step it has to slew some 0.4 V through
+  the drawn load, and the trigger's small input stack then drives its wired inner nets slowly.
+  Wider main fingers alone gave 15.5 to 16.8 ns on a schematic stand-in for the drawn load. A
+  diode-connected inverter of the main ratio on out, drawn, gave 33.36 ns at ss_cold, because it
+  rests at the inverter's trip point, below the trigger's threshold, and left out 0.18 V of swing.
+  A diode-connected copy of the trigger's input stack at a third of its width on each output,
+  with the trigger's input stack, static path and hold paths at three times their widths, gave
+  5.40, 11.56 and 4.01 ns at tt, ss_cold and ff_hot on the extracted bank (``signoff run
+  signoff/comp_bank.toml -j 2``), with trim, chain at tt, power, DRC and LVS in order and the
+  whole-chain latency at ss_cold down from 31.96 to 12.33 ns. But the parked-input row at tt
+  (``signoff sim signoff/plexflash.toml trigger --corner tt --samples 0``) counted 3 extra
+  transitions against 0 on the present bank. The slices switched late rather than repeatedly,
+  which points to the clamped comparator's lower gain making the trigger's hysteresis larger than
+  the parking offsets at VIN (not traced further). With the
+  static path kept small the bank switched more than once at ff_hot (74.9 ns), and with a
+  weaker clamp (a sixth of the stack) it missed 12 ns (12.45 ns) and still counted 1 extra
+  transition when parked. Not fixed, and the circuit is unchanged. The figures are in
+  Comparator bank layout, Circuit changes tried.

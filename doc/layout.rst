@@ -3,7 +3,7 @@ Comparator bank layout
 
 The seven comparator slices, their triggers and the end dummies are drawn by a klayout.db script
 from the bank, comparator and trigger netlists, with the kit's PCells for every device. The bank
-measures 390.36 x 192.40 um. ``make layout`` writes the GDS to ``build/gds/comp_bank.gds``, and
+measures 390.36 x 160.46 um. ``make layout`` writes the GDS to ``build/gds/comp_bank.gds``, and
 ``make layout-picture`` renders the picture below from it with KLayout's layout view.
 
 .. image:: comp_bank_layout.png
@@ -139,11 +139,11 @@ Simulated netlist) against the schematic.
    * - DRC (kit KLayout deck)
      - no violation
    * - LVS (Magic and netgen)
-     - 606 devices and 59 ports match
+     - 410 devices and 59 ports match
    * - Wiring capacitance
-     - 5608 fF
+     - 3775 fF
    * - Area
-     - 75682 um2
+     - 63117 um2
    * - Planted fault (floating trim unit)
      - caught by LVS
 
@@ -164,25 +164,27 @@ from the same ``signoff run`` as the table above, on the merged netlist.
      - Rising t_i (ns)
      - Falling t_i (ns)
    * - tt
-     - 10.92
-     - 9.80 to 10.92
-     - 8.89 to 9.83
+     - 10.46
+     - 9.45 to 10.46
+     - 8.39 to 8.97
    * - ss_cold
-     - 22.40
-     - 20.71 to 22.40
-     - 17.52 to 21.53
+     - 22.39
+     - 20.23 to 22.39
+     - 16.03 to 19.69
    * - ff_hot
-     - 7.51
-     - 7.27 to 7.51
-     - 6.16 to 6.90
+     - 7.40
+     - 6.43 to 7.40
+     - 5.90 to 6.89
 
 The rising and falling ranges over the seven slices were read from the same run's waveforms.
-The limit is 12 ns, so the drawn bank meets it at tt (1.08 ns of margin) and ff_hot, and misses
-it at ss_cold. The drawing before the trim drains were spaced and the trigger was moved gave
-12.86, 27.58 and 8.89 ns in the CI run.
+The limit is 12 ns, so the drawn bank meets it at tt (1.54 ns of margin) and ff_hot, and misses
+it at ss_cold. The run took 1 min 28 s (2 min 13 s of CPU time) with ``make extracted``
+included. This is the drawing without the bit buffers. With them the same commands gave 10.92,
+22.40 and 7.51 ns, and the drawing before the trim drains were spaced and the trigger was moved
+gave 12.86, 27.58 and 8.89 ns in the CI run.
 
 The extracted netlist puts the following wiring capacitance on the trigger's nets (slice 0, the
-other slices within 0.05 fF), on the trim drain nets of slice 0 and on the outputs (all slices).
+other slices within 0.1 fF), on the trim drain nets of slice 0 and on the outputs (all slices).
 
 .. list-table::
    :header-rows: 1
@@ -212,17 +214,17 @@ other slices within 0.05 fF), on the trim drain nets of slice 0 and on the outpu
    * - delayed (to the receiver capacitor)
      - 11.2
    * - N trim drains tn0 to tn6
-     - 7.3, 11.7, 15.5, 21.2, 29.8, 35.2, 29.7
+     - 6.1, 10.9, 14.4, 20.3, 28.8, 32.2, 28.0
    * - P trim drains tp0 to tp6
-     - 10.9, 14.9, 17.5, 22.9, 30.3, 37.3, 31.4
+     - 8.8, 13.5, 16.5, 22.1, 31.4, 33.3, 29.0
    * - comparator outputs c0 to c6
-     - 31.2 to 32.1
+     - 30.8 to 32.3
    * - trigger outputs t0 to t6
      - 6.2
 
-Of the 31.2 fF on c0, 8.6 fF go to vss and 7.4 fF to vdd (substrate, well and rails), 9.5 fF to
-the trim drain nets, 3.0 fF to the bit buffer and trim input nets, and the rest to the trigger
-and vc.
+Of the 31.4 fF on c0, 9.1 fF go to vss and 7.5 fF to vdd (substrate, well and rails), 11.3 fF to
+the trim drain nets, 0.9 fF to the trim input nets, 2.0 fF to the trigger and the rest to vc and
+rep. Each figure is the sum of every wiring capacitor on the net in Magic's netlist.
 
 Load on the comparator output
 -----------------------------
@@ -321,6 +323,99 @@ layout would have to drop some 85 % of the wiring on these nets. We do not expec
 the present devices to get there. The remedy lies in the circuit (more current in the main
 inverter near its trip point, a lighter trigger input stage, or trim drains kept away from out
 by saturated switches on both sides), which is outside the layout.
+
+Circuit changes tried
+~~~~~~~~~~~~~~~~~~~~~
+
+On the schematic bank, a capacitor of about 90 fF on each c_i stands for the drawn load at
+ss_cold (60, 80 and 85 fF gave 18.40, 20.95 and 21.58 ns against the drawn 22.39 ns; the deck
+that signoff writes, run with ``ngspice -b`` on copies). With 85 fF on each c_i:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Schematic candidate (ss_cold, 85 fF on each c_i)
+     - Latency (ns)
+   * - as drawn
+     - 21.58
+   * - main fingers twice and three times as wide, trim units with them
+     - 16.80, 15.45
+   * - twice as wide, trigger input stage twice and three times as wide
+     - 15.37, 15.38
+   * - diode-connected inverter of the main ratio on out, 1/16 of its strength
+     - 12.85
+   * - the same with main fingers twice as wide (1/16, 1/24, 1/32)
+     - 12.43, 11.88, 12.31
+
+More current alone does not get near 12 ns. A clamp that limits the output swing does, but the
+stand-in misleads for it. Drawn, the inverter clamp gave 33.36 ns at ss_cold (7.56 and 5.87 ns
+at tt and ff_hot), because it rests at the inverter's trip point, up to 90 mV below the
+trigger's threshold, and left out only 0.18 V of swing, to which the trigger with its drawn
+inner nets answered slowly. The next candidates were tried on copies of the merged extracted
+netlist with devices added by hand or their m scaled (ss_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the extracted bank (ss_cold)
+     - Latency (ns)
+   * - none
+     - 22.61
+   * - trigger input stack, static path and hold paths, m times 2
+     - 21.96
+   * - diode-connected copy of the trigger's input stack on out (0.35/0.3 um), half as wide,
+       four devices in series
+     - 16.84, 16.73, 17.40
+   * - the 0.35/0.3 um copy and the trigger stage times 2, 3 and 4
+     - 13.79, 13.17, 12.94
+   * - the copy, the trigger stage times 3, the main inverter and trim times 2
+     - 13.07
+
+The stack copy rests at the trigger's own threshold, so it carries no net current where the
+slice trips and moves neither the trip points nor the trim step. It was drawn as a subcircuit
+beside each trigger, with the trigger's input stack, static path and hold paths at three times
+their widths. ``make extracted`` and ``signoff run signoff/comp_bank.toml -j 2`` then gave 5.40,
+11.56 and 4.01 ns at tt, ss_cold and ff_hot, DRC and LVS clean and the planted fault caught.
+On that bank the trim range and largest step were 4.42 and 0.100 LSB at ss_cold and 7.46 and
+0.181 LSB at ff_hot, the chain at tt calibrated with no code fault (0.197 LSB after calibration),
+power at tt was 0.727 mW and the whole-chain latency at ss_cold 12.33 ns (31.96 ns before),
+each from ``signoff sim signoff/plexflash.toml BENCH --corner CORNER --samples 0``. The trigger
+block bench met its rows at the three corners, with the hysteresis down from 7.5 to 12 mV to
+4.5 to 9.1 mV at its input.
+
+It was not kept, because the parked-input row broke. ``signoff sim signoff/plexflash.toml
+trigger --corner tt --samples 0`` counted 3 extra transitions, against 0 on the present bank
+(same command on a scratch copy of the tree). Slices 3 to 5 switched only after VIN had left
+their parking levels, and slice 6 not at all. This points to a hysteresis at VIN larger than the
+0.03 LSB offsets of the parking, because the clamp holds the comparator's gain low and the
+trigger's hysteresis then counts for more at vc (not traced further). Every variant that lowers
+the gain less or the hysteresis more failed elsewhere (drawn, ss_cold unless noted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawn variant of the clamp
+     - Latency (ns)
+   * - clamp at a sixth of the stage (0.18/0.15 um)
+     - 12.45
+   * - clamp at half the stage
+     - 11.37
+   * - clamp at two thirds of the stage
+     - 11.11, but 74.9 at ff_hot, six DRC NBL.b violations
+   * - clamp at the stage's full width
+     - 11.44
+   * - trigger stage four times as wide
+     - 11.58
+   * - static path kept at its first widths
+     - 10.99, but 74.9 at ff_hot
+
+A figure of 74.9 ns means that t_i switched more than once on the ramp at ff_hot (four slices
+did with the clamp at two thirds), which suggests too little hysteresis for the lower gain. The
+clamp at a sixth, which lowers the gain least, misses 12 ns at ss_cold and still counted 1 extra
+transition in the parked run at tt. The variant with the static path at its first widths ran
+``signoff run signoff/comp_bank.toml -j 2``, the others ``make extracted`` and ``signoff sim
+signoff/comp_bank.toml bank_step --corner CORNER --samples 0`` on scratch copies of the tree. No candidate within reach meets the latency row and keeps the
+parked-input row, so the circuit is unchanged.
 
 Simulated netlist
 -----------------
@@ -438,8 +533,9 @@ one 16.67 ns.
 Open points
 -----------
 
-* The latency row is missed on the extracted bank at ss_cold (22.40 ns against 12 ns), see Load
-  on the comparator output. tt and ff_hot meet it.
+* The latency row is missed on the extracted bank at ss_cold (22.39 ns against 12 ns), see Load
+  on the comparator output. tt and ff_hot meet it. A clamped output with a larger trigger input
+  stage met it (11.56 ns) but broke the parked-input row (Circuit changes tried).
 * The ramp of ``bank_step`` reads 21 to 54 mV between the rising and falling trip points (ff_hot,
   tt, ss_cold), far more than the trigger's static hysteresis, because t_i lags the ramp. The
   middle of the two is used, which is exact only if both edges lag equally.
