@@ -147,14 +147,13 @@ are named as in the sign-off output.
      - margin
      - The comparator outputs were shortened first (about 70 fF of wiring to 33 fF), then the
        trigger was drawn as one group (inner nodes 20 to 25 fF down to 1 to 8 fF), then the trim
-       drain nets were spaced and the trigger moved clear of the bit and trim spines. The
-       extracted bank meets 12 ns at tt (10.92 ns) and ff_hot (7.51 ns) and misses it at ss_cold
-       (22.40 ns on the bank alone). Layout alone cannot close ss_cold (Comparator bank layout,
-       Load on the comparator output).
-     - ``bank_step`` row of ``signoff/comp_bank.toml`` at three corners, extracted; whole-chain
-       latency at ss_cold on the extracted bank, outside CI: 31.96 ns against 9.58 ns
-       on the schematic in the CI run (``signoff sim signoff/plexflash.toml latency --corner ss_cold
-       --samples 0`` with the bank's layout and merged netlist in the configuration)
+       drain nets were spaced and the trigger moved clear of the trim spines, and the bit buffers
+       went (R4). The extracted bank meets 12 ns at tt (10.46 ns) and ff_hot (7.40 ns) and misses
+       it at ss_cold (22.39 ns on the bank alone, 26.35 ns in the whole chain). Layout alone cannot
+       close ss_cold, and the one circuit change that met it broke the parked-input row (Comparator
+       bank layout, Load on the comparator output, Circuit changes tried). Open.
+     - ``bank_step`` row of ``signoff/comp_bank.toml`` and ``latency`` row of
+       ``signoff/plexflash.toml`` at three corners on the extracted bank, CI run
    * - R4
      - Every slice carried 28 transistors of bit buffers for bits that change only during
        calibration, about a third of the circuit's transistors.

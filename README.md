@@ -18,45 +18,47 @@ thermometer code T0..T6 with thresholds at 0.39 + 0.06 i V. Only sg13_lv MOS, rp
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of this revision (`make test`:
-`signoff run signoff/plexflash.toml` and `signoff run signoff/comp_bank.toml`; 45 minutes and
-306 CPU-minutes on 8 cores), at tt (1.2 V, 27 C),
-ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). Whole-chain rows
-simulate the schematic netlists (the drawn bank is not yet fast enough to stand in for them, see
-`signoff/pending`); the bank row simulates the extracted layout. "n + 5" means the nominal run and
-five fixed-seed mismatch samples, and the worst is given. Rows marked open are listed in
+`signoff run signoff/plexflash.toml` and `signoff run signoff/comp_bank.toml`; 25 minutes and
+169 CPU-minutes on 8 cores), at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot
+(1.32 V, 85 C, passives bcs). Whole-chain rows simulate the comparator bank as drawn (Magic's
+extraction, merged by `make extracted`) with the other blocks from their schematics; signoff's
+own tables label these rows "schematic" because the other blocks are not drawn. The block rows
+simulate the schematic, and the bank row the extracted layout alone. "n + 5" means the nominal
+run and five fixed-seed mismatch samples, and the worst is given. Rows marked open are listed in
 `signoff/pending`.
 
 | Row | Limit | Runs a corner | Netlist | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Whole chain calibrates and quantizes a ramp, code faults | 0 | n + 5 | schematic | 0 | 0 | 0 | met |
-| Threshold error after calibration, with mismatch (LSB) | 0.4 | n + 5 | schematic | 0.142 | 0.282 | 0.183 | met |
-| Threshold error before trim, with mismatch (LSB) | reported | n + 5 | schematic | 0.52 | 3.34 | 2.28 | reported |
-| Trim range, smaller direction (LSB) | at least 3 | n | schematic | 5.73 | 4.42 | 7.44 | met |
-| Largest trim step, with mismatch (LSB) | 0.25 | n + 3 | schematic | 0.133 | 0.135 | 0.183 | open: 2 of 9 runs stopped |
-| Input resistance (kOhm) | at least 20 | n | schematic | 30.1 | 31.7 | 27.4 | met |
-| Codes of a 2 MHz full-scale sine after calibration | 8 | n | schematic | 8 | 8 | 8 | met |
-| Bubbles in that sine | 0 | n | schematic | 0 | 0 | 0 | met |
-| Latency, 2-LSB step centred on a threshold (ns) | 12 | n | schematic | 5.54 | 9.58 | 4.58 | met |
-| Extra transitions, 30 mV 2 ns spike 1 ns after a switching | 0 | n | schematic | 0 | 0 | 0 | met |
-| Extra transitions, input parked on each threshold | 0 | n | schematic | 0 | 0 | 0 | met |
-| Threshold shift under 20 mV 10 MHz VDD ripple (LSB) | 0.4 | n | schematic | 0.3 | 0.3 | 0.3 | met |
-| Power, midscale, after calibration (mW) | 2 | n | schematic | 0.639 | - | - | met |
+| Whole chain calibrates and quantizes a ramp, code faults | 0 | n + 5 | bank extracted | 0 | 0 | 0 | met |
+| Threshold error after calibration, with mismatch (LSB) | 0.4 | n + 5 | bank extracted | 0.164 | 0.402 | 0.200 | open: ss_cold sample 2 |
+| Threshold error before trim, with mismatch (LSB) | reported | n + 5 | bank extracted | 0.46 | 3.46 | 2.07 | reported |
+| Trim range, smaller direction (LSB) | at least 3 | n | bank extracted | 5.73 | 4.19 | 7.56 | met |
+| Largest trim step, with mismatch (LSB) | 0.25 | n + 3 | bank extracted | 0.137 | 0.127 | 0.172 | met |
+| Input resistance (kOhm) | at least 20 | n | bank extracted | 30.1 | 31.7 | 27.4 | met |
+| Codes of a 2 MHz full-scale sine after calibration | 8 | n | bank extracted | 8 | 8 | 8 | met |
+| Bubbles in that sine | 0 | n | bank extracted | 0 | 0 | 0 | met |
+| Latency, 2-LSB step centred on a threshold (ns) | 12 | n | bank extracted | 11.02 | 26.35 | 8.48 | open: ss_cold |
+| Extra transitions, 30 mV 2 ns spike 1 ns after a switching | 0 | n | bank extracted | 0 | 0 | 0 | met |
+| Extra transitions, input parked on each threshold | 0 | n | bank extracted | 0 | 0 | 0 | met |
+| Threshold shift under 20 mV 10 MHz VDD ripple (LSB) | 0.4 | n | bank extracted | 0.3 | 0.3 | 0.3 | met |
+| Power, midscale, after calibration (mW) | 2 | n | bank extracted | 0.639 | - | - | met |
 | Trigger hold, block bench (ns), own row | 13 to 60 | n | schematic | 34.5 | 50.4 | 25.0 | met |
-| Bank latency, vc step at code 64 (ns), own row | 12 | n | extracted | 12.86 | 27.58 | 8.89 | open: tt, ss_cold |
+| Bank latency, vc step at code 64 (ns), own row | 12 | n | extracted | 10.46 | 22.39 | 7.40 | open: ss_cold |
 | Model transition points against transistors (LSB) | 0.2 | - | - | - | - | - | open: model not built |
 | Logic bench failures, reset unknowns | 0, 0 | 1 | RTL | 0, 0 | - | - | met |
 | Flow: violations, setup and hold slack (ns), slow and fast corners | 0, 0, 0 | 1 | flow | 0, 38.7, 0.067 | - | - | met |
 
-The trim bench runs three samples at each corner, but the trim-range row is taken from the nominal
-runs only (the row has no samples); the seven sample runs that finished gave 4.37 to 7.52 LSB. Two of the nine trim
-sample runs (tt sample 1, ff_hot sample 1) stopped in ngspice, so their trim steps are missing.
-An earlier seed-7 run of the chain with five samples a corner finished every run (Testbenches and
-run times, Second seed). The bank is drawn, DRC and LVS clean, with a planted layout fault that LVS
-catches.
+The trim-range row takes the nominal runs (the row has no samples); the nine sample runs gave
+4.14 to 7.61 LSB. Every one of the 55 transient runs ran to the end, and so did a second-seed run
+of the chain with five samples a corner outside CI (Testbenches and run times, Second seed).
+The bank is drawn, DRC and LVS clean, with a planted layout fault that LVS catches. At ss_cold
+the drawn bank is too slow: its comparator outputs carry the wiring of the drawn slice, and the
+same cause sets the threshold error of one sample 0.0016 LSB over its limit (Comparator bank
+layout, Load on the comparator output).
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. This revision ends `SIGNOFF OPEN`:
-the Verilog-A model and the datasheet are not built, the drawn bank misses its latency row, two
-trim runs still stop in ngspice, and CI costs more than its CPU budget (`signoff/pending`).
+the Verilog-A model and the datasheet are not built, the drawn bank misses its latency at ss_cold,
+and CI costs more than its CPU budget (`signoff/pending`).
 
 ## Set-up and use
 
