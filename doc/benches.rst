@@ -454,3 +454,8 @@ no figure for this run, because it stopped there in CI, and we did not check how
 step comes from the latency's dependence on the code on falling ramps. The range came from the
 code 0 side in every run. Slice 6 at ff_hot had the smaller code 127 side, but a larger range
 than slice 0.
+
+These runs were on the schematic bank with its bit buffers. In the CI run on the drawn bank
+without them, every one of the 12 trim runs ran to the end, with ranges of 4.14 to 7.61 LSB
+(4.19 LSB at ss_cold nominal, the row's figure) and steps of 0.121 to 0.172 LSB (ff_hot sample 2
+at worst). The sample draws differ between the two netlists, since the devices differ.
