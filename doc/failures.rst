@@ -350,6 +350,8 @@ GDS that ``scripts/layout_bank.py`` writes.
   earlier trim bench and on the present one alike (``signoff sim signoff/plexflash.toml trim
   --corner ff_hot --samples 2``). Cause: the merge wrote each group of parallel fingers as one
   finger under m, and the kit draws one 4 nm width error per instance, so all 64 units of a bit-6
-  group moved together by about 2 % of a 0.18 um finger. Fix: the merge writes a group as one
-  device of the group's total width with ng fingers, as the schematic does (Comparator bank
-  layout, Simulated netlist). The same runs then gave 0.169 and 0.172 LSB.
+  group moved together by about 2 % of a 0.18 um finger. Fix: the merge writes a group of long
+  fingers (trim units and replicas) as one device of the group's total width with ng fingers, as
+  the schematic does (Comparator bank layout, Simulated netlist). The same runs then gave 0.169
+  and 0.172 LSB. Written so for every group, the bank ran 2 ns faster at ss_cold than Magic's own
+  netlist, so the short groups stay under m.

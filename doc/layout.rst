@@ -428,30 +428,54 @@ simulates this netlist, because ``signoff/comp_bank.toml`` and ``signoff/plexfla
 as the cell's own extracted netlist.
 
 Fingers are merged when they have the same model, the same net on each terminal (drain, gate,
-source and bulk in that order), the same w and l, and the same other parameters. The merged
-instance keeps the first finger's name and becomes one device whose w is the fingers' total
-width, whose ng is their number, and whose as, ad, ps and pd are the fingers' totals.
-Resistors, capacitors and every device that is not in parallel with another are copied
-unchanged.
+source and bulk in that order), the same w and l, and the same other parameters. A group of
+fingers 1 um long or longer (the trim units and the replicas) becomes one device whose w is the
+fingers' total width, whose ng is their number, and whose as, ad, ps and pd are the fingers'
+totals. A group of shorter fingers keeps the first finger's name and gets m, the sum of the
+fingers' m, and the per-finger mean of as, ad, ps and pd. Resistors, capacitors and every device
+that is not in parallel with another are copied unchanged.
 
-The merge is exact for the nominal netlist. The kit's MOS subcircuits pass ng to PSP as the
-finger count and hand externally given junctions through unchanged, and PSP's junctions are
-linear in the areas and perimeters. On a single group of 16 trim fingers and of 10 main fingers
-at tt, the merged device gave the same drain current, gm, gate capacitance and junction
-capacitances as the fingers under m, to the last printed digit (``ngspice -b`` on a deck that
-instantiates both). Fingers with as = 0, for which the kit's subcircuit computes the junctions
-from the finger count, are merged under m instead. The extraction has no wiring resistance, so
-parallel fingers share their nets exactly.
+Under m the merge is exact. The kit's MOS subcircuits pass m to PSP as MULT, which scales every
+current, charge and noise source, the junctions included, and PSP's junctions are linear in the
+areas and perimeters. Fingers with as = 0 (for which the kit's subcircuit computes the junctions)
+or with a perimeter below their width (which PSP clips at zero) are merged only with fingers of
+their kind. The extraction has no wiring resistance, so parallel fingers share their nets exactly.
 
-Mismatch is where the two forms differ. The kit draws one width error (4 nm) and one length
-error per instance, and scales only the threshold and mobility terms with the area. Under m
-every finger of a group carries the same relative width error, so a 64-unit trim group moved by
-about 2 % as a whole. An earlier merge under m gave trim steps of 0.285 and 0.448 LSB at ff_hot in
-samples 1 and 2, both on the earlier trim bench and on the present one (``signoff sim
-signoff/plexflash.toml trim --corner ff_hot --samples 2``). As one device of the group's width, the
-width error is scaled by that width, as in the schematic, where every trim group is one device
-with ng fingers. Separate fingers with their own draws would lie between the two, so the merged
-netlist's width mismatch is the schematic's and not that of Magic's netlist.
+The long groups are written as one wide device because of mismatch. The kit draws one width
+error (4 nm) and one length error per instance, and scales only the threshold and mobility terms
+with the area. Under m every unit of a trim group carries the same relative width error, so a
+64-unit group moved by about 2 % of a 0.18 um finger as a whole. The trim bench at ff_hot then
+gave steps of 0.285 and 0.448 LSB in samples 1 and 2 (``signoff sim signoff/plexflash.toml trim
+--corner ff_hot --samples 2``), against 0.169 and 0.172 LSB with the groups as wide devices. As one
+device the width error is scaled by the group's width, as in the schematic, where every trim
+group is one device with ng fingers. Magic's netlist, with a draw for every finger, would lie
+between the two, so the merged netlist's width mismatch of the trim groups is the schematic's.
+
+Written as wide devices, the short groups (main inverter fingers) changed the nominal bank as
+well, for a reason not traced. bank_step at ss_cold, with the same deck and no mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Latency (ns)
+     - First rising trip point (V at vc)
+   * - Magic's own (``-D simulated=``)
+     - 22.369
+     - 0.48026
+   * - every group under m
+     - 22.392
+     - 0.48029
+   * - every group as one wide device
+     - 20.490
+     - 0.48064
+   * - long groups as wide devices, short ones under m (kept)
+     - 22.276
+     - 0.48024
+
+A single group of 16 trim fingers and one of 10 main fingers gave the same drain current, gm,
+gate capacitance and junction capacitances in both forms at one operating point at tt
+(``ngspice -b`` on a deck that instantiates both), so the difference lies elsewhere.
 
 The capacitor step is not exact, but it keeps every net's total capacitance. The 3906 couplings
 under 0.2 fF hold 134 fF of the 3534 fF of coupling, yet as couplings they tie most nets of a

@@ -8,8 +8,12 @@ from collections import OrderedDict
 DEFAULT_INPUT = "build/extracted/magic/comp_bank.spice"
 DEFAULT_OUTPUT = "build/extracted/comp_bank_merged.spice"
 
-# A group of parallel fingers becomes one device of their total width with ng fingers, which PSP
-# takes as nf with the summed junctions. Fingers whose junctions the kit computes stay under m.
+# A group of long-channel fingers (the trim units and replicas) becomes one device of their total
+# width with ng fingers, so that the kit's per-instance width error is scaled by the group's width
+# as in the schematic; under m every unit of a trim group would share one 4 nm error. Shorter
+# fingers stay one finger under m: as one multi-finger device they made the bank 2 ns faster at
+# ss_cold than Magic's own netlist (not traced), under m they agree within 0.03 ns.
+LONG_CHANNEL = 1e-6
 MERGED_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 JUNCTION_PARAMETERS = ("as", "ad", "ps", "pd")
 MOS_TERMINALS = 4
@@ -100,16 +104,13 @@ def merge_key(scope, device):
 
 
 def merged_line(group):
-    """One multi-finger device: the fingers' widths, finger counts and junctions add up.
-
-    The kit's mismatch draws one width error for each instance, so m copies of a finger would all
-    carry the same relative width error. As one device of total width it is scaled by the group's
-    width, as in the schematic."""
+    """One multi-finger device for long fingers, whose widths, finger counts and junctions add up;
+    one finger under m otherwise."""
     if len(group) == 1:
         return group[0]["text"]
     first = group[0]
     units = [device["values"].get("m", 1.0) for device in group]
-    if first["values"].get("as", 0.0) <= 1e-50:
+    if first["values"].get("as", 0.0) <= 1e-50 or first["values"]["l"] < LONG_CHANNEL:
         return multiplied_line(group, units)
     replaced = {"w": format_value(sum(unit * device["values"]["w"] for unit, device in zip(units, group))),
                 "ng": format_value(sum(unit * device["values"].get("ng", 1.0) for unit, device in zip(units, group)))}
@@ -124,11 +125,18 @@ def merged_line(group):
 
 
 def multiplied_line(group, units):
-    """Fingers whose junctions the kit's subcircuit computes (as = 0) stay single fingers under m,
-    because that computation depends on the finger count."""
+    """One finger under m, with the per-finger mean of the junctions. Fingers whose junctions the
+    kit's subcircuit computes (as = 0) also stay so, because that computation depends on the
+    finger count."""
     first = group[0]
-    parameters = [(name, value) for name, value in first["parameters"] if name != "m"]
-    parameters.append(("m", format_value(sum(units))))
+    total = sum(units)
+    replaced = {"m": format_value(total)}
+    for name in JUNCTION_PARAMETERS:
+        if name in first["values"]:
+            area = sum(unit * device["values"][name] for unit, device in zip(units, group))
+            replaced[name] = format_value(area / total)
+    parameters = [(name, replaced.pop(name, value)) for name, value in first["parameters"]]
+    parameters += list(replaced.items())
     fields = [first["name"], *first["nets"], first["model"]]
     fields += [f"{name}={value}" for name, value in parameters]
     return " ".join(fields)

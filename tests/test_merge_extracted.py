@@ -51,16 +51,40 @@ def test_parallel_fingers_merge(tmp_path):
     table = instances(text)
     assert "X1" not in table
     merged = parameters(table["X0"])
+    assert merged["m"] == "2"
+    assert merged["w"] == "0.3u" and merged["l"] == "0.13u" and "ng" not in merged
 
-    # one device of the fingers' total width, finger count and junctions, so that the kit's
-    # width mismatch is scaled by the group's width
-    assert "m" not in merged
-    assert float(merged["w"]) == pytest.approx(0.6e-6) and merged["l"] == "0.13u"
-    assert merged["ng"] == "2"
+    # m times the per-unit value is the sum over the fingers
+    assert 2 * float(merged["as"]) == pytest.approx(0.6e-12)
+    assert 2 * float(merged["ps"]) == pytest.approx(3.6e-6)
+    assert 2 * float(merged["ad"]) == pytest.approx(0.2e-12)
+    assert 2 * float(merged["pd"]) == pytest.approx(2.6e-6)
+
+
+def test_long_fingers_become_one_wide_device(tmp_path):
+    # trim units: one device of the total width, so the kit's width error scales with the group
+    text = NETLIST.replace("w=0.3u l=0.13u pre_layout=0\nX1", "w=0.3u l=8u pre_layout=0\nX1")
+    text = text.replace("as=0.4p ps=2.2u w=0.3u l=0.13u", "as=0.4p ps=2.2u w=0.3u l=8u")
+    result, target = run(tmp_path, text)
+    assert result.returncode == 0, result.stderr
+    merged = parameters(instances(target.read_text())["X0"])
+    assert "m" not in merged and merged["ng"] == "2" and merged["l"] == "8u"
+    assert float(merged["w"]) == pytest.approx(0.6e-6)
     assert float(merged["as"]) == pytest.approx(0.6e-12)
     assert float(merged["ps"]) == pytest.approx(3.6e-6)
     assert float(merged["ad"]) == pytest.approx(0.2e-12)
     assert float(merged["pd"]) == pytest.approx(2.6e-6)
+
+
+def test_channel_length_limit(tmp_path):
+    # 1 um is long, 0.99 um is not
+    for length, wide in (("1u", True), ("0.99u", False)):
+        text = NETLIST.replace("w=0.3u l=0.13u pre_layout=0\nX1", f"w=0.3u l={length} pre_layout=0\nX1")
+        text = text.replace("as=0.4p ps=2.2u w=0.3u l=0.13u", f"as=0.4p ps=2.2u w=0.3u l={length}")
+        result, target = run(tmp_path, text)
+        assert result.returncode == 0, result.stderr
+        merged = parameters(instances(target.read_text())["X0"])
+        assert ("ng" in merged) is wide and ("m" in merged) is not wide
 
 
 def test_other_devices_stay(tmp_path):
@@ -78,9 +102,8 @@ def test_existing_multiplier_adds(tmp_path):
     result, target = run(tmp_path, text)
     assert result.returncode == 0, result.stderr
     merged = parameters(instances(target.read_text())["X0"])
-    assert "m" not in merged and merged["ng"] == "4"
-    assert float(merged["w"]) == pytest.approx(3 * 0.3e-6 + 0.3e-6)
-    assert float(merged["as"]) == pytest.approx(3 * 0.2e-12 + 0.4e-12)
+    assert merged["m"] == "4"
+    assert 4 * float(merged["as"]) == pytest.approx(3 * 0.2e-12 + 0.4e-12)
 
 
 def test_computed_junctions_stay_under_m(tmp_path):
