@@ -6,7 +6,8 @@ listed in ``signoff/plexflash.toml``. Each transient starts from a 1 us VDD ramp
 start-up is part of every chain run. VIN comes through 100 Ohm and 0.5 pF, the references through
 5 Ohm, and every T drives one sg13g2_inv_1 on a supply of its own. The calibration logic runs as
 the Verilator model of ``rtl/cal_fsm.sv`` through d_cosim, with bridges of 0.1 to 0.2 ns whose levels
-follow the corner's VDD.
+follow the corner's VDD. The comparator bank is simulated as drawn (Magic's extraction, merged by
+``make extracted``), and the reference string, the mux and the attenuator from their schematics.
 
 Every whole-chain bench runs with ``method=gear maxord=2 reltol=1e-3 abstol=1e-11 vntol=1e-5 rshunt=1e12
 cshunt=1e-15 xtrtol=7 chgtol=1e-16`` and a maximum step of 1 ns. The 1 fF on every node stands for
@@ -18,89 +19,104 @@ edges cost the analog solver no time points.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 46 12 15 15
+   :widths: 12 40 12 14 12 10
 
    * - Bench
      - What it runs
      - Simulated
      - Runs in CI
      - Minutes a run
+     - Minutes in all
    * - chain
      - untrimmed ramp, calibration, ramp up and down (``scripts/measure.py chain``)
      - 23.5 us
      - 3 corners + 15 samples
-     - 5.9 to 6.7
+     - 3.5 to 4.0
+     - 66.7
    * - trim
      - fourteen code pairs on a triangle of VIN at 6 mV/ns, one ramp each (``scripts/measure.py trim``, Trim bench)
      - 4.6 us
      - 3 corners + 9 samples
-     - 2.8 to 4.3 (outside CI)
+     - 2.0 to 2.4
+     - 25.8
    * - sine
      - calibration, two periods of a full-scale 2 MHz sine
      - 13.5 us
      - 3
-     - 4.3 to 4.5
+     - 2.6 to 2.7
+     - 7.9
    * - latency
      - calibration, 14 steps of 2 LSB centred on the thresholds, 200 ns apart
      - 15.4 us
      - 3
-     - 4.3 to 4.6
+     - 2.7 to 2.9
+     - 8.4
    * - spike
      - calibration, slow ramps, a 30 mV 2 ns spike 1 ns after every output edge
      - 20.5 us
      - 3
-     - 5.2 to 5.5
+     - 3.1 to 3.4
+     - 9.8
    * - trigger
      - calibration and ramps, then VIN parked on each threshold and 0.03 LSB either side, 0.5 us each (``scripts/parked.py trigger``)
      - 20.5 + 12 us
      - 3
-     - 12.2 to 12.8 (two runs)
+     - 4.6 to 4.8 (two runs)
+     - 14.1
    * - ripple
      - calibration and ramps, then VIN parked 0.3 to 0.4 LSB from each threshold for two periods of a 20 mV 10 MHz ripple on VDD (``scripts/parked.py ripple``)
      - 20.5 + 14.1 us
      - 3
-     - 13.9 to 15.3 (two runs)
+     - 5.7 to 6.4 (two runs)
+     - 18.2
    * - power
      - calibration, VIN at 0.57 V, average supply current over 2 us
      - 14.5 us
      - 1
-     - 3.7
+     - 2.0
+     - 2.0
    * - zin
      - DC sweep of VIN over 0.33 to 0.81 V, small-signal resistance
      - DC
      - 3
-     - 0.3 to 1.4
+     - 0.2 to 0.5
+     - 1.0
    * - dh_trigger
      - trigger alone: edges, glitches, slow triangles, parked input
      - 0.8 + 14 us
      - 3
-     - under 1
+     - under 0.1
+     - 0.1
    * - bank_step
      - drawn bank alone, extracted: vc ramp, then 2-LSB steps about each slice's trip point (``signoff/comp_bank.toml``)
      - 1.7 us
      - 3
      - about 1
+     - about 3
    * - logic
      - Verilator self-checking bench and Icarus reset test of cal_fsm
      - RTL
      - 1
+     - under 1
      - under 1
    * - flow
      - cal_fsm through OpenROAD-flow-scripts, slow and fast corners, 5% derate
      - -
      - 1
      - about 3
+     - about 3
 
-Minutes a run are ngspice's own analysis times in the CI run of ``.ci/run`` on a clean clone of
-this revision, eight runs at once on 8 cores. They are elapsed minutes, so they overstate each
-run's CPU time while the runs share the machine. The whole ``.ci/run`` took 45 minutes and
-306 CPU-minutes (user time of every process, from ``/usr/bin/time``), against 467 CPU-minutes for
-the first cut. That is still over the 150 CPU-minute budget and is listed in ``signoff/pending``: on
-2 cores it would take about 155 minutes. The chain (114 minutes summed over its 18 runs) and the
-trim (78 minutes over 12) cost most, and the longest single run, the calibration of the ripple
-bench at tt, took 10.8 minutes. Two trim runs stopped (Design failures, Time step too small). The
-trim bench has been rebuilt since (Trim bench), and its row gives the minutes of a run outside CI.
-
+Minutes are ngspice's own analysis times in the CI run of ``.ci/run`` on a clean clone of this
+revision, eight runs at once on 8 cores, with the comparator bank simulated as drawn. A run uses
+one core, so its minutes are CPU minutes, though runs that share the machine run slower than
+alone. The whole ``.ci/run`` took 25 minutes and 167 CPU-minutes (user and system time of every
+process, from ``/usr/bin/time``), against 306 CPU-minutes for the revision before and 467 for the
+first cut. That is still over the 150 CPU-minute budget and is listed in ``signoff/pending``: on
+2 cores it would take about 85 minutes. Of the 162 ngspice minutes the chain takes 67, the two
+parked benches 32 and the trim 26, and no single run took more than 4 minutes. No run stopped.
+The savings came from the bit buffers leaving the slice (a third of the time of every
+whole-chain run), the trim bench's triangle (a factor of 2.2) and the coupling floor of the
+merged netlist, which brought the drawn bank to the cost of the schematic one (Speed settings).
 
 Second seed
 -----------
@@ -456,6 +472,6 @@ code 0 side in every run. Slice 6 at ff_hot had the smaller code 127 side, but a
 than slice 0.
 
 These runs were on the schematic bank with its bit buffers. In the CI run on the drawn bank
-without them, every one of the 12 trim runs ran to the end, with ranges of 4.14 to 7.61 LSB
-(4.19 LSB at ss_cold nominal, the row's figure) and steps of 0.121 to 0.172 LSB (ff_hot sample 2
-at worst). The sample draws differ between the two netlists, since the devices differ.
+without them, every one of the 12 trim runs ran to the end, with ranges of 4.14 to 7.68 LSB
+(4.19 LSB at ss_cold nominal, the row's figure) and steps of 0.123 to 0.172 LSB (ff_hot at
+worst). The sample draws differ between the two netlists, since the devices differ.

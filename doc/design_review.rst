@@ -148,8 +148,8 @@ are named as in the sign-off output.
      - The comparator outputs were shortened first (about 70 fF of wiring to 33 fF), then the
        trigger was drawn as one group (inner nodes 20 to 25 fF down to 1 to 8 fF), then the trim
        drain nets were spaced and the trigger moved clear of the trim spines, and the bit buffers
-       went (R4). The extracted bank meets 12 ns at tt (10.46 ns) and ff_hot (7.40 ns) and misses
-       it at ss_cold (22.39 ns on the bank alone, 26.35 ns in the whole chain). Layout alone cannot
+       went (R4). The extracted bank meets 12 ns at tt (10.47 ns) and ff_hot (7.28 ns) and misses
+       it at ss_cold (22.28 ns on the bank alone, 26.96 ns in the whole chain). Layout alone cannot
        close ss_cold, and the one circuit change that met it broke the parked-input row (Comparator
        bank layout, Load on the comparator output, Circuit changes tried). Open.
      - ``bank_step`` row of ``signoff/comp_bank.toml`` and ``latency`` row of

@@ -176,7 +176,9 @@ from the same ``signoff run`` as the table above, on the merged netlist.
 
 The rising and falling ranges over the seven slices were read from the same run's waveforms.
 The limit is 12 ns, so the drawn bank meets it at tt (1.54 ns of margin) and ff_hot, and misses
-it at ss_cold. The run took 1 min 28 s (2 min 13 s of CPU time) with ``make extracted``
+it at ss_cold. That run simulated every group of parallel fingers under m. In the CI run of
+``.ci/run`` on a clean clone of this revision, with the trim and replica groups written as wide
+devices (Simulated netlist), the row read 10.47, 22.28 and 7.28 ns at tt, ss_cold and ff_hot. The run took 1 min 28 s (2 min 13 s of CPU time) with ``make extracted``
 included. This is the drawing without the bit buffers. With them the same commands gave 10.92,
 22.40 and 7.51 ns, and the drawing before the trim drains were spaced and the trigger was moved
 gave 12.86, 27.58 and 8.89 ns in the CI run.
@@ -565,7 +567,7 @@ one 16.67 ns.
 Open points
 -----------
 
-* The latency row is missed on the extracted bank at ss_cold (22.39 ns against 12 ns), see Load
+* The latency row is missed on the extracted bank at ss_cold (22.28 ns against 12 ns), see Load
   on the comparator output. tt and ff_hot meet it. A clamped output with a larger trigger input
   stage met it (11.56 ns) but broke the parked-input row (Circuit changes tried).
 * The ramp of ``bank_step`` reads 21 to 54 mV between the rising and falling trip points (ff_hot,

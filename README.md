@@ -19,7 +19,7 @@ thermometer code T0..T6 with thresholds at 0.39 + 0.06 i V. Only sg13_lv MOS, rp
 
 Every figure below comes from one run of `.ci/run` on a clean clone of this revision (`make test`:
 `signoff run signoff/plexflash.toml` and `signoff run signoff/comp_bank.toml`; 25 minutes and
-169 CPU-minutes on 8 cores), at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot
+167 CPU-minutes on 8 cores), at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot
 (1.32 V, 85 C, passives bcs). Whole-chain rows simulate the comparator bank as drawn (Magic's
 extraction, merged by `make extracted`) with the other blocks from their schematics; signoff's
 own tables label these rows "schematic" because the other blocks are not drawn. The block rows
@@ -30,31 +30,31 @@ run and five fixed-seed mismatch samples, and the worst is given. Rows marked op
 | Row | Limit | Runs a corner | Netlist | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | Whole chain calibrates and quantizes a ramp, code faults | 0 | n + 5 | bank extracted | 0 | 0 | 0 | met |
-| Threshold error after calibration, with mismatch (LSB) | 0.4 | n + 5 | bank extracted | 0.164 | 0.402 | 0.200 | open: ss_cold sample 2 |
-| Threshold error before trim, with mismatch (LSB) | reported | n + 5 | bank extracted | 0.46 | 3.46 | 2.07 | reported |
+| Threshold error after calibration, with mismatch (LSB) | 0.4 | n + 5 | bank extracted | 0.171 | 0.372 | 0.195 | met |
+| Threshold error before trim, with mismatch (LSB) | reported | n + 5 | bank extracted | 0.59 | 3.48 | 2.05 | reported |
 | Trim range, smaller direction (LSB) | at least 3 | n | bank extracted | 5.73 | 4.19 | 7.56 | met |
-| Largest trim step, with mismatch (LSB) | 0.25 | n + 3 | bank extracted | 0.137 | 0.127 | 0.172 | met |
+| Largest trim step, with mismatch (LSB) | 0.25 | n + 3 | bank extracted | 0.138 | 0.128 | 0.172 | met |
 | Input resistance (kOhm) | at least 20 | n | bank extracted | 30.1 | 31.7 | 27.4 | met |
 | Codes of a 2 MHz full-scale sine after calibration | 8 | n | bank extracted | 8 | 8 | 8 | met |
 | Bubbles in that sine | 0 | n | bank extracted | 0 | 0 | 0 | met |
-| Latency, 2-LSB step centred on a threshold (ns) | 12 | n | bank extracted | 11.02 | 26.35 | 8.48 | open: ss_cold |
+| Latency, 2-LSB step centred on a threshold (ns) | 12 | n | bank extracted | 11.39 | 26.96 | 8.75 | open: ss_cold |
 | Extra transitions, 30 mV 2 ns spike 1 ns after a switching | 0 | n | bank extracted | 0 | 0 | 0 | met |
 | Extra transitions, input parked on each threshold | 0 | n | bank extracted | 0 | 0 | 0 | met |
 | Threshold shift under 20 mV 10 MHz VDD ripple (LSB) | 0.4 | n | bank extracted | 0.3 | 0.3 | 0.3 | met |
 | Power, midscale, after calibration (mW) | 2 | n | bank extracted | 0.639 | - | - | met |
 | Trigger hold, block bench (ns), own row | 13 to 60 | n | schematic | 34.5 | 50.4 | 25.0 | met |
-| Bank latency, vc step at code 64 (ns), own row | 12 | n | extracted | 10.46 | 22.39 | 7.40 | open: ss_cold |
+| Bank latency, vc step at code 64 (ns), own row | 12 | n | extracted | 10.47 | 22.28 | 7.28 | open: ss_cold |
 | Model transition points against transistors (LSB) | 0.2 | - | - | - | - | - | open: model not built |
 | Logic bench failures, reset unknowns | 0, 0 | 1 | RTL | 0, 0 | - | - | met |
 | Flow: violations, setup and hold slack (ns), slow and fast corners | 0, 0, 0 | 1 | flow | 0, 38.7, 0.067 | - | - | met |
 
 The trim-range row takes the nominal runs (the row has no samples); the nine sample runs gave
-4.14 to 7.61 LSB. Every one of the 55 transient runs ran to the end, and so did a second-seed run
+4.14 to 7.68 LSB. Every one of the 55 transient runs ran to the end, and so did a second-seed run
 of the chain with five samples a corner outside CI (Testbenches and run times, Second seed).
 The bank is drawn, DRC and LVS clean, with a planted layout fault that LVS catches. At ss_cold
-the drawn bank is too slow: its comparator outputs carry the wiring of the drawn slice, and the
-same cause sets the threshold error of one sample 0.0016 LSB over its limit (Comparator bank
-layout, Load on the comparator output).
+the drawn bank is too slow, because its comparator outputs carry the wiring of the drawn slice
+(Comparator bank layout, Load on the comparator output). The same slowness raises the threshold
+error at ss_cold (0.372 LSB at worst, against 0.282 LSB on the schematic bank before).
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. This revision ends `SIGNOFF OPEN`:
 the Verilog-A model and the datasheet are not built, the drawn bank misses its latency at ss_cold,
