@@ -122,9 +122,9 @@ Second seed
 -----------
 
 The chain ran once outside CI with another draw of the mismatch samples, to check that every run
-finishes (extracted bank, without bit buffers, settings of this revision)::
+finishes (the final netlists of this revision, bank as drawn)::
 
-    signoff sim signoff/plexflash.toml chain --samples 5 --seed 7 -j 4
+    signoff sim signoff/plexflash.toml chain --samples 5 --seed 7 -j 6
 
 All 18 runs (three corners, nominal and five samples each) ran to the end, with no code fault.
 
@@ -136,22 +136,22 @@ All 18 runs (three corners, nominal and five samples each) ran to the end, with 
      - cal_error, five samples (LSB)
      - raw_error, five samples (LSB)
    * - tt
-     - 0.157
-     - 0.109 to 0.155
-     - 0.217 to 0.388
+     - 0.158
+     - 0.120 to 0.167
+     - 0.222 to 0.433
    * - ss_cold
-     - 0.275
-     - 0.229 to 0.329
-     - 3.137 to 3.314
+     - 0.276
+     - 0.249 to 0.373
+     - 3.190 to 3.365
    * - ff_hot
-     - 0.194
-     - 0.139 to 0.186
-     - 1.989 to 2.084
+     - 0.195
+     - 0.170 to 0.212
+     - 1.989 to 1.989
 
-The run took 4234 CPU-seconds in all (about 4 minutes a run, beside a whole trim run and one
-other simulation on the same machine). The threshold error at ss_cold is larger than on the
-schematic bank (0.161 nominal before), because the drawn bank answers in about 30 ns there, and
-the ramps at 0.12 mV/ns then cross each threshold about 3.6 mV (0.06 LSB) late.
+The run took 4422 CPU-seconds in all (about 4 minutes a run, six at once). The threshold error at
+ss_cold is larger than on the schematic bank (0.161 nominal in the earlier second-seed run),
+because the drawn bank answers slowly there, and the ramps at 0.12 mV/ns then read each rising
+threshold high and each falling one low by about 0.15 LSB.
 
 Speed settings
 --------------
