@@ -43,6 +43,12 @@ def parameters(fields):
     return dict(field.split("=") for field in fields if "=" in field)
 
 
+def merged_first(tmp_path, text):
+    result, target = run(tmp_path, text)
+    assert result.returncode == 0, result.stderr
+    return parameters(instances(target.read_text())["X0"])
+
+
 def test_parallel_fingers_merge(tmp_path):
     result, target = run(tmp_path, NETLIST)
     assert result.returncode == 0, result.stderr
@@ -65,9 +71,7 @@ def test_long_fingers_become_one_wide_device(tmp_path):
     # trim units: one device of the total width, so the kit's width error scales with the group
     text = NETLIST.replace("w=0.3u l=0.13u pre_layout=0\nX1", "w=0.3u l=8u pre_layout=0\nX1")
     text = text.replace("as=0.4p ps=2.2u w=0.3u l=0.13u", "as=0.4p ps=2.2u w=0.3u l=8u")
-    result, target = run(tmp_path, text)
-    assert result.returncode == 0, result.stderr
-    merged = parameters(instances(target.read_text())["X0"])
+    merged = merged_first(tmp_path, text)
     assert "m" not in merged and merged["ng"] == "2" and merged["l"] == "8u"
     assert float(merged["w"]) == pytest.approx(0.6e-6)
     assert float(merged["as"]) == pytest.approx(0.6e-12)
@@ -81,9 +85,7 @@ def test_channel_length_limit(tmp_path):
     for length, wide in (("1u", True), ("0.99u", False)):
         text = NETLIST.replace("w=0.3u l=0.13u pre_layout=0\nX1", f"w=0.3u l={length} pre_layout=0\nX1")
         text = text.replace("as=0.4p ps=2.2u w=0.3u l=0.13u", f"as=0.4p ps=2.2u w=0.3u l={length}")
-        result, target = run(tmp_path, text)
-        assert result.returncode == 0, result.stderr
-        merged = parameters(instances(target.read_text())["X0"])
+        merged = merged_first(tmp_path, text)
         assert ("ng" in merged) is wide and ("m" in merged) is not wide
 
 
@@ -99,9 +101,7 @@ def test_other_devices_stay(tmp_path):
 
 def test_existing_multiplier_adds(tmp_path):
     text = NETLIST.replace("l=0.13u pre_layout=0\nX1", "l=0.13u pre_layout=0 m=3\nX1")
-    result, target = run(tmp_path, text)
-    assert result.returncode == 0, result.stderr
-    merged = parameters(instances(target.read_text())["X0"])
+    merged = merged_first(tmp_path, text)
     assert merged["m"] == "4"
     assert 4 * float(merged["as"]) == pytest.approx(3 * 0.2e-12 + 0.4e-12)
 
@@ -110,9 +110,7 @@ def test_computed_junctions_stay_under_m(tmp_path):
     # as = 0: the kit computes the junctions from the finger count, so the fingers keep theirs
     text = NETLIST.replace("ad=0.1p pd=1.3u as=0.2p ps=1.4u", "ad=0 pd=0 as=0 ps=0")
     text = text.replace("ad=0.1p pd=1.3u as=0.4p ps=2.2u", "ad=0 pd=0 as=0 ps=0")
-    result, target = run(tmp_path, text)
-    assert result.returncode == 0, result.stderr
-    merged = parameters(instances(target.read_text())["X0"])
+    merged = merged_first(tmp_path, text)
     assert merged["m"] == "2" and merged["w"] == "0.3u" and "ng" not in merged
 
 
