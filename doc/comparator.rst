@@ -34,8 +34,8 @@ Circuit
   a fraction of a step below the untrimmed trip point.
 * Switch gates: each trim bit from the logic drives its N switch and its P switch directly. A
   switch sits in series with a saturated long-channel unit, so a disturbance on its gate barely
-  moves the unit current, and its gate-drain overlap (0.05 to 0.4 fF) is under 1 % of the load on
-  out. Two minimum inverters per bit stood between the logic and the switches before. They were
+  moves the unit current, and its gate-drain capacitance when on (0.13 fF for a minimum switch, 1.0 fF
+  for bit 6, ngspice operating point at tt) is under 2 % of the load on out. Two minimum inverters per bit stood between the logic and the switches before. They were
   28 of a slice's 83 transistors and a third of the chain's CPU time, and were removed.
 
 The N and P units are scaled copies of the replica's own devices, so an N unit and a P unit carry

@@ -159,8 +159,8 @@ are named as in the sign-off output.
        calibration, about a third of the circuit's transistors.
      - cost
      - Removed. The trim bits drive the switch gates directly: a switch is in series with a
-       saturated long-channel unit, and its gate-drain overlap is under 1 % of the load on the
-       comparator output, so the buffers had no purpose that a run could show. On the schematic
+       saturated long-channel unit, and its gate-drain capacitance when on (0.13 to 1.0 fF at tt) is
+       under 2 % of the load on the comparator output, so the buffers had no purpose that a run could show. On the schematic
        the chain at tt gave the same figures without them (cal_error 0.1282 LSB, raw_error
        0.26299 LSB) in 231 instead of 347 CPU seconds, side by side. The slice lost its two
        logic rows, and the drawn bank went from 192.40 to 160.46 um in height.

@@ -33,7 +33,7 @@ xtp6 tp6 rep vdd vdd sg13_lv_pmos w={64*wp} l=5u ng=64 $ 64 LSB units
 * TRIM SWITCHES
 * The logic's trim bits drive the switch gates directly. A switch sits in series with a saturated
 * 5 to 8 um unit, so a disturbance on its gate barely moves the unit current, and its gate-drain
-* overlap (0.05 to 0.4 fF) is under 1 % of the load on out.
+* capacitance when on (0.13 fF minimum, 1.0 fF for bit 6 at tt) is under 2 % of the load on out.
 xsn0 out b0 tn0 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch, on when the bit is high; up to 8 units leave its drop negligible
 xsn1 out b1 tn1 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
 xsn2 out b2 tn2 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
