@@ -4,13 +4,13 @@ plexflash latency: calibration, then 2-LSB steps centred on each threshold
 * t_steps + 400 ns * i and back 200 ns later, with 0.2 ns edges. Between slices the base
 * level moves up one LSB in 50 ns, 100 ns ahead of the next step.
 .param vdd=1.2
-.param t_reset=1.5u
-.param t_steps=12.6u
+.param t_reset=0.7u
+.param t_steps=11.6u
 
 .include ../spice/plexflash.spice
 .include harness.spice
 
-vsupply vdd 0 pwl(0 0 1u {vdd})
+vsupply vdd 0 pwl(0 0 0.5u {vdd})
 vbase vin_source base pwl(0 0.33 {t_steps+250n} 0.33 {t_steps+300n} 0.39 {t_steps+650n} 0.39 {t_steps+700n} 0.45
 + {t_steps+1050n} 0.45 {t_steps+1100n} 0.51 {t_steps+1450n} 0.51 {t_steps+1500n} 0.57 {t_steps+1850n} 0.57 {t_steps+1900n} 0.63
 + {t_steps+2250n} 0.63 {t_steps+2300n} 0.69)
@@ -20,7 +20,7 @@ cvin vin 0 0.5p
 
 .control
 save vin t0 t1 t2 t3 t4 t5 t6 cal_done
-tran 0.5n 15.4u 0 1n
+tran 0.5n 14.4u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata latency.txt vin t0 t1 t2 t3 t4 t5 t6 cal_done

@@ -22,7 +22,7 @@ cd "$work"
 
 # FLOW
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
-    WORK_HOME="$work" NUM_CORES=4 finish >flow.log 2>&1; then
+    WORK_HOME="$work" NUM_CORES=1 finish >flow.log 2>&1; then
   tail -n 30 flow.log >&2
   fail "OpenROAD flow failed, see $work/flow.log"
 fi

@@ -103,7 +103,7 @@ TRIM_HIGH = (63, 67, 64, 68, 65, 71, 66, 72, 95, 79, 96, 80, 0, 127)
 TRIM_RISING = (1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 1)
 
 # TRIM RAMPS
-TRIM_START = 1.1e-6                 # first ramp
+TRIM_START = 0.6e-6                 # first ramp, 0.1 us after the VDD ramp
 TRIM_SLOPE = 6e-3 / 1e-9            # VIN, V/s, the same on every ramp
 # A code change can flip a trigger near its threshold for one hold, so the next ramp waits the
 # longest hold (60 ns) after the change.
@@ -177,7 +177,7 @@ def trim_deck():
              f"* Rising: {' '.join(map(str, TRIM_RISING))}",
              f"* Windows: {trim_windows()}",
              ".param vdd=1.2", ".include ../spice/plexflash.spice", "",
-             "vsupply vdd 0 pwl(0 0 1u {vdd})", "vrefl_source vrefl 0 0.33", "vrefh_source vrefh 0 0.81",
+             "vsupply vdd 0 pwl(0 0 0.5u {vdd})", "vrefl_source vrefl 0 0.33", "vrefh_source vrefh 0 0.81",
              "vcal cal 0 0", "vsel sel 0 0"]
 
     # VIN

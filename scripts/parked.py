@@ -16,8 +16,10 @@ from pathlib import Path
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-RAMP_UP, RAMP_DOWN, RAMP_END = 12.5e-6, 16.5e-6, 20.5e-6
+RAMP_UP, RAMP_DOWN, RAMP_END = 11.5e-6, 15.0e-6, 18.5e-6  # 0.36 to 0.78 V and back, 0.12 mV/ns
 SETTLE = 30e-9  # the move onto a parking level takes 20 ns
+PARK_START = 0.7e-6
+SUPPLY = "vsupply {node} 0 pwl(0 0 0.5u {{vdd}})"
 
 
 class BenchError(Exception):
@@ -38,17 +40,17 @@ def calibration_deck(vdd):
     measures = "\n".join(f".meas tran code_{i}_{b} find v(trim_{i}_{b}) at={RAMP_END - 10e-9:.6g}"
                          for i in range(7) for b in range(7))
     return "\n".join([
-        "* calibration and ramps", *header_lines(), ".param t_reset=1.5u",
+        "* calibration and ramps", *header_lines(), ".param t_reset=0.7u",
         f'.include "{ROOT}/spice/plexflash.spice"', harness,
-        "vsupply vdd 0 pwl(0 0 1u {vdd})",
-        f"vsignal vin_source 0 pwl(0 0.33 {RAMP_UP:.6g} 0.33 {RAMP_DOWN:.6g} 0.81 {RAMP_END:.6g} 0.33)",
+        SUPPLY.format(node="vdd"),
+        f"vsignal vin_source 0 pwl(0 0.33 {RAMP_UP - 100e-9:.6g} 0.33 {RAMP_UP:.6g} 0.36 {RAMP_DOWN:.6g} 0.78 {RAMP_END:.6g} 0.36)",
         "rsignal vin_source vin 100", "cvin vin 0 0.5p", measures,
         ".control", "save vin t0 t1 t2 t3 t4 t5 t6 cal_done " + " ".join(f"trim_{i}_{b}" for i in range(7) for b in range(7)),
         f"tran 1n {RAMP_END:.6g} 0 1n", "set wr_singlescale", "set wr_vecnames",
         "wrdata ramps.txt vin t0 t1 t2 t3 t4 t5 t6 cal_done", "rusage time tranpoints traniter", ".endc", ".end", ""])
 
 
-def parked_deck(codes, schedule, end, supply):
+def parked_deck(codes, schedule, end, supply, data="parked.txt"):
     """A run with the trim codes held constant and VIN following schedule, a list of (time, volts)."""
     trims = []
     for i, code in enumerate(codes):
@@ -64,7 +66,7 @@ def parked_deck(codes, schedule, end, supply):
         "xdut " + " ".join(ports[:14]), *wrap(ports[14:]),
         "vload vdd_load 0 {vdd}", *(f"xload{i} t{i}_b t{i} vdd_load 0 sg13g2_inv_1" for i in range(7)),
         ".control", "save vin t0 t1 t2 t3 t4 t5 t6", f"tran 1n {end:.9g} 0 1n", "set wr_singlescale", "set wr_vecnames",
-        "wrdata parked.txt vin t0 t1 t2 t3 t4 t5 t6", "rusage time tranpoints traniter", ".endc", ".end", ""])
+        f"wrdata {data} vin t0 t1 t2 t3 t4 t5 t6", "rusage time tranpoints traniter", ".endc", ".end", ""])
 
 
 def wrap(words, width=90):
@@ -135,8 +137,8 @@ def trigger(folder, vdd, thresholds, codes):
     for i, (up, down) in enumerate(thresholds):
         middle = (up + down) / 2
         levels += [(i, middle - offset), (i, middle), (i, middle + offset)]
-    schedule, windows, end = park_schedule(levels, 1.5e-6, dwell)
-    supply = "vsupply vdd 0 pwl(0 0 1u {vdd})"
+    schedule, windows, end = park_schedule(levels, PARK_START, dwell)
+    supply = SUPPLY.format(node="vdd")
     simulate(parked_deck(codes, schedule, end, supply), folder, "parked")
     return trigger_figure(measure.read_table(folder / "parked.txt", ["vin", *measure.BITS]), vdd, windows)
 
@@ -154,6 +156,7 @@ def trigger_figure(table, vdd, windows):
 
 
 RIPPLE_OFFSETS_LSB = (0.3, 0.35, 0.4)
+RIPPLE_STAGES = (RIPPLE_OFFSETS_LSB[:1], RIPPLE_OFFSETS_LSB[1:])
 
 
 def ripple(folder, vdd, thresholds, codes):
@@ -161,18 +164,27 @@ def ripple(folder, vdd, thresholds, codes):
 
     Below a threshold VIN sits under the rising one by each offset, above it over the falling one, for two
     ripple periods, after a visit 1 LSB further out that sets the output's state. The figure is the next
-    offset tried past the largest one that moved the output, so it bounds the shift from above.
+    offset tried past the largest one that moved the output, so it bounds the shift from above. The
+    offsets past the nearest one run in a second parked run, only if the nearest one moved an output:
+    the further VIN sits from a threshold, the less the ripple can move it.
     """
-    levels = []
-    for i, (up, down) in enumerate(thresholds):
-        for lsb in RIPPLE_OFFSETS_LSB:
-            levels.append((i, up - lsb * measure.LSB, up - 1.0 * measure.LSB))
-            levels.append((i, down + lsb * measure.LSB, down + 1.0 * measure.LSB))
-    schedule, windows, end = park_schedule(levels, 1.5e-6, 200e-9, reset=100e-9)
-    supply = "vsupply vdd_ramp 0 pwl(0 0 1u {vdd})\nvripple vdd vdd_ramp sin(0 0.02 10meg 1.2u)"
-    simulate(parked_deck(codes, schedule, end, supply), folder, "parked")
-    offsets = [lsb for _ in range(7) for lsb in RIPPLE_OFFSETS_LSB for _side in (0, 1)]
-    return ripple_figure(measure.read_table(folder / "parked.txt", ["vin", *measure.BITS]), vdd, windows, offsets)
+    worst = RIPPLE_OFFSETS_LSB[0]
+    for stage, stage_offsets in enumerate(RIPPLE_STAGES):
+        levels = []
+        for i, (up, down) in enumerate(thresholds):
+            for lsb in stage_offsets:
+                levels.append((i, up - lsb * measure.LSB, up - 1.0 * measure.LSB))
+                levels.append((i, down + lsb * measure.LSB, down + 1.0 * measure.LSB))
+        schedule, windows, end = park_schedule(levels, PARK_START, 200e-9, reset=100e-9)
+        supply = SUPPLY.format(node="vdd_ramp") + "\nvripple vdd vdd_ramp sin(0 0.02 10meg 0.6u)"
+        data = f"parked_{stage}.txt"
+        simulate(parked_deck(codes, schedule, end, supply, data), folder, f"parked_{stage}")
+        offsets = [lsb for _ in range(7) for lsb in stage_offsets for _side in (0, 1)]
+        table = measure.read_table(folder / data, ["vin", *measure.BITS])
+        worst = max(worst, ripple_figure(table, vdd, windows, offsets)["shift_lsb"])
+        if worst == RIPPLE_OFFSETS_LSB[0]:
+            break
+    return {"shift_lsb": worst}
 
 
 def ripple_figure(table, vdd, windows, offsets):

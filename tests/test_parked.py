@@ -95,6 +95,23 @@ def test_ripple_figure_needs_one_offset_per_window():
         parked.ripple_figure(quiet_table(1e-6), VDD, [(0, 0.0, 1e-6)], [])
 
 
+@pytest.mark.parametrize("stage_figures, runs, expected", [
+    ([0.3], 1, 0.3),
+    ([0.35, 0.3], 2, 0.35),
+    ([0.35, 0.4], 2, 0.4),
+    ([0.35, float("inf")], 2, float("inf")),
+])
+def test_ripple_runs_further_offsets_only_after_a_move(monkeypatch, tmp_path, stage_figures, runs, expected):
+    names, figures = [], list(stage_figures)
+    monkeypatch.setattr(parked, "header_lines", lambda: [])
+    monkeypatch.setattr(parked, "simulate", lambda deck, folder, name: names.append(name))
+    monkeypatch.setattr(parked.measure, "read_table", lambda path, columns: {})
+    monkeypatch.setattr(parked, "ripple_figure", lambda table, vdd, windows, offsets: {"shift_lsb": figures.pop(0)})
+    thresholds = [(0.39 + 0.06 * i, 0.39 + 0.06 * i) for i in range(7)]
+    assert parked.ripple(tmp_path, VDD, thresholds, [64] * 7) == {"shift_lsb": expected}
+    assert names == ["parked_0", "parked_1"][:runs]
+
+
 def test_outside_signoff_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
