@@ -2,7 +2,7 @@ Testbenches and run times
 =========================
 
 Every bench is a plain ngspice deck under ``benches/``, or a command that writes such decks, and is
-listed in ``signoff/plexflash.toml``. Each transient starts from a 1 us VDD ramp with rst_n low, so
+listed in ``signoff/plexflash.toml``. Each transient starts from a 0.5 us VDD ramp with rst_n low, so
 start-up is part of every chain run. VIN comes through 100 Ohm and 0.5 pF, the references through
 5 Ohm, and every T drives one sg13g2_inv_1 on a supply of its own. The calibration logic runs as
 the Verilator model of ``rtl/cal_fsm.sv`` through d_cosim, with bridges of 0.1 to 0.2 ns whose levels
@@ -273,6 +273,102 @@ is the smallest offset tried, 0.3 LSB. Offsets of 0.2 and 0.5 LSB were run befor
 the output moved at 0.2 LSB and never at 0.3 LSB or more at tt and ss_cold (the ff_hot run had
 stopped), so both were dropped, which cuts the parked run from 21 to 12.6 us.
 
+Start-up and idle time
+~~~~~~~~~~~~~~~~~~~~~~
+
+A quiet circuit still costs one time point a nanosecond at the 1 ns maximum step, so the decks
+were shortened where nothing is measured. Every bench now ramps VDD in 0.5 us instead of 1 us,
+releases rst_n 0.2 us after the ramp (0.7 us) and starts its measurement about 0.2 us after
+cal_done, which calibration raises 10.63 us after rst_n at every corner. The chain's untrimmed
+ramp moved ahead with the release (0.6 to 3.6 us, reset at 4.0 us). The calibrated ramps of the
+chain, the spike bench and the parked benches' first run now cover 0.36 to 0.78 V, half an LSB
+beyond the outer thresholds, at the same 0.12 mV/ns, so 3.5 us each way instead of 4 us. A
+threshold that lay outside that span would miss its crossing and count as a code fault. The trim
+bench's first ramp starts 0.1 us after the VDD ramp. The ripple bench parks at 0.35 and 0.4 LSB
+only in a second parked run, and only if an output moved at 0.3 LSB, since an output that holds
+at 0.3 LSB from a threshold holds further out as well. Its figure is the same as before in every
+case, and the parked run is 4.9 us instead of 14.1 us when nothing moves.
+
+Each bench ran once at tt on the new decks with eight runs sharing the machine (``signoff sim
+signoff/plexflash.toml BENCH --corner tt --samples 0``), against the tt runs of the CI run of the
+revision before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures before
+     - Figures on the shorter decks
+     - CPU before (s)
+     - CPU now (s)
+   * - chain
+     - cal_error 0.157564, raw_error 0.228045
+     - 0.15757, 0.22802
+     - 217
+     - 206
+   * - trim
+     - range 5.73221, step 0.134061
+     - 5.7323, 0.13425
+     - 110
+     - 120
+   * - sine
+     - 8 codes, 0 bubbles
+     - 8 codes, 0 bubbles
+     - 164
+     - 150
+   * - latency
+     - 11.3875 ns
+     - 11.387 ns
+     - 181
+     - 156
+   * - spike
+     - 0
+     - 0
+     - 208
+     - 183
+   * - trigger (two runs)
+     - 0
+     - 0
+     - 300
+     - 246
+   * - ripple (two runs before, one now)
+     - 0.3 LSB
+     - 0.3 LSB
+     - 381
+     - 232
+   * - power
+     - 0.639454 mW
+     - 0.63946 mW
+     - 139
+     - 143
+
+Runs that share the machine differ by 10 to 20 % in CPU time from one run to the next (the
+unchanged chain deck took 184, 227 and 241 s in three runs on this machine), so the simulated
+time is the better measure of the saving: 7 % of the chain, 16 % of the spike bench and about
+a third of the ripple bench.
+
+Levers that were tried again and not kept, on the chain at tt unless noted:
+
+* A longer maximum step. At 2 ns the chain took 178 s against 227 s at 1 ns (three runs at
+  once), and at 4 ns 159 s, with cal_error within 0.001 LSB. But the trigger's block bench,
+  run with the whole-chain options and its source resistor set to ten values between 20.000 and
+  20.035 kOhm to vary the step history, stopped with ``Timestep too small`` in 2 of 30 runs with
+  a 2 ns step (both at tt) and 11 of 30 with 4 ns (10 of them at ff_hot), and in none of 30 at
+  1 ns (ten each at tt, ss_cold and ff_hot). The step stays at 1 ns (Design failures, Time step
+  too small).
+* A higher coupling floor in the merged netlist. With couplings under 1 fF moved to vss the chain
+  took 194 s, but the whole-chain latency at ss_cold read 27.32 ns against 26.96 ns, and with the
+  floor at 0.5 fF bank_step at ss_cold read 22.00 ns against 22.28 ns. Both miss the 0.2 ns
+  agreement, so the floor stays at 0.2 fF.
+* ``vntol=1e-4`` and ``abstol=1e-10``. The Newton iterations fell by under 3 % (75,391 to
+  74,783 and 73,112), so neither was kept.
+* Fewer clocks a decision in the calibration logic. In the CI run's chain waveforms a slice's T
+  still switched 50 to 100 ns after a decision's clock edge at ss_cold, which three clocks a
+  decision (50 ns) would not wait for, so the logic was not changed.
+
+The logic's place and route runs with one thread (``NUM_CORES=1``): 283 s of CPU time against
+349 s with four, same slack and no violation.
+
 Trim bench
 ----------
 
@@ -305,8 +401,8 @@ Each switching of a trigger, and each change of the codes with its 0.2 ns edges,
 about 45 time points, against one a nanosecond while the circuit is quiet at the 1 ns maximum step.
 The earlier bench ramped up once per code pair over 15.5 us, so it switched every trigger 28 times.
 The triangle switches each trigger 15 times (14 measured crossings and the fall before code 127) in
-4.6 us. The cost is now mostly these switchings and code changes, and the 1.1 us before the first
-ramp. We measured the layouts side by side at tt, nominal, on the schematic
+4.6 us (4.1 us since the first ramp starts 0.1 us after the VDD ramp). The cost is now mostly these
+switchings and code changes. We measured the layouts side by side at tt, nominal, on the schematic
 (``signoff sim signoff/plexflash.toml trim --corner tt --samples 0``, CPU seconds from the deck's
 ``rusage``, with other simulations sharing the machine). The 5 mV/ns row ran the same deck, with
 only the sources changed, through ngspice directly. The kept row is the tt nominal run of the full

@@ -72,8 +72,9 @@ Outside CI, the shortest bench of each block also runs at four corners where the
 supply move against the transistors. ``make crossing`` runs every deck below at each of them
 through ``scripts/run_block.sh``, which prints the figures and keeps the run in
 ``build/run_block/DECK/CORNER/``. Every figure in this section comes from one run of
-``make crossing`` on the schematic netlists with the kit's corner sections. The run took
-83 CPU-seconds on one core, about 16 s of it for each comparator run.
+``make crossing`` on the schematic netlists with the kit's corner sections, on the comparator
+slice without bit buffers and with the receiver's 24 fF. The run took 34 CPU-seconds on one core.
+An earlier run on the slice with bit buffers gave the same figures within 0.01 ns and 0.01 mV.
 
 .. list-table:: Crossing corners (names as in ``scripts/run_block.sh``)
    :header-rows: 1
@@ -197,7 +198,7 @@ through ``scripts/run_block.sh``, which prints the figures and keeps the run in
      - 0.084
      - 0.108
      - 3.72
-     - 6.37
+     - 6.36
    * - ff_hot_1v08
      - 365.4
      - -3.38
@@ -215,7 +216,7 @@ through ``scripts/run_block.sh``, which prints the figures and keeps the run in
      - 0.084
      - 0.108
      - 3.72
-     - 6.37
+     - 6.36
    * - ff_hot_wcs
      - 446.5
      - -2.69
@@ -223,7 +224,7 @@ through ``scripts/run_block.sh``, which prints the figures and keeps the run in
      - 8.40
      - 0.112
      - 0.144
-     - 1.27
+     - 1.26
      - 1.93
    * - Requirement
      -
@@ -255,8 +256,10 @@ Every block still works at the four crossings and meets its requirement:
   its 4 ns line of the 12 ns latency budget.
 
 The trigger takes 2.65 ns after the comparator's slow edge at ss, against its 2 ns line, so the
-slice as a whole (6.37 ns) uses 0.37 ns of the 2.5 ns latency margin. The latency row of the CI
-run (9.89 ns at ss_cold) already includes it.
+slice as a whole (6.36 ns) uses 0.36 ns of the 2.5 ns latency margin. These are schematic figures
+with the deck's own load on out. The drawn bank is far slower at ss_cold (Comparator bank layout,
+Load on the comparator output), and the whole-chain latency row, simulated on it, misses 12 ns
+there.
 
 Top level
 ---------

@@ -239,6 +239,11 @@ transient runs stopped (latency at ff_hot at 0.88 us during the VDD ramp, the ca
 trigger and ripple benches at ff_hot at 4.25 us, chain at ff_hot sample 4, trim at tt and at ff_hot
 sample 2). The CI run with every setting of the fix is in Testbenches and run times.
 
+A later stress run set every maximum step of the same block bench, parked runs included, with
+ten source resistances from 20.000 to 20.035 kOhm per corner, reltol 1e-3 and chgtol 1e-16:
+0 of 30 runs stopped at 1 ns, 2 of 30 at 2 ns and 11 of 30 at 4 ns (Testbenches and run times,
+Start-up and idle time).
+
 With every setting of the fix, the CI run stopped 2 of its 55 transient runs, both trim ramps
 (tt sample 1 at 4.19 us and ff_hot sample 1 at 8.16 us), and the chain under a second seed finished
 all 18 runs. In the tt stop, slice 6's trip node grew from 8 mV to 0.46 V over seven steps of 0.8
