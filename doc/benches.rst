@@ -29,52 +29,52 @@ edges cost the analog solver no time points.
      - Minutes in all
    * - chain
      - untrimmed ramp, calibration, ramp up and down (``scripts/measure.py chain``)
-     - 23.5 us
+     - 21.8 us
      - 3 corners + 15 samples
-     - 3.5 to 4.0
-     - 66.7
+     - 3.0 to 4.1
+     - 61.7
    * - trim
      - fourteen code pairs on a triangle of VIN at 6 mV/ns, one ramp each (``scripts/measure.py trim``, Trim bench)
-     - 4.6 us
+     - 4.1 us
      - 3 corners + 9 samples
-     - 2.0 to 2.4
-     - 25.8
+     - 1.6 to 2.1
+     - 21.2
    * - sine
      - calibration, two periods of a full-scale 2 MHz sine
-     - 13.5 us
+     - 12.5 us
      - 3
-     - 2.6 to 2.7
-     - 7.9
+     - 2.1 to 2.3
+     - 6.6
    * - latency
      - calibration, 14 steps of 2 LSB centred on the thresholds, 200 ns apart
-     - 15.4 us
+     - 14.4 us
      - 3
-     - 2.7 to 2.9
+     - 2.5 to 3.0
      - 8.4
    * - spike
      - calibration, slow ramps, a 30 mV 2 ns spike 1 ns after every output edge
-     - 20.5 us
+     - 18.5 us
      - 3
-     - 3.1 to 3.4
-     - 9.8
+     - 2.8 to 3.2
+     - 9.2
    * - trigger
      - calibration and ramps, then VIN parked on each threshold and 0.03 LSB either side, 0.5 us each (``scripts/parked.py trigger``)
-     - 20.5 + 12 us
+     - 18.5 + 11.2 us
      - 3
-     - 4.6 to 4.8 (two runs)
-     - 14.1
+     - 4.0 to 4.1 (two runs)
+     - 12.1
    * - ripple
-     - calibration and ramps, then VIN parked 0.3 to 0.4 LSB from each threshold for two periods of a 20 mV 10 MHz ripple on VDD (``scripts/parked.py ripple``)
-     - 20.5 + 14.1 us
+     - calibration and ramps, then VIN parked 0.3 LSB from each threshold for two periods of a 20 mV 10 MHz ripple on VDD, and 0.35 and 0.4 LSB in a third run only if an output moved (``scripts/parked.py ripple``)
+     - 18.5 + 4.9 us
      - 3
-     - 5.7 to 6.4 (two runs)
-     - 18.2
+     - 3.9 to 4.1 (two runs)
+     - 12.1
    * - power
      - calibration, VIN at 0.57 V, average supply current over 2 us
-     - 14.5 us
+     - 13.5 us
      - 1
-     - 2.0
-     - 2.0
+     - 2.1
+     - 2.1
    * - zin
      - DC sweep of VIN over 0.33 to 0.81 V, small-signal resistance
      - DC
@@ -100,23 +100,25 @@ edges cost the analog solver no time points.
      - under 1
      - under 1
    * - flow
-     - cal_fsm through OpenROAD-flow-scripts, slow and fast corners, 5% derate
+     - cal_fsm through OpenROAD-flow-scripts on one thread, slow and fast corners, 5% derate
      - -
      - 1
-     - about 3
-     - about 3
+     - about 5
+     - about 5
 
 Minutes are ngspice's own analysis times in the CI run of ``.ci/run`` on a clean clone of this
-revision, eight runs at once on 8 cores, with the comparator bank simulated as drawn. A run uses
-one core, so its minutes are CPU minutes, though runs that share the machine run slower than
-alone. The whole ``.ci/run`` took 25 minutes and 167 CPU-minutes (user and system time of every
-process, from ``/usr/bin/time``), against 306 CPU-minutes for the revision before and 467 for the
-first cut. That is still over the 150 CPU-minute budget and is listed in ``signoff/pending``: on
-2 cores it would take about 85 minutes. Of the 162 ngspice minutes the chain takes 67, the two
-parked benches 32 and the trim 26, and no single run took more than 4 minutes. No run stopped.
-The savings came from the bit buffers leaving the slice (a third of the time of every
-whole-chain run), the trim bench's triangle (a factor of 2.2) and the coupling floor of the
-merged netlist, which brought the drawn bank to the cost of the schematic one (Speed settings).
+revision, held to four cores (``taskset -c 4-7``, so ``make test`` ran four runs at once), with
+the comparator bank simulated as drawn. A run uses one core, so its minutes are CPU minutes,
+though runs that share the machine run slower than alone. The whole ``.ci/run`` took 41 minutes
+and 148.5 CPU-minutes (user 8863 s and system 45 s of every process, from ``/usr/bin/time``),
+within the 150 CPU-minute budget, against 167 CPU-minutes on 8 cores for the revision before,
+306 before that and 467 for the first cut. Of the 135 ngspice minutes the chain takes 62, the
+trim 21 and the two parked benches 24, and no single run took more than 4.1 minutes. No run
+stopped. The margin is small: the same runs cost 10 to 20 % more CPU time when eight share the
+machine (Start-up and idle time). The savings came from the bit buffers leaving the slice (a
+third of the time of every whole-chain run), the trim bench's triangle (a factor of 2.2), the
+coupling floor of the merged netlist, which brought the drawn bank to the cost of the schematic
+one, and the shorter decks (Speed settings).
 
 Second seed
 -----------
@@ -148,7 +150,10 @@ All 18 runs (three corners, nominal and five samples each) ran to the end, with 
      - 0.170 to 0.212
      - 1.989 to 1.989
 
-The run took 4422 CPU-seconds in all (about 4 minutes a run, six at once). The threshold error at
+The run took 4422 CPU-seconds in all (about 4 minutes a run, six at once). It was repeated on the
+shorter decks (Start-up and idle time) with the same command: all 18 runs finished with no code
+fault, and every figure of the table agreed within 0.001 LSB (tt 0.158 nominal and 0.120 to 0.167,
+ss_cold 0.276 and 0.249 to 0.373, ff_hot 0.195 and 0.170 to 0.212), in 3829 CPU-seconds. The threshold error at
 ss_cold is larger than on the schematic bank (0.161 nominal in the earlier second-seed run),
 because the drawn bank answers slowly there, and the ramps at 0.12 mV/ns then read each rising
 threshold high and each falling one low by about 0.15 LSB.

@@ -150,8 +150,11 @@ are named as in the sign-off output.
        drain nets were spaced and the trigger moved clear of the trim spines, and the bit buffers
        went (R4). The extracted bank meets 12 ns at tt (10.47 ns) and ff_hot (7.28 ns) and misses
        it at ss_cold (22.28 ns on the bank alone, 26.96 ns in the whole chain). Layout alone cannot
-       close ss_cold, and the one circuit change that met it broke the parked-input row (Comparator
-       bank layout, Load on the comparator output, Circuit changes tried). Open.
+       close ss_cold. Two circuit changes that met it on the drawn bank (an output clamp with a
+       larger trigger stage, 11.56 ns, and a preamplifier in front of the trigger, 8.79 ns) broke
+       the parked-input row, the first by too much hysteresis at VIN and the second by too little
+       against the trigger's own couplings (Comparator bank layout, Load on the comparator output,
+       Circuit changes tried). Open, with its best figures on the present circuit.
      - ``bank_step`` row of ``signoff/comp_bank.toml`` and ``latency`` row of
        ``signoff/plexflash.toml`` at three corners on the extracted bank, CI run
    * - R4

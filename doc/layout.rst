@@ -414,8 +414,39 @@ did with the clamp at two thirds), which suggests too little hysteresis for the 
 clamp at a sixth, which lowers the gain least, misses 12 ns at ss_cold and still counted 1 extra
 transition in the parked run at tt. The variant with the static path at its first widths ran
 ``signoff run signoff/comp_bank.toml -j 2``, the others ``make extracted`` and ``signoff sim
-signoff/comp_bank.toml bank_step --corner CORNER --samples 0`` on scratch copies of the tree. No candidate within reach meets the latency row and keeps the
-parked-input row, so the circuit is unchanged.
+signoff/comp_bank.toml bank_step --corner CORNER --samples 0`` on scratch copies of the tree.
+
+The last candidate put a preamplifier in front of the trigger's input stack, inside the trigger:
+a diode-connected inverter on out (four N and twelve P fingers of the main unit, 0.15 by
+0.5 um) as the clamp, an inverter of the same size as the gain stage, and a 0.3/0.6 um inverter
+that restores the polarity and drives the stack. The clamp rests at the gain stage's own
+switching point, so it carries no net current where the slice trips and moves neither the trip
+points nor the trim steps, and the trigger's hysteresis is divided by the preamplifier's gain.
+The trigger's P hold pair went from 0.8 to 2.4 um, so that the held trigger withstands an input
+at either rail. The trigger's block bench met its rows at the three corners (hold 25.2, 34.9 and
+50.9 ns, no extra transition on glitches or when parked), and on the drawn bank (``make layout
+extracted``, ``signoff run signoff/comp_bank.toml -j 4``) DRC and LVS passed and bank_step gave
+5.15, 8.79 and 3.90 ns at tt, ss_cold and ff_hot. At tt the chain calibrated with no code fault
+(cal_error 0.117 LSB), the whole-chain latency was 5.78 ns, spike and ripple were met, the trim
+range and largest step were 5.76 and 0.123 LSB and power was 0.908 mW (``signoff sim
+signoff/plexflash.toml BENCH --corner tt --samples 0``).
+
+It was not kept, because the parked-input row failed on the drawn bank: 16 extra transitions at
+tt, from slices 1 and 2 switching every 40 ns while VIN sat on their thresholds. The same bench
+on the schematic bank (``--schematic``) counted none, so the cause is in the wiring. The
+preamplifier leaves the trigger's own hysteresis at about 0.1 mV when referred to out, while
+the trigger's switching nets couple onto out in Magic's netlist (slice 1: delayed 0.36 fF,
+receiver_p 0.32 fF, stack_n 0.25 fF, t1 0.24 fF, rc 0.17 fF). When the hold ends, ``delayed``
+switches and kicks out by a few mV, the preamplifier carries that across the released threshold,
+and the trigger switches back, which is the relaxation oscillation of design review case F4.
+A static hysteresis that covers such kicks at out but stays under the parked offsets of 0.03 LSB
+at VIN leaves a window of about 1.6 mV at out for a clamp gain of 5, so the couplings would have
+to fall about tenfold. The candidate also cost 23 to 50 % more CPU time per whole-chain bench
+(486 MOS instances in the merged bank instead of 416), against the budget of the CI run.
+
+No candidate within reach meets the latency row and keeps the parked-input row, so the circuit
+is unchanged. The latency rows stay open with their best figures on the present circuit (22.28 ns
+for the bank and 26.96 ns for the whole chain at ss_cold).
 
 Simulated netlist
 -----------------

@@ -18,8 +18,8 @@ thermometer code T0..T6 with thresholds at 0.39 + 0.06 i V. Only sg13_lv MOS, rp
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of this revision (`make test`:
-`signoff run signoff/plexflash.toml` and `signoff run signoff/comp_bank.toml`; 25 minutes and
-167 CPU-minutes on 8 cores), at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot
+`signoff run signoff/plexflash.toml` and `signoff run signoff/comp_bank.toml`; 41 minutes and
+148.5 CPU-minutes, held to 4 cores), at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot
 (1.32 V, 85 C, passives bcs). Whole-chain rows simulate the comparator bank as drawn (Magic's
 extraction, merged by `make extracted`) with the other blocks from their schematics; signoff's
 own tables label these rows "schematic" because the other blocks are not drawn. The block rows
@@ -57,8 +57,10 @@ the drawn bank is too slow, because its comparator outputs carry the wiring of t
 error at ss_cold (0.372 LSB at worst, against 0.282 LSB on the schematic bank before).
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. This revision ends `SIGNOFF OPEN`:
-the Verilog-A model and the datasheet are not built, the drawn bank misses its latency at ss_cold,
-and CI costs more than its CPU budget (`signoff/pending`).
+the Verilog-A model and the datasheet are not built, and the drawn bank misses its latency at
+ss_cold (`signoff/pending`). The latency row stays open with its best figure: three drawings of
+the bank and the circuit changes recorded in the layout notes (Comparator bank layout, Circuit
+changes tried) did not meet it at ss_cold while keeping the parked-input row.
 
 ## Set-up and use
 
