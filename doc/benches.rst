@@ -291,8 +291,8 @@ beyond the outer thresholds, at the same 0.12 mV/ns, so 3.5 us each way instead 
 threshold that lay outside that span would miss its crossing and count as a code fault. The trim
 bench's first ramp starts 0.1 us after the VDD ramp. The ripple bench parks at 0.35 and 0.4 LSB
 only in a second parked run, and only if an output moved at 0.3 LSB, since an output that holds
-at 0.3 LSB from a threshold holds further out as well. Its figure is the same as before in every
-case, and the parked run is 4.9 us instead of 14.1 us when nothing moves.
+at 0.3 LSB from a threshold holds further out as well. Wherever that holds, the figure is the same
+as before, and the parked run is 4.9 us instead of 14.1 us when nothing moves.
 
 Each bench ran once at tt on the new decks with eight runs sharing the machine (``signoff sim
 signoff/plexflash.toml BENCH --corner tt --samples 0``), against the tt runs of the CI run of the
@@ -367,9 +367,11 @@ Levers that were tried again and not kept, on the chain at tt unless noted:
   agreement, so the floor stays at 0.2 fF.
 * ``vntol=1e-4`` and ``abstol=1e-10``. The Newton iterations fell by under 3 % (75,391 to
   74,783 and 73,112), so neither was kept.
-* Fewer clocks a decision in the calibration logic. In the CI run's chain waveforms a slice's T
-  still switched 50 to 100 ns after a decision's clock edge at ss_cold, which three clocks a
-  decision (50 ns) would not wait for, so the logic was not changed.
+* Fewer clocks a decision in the calibration logic was not tried. With three clocks a decision
+  the logic would sample T 50 ns after the trim edge instead of 100 ns, and in the CI run's chain
+  waveforms at ss_cold some T edges during calibration came more than 50 ns after the nearest
+  decision edge of their own slice's clock phase (up to 160 ns), so the codes could change. Which
+  decision each of those edges answered was not traced.
 
 The logic's place and route runs with one thread (``NUM_CORES=1``): 283 s of CPU time against
 349 s with four, same slack and no violation.

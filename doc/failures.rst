@@ -354,9 +354,10 @@ GDS that ``scripts/layout_bank.py`` writes.
   two inverters of gain in front of the trigger's input stack brought bank_step at ss_cold to
   8.79 ns on the extracted bank (22.28 ns before), with DRC, LVS and the trigger's block rows in
   order. But the parked-input row counted 16 extra transitions at tt on the drawn bank and none
-  on the schematic. Cause: behind the preamplifier the trigger's hysteresis is about 0.1 mV at
-  out, and the couplings of the trigger's own switching nets onto out (0.2 to 0.4 fF each) kick
-  out by a few mV when the hold ends, so the released trigger switches back every hold. Not
+  on the schematic. Probable cause (not traced further): behind the preamplifier the trigger's
+  hysteresis is a fraction of a mV at out, and the couplings of the trigger's own switching nets
+  onto out (0.2 to 0.4 fF each) kick out by a few mV when the hold ends, so the released trigger
+  switches back every hold. Not
   fixed, and the circuit is unchanged (Comparator bank layout, Circuit changes tried).
 - **Trim steps of 0.45 LSB with mismatch on the merged netlist.** With the whole chain on the
   drawn bank, the trim bench at ff_hot gave steps of 0.285 and 0.448 LSB in samples 1 and 2, on the

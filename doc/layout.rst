@@ -432,16 +432,17 @@ range and largest step were 5.76 and 0.123 LSB and power was 0.908 mW (``signoff
 signoff/plexflash.toml BENCH --corner tt --samples 0``).
 
 It was not kept, because the parked-input row failed on the drawn bank: 16 extra transitions at
-tt, from slices 1 and 2 switching every 40 ns while VIN sat on their thresholds. The same bench
-on the schematic bank (``--schematic``) counted none, so the cause is in the wiring. The
-preamplifier leaves the trigger's own hysteresis at about 0.1 mV when referred to out, while
-the trigger's switching nets couple onto out in Magic's netlist (slice 1: delayed 0.36 fF,
-receiver_p 0.32 fF, stack_n 0.25 fF, t1 0.24 fF, rc 0.17 fF). When the hold ends, ``delayed``
-switches and kicks out by a few mV, the preamplifier carries that across the released threshold,
-and the trigger switches back, which is the relaxation oscillation of design review case F4.
-A static hysteresis that covers such kicks at out but stays under the parked offsets of 0.03 LSB
-at VIN leaves a window of about 1.6 mV at out for a clamp gain of 5, so the couplings would have
-to fall about tenfold. The candidate also cost 23 to 50 % more CPU time per whole-chain bench
+tt, from slices 1 and 2 switching every 40 to 90 ns while VIN sat on their thresholds. The same bench
+on the schematic bank (``--schematic``) counted none, so the cause is in the wiring. Behind the
+preamplifier the block bench read the trigger's hysteresis as 0.2 to 0.4 mV at its source (7.5
+to 12 mV without it), while the trigger's switching nets couple onto out in Magic's netlist
+(slice 1: delayed 0.36 fF, receiver_p 0.32 fF, stack_n 0.25 fF, t1 0.24 fF, rc 0.17 fF). We
+read the failure as follows (not traced further): when the hold ends, ``delayed`` switches and
+kicks out by a few mV (0.36 fF swinging 1.2 V against about 100 fF), the preamplifier carries
+that across the released threshold, and the trigger switches back, which is the relaxation
+oscillation of design review case F4. By our estimate a static hysteresis that covers such kicks
+at out but stays under the parked offsets of 0.03 LSB at VIN leaves a window of about 1.6 mV at
+out for a clamp gain of 5, so the couplings would have to fall about tenfold. The candidate also cost 23 to 50 % more CPU time per whole-chain bench
 (486 MOS instances in the merged bank instead of 416), against the budget of the CI run.
 
 No candidate within reach meets the latency row and keeps the parked-input row, so the circuit
