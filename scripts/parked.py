@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Benches that park VIN near each calibrated threshold: trigger (loop stability) and ripple (supply ripple).
 
-Each runs the whole chain twice under signoff's header and netlist. The first run calibrates with the
-co-simulated logic and ramps VIN up and down, which gives every threshold and the final trim codes. The
-second run applies those codes as constant levels and parks VIN around each threshold.
+Each runs the whole chain at least twice under signoff's header and netlist. The first run calibrates
+with the co-simulated logic and ramps VIN up and down, which gives every threshold and the final trim
+codes. The later runs apply those codes as constant levels and park VIN around each threshold.
 """
 
 import argparse
