@@ -115,7 +115,9 @@ within the 150 CPU-minute budget, against 167 CPU-minutes on 8 cores for the rev
 306 before that and 467 for the first cut. Of the 135 ngspice minutes the chain takes 62, the
 trim 21 and the two parked benches 24, and no single run took more than 4.1 minutes. No run
 stopped. The margin is small: the same runs cost 10 to 20 % more CPU time when eight share the
-machine (Start-up and idle time). The savings came from the bit buffers leaving the slice (a
+machine (Start-up and idle time). A second ``.ci/run`` on a clean clone, held to two cores
+(``taskset -c 0,1``), gave the same figures in 72 minutes and 139.5 CPU-minutes (user 8331 s,
+system 41 s), with 127 ngspice minutes and no run over 3.6 minutes. The savings came from the bit buffers leaving the slice (a
 third of the time of every whole-chain run), the trim bench's triangle (a factor of 2.2), the
 coupling floor of the merged netlist, which brought the drawn bank to the cost of the schematic
 one, and the shorter decks (Speed settings).
