@@ -2,7 +2,7 @@ Testbenches and run times
 =========================
 
 Every bench is a plain ngspice deck under ``benches/``, or a command that writes such decks, and is
-listed in ``signoff/plexflash.toml``. Each transient starts from a 0.5 us VDD ramp with rst_n low, so
+listed in ``signoff/plexflash.toml``. Each whole-chain transient starts from a 0.5 us VDD ramp with rst_n low, so
 start-up is part of every chain run. VIN comes through 100 Ohm and 0.5 pF, the references through
 5 Ohm, and every T drives one sg13g2_inv_1 on a supply of its own. The calibration logic runs as
 the Verilator model of ``rtl/cal_fsm.sv`` through d_cosim, with bridges of 0.1 to 0.2 ns whose levels
