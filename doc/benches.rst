@@ -117,7 +117,11 @@ trim 21 and the two parked benches 24, and no single run took more than 4.1 minu
 stopped. The margin is small: the same runs cost 10 to 20 % more CPU time when eight share the
 machine (Start-up and idle time). A second ``.ci/run`` on a clean clone, held to two cores
 (``taskset -c 0,1``), gave the same figures in 72 minutes and 139.5 CPU-minutes (user 8331 s,
-system 41 s), with 127 ngspice minutes and no run over 3.6 minutes. The savings came from the bit buffers leaving the slice (a
+system 41 s), with 127 ngspice minutes and no run over 3.6 minutes. The last full run, on a clean
+clone of the revision with these notes and again held to four cores (``taskset -c 0-3``), gave
+the same figures in 34 minutes and 123.9 CPU-minutes (user 7398 s, system 37 s), with 112 ngspice
+minutes and no run over 3.1 minutes. The three runs show how much the CPU time of the same work
+moves with the load on the machine. The savings came from the bit buffers leaving the slice (a
 third of the time of every whole-chain run), the trim bench's triangle (a factor of 2.2), the
 coupling floor of the merged netlist, which brought the drawn bank to the cost of the schematic
 one, and the shorter decks (Speed settings).

@@ -18,9 +18,9 @@ thermometer code T0..T6 with thresholds at 0.39 + 0.06 i V. Only sg13_lv MOS, rp
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of this revision (`make test`:
-`signoff run signoff/plexflash.toml` and `signoff run signoff/comp_bank.toml`; 72 minutes and
-139.5 CPU-minutes held to 2 cores with `taskset`, and the same figures in 41 minutes and
-148.5 CPU-minutes on 4 cores), at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot
+`signoff run signoff/plexflash.toml` and `signoff run signoff/comp_bank.toml`; 34 minutes and
+123.9 CPU-minutes held to 4 cores with `taskset`; the same figures came from runs in 72 minutes
+and 139.5 CPU-minutes on 2 cores and 41 minutes and 148.5 CPU-minutes on 4 cores), at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot
 (1.32 V, 85 C, passives bcs). Whole-chain rows simulate the comparator bank as drawn (Magic's
 extraction, merged by `make extracted`) with the other blocks from their schematics; signoff's
 own tables label these rows "schematic" because the other blocks are not drawn. The block rows
