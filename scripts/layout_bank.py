@@ -415,20 +415,23 @@ class Row:
                 found.append((x, y, net, side))
         return found
 
+
 # SLICES
-def split_logic(kit, devices, width):
-    rows, current, used = [], [], 0
-    for device in devices:
-        ng, w, l = fingers(device)
-        element = mos(kit, device["model"], w, l, ng, device["nets"])
-        if current and used + element.core.width() + GAP > width * 0.85:
-            rows.append(current)
-            current, used = [], 0
-        current.append(element)
-        used += element.core.width() + GAP + (TAP_GAP if used // TAP_PITCH != (used + element.core.width()) // TAP_PITCH else 0)
-    if current:
-        rows.append(current)
-    return rows
+def classify(item):
+    mosfets = [d for d in item["devices"] if is_mos(d) and not d.get("trigger")]
+    replica = {d["nets"][1] for d in mosfets if d["nets"][0] == d["nets"][1]}
+    groups = {"main": [], "trim": [], "switches": []}
+    for device in mosfets:
+        if device["nets"][1] == item["vc"]:
+            groups["main"].append(device)
+        elif device["nets"][1] in replica:
+            groups["trim"].append(device)
+        elif device["nets"][0] == item["out"]:
+            groups["switches"].append(device)
+        else:
+            raise ValueError("%s has no place in the slice" % device["name"])
+    groups["drains"] = {d["nets"][0] for d in groups["trim"] if d["nets"][0] not in replica}
+    return groups
 
 
 def main_row(kit, devices, model, positions, supply):
@@ -507,20 +510,14 @@ def trigger_order(kit, devices):
 
 
 def slice_rows(kit, plan, item):
-    devices, vc, out = item["devices"], item["vc"], item["out"]
-    mosfets = [d for d in devices if is_mos(d) and not d.get("trigger")]
-    replica = {d["nets"][1] for d in mosfets if d["nets"][0] == d["nets"][1]}
-    main = [d for d in mosfets if d["nets"][1] == vc]
-    trim = [d for d in mosfets if d["nets"][1] in replica]
-    switches = [d for d in mosfets if d["nets"][0] == out and d not in main]
-    logic = [d for d in mosfets if d not in main and d not in trim and d not in switches]
+    groups = classify(item)
     rows = {}
 
     # Rows beside the main rows hold the trim switches, turned so that their drains face the
     # main row. out then stays in the channel next to the main inverter's drains.
     for polarity in ("n", "p"):
         elements = []
-        for device in switches:
+        for device in groups["switches"]:
             if kind(device) == polarity:
                 ng, w, l = fingers(device)
                 elements.append(flipped(mos(kit, device["model"], w, l, ng, device["nets"])))
@@ -529,7 +526,8 @@ def slice_rows(kit, plan, item):
     # The trigger is one group of two rows above the P near row, the N row in a hole of the
     # well. Their gates share the channel between them and their drains lie in the channels
     # just outside, so every inner net stays within these three channels.
-    for polarity, (order, turns) in zip(("n", "p"), trigger_order(kit, [d for d in devices if d.get("trigger") and is_mos(d)])):
+    trigger = [d for d in item["devices"] if d.get("trigger") and is_mos(d)]
+    for polarity, (order, turns) in zip(("n", "p"), trigger_order(kit, trigger)):
         elements = []
         for device, turn in zip(order, turns):
             ng, w, l = fingers(device)
@@ -540,7 +538,7 @@ def slice_rows(kit, plan, item):
         rows["trigger_" + polarity] = [Row(elements, polarity, polarity == "p")]
 
     for polarity, model, supply in (("n", "sg13_lv_nmos", "vss"), ("p", "sg13_lv_pmos", "vdd")):
-        units = [d for d in trim if kind(d) == polarity]
+        units = [d for d in groups["trim"] if kind(d) == polarity]
         sizes = {(nm(fingers(d)[1]), nm(fingers(d)[2])) for d in units}
         if len(sizes) != 1:
             raise ValueError("trim units of unequal size")
@@ -553,21 +551,11 @@ def slice_rows(kit, plan, item):
             Row([trim_row(kit, model, w, l, [grid[(r, c)] for c in range(columns)], gate, supply, plan.unit_pitch)],
                 polarity, polarity == "p", taps=False)
             for r in range(plan.trim_rows)]
-        rows[polarity + "_main"] = [Row(main_row(kit, [d for d in main if kind(d) == polarity], model,
-                                                 plan.positions[polarity], supply), polarity, polarity == "p",
-                                        tap_pitch=10 ** 9, gap=FINGER_GAP)]
-    width = max(r.elements[0].core.width() for r in rows["n_trim"] + rows["p_trim"])
-    for polarity in ("n", "p"):
-        rows[polarity + "_logic"] = [Row(r, polarity, polarity == "p")
-                                     for r in split_logic(kit, [d for d in logic if kind(d) == polarity], width)]
-    rows["passive"] = [Row([resistor(kit, d) for d in devices if d["model"] == "rppd"], "n", False, taps=False)]
+        main = [d for d in groups["main"] if kind(d) == polarity]
+        rows[polarity + "_main"] = [Row(main_row(kit, main, model, plan.positions[polarity], supply),
+                                        polarity, polarity == "p", tap_pitch=10 ** 9, gap=FINGER_GAP)]
+    rows["passive"] = [Row([resistor(kit, d) for d in item["devices"] if d["model"] == "rppd"], "n", False, taps=False)]
     return rows
-
-
-def trim_drains(item):
-    mosfets = [d for d in item["devices"] if is_mos(d) and not d.get("trigger")]
-    replica = {d["nets"][1] for d in mosfets if d["nets"][0] == d["nets"][1]}
-    return {d["nets"][0] for d in mosfets if d["nets"][1] in replica and d["nets"][0] not in replica}
 
 
 def dummy_rows(kit, plan, dummies):
@@ -582,8 +570,7 @@ def dummy_rows(kit, plan, dummies):
     return rows
 
 
-ORDER = ["n_trim", "n_logic", "n_near", "n_main", "p_main", "p_near", "trigger_n", "trigger_p", "passive",
-         "p_logic", "p_trim"]
+ORDER = ["n_trim", "n_near", "n_main", "p_main", "p_near", "trigger_n", "trigger_p", "passive", "p_trim"]
 
 
 class Plan:
@@ -686,24 +673,13 @@ class Canvas:
             self.box(layer, box.transformed(trans))
 
 
-def main():
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    top = layout.create_cell("comp_bank")
-    kit = Kit(layout)
-    canvas = Canvas(kit, top)
-    ports, slices, dummies = read_bank()
-    plan = Plan(slices)
-
-    # columns: end dummies, seven slices, end dummies
-    columns = []
+# FLOORPLAN
+def build_columns(kit, plan, slices, dummies):
     for item in slices:
         item["rows"] = slice_rows(kit, plan, item)
-        columns.append(item)
     left = [d for d in dummies if d["name"].endswith("0")]
     right = [d for d in dummies if not d["name"].endswith("0")]
-    columns = [{"rows": dummy_rows(kit, plan, left), "devices": []}] + columns + \
+    columns = [{"rows": dummy_rows(kit, plan, left), "devices": []}] + slices + \
               [{"rows": dummy_rows(kit, plan, right), "devices": []}]
 
     counts = {key: max(len(c["rows"].get(key, [])) for c in columns) for key in ORDER}
@@ -723,9 +699,12 @@ def main():
         widths[group] = max(widths.get(group, 0), column["width"])
     for column in columns:
         column["width"] = widths["slice" if column["devices"] else "dummy"]
+    return columns, keys, widths["slice"]
 
-    # The trigger goes to the right-hand side of its slice, clear of the bit and trim spines
-    # that run past it on the left.
+
+# The trigger goes to the right-hand side of its slice, clear of the bit and trim spines
+# that run past it on the left.
+def push_triggers_right(columns, keys):
     for column in columns:
         group = [r for r, key in zip(column["sequence"], keys) if r is not None and key.startswith("trigger")]
         if group:
@@ -734,21 +713,26 @@ def main():
                 for element in row.placed:
                     element.move(pya.Trans(shift, 0))
                 row.width += shift
-    rows = len(columns[0]["sequence"])
+
+
+def net_classes(slices):
     quiet = {item["out"] for item in slices} | {item["trigger"] for item in slices}
     quiet |= {item["trigger_name"] + "/out_b" for item in slices}
-    drains = {net for item in slices for net in trim_drains(item)}
-    vc_channel = sum(counts[k] for k in ORDER[:ORDER.index("p_main")])
-    close = {item["trigger_name"] + "/" + net for item in slices
-             for net in CRITICAL}
+    drains = {net for item in slices for net in classify(item)["drains"]}
+    close = {item["trigger_name"] + "/" + net for item in slices for net in CRITICAL}
+    return quiet, drains, close
 
-    # channel k lies below row k; pins of row k - 1 that point up and of row k that point down
-    heights = [max((c["sequence"][i].height for c in columns if c["sequence"][i]), default=0) for i in range(rows)]
+
+# Channel k lies below row k and takes the pins of row k - 1 that point up and of row k that
+# point down.
+def plan_channels(columns, keys, vc_channel, quiet, drains, close):
+    rows = len(keys)
     for column in columns:
+        sequence = column["sequence"]
         column["channels"] = []
         for k in range(rows + 1):
-            below = [(x, n) for x, y, n, s in (column["sequence"][k - 1].pins() if k > 0 and column["sequence"][k - 1] else []) if s == "up"]
-            above = [(x, n) for x, y, n, s in (column["sequence"][k].pins() if k < rows and column["sequence"][k] else []) if s == "down"]
+            below = [(x, n) for x, y, n, s in (sequence[k - 1].pins() if k > 0 and sequence[k - 1] else []) if s == "up"]
+            above = [(x, n) for x, y, n, s in (sequence[k].pins() if k < rows and sequence[k] else []) if s == "down"]
             fixed = ["vss", "", "vc", "", "vdd"] if k == vc_channel else None
             merge = 0 < k < rows and keys[k - 1] == "trigger_n" and keys[k] == "trigger_p"
             # Every on switch hangs its trim group's drains on out, so they are spaced like out
@@ -757,190 +741,216 @@ def main():
             spaced = quiet | drains if trim else quiet
             tracks = plan_channel(below, above, fixed and [(n, "both") for n in fixed], spaced, close, merge)
             column["channels"].append((below, above, tracks))
-    track_counts = [max(len(c["channels"][k][2]) for c in columns) for k in range(rows + 1)]
-    channel_height = [2 * CHANNEL_MARGIN + max(t - 1, 0) * TRACK_PITCH if t else 2 * CHANNEL_MARGIN for t in track_counts]
-    vss_bus = BUS // 2
-    y = BUS + 600
-    channel_y, row_y = [], []
-    for k in range(rows + 1):
-        channel_y.append(y)
-        y += channel_height[k]
-        if k < rows:
-            row_y.append(y)
-            y += heights[k]
-    vdd_bus = y + 600 + BUS // 2
-    total_height = vdd_bus + BUS // 2
 
-    # place the columns
-    x = 0
-    for column in columns:
-        column["x"] = x
-        x += column["width"] + SLICE_GAP
-    total_width = x - SLICE_GAP
-    vc_y = channel_y[vc_channel] + CHANNEL_MARGIN + 2 * TRACK_PITCH
 
-    for index, column in enumerate(columns):
-        x0 = column["x"]
-        tracks_of = {}   # net: [(y, xs)]
-        for k, row in enumerate(column["sequence"]):
-            if row is None:
-                continue
+class Floor:
+    def __init__(self, columns, keys, vc_channel):
+        rows = len(keys)
+        self.keys = keys
+        self.vc_channel = vc_channel
+        heights = [max((c["sequence"][i].height for c in columns if c["sequence"][i]), default=0) for i in range(rows)]
+        track_counts = [max(len(c["channels"][k][2]) for c in columns) for k in range(rows + 1)]
+        self.channel_height = [2 * CHANNEL_MARGIN + max(t - 1, 0) * TRACK_PITCH for t in track_counts]
+        self.vss_bus = BUS // 2
+        y = BUS + 600
+        self.channel_y, self.row_y = [], []
+        for k in range(rows + 1):
+            self.channel_y.append(y)
+            y += self.channel_height[k]
+            if k < rows:
+                self.row_y.append(y)
+                y += heights[k]
+        self.vdd_bus = y + 600 + BUS // 2
+        self.height = self.vdd_bus + BUS // 2
+        self.vc_y = self.channel_y[vc_channel] + CHANNEL_MARGIN + 2 * TRACK_PITCH
+
+        x = 0
+        for column in columns:
+            column["x"] = x
+            x += column["width"] + SLICE_GAP
+        self.width = x - SLICE_GAP
+
+
+# DRAWING STEPS
+def draw_rows_and_stubs(canvas, column, floor):
+    x0 = column["x"]
+    sequence = column["sequence"]
+    for k, row in enumerate(sequence):
+        if row is not None:
             for element in row.placed:
-                canvas.element(element, pya.Trans(x0, row_y[k]) * row.trans)
+                canvas.element(element, pya.Trans(x0, floor.row_y[k]) * row.trans)
 
-        for k, (below, above, tracks) in enumerate(column["channels"]):
-            base = channel_y[k] + CHANNEL_MARGIN
-            spans = {}
-            for pins, side, row_index in ((below, "up", k - 1), (above, "down", k)):
-                for px, net in pins:
-                    slot = slot_of(tracks, net, side)
-                    ty = base + slot * TRACK_PITCH
-                    pin_y = next(py for qx, py, qn, qs in column["sequence"][row_index].pins()
-                                 if qx == px and qn == net and qs == side) + row_y[row_index]
-                    if side == "up":
-                        canvas.box("Metal1", pya.Box(x0 + px - STUB // 2, pin_y - 100, x0 + px + STUB // 2, ty + VIA_END))
-                    else:
-                        canvas.box("Metal1", pya.Box(x0 + px - STUB // 2, ty - VIA_END, x0 + px + STUB // 2, pin_y + 100))
-                    spans.setdefault((net, ty), []).append(x0 + px)
-            for (net, ty), xs in spans.items():
-                xs = sorted(xs)
-                group = [xs[0]]
-                for x in xs[1:] + [None]:
-                    if x is not None and x - group[-1] < 450:
-                        group.append(x)
-                        continue
-                    canvas.via("Via1", group[0], ty)
-                    if len(group) > 1:
-                        canvas.box("Metal1", pya.Box(group[0] - STUB // 2, ty - VIA_END, group[-1] + STUB // 2, ty + VIA_END))
-                    group = [x]
-                tracks_of.setdefault(net, []).append([ty, xs])
-        column["tracks"] = tracks_of
-
-        # spines: every net on more than one track, and the supplies
-        spines = []
-        for net, pieces in tracks_of.items():
-            if net == "vc":
-                continue
-            ys = [p[0] for p in pieces]
-            if net == "vss":
-                ys += [vss_bus - 500, vss_bus + 500]
-            if net == "vdd":
-                ys += [vdd_bus - 500, vdd_bus + 500]
-            if len(ys) < 2:
-                continue
-            xs = [x for p in pieces for x in p[1]]
-            spines.append([net, min(ys), max(ys), sum(xs) / float(len(xs))])
-        column["spines"] = spines
-
-    # Metal5 caps over the trigger of their slice
-    for column in columns:
-        column["caps"] = []
-        caps = [d for d in column["devices"] if d["model"] == "cap_cmim"]
-        x = column["x"] + column["width"] - 2000 - max([nm(d["params"]["w"]) for d in caps] + [0])
-        y0 = row_y[keys.index("trigger_n")] + 2000
-        for device in caps:
-            w, l = nm(device["params"]["w"]), nm(device["params"]["l"])
-            column["caps"].append((device, x, y0, w, l))
-            # landing heights of both plates, on Metal4
-            for net, ly in ((device["nets"][0], y0 - 3400), (device["nets"][1], y0 - 1800)):
-                for spine in column["spines"]:
-                    if spine[0] == net:
-                        spine[1] = min(spine[1], ly)
-                        spine[2] = max(spine[2], ly)
-                        break
+    tracks_of = {}
+    for k, (below, above, tracks) in enumerate(column["channels"]):
+        base = floor.channel_y[k] + CHANNEL_MARGIN
+        spans = {}
+        for pins, side, row_index in ((below, "up", k - 1), (above, "down", k)):
+            for px, net in pins:
+                ty = base + slot_of(tracks, net, side) * TRACK_PITCH
+                pin_y = next(py for qx, py, qn, qs in sequence[row_index].pins()
+                             if qx == px and qn == net and qs == side) + floor.row_y[row_index]
+                if side == "up":
+                    canvas.box("Metal1", pya.Box(x0 + px - STUB // 2, pin_y - 100, x0 + px + STUB // 2, ty + VIA_END))
                 else:
-                    pieces = column["tracks"][net]
-                    column["spines"].append([net, min([ly] + [p[0] for p in pieces]),
-                                             max([ly] + [p[0] for p in pieces]), float(x)])
-            y0 += l + CAP_GAP
+                    canvas.box("Metal1", pya.Box(x0 + px - STUB // 2, ty - VIA_END, x0 + px + STUB // 2, pin_y + 100))
+                spans.setdefault((net, ty), []).append(x0 + px)
 
-    for column in columns:
-        x0 = column["x"]
-        slots = list(range(x0 + 500, x0 + column["width"] - 300, SPINE_PITCH))
-        taken = {s: [] for s in slots}
-        spine_x = {}
-        for net, low, high, want in sorted(column["spines"], key=lambda s: (s[0] not in ("vss", "vdd"), -(s[2] - s[1]))):
-            low, high = low - VIA_END, high + VIA_END
-            for slot in sorted(slots, key=lambda s: abs(s - want)):
-                # a quiet spine keeps the slots on either side free over its length
-                reach = [slot - SPINE_PITCH, slot, slot + SPINE_PITCH] if net in quiet | drains else [slot]
-                if all(s in taken and all(high + SPINE_GAP <= a or low >= b + SPINE_GAP for a, b in taken[s])
-                       for s in reach):
-                    for s in reach:
-                        taken[s].append((low, high))
-                    spine_x[net] = slot
+        # one Via1 for stubs closer than a via space, joined on Metal1
+        for (net, ty), xs in spans.items():
+            xs = sorted(xs)
+            group = [xs[0]]
+            for x in xs[1:] + [None]:
+                if x is not None and x - group[-1] < 450:
+                    group.append(x)
+                    continue
+                canvas.via("Via1", group[0], ty)
+                if len(group) > 1:
+                    canvas.box("Metal1", pya.Box(group[0] - STUB // 2, ty - VIA_END, group[-1] + STUB // 2, ty + VIA_END))
+                group = [x]
+            tracks_of.setdefault(net, []).append([ty, xs])
+    return tracks_of
+
+
+def spine_spans(column, floor):
+    spines = []
+    for net, pieces in column["tracks"].items():
+        if net == "vc":
+            continue
+        ys = [p[0] for p in pieces]
+        if net == "vss":
+            ys += [floor.vss_bus - 500, floor.vss_bus + 500]
+        if net == "vdd":
+            ys += [floor.vdd_bus - 500, floor.vdd_bus + 500]
+        if len(ys) < 2:
+            continue
+        xs = [x for p in pieces for x in p[1]]
+        spines.append([net, min(ys), max(ys), sum(xs) / float(len(xs))])
+    return spines
+
+
+# MIM capacitors over the trigger of their slice, each plate landing on its spine on Metal4
+def place_caps(column, floor):
+    column["caps"] = []
+    caps = [d for d in column["devices"] if d["model"] == "cap_cmim"]
+    x = column["x"] + column["width"] - 2000 - max([nm(d["params"]["w"]) for d in caps] + [0])
+    y0 = floor.row_y[floor.keys.index("trigger_n")] + 2000
+    for device in caps:
+        w, l = nm(device["params"]["w"]), nm(device["params"]["l"])
+        column["caps"].append((device, x, y0, w, l))
+        for net, landing in ((device["nets"][0], y0 - 3400), (device["nets"][1], y0 - 1800)):
+            for spine in column["spines"]:
+                if spine[0] == net:
+                    spine[1] = min(spine[1], landing)
+                    spine[2] = max(spine[2], landing)
                     break
             else:
-                raise RuntimeError("no free spine slot for %s" % net)
-            canvas.box("Metal3", pya.Box(spine_x[net] - SPINE // 2, low, spine_x[net] + SPINE // 2, high))
-            if net in ports and net not in ("vdd", "vss"):
-                canvas.label("Metal3", net, pya.Box(spine_x[net] - SPINE // 2, low, spine_x[net] + SPINE // 2, high))
-        column["spine_x"] = spine_x
+                ys = [landing] + [p[0] for p in column["tracks"][net]]
+                column["spines"].append([net, min(ys), max(ys), float(x)])
+        y0 += l + CAP_GAP
 
-        for net, pieces in column["tracks"].items():
-            for ty, xs in pieces:
-                ends = list(xs)
-                if net in spine_x:
-                    ends.append(spine_x[net])
-                    canvas.via("Via2", spine_x[net], ty)
-                a, b = min(ends) - VIA_END, max(ends) + VIA_END
-                if b - a < 800:
-                    a, b = snap((a + b) / 2.0) - 400, snap((a + b) / 2.0) + 400
-                if net == "vc":
-                    continue
-                canvas.box("Metal2", pya.Box(a, ty - TRACK // 2, b, ty + TRACK // 2))
-        for net, bus in (("vss", vss_bus), ("vdd", vdd_bus)):
+
+def draw_spines(canvas, column, ports, spaced):
+    x0 = column["x"]
+    slots = list(range(x0 + 500, x0 + column["width"] - 300, SPINE_PITCH))
+    taken = {s: [] for s in slots}
+    spine_x = {}
+    for net, low, high, want in sorted(column["spines"], key=lambda s: (s[0] not in ("vss", "vdd"), -(s[2] - s[1]))):
+        low, high = low - VIA_END, high + VIA_END
+        for slot in sorted(slots, key=lambda s: abs(s - want)):
+            # a spaced spine keeps the slots on either side free over its length
+            reach = [slot - SPINE_PITCH, slot, slot + SPINE_PITCH] if net in spaced else [slot]
+            if all(s in taken and all(high + SPINE_GAP <= a or low >= b + SPINE_GAP for a, b in taken[s])
+                   for s in reach):
+                for s in reach:
+                    taken[s].append((low, high))
+                spine_x[net] = slot
+                break
+        else:
+            raise RuntimeError("no free spine slot for %s" % net)
+        box = pya.Box(spine_x[net] - SPINE // 2, low, spine_x[net] + SPINE // 2, high)
+        canvas.box("Metal3", box)
+        if net in ports and net not in ("vdd", "vss"):
+            canvas.label("Metal3", net, box)
+    column["spine_x"] = spine_x
+
+
+def draw_tracks(canvas, column, floor):
+    spine_x = column["spine_x"]
+    for net, pieces in column["tracks"].items():
+        for ty, xs in pieces:
+            ends = list(xs)
             if net in spine_x:
-                for offset in (-500, 0, 500):
-                    canvas.via("Via3", spine_x[net], bus + offset)
+                ends.append(spine_x[net])
+                canvas.via("Via2", spine_x[net], ty)
+            a, b = min(ends) - VIA_END, max(ends) + VIA_END
+            if b - a < 800:
+                a, b = snap((a + b) / 2.0) - 400, snap((a + b) / 2.0) + 400
+            if net != "vc":
+                canvas.box("Metal2", pya.Box(a, ty - TRACK // 2, b, ty + TRACK // 2))
+    for net, bus in (("vss", floor.vss_bus), ("vdd", floor.vdd_bus)):
+        if net in spine_x:
+            for offset in (-500, 0, 500):
+                canvas.via("Via3", spine_x[net], bus + offset)
 
-        for device, x, y0, w, l in column["caps"]:
-            top_net, bottom_net = device["nets"][:2]
-            cell = kit.pcell("cmim", {"w": size(w * 1e-9), "l": size(l * 1e-9)})
-            top.insert(pya.CellInstArray(cell, pya.Trans(x, y0)))
-            # bottom plate: a Metal5 tab down to Metal4
-            canvas.box("Metal5", pya.Box(x, y0 - 2200, x + 1000, y0))
-            canvas.via("Via4", x + 500, y0 - 1800)
-            wire_y = y0 - 1800
-            sx = column["spine_x"][bottom_net]
-            canvas.box("Metal4", pya.Box(min(x + 500, sx) - VIA_END, wire_y - 150, max(x + 500, sx) + VIA_END, wire_y + 150))
-            canvas.via("Via3", sx, wire_y)
-            # top plate: a TopMetal1 tab beyond the plate onto its own Metal5 island
-            right = x + w
-            canvas.box("TopMetal1", pya.Box(right - 1800, y0 - 4400, right, y0 + 200))
-            canvas.box("Metal5", pya.Box(right - 1500, y0 - 4200, right - 300, y0 - 3000))
-            canvas.box("TopVia1", pya.Box(right - 1110, y0 - 3810, right - 690, y0 - 3390))
-            canvas.via("Via4", right - 900, y0 - 3400)
-            wire_y = y0 - 3400
-            sx = column["spine_x"][top_net]
-            canvas.box("Metal4", pya.Box(min(right - 900, sx) - VIA_END, wire_y - 150, max(right - 900, sx) + VIA_END, wire_y + 150))
-            canvas.via("Via3", sx, wire_y)
 
-    # vc on one Metal2 track along the slices
-    vc_xs = [x for c in columns for ty, xs in c["tracks"].get("vc", []) for x in xs]
-    vc_box = pya.Box(min(vc_xs) - VIA_END, vc_y - TRACK // 2, max(vc_xs) + VIA_END, vc_y + TRACK // 2)
-    canvas.box("Metal2", vc_box)
-    canvas.label("Metal2", "vc", vc_box)
+def draw_caps(kit, canvas, column):
+    for device, x, y0, w, l in column["caps"]:
+        top_net, bottom_net = device["nets"][:2]
+        cell = kit.pcell("cmim", {"w": size(w * 1e-9), "l": size(l * 1e-9)})
+        canvas.top.insert(pya.CellInstArray(cell, pya.Trans(x, y0)))
 
-    # wells and supply buses
+        # bottom plate: a Metal5 tab down to Metal4
+        canvas.box("Metal5", pya.Box(x, y0 - 2200, x + 1000, y0))
+        canvas.via("Via4", x + 500, y0 - 1800)
+        wire_y = y0 - 1800
+        sx = column["spine_x"][bottom_net]
+        canvas.box("Metal4", pya.Box(min(x + 500, sx) - VIA_END, wire_y - 150, max(x + 500, sx) + VIA_END, wire_y + 150))
+        canvas.via("Via3", sx, wire_y)
+
+        # top plate: a TopMetal1 tab beyond the plate onto its own Metal5 island
+        right = x + w
+        canvas.box("TopMetal1", pya.Box(right - 1800, y0 - 4400, right, y0 + 200))
+        canvas.box("Metal5", pya.Box(right - 1500, y0 - 4200, right - 300, y0 - 3000))
+        canvas.box("TopVia1", pya.Box(right - 1110, y0 - 3810, right - 690, y0 - 3390))
+        canvas.via("Via4", right - 900, y0 - 3400)
+        wire_y = y0 - 3400
+        sx = column["spine_x"][top_net]
+        canvas.box("Metal4", pya.Box(min(right - 900, sx) - VIA_END, wire_y - 150, max(right - 900, sx) + VIA_END, wire_y + 150))
+        canvas.via("Via3", sx, wire_y)
+
+
+# vc is one Metal2 track along the slices
+def draw_vc(canvas, columns, floor):
+    xs = [x for c in columns for ty, pins in c["tracks"].get("vc", []) for x in pins]
+    box = pya.Box(min(xs) - VIA_END, floor.vc_y - TRACK // 2, max(xs) + VIA_END, floor.vc_y + TRACK // 2)
+    canvas.box("Metal2", box)
+    canvas.label("Metal2", "vc", box)
+
+
+def draw_wells_and_buses(canvas, floor):
     bands = []
-    for k, key in enumerate(keys):
+    for k, key in enumerate(floor.keys):
         if not (key.startswith("p_") or key == "trigger_p"):
             continue
-        low = channel_y[k] + channel_height[k] // 2 + (250 if k == vc_channel else 0)
-        high = channel_y[rows] + 300 if k == rows - 1 else channel_y[k + 1] + channel_height[k + 1] // 2
+        low = floor.channel_y[k] + floor.channel_height[k] // 2 + (250 if k == floor.vc_channel else 0)
+        if k == len(floor.keys) - 1:
+            high = floor.channel_y[k + 1] + 300
+        else:
+            high = floor.channel_y[k + 1] + floor.channel_height[k + 1] // 2
         if bands and bands[-1][1] == low:
             bands[-1][1] = high
         else:
             bands.append([low, high])
     for low, high in bands:
-        canvas.box("NWell", pya.Box(-1500, low, total_width + 1500, high))
-    for net, bus in (("vss", vss_bus), ("vdd", vdd_bus)):
-        box = pya.Box(-1500, bus - BUS // 2, total_width + 1500, bus + BUS // 2)
+        canvas.box("NWell", pya.Box(-1500, low, floor.width + 1500, high))
+    for net, bus in (("vss", floor.vss_bus), ("vdd", floor.vdd_bus)):
+        box = pya.Box(-1500, bus - BUS // 2, floor.width + 1500, bus + BUS // 2)
         canvas.box("Metal4", box)
         canvas.label("Metal4", net, box)
 
-    # pSD over each P row of devices, ties left out
+
+# pSD over each P row of devices, ties left out
+def draw_psd(canvas, columns, floor):
     for column in columns:
         for k, row in enumerate(column["sequence"]):
             if row is None or row.kind != "p" or not row.taps:
@@ -949,16 +959,45 @@ def main():
             for element in row.placed + [None]:
                 if element is None or element.tap:
                     if not run.empty():
-                        canvas.box("pSD", run.transformed(pya.Trans(column["x"], row_y[k]) * row.trans))
+                        canvas.box("pSD", run.transformed(pya.Trans(column["x"], floor.row_y[k]) * row.trans))
                     run = pya.Box()
                     continue
                 run += pya.Box(element.core.left - 180, element.core.bottom - 300,
                                element.core.right + 180, element.core.top + 300)
 
+
+def main():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell("comp_bank")
+    kit = Kit(layout)
+    canvas = Canvas(kit, top)
+    ports, slices, dummies = read_bank()
+
+    columns, keys, slice_width = build_columns(kit, Plan(slices), slices, dummies)
+    push_triggers_right(columns, keys)
+    quiet, drains, close = net_classes(slices)
+    vc_channel = keys.index("p_main")
+    plan_channels(columns, keys, vc_channel, quiet, drains, close)
+    floor = Floor(columns, keys, vc_channel)
+
+    for column in columns:
+        column["tracks"] = draw_rows_and_stubs(canvas, column, floor)
+        column["spines"] = spine_spans(column, floor)
+        place_caps(column, floor)
+    for column in columns:
+        draw_spines(canvas, column, ports, quiet | drains)
+        draw_tracks(canvas, column, floor)
+        draw_caps(kit, canvas, column)
+    draw_vc(canvas, columns, floor)
+    draw_wells_and_buses(canvas, floor)
+    draw_psd(canvas, columns, floor)
+
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
     print("comp_bank: %.2f x %.2f um, slice %.2f um wide, %d rows" % (
-        total_width / 1000.0, total_height / 1000.0, widths["slice"] / 1000.0, rows))
+        floor.width / 1000.0, floor.height / 1000.0, slice_width / 1000.0, len(keys)))
 
 
 main()
