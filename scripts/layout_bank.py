@@ -27,7 +27,10 @@ WELL_RAIL_GAP = 800
 BUS = 2000           # vdd and vss on Metal4
 SLICE_GAP = 1000
 CRITICAL = ("trip", "trip_b", "stack_n", "stack_p", "hold_p", "hold_n")   # trigger nets kept shortest
+RELEASE = ("out_b", "delayed", "rc", "receiver_p", "receiver_n")             # trigger nets kept off its input
+INPUT_CLEARANCE = 3000
 CAP_GAP = 6500       # plate to plate in y; the next top-plate tab reaches 4.4 um below its plate (TM1.b)
+SHIELD_STEP = 3      # pitches from a comparator output to its vss shields, in channels and spine slots
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -461,10 +464,11 @@ def flipped(element):
     return element
 
 
-def trigger_order(kit, devices):
+def trigger_order(kit, devices, source):
     """Both trigger rows, left to right, each device turned or not, so that the inner nets are short.
     A seeded annealing over swaps and turns of the half-perimeter of every net but the rails, the
-    regenerating nets weighted four times."""
+    regenerating nets weighted four times. The input (source) is drawn to the left end of both
+    rows, and every pin of a net that switches at release keeps INPUT_CLEARANCE to its right."""
     rows = [[d for d in devices if kind(d) == polarity] for polarity in ("n", "p")]
     shapes = {}
     for device in devices:
@@ -484,7 +488,14 @@ def trigger_order(kit, devices):
                     low, high = spans.get(net, (x + dx, x + dx))
                     spans[net] = (min(low, x + dx), max(high, x + dx))
                 x += width + GAP
-        return sum((high - low) * (4 if net.rsplit("/", 1)[-1] in CRITICAL else 1) for net, (low, high) in spans.items())
+        edge = spans[source][1]
+        value = 4 * edge
+        for net, (low, high) in spans.items():
+            name = net.rsplit("/", 1)[-1]
+            value += (high - low) * (4 if name in CRITICAL else 1)
+            if name in RELEASE:
+                value += 4 * max(0, edge + INPUT_CLEARANCE - low)
+        return value
 
     random = __import__("random").Random(7)
     state = [(list(row), [False] * len(row)) for row in rows]
@@ -527,7 +538,7 @@ def slice_rows(kit, plan, item):
     # well. Their gates share the channel between them and their drains lie in the channels
     # just outside, so every inner net stays within these three channels.
     trigger = [d for d in item["devices"] if d.get("trigger") and is_mos(d)]
-    for polarity, (order, turns) in zip(("n", "p"), trigger_order(kit, trigger)):
+    for polarity, (order, turns) in zip(("n", "p"), trigger_order(kit, trigger, item["out"])):
         elements = []
         for device, turn in zip(order, turns):
             ng, w, l = fingers(device)
@@ -588,11 +599,11 @@ class Plan:
 
 
 # CHANNELS
-def plan_channel(below, above, fixed=None, quiet=(), close=(), merge=False):
+def plan_channel(below, above, fixed=None, quiet=(), close=(), merge=False, shielded=()):
     """Tracks bottom to top: nets with pins from below, nets shared by both sides, nets from above.
     Without merge one net is shared, and any other net on both sides gets one track in each half,
     joined by its spine. Nets in close lie nearest the rows. A quiet net keeps an empty track on
-    either side."""
+    either side, and a shielded net has a vss track on either side instead."""
     if fixed:
         return list(fixed)
     low, high = [], []
@@ -612,9 +623,13 @@ def plan_channel(below, above, fixed=None, quiet=(), close=(), merge=False):
     tracks = [(n, "low") for n in low] + [(n, "both") for n in shared] + [(n, "high") for n in high]
     spaced = []
     for track in tracks:
-        if spaced and spaced[-1][0] and (track[0] in quiet or spaced[-1][0] in quiet):
+        group = [track]
+        if track[0] in shielded:
+            gap = [("", "both")] * (SHIELD_STEP - 1)
+            group = [("vss", "shield")] + gap + group + gap + [("vss", "shield")]
+        if spaced and spaced[-1][0] and (group[0][0] in quiet or spaced[-1][0] in quiet):
             spaced.append(("", "both"))
-        spaced.append(track)
+        spaced += group
     return spaced
 
 
@@ -715,17 +730,18 @@ def push_triggers_right(columns, keys):
                 row.width += shift
 
 
-def net_classes(slices):
-    quiet = {item["out"] for item in slices} | {item["trigger"] for item in slices}
-    quiet |= {item["trigger_name"] + "/out_b" for item in slices}
-    drains = {net for item in slices for net in classify(item)["drains"]}
-    close = {item["trigger_name"] + "/" + net for item in slices for net in CRITICAL}
-    return quiet, drains, close
+class Nets:
+    def __init__(self, slices):
+        self.shielded = {item["out"] for item in slices}
+        self.quiet = self.shielded | {item["trigger"] for item in slices}
+        self.quiet |= {item["trigger_name"] + "/out_b" for item in slices}
+        self.drains = {net for item in slices for net in classify(item)["drains"]}
+        self.close = {item["trigger_name"] + "/" + net for item in slices for net in CRITICAL}
 
 
 # Channel k lies below row k and takes the pins of row k - 1 that point up and of row k that
 # point down.
-def plan_channels(columns, keys, vc_channel, quiet, drains, close):
+def plan_channels(columns, keys, vc_channel, nets):
     rows = len(keys)
     for column in columns:
         sequence = column["sequence"]
@@ -738,8 +754,9 @@ def plan_channels(columns, keys, vc_channel, quiet, drains, close):
             # Every on switch hangs its trim group's drains on out, so they are spaced like out
             # wherever they run along the array.
             trim = {"n_trim", "p_trim"} & set(keys[max(k - 1, 0):k + 1])
-            spaced = quiet | drains if trim else quiet
-            tracks = plan_channel(below, above, fixed and [(n, "both") for n in fixed], spaced, close, merge)
+            spaced = nets.quiet | nets.drains if trim else nets.quiet
+            tracks = plan_channel(below, above, fixed and [(n, "both") for n in fixed], spaced, nets.close, merge,
+                                  nets.shielded)
             column["channels"].append((below, above, tracks))
 
 
@@ -781,6 +798,7 @@ def draw_rows_and_stubs(canvas, column, floor):
                 canvas.element(element, pya.Trans(x0, floor.row_y[k]) * row.trans)
 
     tracks_of = {}
+    column["shields"] = []   # (y, guarded net, its pin xs)
     for k, (below, above, tracks) in enumerate(column["channels"]):
         base = floor.channel_y[k] + CHANNEL_MARGIN
         spans = {}
@@ -808,6 +826,13 @@ def draw_rows_and_stubs(canvas, column, floor):
                     canvas.box("Metal1", pya.Box(group[0] - STUB // 2, ty - VIA_END, group[-1] + STUB // 2, ty + VIA_END))
                 group = [x]
             tracks_of.setdefault(net, []).append([ty, xs])
+
+        # shields come in pairs, below and above their net
+        shields = [index for index, (net, where) in enumerate(tracks) if where == "shield"]
+        for count, index in enumerate(shields):
+            inner = index + SHIELD_STEP if count % 2 == 0 else index - SHIELD_STEP
+            guarded = tracks[inner][0]
+            column["shields"].append((base + index * TRACK_PITCH, guarded, spans[(guarded, base + inner * TRACK_PITCH)]))
     return tracks_of
 
 
@@ -818,7 +843,7 @@ def spine_spans(column, floor):
             continue
         ys = [p[0] for p in pieces]
         if net == "vss":
-            ys += [floor.vss_bus - 500, floor.vss_bus + 500]
+            ys += [floor.vss_bus - 500, floor.vss_bus + 500] + [y for y, _, _ in column["shields"]]
         if net == "vdd":
             ys += [floor.vdd_bus - 500, floor.vdd_bus + 500]
         if len(ys) < 2:
@@ -849,28 +874,41 @@ def place_caps(column, floor):
         y0 += l + CAP_GAP
 
 
-def draw_spines(canvas, column, ports, spaced):
+# The supplies go first and the comparator output next, so that it lies nearest its pins. A
+# spaced spine keeps the slots on either side free over its length, and a shielded one has a
+# vss spine SHIELD_STEP slots away on either side, reaching the shield tracks beyond its ends.
+def draw_spines(canvas, column, ports, nets):
     x0 = column["x"]
     slots = list(range(x0 + 500, x0 + column["width"] - 300, SPINE_PITCH))
     taken = {s: [] for s in slots}
     spine_x = {}
-    for net, low, high, want in sorted(column["spines"], key=lambda s: (s[0] not in ("vss", "vdd"), -(s[2] - s[1]))):
+    order = sorted(column["spines"], key=lambda s: (s[0] not in ("vss", "vdd"), s[0] not in nets.shielded, -(s[2] - s[1])))
+    for net, low, high, want in order:
         low, high = low - VIA_END, high + VIA_END
+        reach = {0: (low, high)}
+        if net in nets.shielded:
+            overhang = SHIELD_STEP * TRACK_PITCH
+            reach = {step * SPINE_PITCH: (low, high) for step in range(1 - SHIELD_STEP, SHIELD_STEP)}
+            reach.update({side * SHIELD_STEP * SPINE_PITCH: (low - overhang, high + overhang) for side in (-1, 1)})
+        elif net in nets.quiet | nets.drains:
+            reach = {offset: (low, high) for offset in (-SPINE_PITCH, 0, SPINE_PITCH)}
         for slot in sorted(slots, key=lambda s: abs(s - want)):
-            # a spaced spine keeps the slots on either side free over its length
-            reach = [slot - SPINE_PITCH, slot, slot + SPINE_PITCH] if net in spaced else [slot]
-            if all(s in taken and all(high + SPINE_GAP <= a or low >= b + SPINE_GAP for a, b in taken[s])
-                   for s in reach):
-                for s in reach:
-                    taken[s].append((low, high))
+            if all(slot + offset in taken and all(b + SPINE_GAP <= c or a >= d + SPINE_GAP for c, d in taken[slot + offset])
+                   for offset, (a, b) in reach.items()):
+                for offset, span in reach.items():
+                    taken[slot + offset].append(span)
                 spine_x[net] = slot
                 break
         else:
             raise RuntimeError("no free spine slot for %s" % net)
-        box = pya.Box(spine_x[net] - SPINE // 2, low, spine_x[net] + SPINE // 2, high)
+        box = pya.Box(slot - SPINE // 2, low, slot + SPINE // 2, high)
         canvas.box("Metal3", box)
         if net in ports and net not in ("vdd", "vss"):
             canvas.label("Metal3", net, box)
+        if net in nets.shielded:
+            for side in (-1, 1):
+                x = slot + side * SHIELD_STEP * SPINE_PITCH
+                canvas.box("Metal3", pya.Box(x - SPINE // 2, low - overhang, x + SPINE // 2, high + overhang))
     column["spine_x"] = spine_x
 
 
@@ -891,6 +929,21 @@ def draw_tracks(canvas, column, floor):
         if net in spine_x:
             for offset in (-500, 0, 500):
                 canvas.via("Via3", spine_x[net], bus + offset)
+
+    # Shields run past the guarded track by their own distance and over to the vss spine, with
+    # a Via2 onto every shield spine they cross.
+    for ty, guarded, xs in column["shields"]:
+        ends = list(xs) + [spine_x["vss"]]
+        if guarded in spine_x:
+            sides = [spine_x[guarded] + side * SHIELD_STEP * SPINE_PITCH for side in (-1, 1)]
+            ends += sides
+            for x in sides:
+                canvas.via("Via2", x, ty)
+        canvas.via("Via2", spine_x["vss"], ty)
+        overhang = SHIELD_STEP * TRACK_PITCH
+        a = max(min(ends) - VIA_END - overhang, column["x"])
+        b = min(max(ends) + VIA_END + overhang, column["x"] + column["width"])
+        canvas.box("Metal2", pya.Box(a, ty - TRACK // 2, b, ty + TRACK // 2))
 
 
 def draw_caps(kit, canvas, column):
@@ -977,9 +1030,9 @@ def main():
 
     columns, keys, slice_width = build_columns(kit, Plan(slices), slices, dummies)
     push_triggers_right(columns, keys)
-    quiet, drains, close = net_classes(slices)
+    nets = Nets(slices)
     vc_channel = keys.index("p_main")
-    plan_channels(columns, keys, vc_channel, quiet, drains, close)
+    plan_channels(columns, keys, vc_channel, nets)
     floor = Floor(columns, keys, vc_channel)
 
     for column in columns:
@@ -987,7 +1040,7 @@ def main():
         column["spines"] = spine_spans(column, floor)
         place_caps(column, floor)
     for column in columns:
-        draw_spines(canvas, column, ports, quiet | drains)
+        draw_spines(canvas, column, ports, nets)
         draw_tracks(canvas, column, floor)
         draw_caps(kit, canvas, column)
     draw_vc(canvas, columns, floor)
