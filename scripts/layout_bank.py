@@ -215,7 +215,9 @@ class Kit:
 
 
 def mos(kit, model, w, l, ng, nets):
-    """Fingers side by side, sources and drains down, gates joined by a contacted bar above."""
+    """Fingers side by side, sources and drains down, gates joined by a contacted bar above. A
+    diode-connected device has its gate strapped to the drain nearest the gate contact, and no
+    gate pin."""
     element = Element()
     name = "pmos" if model == "sg13_lv_pmos" else "nmos"
     cell = kit.place(element, name, {"w": size(w * ng), "l": size(l), "ng": ng})
@@ -235,7 +237,13 @@ def mos(kit, model, w, l, ng, nets):
         element.shapes.append(("GatPoly", pya.Box(left, poly_top - 10, right, bar.top)))
     element.shapes += [("Cont", pya.Box(middle - 80, contact, middle + 80, contact + 160)),
                        ("Metal1", pya.Box(middle - STUB // 2, contact - 50, middle + STUB // 2, contact + 210))]
-    element.pins.append((middle, contact + 210, gate, "up"))
+    if gate == drain != source:
+        nearest = min(strips[1::2], key=lambda b: abs(b.center().x - middle))
+        element.shapes += [("Metal1", pya.Box(min(middle - STUB // 2, nearest.left), contact - 50,
+                                              max(middle + STUB // 2, nearest.right), contact + 210)),
+                           ("Metal1", pya.Box(nearest.left, nearest.top - 100, nearest.right, contact + 210))]
+    else:
+        element.pins.append((middle, contact + 210, gate, "up"))
     for layer, box in element.shapes:
         element.core += box
     return element
@@ -420,20 +428,23 @@ class Row:
 
 
 # SLICES
+# The slice's own devices: the main inverter (gate on vc), trim units and replica (gate on the
+# replica), switches (source on a trim unit drain), and extra devices such as cascodes or a
+# clamp on out.
 def classify(item):
     mosfets = [d for d in item["devices"] if is_mos(d) and not d.get("trigger")]
-    replica = {d["nets"][1] for d in mosfets if d["nets"][0] == d["nets"][1]}
-    groups = {"main": [], "trim": [], "switches": []}
+    replica = {d["nets"][1] for d in mosfets if d["nets"][0] == d["nets"][1] != item["out"]}
+    groups = {"main": [], "trim": [], "switches": [], "extra": []}
     for device in mosfets:
         if device["nets"][1] == item["vc"]:
             groups["main"].append(device)
         elif device["nets"][1] in replica:
             groups["trim"].append(device)
-        elif device["nets"][0] == item["out"]:
-            groups["switches"].append(device)
-        else:
-            raise ValueError("%s has no place in the slice" % device["name"])
     groups["drains"] = {d["nets"][0] for d in groups["trim"] if d["nets"][0] not in replica}
+    for device in mosfets:
+        if device in groups["main"] or device in groups["trim"]:
+            continue
+        groups["switches" if device["nets"][2] in groups["drains"] else "extra"].append(device)
     return groups
 
 
@@ -524,11 +535,12 @@ def slice_rows(kit, plan, item):
     groups = classify(item)
     rows = {}
 
-    # Rows beside the main rows hold the trim switches, turned so that their drains face the
-    # main row. out then stays in the channel next to the main inverter's drains.
+    # Rows beside the main rows hold the trim switches and after them the extra devices, all
+    # turned so that their drains face the main row. out then stays in the channel next to the
+    # main inverter's drains.
     for polarity in ("n", "p"):
         elements = []
-        for device in groups["switches"]:
+        for device in groups["switches"] + groups["extra"]:
             if kind(device) == polarity:
                 ng, w, l = fingers(device)
                 elements.append(flipped(mos(kit, device["model"], w, l, ng, device["nets"])))
@@ -590,11 +602,11 @@ class Plan:
         self.positions = {"n": 0, "p": 0}
         widest = 0
         for item in slices:
-            for d in item["devices"]:
-                if is_mos(d) and d["nets"][1] == item["vc"]:
-                    self.positions[kind(d)] = max(self.positions[kind(d)], fingers(d)[0])
-                elif is_mos(d) and d["nets"][0] == d["nets"][1]:
-                    widest = max(widest, nm(fingers(d)[1]))
+            groups = classify(item)
+            for d in groups["main"]:
+                self.positions[kind(d)] = max(self.positions[kind(d)], fingers(d)[0])
+            for d in groups["trim"]:
+                widest = max(widest, nm(fingers(d)[1]))
         self.unit_pitch = max(UNIT_PITCH, 10 * int(math.ceil((widest + 380) / 10.0)))
 
 
