@@ -3,7 +3,7 @@ Comparator bank layout
 
 The seven comparator slices, their triggers and the end dummies are drawn by a klayout.db script
 from the bank, comparator and trigger netlists, with the kit's PCells for every device. The bank
-measures 390.36 x 160.46 um. ``make layout`` writes the GDS to ``build/gds/comp_bank.gds``, and
+measures 390.36 x 166.96 um. ``make layout`` writes the GDS to ``build/gds/comp_bank.gds``, and
 ``make layout-picture`` renders the picture below from it with KLayout's layout view.
 
 .. image:: comp_bank_layout.png
@@ -19,10 +19,10 @@ column. Every slice has the same width (44.88 um) and the same 13 rows, and ever
 in the same orientation, 1 um from its neighbours. From the bottom up a slice holds:
 
 * three rows of N trim units with the N replica,
-* the N near row (trim switches),
+* the N near row (trim switches and any further devices of the comparator),
 * the N row of the main inverter,
 * the P row of the main inverter,
-* the P near row (trim switches),
+* the P near row (trim switches and any further devices of the comparator),
 * the trigger's N row and P row,
 * the trigger's delay resistor (rppd),
 * three rows of P trim units with the P replica.
@@ -76,7 +76,19 @@ The comparator output is kept inside the main rows. Each main row has a near row
 side, and the channel between the two carries out on one Metal2 track (the span of the fingers
 it joins). The near rows hold the trim switches (xsn, xsp), turned so that their drains face the
 main row's drains. One Metal3 spine joins the N and P halves of out across the vc channel and
-goes on to the trigger's inputs just above the P near row.
+goes on to the trigger's inputs just above the P near row. The output spine is placed right
+after the supplies, so that it lies nearest its pins.
+
+Every other device of the comparator, such as a cascode between the switches and out or a
+diode-connected clamp on out, is found from the netlist as the devices that are neither main
+inverter, trim unit, replica nor switch (a switch is a device whose source is a trim unit
+drain). These devices go into the near row of their polarity after the switches and are turned
+like them, so that their drains face the main row and out stays in the same channel. A
+diode-connected device has its gate strapped to its drain over the gate bar, so it needs no
+track on the far side of its row. We drew this on a scratch copy of the comparator netlist with
+one cascode per polarity (switch drains on sum_n and sum_p, gates on the opposite rail) and a
+diode-connected inverter on out. ``signoff run signoff/comp_bank.toml --only lvs,drc`` passed
+on that copy, and the extracted wiring on c0 to c6 was 25.3 to 26.5 fF.
 
 The trim unit drains carry DC currents only, but they are not quiet. Every switch that is on
 joins its group's drain net to out (at code 64 the N group of bit 6 and the P groups of bits 0
@@ -85,8 +97,16 @@ trim channels each drain net therefore keeps an empty track on either side, and 
 a free slot on either side. In every channel the nets with the most pins take the tracks
 nearest their row, which keeps the stubs of the large groups (64 and 32 units) short.
 
-out, t_i and the trigger's out_b keep an empty track on either side in every channel and a free
-spine slot on either side, so none of them runs beside another signal at the 0.5 um track pitch.
+The comparator output c_i runs between vss shields. In each of its three channels (the two
+near channels and the trigger's gate channel) a vss track lies 1.5 um (three track pitches) from
+it on either side, with empty tracks between. The shield tracks run at least 1.5 um past both ends of
+c_i's track and on to the slice's vss spine, where a Via2 ties them. Beside the output spine a
+vss spine lies 1.5 um (three slots) away on either side and reaches 1.5 um beyond its ends, with
+a Via2 onto every shield track it crosses. The spacing is ``SHIELD_STEP`` in the layout script,
+chosen for its small added load (Coupling onto the comparator outputs).
+
+t_i and the trigger's out_b keep an empty track on either side in every channel and a free
+spine slot on either side, so neither runs beside another signal at the 0.5 um track pitch.
 out_b moves against trip, so a run beside trip would count twice.
 
 Trigger
@@ -101,7 +121,11 @@ a single track wherever no Metal1 stub of another net from the opposite row woul
 
 The order of the devices in both rows, and which of them are mirrored, comes from a seeded
 annealing run in the layout script that shortens the span of every trigger net, with the
-regenerating nets weighted four times. In the two drain channels these nets take the tracks
+regenerating nets weighted four times. The same cost draws the trigger's input (c_i) to the
+left-hand end of both rows and keeps every pin of out_b, delayed, rc, receiver_p and receiver_n
+at least 3 um to the right of the last input pin. c_i then reaches the input gates from the
+left, where its spine lies, and no stub or spine of a net that switches when the hold ends
+crosses or runs beside it. In the two drain channels the regenerating nets take the tracks
 nearest the trigger rows. The delay resistor lies in the row just above, and the two MIM
 capacitors over the trigger, so out_b, rc and delayed leave the group only for a few um.
 
@@ -139,9 +163,9 @@ Simulated netlist) against the schematic.
    * - LVS (Magic and netgen)
      - 410 devices and 59 ports match
    * - Wiring capacitance
-     - 3775 fF
+     - 3944 fF
    * - Area
-     - 63117 um2
+     - 65673 um2 (63117 um2 before the outputs were shielded)
    * - Planted fault (floating trim unit)
      - caught by LVS
 
@@ -162,29 +186,34 @@ from the same ``signoff run`` as the table above, on the merged netlist.
      - Rising t_i (ns)
      - Falling t_i (ns)
    * - tt
-     - 10.46
-     - 9.45 to 10.46
-     - 8.39 to 8.97
+     - 10.35
+     - 9.41 to 10.35
+     - 8.05 to 9.72
    * - ss_cold
-     - 22.39
-     - 20.23 to 22.39
-     - 16.03 to 19.69
+     - 22.51
+     - 20.10 to 22.51
+     - 15.97 to 20.10
    * - ff_hot
-     - 7.40
-     - 6.43 to 7.40
-     - 5.90 to 6.89
+     - 7.35
+     - 6.39 to 7.35
+     - 5.89 to 6.88
 
 The rising and falling ranges over the seven slices were read from the same run's waveforms.
-The limit is 12 ns, so the drawn bank meets it at tt (1.54 ns of margin) and ff_hot, and misses
-it at ss_cold. That run simulated every group of parallel fingers under m. In the CI run of
-``.ci/run`` on a clean clone of this revision, with the trim and replica groups written as wide
-devices (Simulated netlist), the row read 10.47, 22.28 and 7.28 ns at tt, ss_cold and ff_hot. The run took 1 min 28 s (2 min 13 s of CPU time) with ``make extracted``
-included. This is the drawing without the bit buffers. With them the same commands gave 10.92,
-22.40 and 7.51 ns, and the drawing before the trim drains were spaced and the trigger was moved
-gave 12.86, 27.58 and 8.89 ns in the CI run.
+The limit is 12 ns, so the drawn bank meets it at tt (1.65 ns of margin) and ff_hot, and misses
+it at ss_cold. ``signoff sim signoff/comp_bank.toml bank_step --corner CORNER --samples 0`` gave
+the same 10.35 and 22.51 ns at tt and ss_cold. The CI run (``.ci/run``) has not been repeated on
+this drawing.
 
-The extracted netlist puts the following wiring capacitance on the trigger's nets (slice 0, the
-other slices within 0.1 fF), on the trim drain nets of slice 0 and on the outputs (all slices).
+Earlier drawings, all from the extracted layout: before the outputs were shielded the same
+``signoff run`` gave 10.47 and 22.28 ns at tt and ss_cold, and 7.28 ns at ff_hot in the CI run
+of that revision, with the trim and replica groups written as wide devices (Simulated netlist).
+That CI run took 1 min 28 s (2 min 13 s of CPU time) with ``make extracted`` included. With the
+bit buffers the same commands gave 10.92, 22.40 and 7.51 ns, and the drawing before the trim
+drains were spaced and the trigger was moved gave 12.86, 27.58 and 8.89 ns in the CI run.
+
+The extracted netlist of the present drawing puts the following wiring capacitance on the
+trigger's nets (slice 0, the other slices within 0.1 fF), on the trim drain nets of slice 0 and
+on the outputs (all slices).
 
 .. list-table::
    :header-rows: 1
@@ -192,39 +221,137 @@ other slices within 0.1 fF), on the trim drain nets of slice 0 and on the output
    * - Net
      - Wiring (fF)
    * - trip
-     - 7.4
+     - 7.1
    * - trip_b
-     - 5.8
+     - 5.6
    * - stack_n
-     - 2.2
+     - 6.2
    * - stack_p
-     - 3.6
-   * - hold_p
-     - 0.6
-   * - hold_n
-     - 0.9
-   * - receiver_p
      - 4.3
+   * - hold_p
+     - 0.7
+   * - hold_n
+     - 0.7
+   * - receiver_p
+     - 3.3
    * - receiver_n
      - 2.3
    * - out_b (to the delay resistor)
-     - 8.9
+     - 7.3
    * - rc
-     - 8.0
+     - 8.5
    * - delayed (to the receiver capacitor)
-     - 11.2
+     - 10.4
    * - N trim drains tn0 to tn6
-     - 6.1, 10.9, 14.4, 20.3, 28.8, 32.2, 28.0
+     - 6.2, 10.7, 14.1, 19.8, 27.3, 32.1, 29.1
    * - P trim drains tp0 to tp6
-     - 8.8, 13.5, 16.5, 22.1, 31.4, 33.3, 29.0
+     - 9.9, 13.3, 15.9, 21.1, 30.6, 33.1, 29.3
    * - comparator outputs c0 to c6
-     - 30.8 to 32.3
+     - 32.9 to 33.6
    * - trigger outputs t0 to t6
-     - 6.2
+     - 6.5 to 6.6
 
-Of the 31.4 fF on c0, 9.1 fF go to vss and 7.5 fF to vdd (substrate, well and rails), 11.3 fF to
-the trim drain nets, 0.9 fF to the trim input nets, 2.0 fF to the trigger and the rest to vc and
-rep. Each figure is the sum of every wiring capacitor on the net in Magic's netlist.
+Of the 32.9 fF on c0, 16.2 fF go to vss (shields, substrate and rails) and 6.5 fF to vdd, 8.4 fF
+to the trim drain nets, 0.9 fF to the trim input nets, 0.4 fF to the trigger and the rest to vc
+and rep. Each figure is the sum of every wiring capacitor on the net in Magic's netlist. stack_n
+grew from 2.2 to 6.2 fF when the trigger's input moved to the end of its rows.
+
+Coupling onto the comparator outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the hold ends, ``delayed`` and the receiver switch while c_i sits near the trigger's
+released threshold, and a kick coupled onto c_i can switch the slice back. The table gives the
+wiring capacitance between each c_i and each trigger net in Magic's netlist
+(``build/extracted/magic/comp_bank.spice`` from ``make extracted``), summed over every coupling
+capacitor between the two nets. Before is the drawing of the previous revision, after is the
+present one. Every slice gave the same figure within 0.02 fF, so one figure stands for c0 to c6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trigger net
+     - Before (fF)
+     - After (fF)
+   * - delayed
+     - 0.38
+     - 0
+   * - rc
+     - 0.06
+     - 0.01
+   * - receiver_p, receiver_n
+     - 0
+     - 0
+   * - out_b
+     - 0.11 to 0.13
+     - 0
+   * - t_i
+     - 0.62 to 0.63
+     - 0
+   * - trip
+     - 0.53
+     - 0.27
+   * - trip_b
+     - 0.19
+     - 0.004
+   * - stack_n
+     - 0.07
+     - 0.05
+   * - stack_p
+     - 0.08
+     - 0.07 to 0.08
+   * - static_top, static_mid
+     - 0.02
+     - 0.02
+   * - total wiring on c_i
+     - 30.8 to 32.3
+     - 32.9 to 33.6
+
+The couplings quoted for the preamplifier candidate (Circuit changes tried) came from that
+candidate's own drawing. What is left on trip and stack_n lies inside the input devices, whose
+gates are c_i and whose drains are these nets. The couplings went to zero because the trigger's
+input moved to the end of its rows, clear of the release nets. The shields then mainly move
+c_i's coupling from the trim drain and trim input nets to vss.
+
+The shields cost load. With the same trigger order, drawn on a scratch copy of the tree and
+measured the same way (extracted layout, ``make extracted`` and ``signoff sim
+signoff/comp_bank.toml bank_step --corner CORNER --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shield distance from c_i
+     - Wiring on c_i (fF)
+     - Bank height (um)
+     - bank_step ss_cold (ns)
+     - bank_step tt (ns)
+   * - no shield
+     - 29.6 to 30.7
+     - 160.46
+     - 20.03
+     - not run
+   * - 0.5 um
+     - 52.3 to 53.3
+     - 160.96
+     - not run
+     - not run
+   * - 1.0 um
+     - 35.0 to 35.6
+     - 163.96
+     - 22.70
+     - 10.40
+   * - 1.5 um (kept)
+     - 32.9 to 33.6
+     - 166.96
+     - 22.51
+     - 10.35
+
+The kept shields add about 3 fF to each c_i and 2.5 ns at ss_cold against the same drawing
+without them, and 0.24 ns at ss_cold against the drawing before (22.28 ns), while tt moved from
+10.47 to 10.35 ns. Against the unshielded drawing at ss_cold the rising edges slowed by 0.8 to
+2.8 ns and the falling edges by 0.2 to 1.6 ns, and the worst figure stayed slice 0's rising edge
+(19.73 to 22.51 ns). That is more than the schematic's 0.15 ns per fF on c_i predicts, and the
+cause was not traced. The parked-input bench
+(``trigger``) was not run on this drawing.
 
 Load on the comparator output
 -----------------------------
@@ -269,7 +396,7 @@ left-hand side of the slice (extracted layout, ss_cold):
    * - every wiring capacitor removed
      - 9.59
 
-On the present drawing (extracted layout, ss_cold):
+On the drawing before the outputs were shielded (extracted layout, ss_cold):
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +418,7 @@ The schematic gives 9.32 ns at ss_cold with the same deck
 (``signoff sim signoff/comp_bank.toml bank_step --corner ss_cold --samples 0 --schematic``). So
 the device junctions that the extraction adds are worth about 0.3 ns, and the wiring the rest.
 The wiring on out alone cannot close the gap. The trim drain nets matter as much as out itself,
-and the trigger's inner nets take 3.7 ns on the present drawing with about 19 fF of wiring
+and the trigger's inner nets took 3.7 ns on that drawing with about 19 fF of wiring
 between trip, trip_b, stack_n and stack_p, because the small input stack drives them while out
 is still slow.
 
@@ -446,8 +573,10 @@ out for a clamp gain of 5, so the couplings would have to fall about tenfold. Th
 (486 MOS instances in the merged bank instead of 416), against the budget of the CI run.
 
 No candidate within reach meets the latency row and keeps the parked-input row, so the circuit
-is unchanged. The latency rows stay open with their best figures on the present circuit (22.28 ns
-for the bank and 26.96 ns for the whole chain at ss_cold).
+is unchanged. The latency rows stay open. Their best figures on the present circuit came from the
+drawing before the outputs were shielded (22.28 ns for the bank and 26.96 ns for the whole chain
+at ss_cold). The present drawing gives 22.51 ns for the bank, and the whole chain has not been
+run on it.
 
 Simulated netlist
 -----------------
@@ -599,8 +728,8 @@ one 16.67 ns.
 Open points
 -----------
 
-* The latency row is missed on the extracted bank at ss_cold (22.28 ns against 12 ns), see Load
-  on the comparator output. tt and ff_hot meet it. A clamped output with a larger trigger input
+* The latency row is missed on the extracted bank at ss_cold (22.51 ns against 12 ns, 22.28 ns
+  before the outputs were shielded), see Load on the comparator output. tt and ff_hot meet it. A clamped output with a larger trigger input
   stage met it (11.56 ns) but broke the parked-input row (Circuit changes tried).
 * The ramp of ``bank_step`` reads 21 to 54 mV between the rising and falling trip points (ff_hot,
   tt, ss_cold), far more than the trigger's static hysteresis, because t_i lags the ramp. The
