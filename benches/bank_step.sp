@@ -47,15 +47,15 @@ xload4 t4_b t4 vdd 0 sg13g2_inv_1
 xload5 t5_b t5 vdd 0 sg13g2_inv_1
 xload6 t6_b t6 vdd 0 sg13g2_inv_1
 
-* Twice the default truncation-error ratio took 10 % off the run time on the extracted bank and
-* moved the latency at tt by under 0.01 ns (with the earlier 10 ns maximum step). Without the
-* shunts the run at ff_hot stopped with a time step too small at 376 ns.
-.option trtol=14 rshunt=1e12 cshunt=1e-15
+* The whole-chain benches' solver settings (Design failures, Time step too small). With the
+* default trapezoidal rule the cascoded, clamped slice rang from one 2 ns step to the next at
+* ff_hot, and slices 0 and 1 fell back at the end of their hold on the ramp.
+.option method=gear maxord=2 reltol=1e-3 chgtol=1e-16 trtol=14 rshunt=1e12 cshunt=1e-15
 
 .control
 * TRIP POINTS
 save v(vc) v(vdd) t0 t1 t2 t3 t4 t5 t6
-tran 1n 500n 0 2n
+tran 1n 500n 0 1n
 let half = v(vdd)[0] / 2
 let missing = 0
 foreach slice 0 1 2 3 4 5 6

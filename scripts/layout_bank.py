@@ -431,14 +431,20 @@ class Row:
 # The slice's own devices: the main inverter (gate on vc), trim units and replica (gate on the
 # replica), switches (source on a trim unit drain), and extra devices such as cascodes or a
 # clamp on out.
+TRIM_LENGTH = 4e-6
+
+
 def classify(item):
     mosfets = [d for d in item["devices"] if is_mos(d) and not d.get("trigger")]
-    replica = {d["nets"][1] for d in mosfets if d["nets"][0] == d["nets"][1] != item["out"]}
+    # Trim units and replicas are the long devices (5 um and more) on the replica's gate net.
+    # Shorter devices on that net, such as the cascode bias sources, are placed as extras.
+    long = [d for d in mosfets if fingers(d)[2] >= TRIM_LENGTH]
+    replica = {d["nets"][1] for d in long if d["nets"][0] == d["nets"][1] != item["out"]}
     groups = {"main": [], "trim": [], "switches": [], "extra": []}
     for device in mosfets:
         if device["nets"][1] == item["vc"]:
             groups["main"].append(device)
-        elif device["nets"][1] in replica:
+        elif device["nets"][1] in replica and device in long:
             groups["trim"].append(device)
     groups["drains"] = {d["nets"][0] for d in groups["trim"] if d["nets"][0] not in replica}
     for device in mosfets:

@@ -31,22 +31,45 @@ xtp5 tp5 rep vdd vdd sg13_lv_pmos w={32*wp} l=5u ng=32 $ 32 LSB units
 xtp6 tp6 rep vdd vdd sg13_lv_pmos w={64*wp} l=5u ng=64 $ 64 LSB units
 
 * TRIM SWITCHES
-* The logic's trim bits drive the switch gates directly. A switch sits in series with a saturated
-* 5 to 8 um unit, so a disturbance on its gate barely moves the unit current, and its gate-drain
-* capacitance when on (0.13 fF minimum, 1.0 fF for bit 6 at tt) is under 2 % of the load on out.
-xsn0 out b0 tn0 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch, on when the bit is high; up to 8 units leave its drop negligible
-xsn1 out b1 tn1 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
-xsn2 out b2 tn2 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
-xsn3 out b3 tn3 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
-xsn4 out b4 tn4 vss sg13_lv_nmos w=0.3u l=0.13u $ width doubles from bit 4 on, so the MSB drop stays near 0.1 V at ss_cold and the unit stays saturated
-xsn5 out b5 tn5 vss sg13_lv_nmos w=0.6u l=0.13u $ twice bit 4
-xsn6 out b6 tn6 vss sg13_lv_nmos w=1.2u l=0.13u $ twice bit 5; a minimum switch here dropped 0.22 V at ff_hot and made code 63 to 64 non-monotonic
-xsp0 out b0 tp0 vdd sg13_lv_pmos w=0.15u l=0.13u $ on when the bit is low; with its gate at vss it is saturated at ss_cold and works as a cascode, hiding the P unit drain from out
-xsp1 out b1 tp1 vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum switch
-xsp2 out b2 tp2 vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum switch
-xsp3 out b3 tp3 vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum switch
-xsp4 out b4 tp4 vdd sg13_lv_pmos w=0.3u l=0.13u $ width doubles from bit 4 on, so the P unit keeps 0.35 V or more across it at code 63
-xsp5 out b5 tp5 vdd sg13_lv_pmos w=0.6u l=0.13u $ twice bit 4
-xsp6 out b6 tp6 vdd sg13_lv_pmos w=1.2u l=0.13u $ twice bit 5
+* The logic's trim bits drive the switch gates directly. Each switch joins its unit group to the
+* group's sum node and works in triode (bit 6 drops 17 mV at 9.7 uA at ss_cold, code 64). The sum
+* nodes carry every trim drain's wiring, which the cascodes keep off out.
+xsn0 sum_n b0 tn0 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch, on when the bit is high
+xsn1 sum_n b1 tn1 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
+xsn2 sum_n b2 tn2 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
+xsn3 sum_n b3 tn3 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
+xsn4 sum_n b4 tn4 vss sg13_lv_nmos w=0.3u l=0.13u $ width doubles from bit 4 on, so the drop of the large groups stays small against the unit's headroom
+xsn5 sum_n b5 tn5 vss sg13_lv_nmos w=0.6u l=0.13u $ twice bit 4
+xsn6 sum_n b6 tn6 vss sg13_lv_nmos w=1.2u l=0.13u $ twice bit 5; a minimum switch here dropped 0.22 V at ff_hot and made code 63 to 64 non-monotonic
+xsp0 sum_p b0 tp0 vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum switch, on when the bit is low
+xsp1 sum_p b1 tp1 vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum switch
+xsp2 sum_p b2 tp2 vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum switch
+xsp3 sum_p b3 tp3 vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum switch
+xsp4 sum_p b4 tp4 vdd sg13_lv_pmos w=0.3u l=0.13u $ width doubles from bit 4 on, as on the N side
+xsp5 sum_p b5 tp5 vdd sg13_lv_pmos w=0.6u l=0.13u $ twice bit 4
+xsp6 sum_p b6 tp6 vdd sg13_lv_pmos w=1.2u l=0.13u $ twice bit 5
+
+* TRIM CASCODES
+* One cascode a polarity joins the sum node to out. Saturated, it hides the sum node's wiring and
+* the switches from out, which the slice must slew at ss_cold. At ff_hot xcp runs in triode
+* (Vds 0.09 V at code 64) and out sees the P sum node again, where the slice is fast anyway.
+xcn out casc_n sum_n vss sg13_lv_nmos w=2u l=0.13u $ Vds 0.29 V against 0.12 V of saturation at ss_cold, code 64 (9.7 uA); 2 um keeps sum_n at 0.21 V at code 127, where the N units need 0.15 V
+xcp out casc_p sum_p vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ Vds 0.34 V against 0.11 V at ss_cold, code 64; 6 um holds sum_p at 0.91 V at code 0 (127 P units), 0.17 V under VDD for the units, which sets the trim range upwards
+
+* CASCODE BIAS
+* casc_n sits a diode drop above rep and casc_p a diode drop above vss, so both follow the
+* slice's own trip point and the threshold voltages over the corners. Each branch draws
+* about 0.5 uA at ss_cold and 2.3 uA at ff_hot.
+xbn_source casc_n rep vdd vdd sg13_lv_pmos w=0.15u l=1u $ narrow and long: a small current mirrored off rep, 0.47 uA at ss_cold
+xbn_shift casc_n casc_n rep vss sg13_lv_nmos w=0.5u l=0.5u $ 0.46 V above rep at ss_cold (casc_n 0.87 V, sum_n 0.25 V at code 64); its 0.47 uA into rep lifts rep by 4 mV
+xbp_source casc_p rep vdd vdd sg13_lv_pmos w=0.15u l=1u $ same as xbn_source
+xbp_diode casc_p casc_p vss vss sg13_lv_nmos w=8u l=1u ng=4 $ wide and long for a low Vgs: casc_p 0.30 V at ss_cold, 0.23 V at tt, 0.16 V at ff_hot
+
+* OUTPUT CLAMP
+* A diode-connected copy of the trigger's input ratio on out. It rests near the trigger's
+* threshold, so it carries almost no current where the slice trips, and it limits the swing of
+* out, so out starts each crossing close to the threshold.
+xkp out out vdd vdd sg13_lv_pmos w=0.35u l=0.13u $ P to N as in the trigger's input stack (1.75/1.5 um in series pairs); 5.6 uS at ss_cold against 236 uS of the main pair, so the slice keeps a gain near 18 there
+xkn out out vss vss sg13_lv_nmos w=0.3u l=0.13u $ 7.4 uS at ss_cold; 115 uS at ff_hot, where the gain falls to about 3
 
 .ends comparator

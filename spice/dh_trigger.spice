@@ -1,19 +1,20 @@
 .subckt dh_trigger in out vdd vss
 
 * INPUT STACK
-xp_in1 stack_p in vdd vdd sg13_lv_pmos w=0.35u l=0.13u      ; with the 0.3 um NMOS puts the released trip within 10 mV of VDD/2 at tt, small gate load
-xp_in2 trip in stack_p vdd sg13_lv_pmos w=0.35u l=0.13u     ; same as xp_in1
-xn_in2 trip in stack_n vss sg13_lv_nmos w=0.3u l=0.13u      ; narrow to keep the input under 5 fF, wide enough that its Vt spread does not set the hysteresis
-xn_in1 stack_n in vss vss sg13_lv_nmos w=0.3u l=0.13u       ; same as xn_in2
+xp_in1 stack_p in vdd vdd sg13_lv_pmos w=1.75u l=0.13u      ; with the 1.5 um NMOS puts the released trip at 0.59 V at tt (0.54 V at ss_cold); five times the first widths, so that the stack turns trip over in about 2 ns at ss_cold with out clamped to about 100 mV past the threshold
+xp_in2 trip in stack_p vdd sg13_lv_pmos w=1.75u l=0.13u     ; same as xp_in1
+xn_in2 trip in stack_n vss sg13_lv_nmos w=1.5u l=0.13u      ; the input stage loads out with 21 to 25 fF (block bench), which the clamped out can afford
+xn_in1 stack_n in vss vss sg13_lv_nmos w=1.5u l=0.13u       ; same as xn_in2
 
 * STATIC HYSTERESIS
 * The injected current comes from devices gated by in and sourced at stack_n, so it
 * scales with the stack current in weak inversion (ss_cold) as in strong inversion.
-* At l=0.2u the NMOS Vt is well below its minimum-length value, which keeps the
-* hysteresis near 7 to 12 mV at every corner.
+* At l=0.2u the NMOS Vt is well below its minimum-length value. The static switch stays
+* minimum, so the hysteresis at the input is 8.2, 5.3 and 2.5 mV at ss_cold, tt and ff_hot
+* (block bench), about 1 mV at vc behind the slice's gain.
 xn_static_switch static_top trip vdd vss sg13_lv_nmos w=0.15u l=0.13u   ; minimum, only enables the path while trip is high
-xn_static1 static_top in static_mid vss sg13_lv_nmos w=0.3u l=0.2u      ; two in series: area for matching at the current of one 0.15/0.2 device
-xn_static2 static_mid in stack_n vss sg13_lv_nmos w=0.3u l=0.2u         ; same as xn_static1
+xn_static1 static_top in static_mid vss sg13_lv_nmos w=1.5u l=0.2u      ; scaled with the stack; two in series: area for matching
+xn_static2 static_mid in stack_n vss sg13_lv_nmos w=1.5u l=0.2u         ; same as xn_static1
 
 * OUTPUT BUFFERS
 xn_trip_b trip_b trip vss vss sg13_lv_nmos w=0.3u l=0.13u   ; light load on trip so that its folds stay away from this trip point
@@ -26,10 +27,10 @@ xp_out_b out_b out vdd vdd sg13_lv_pmos w=0.6u l=0.13u      ; 2:1 for equal edge
 * GATED POSITIVE FEEDBACK
 * Gated from out_b, three inversions after trip, so a path arms only once trip has
 * crossed the buffer threshold and no negative hysteresis remains after release.
-xp_hold1 hold_p out_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u       ; outweighs xn_in1 so the held rising trip lies 0.4 V or more above the released one
-xp_hold2 stack_n delayed hold_p vdd sg13_lv_pmos w=0.8u l=0.13u ; same as xp_hold1, opened by the delayed output
-xn_hold1 hold_n out_b vss vss sg13_lv_nmos w=0.4u l=0.13u       ; outweighs xp_in1 for a held falling trip 0.4 V or more below the released one
-xn_hold2 stack_p delayed hold_n vss sg13_lv_nmos w=0.4u l=0.13u ; same as xn_hold1, opened by the delayed output
+xp_hold1 hold_p out_b vdd vdd sg13_lv_pmos w=4u l=0.13u       ; outweighs xn_in1 so the held rising trip lies 0.4 V or more above the released one; scaled with the stack
+xp_hold2 stack_n delayed hold_p vdd sg13_lv_pmos w=4u l=0.13u ; same as xp_hold1, opened by the delayed output
+xn_hold1 hold_n out_b vss vss sg13_lv_nmos w=2u l=0.13u       ; outweighs xp_in1 for a held falling trip 0.4 V or more below the released one; scaled with the stack
+xn_hold2 stack_p delayed hold_n vss sg13_lv_nmos w=2u l=0.13u ; same as xn_hold1, opened by the delayed output
 
 * DELAYED NEGATIVE FEEDBACK
 xr_delay out_b rc vss rppd w=0.5u l=36u b=7     ; about 150 kOhm in eight 36 um legs, sets the hold with xc_delay (28 ns at tt)
