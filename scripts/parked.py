@@ -3,10 +3,13 @@
 
 Each runs the whole chain at least twice under signoff's header and netlist. The first run calibrates
 with the co-simulated logic and ramps VIN up and down, which gives every threshold and the final trim
-codes. The later runs apply those codes as constant levels and park VIN around each threshold.
+codes. The later runs apply those codes as constant levels and park VIN around each threshold. The
+trigger bench's parked run then crawls VIN slowly across each threshold and back, which bounds each
+slice's static hysteresis at VIN from above.
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -131,28 +134,91 @@ def park_schedule(levels, start, dwell, reset=None):
 
 
 def trigger(folder, vdd, thresholds, codes):
-    """Extra transitions with VIN parked on each threshold and 0.03 LSB either side, 0.5 us each."""
+    """Switchings with VIN parked on each threshold and 0.03 LSB either side, 0.5 us each, and the hysteresis bounds."""
     offset, dwell = 0.03 * measure.LSB, 0.5e-6
+    middles = [(up + down) / 2 for up, down in thresholds]
     levels = []
-    for i, (up, down) in enumerate(thresholds):
-        middle = (up + down) / 2
+    for i, middle in enumerate(middles):
         levels += [(i, middle - offset), (i, middle), (i, middle + offset)]
-    schedule, windows, end = park_schedule(levels, PARK_START, dwell)
+    schedule, _, park_end = park_schedule(levels, PARK_START, dwell)
+    crawls, windows, end = triangle_schedule(middles, park_end)
     supply = SUPPLY.format(node="vdd")
-    simulate(parked_deck(codes, schedule, end, supply), folder, "parked")
-    return trigger_figure(measure.read_table(folder / "parked.txt", ["vin", *measure.BITS]), vdd, windows)
+    simulate(parked_deck(codes, schedule + crawls, end, supply), folder, "parked")
+    table = measure.read_table(folder / "parked.txt", ["vin", *measure.BITS])
+    figures = trigger_figure(table, vdd, PARK_START, park_end)
+    bounds = hysteresis_bounds(table, vdd, windows)
+    figures["hysteresis_lsb"] = max(bounds.values())
+    values = " ".join(f"{bounds[i]:.4f}" for i in range(len(bounds)))
+    note = (f"# hysteresis_lsb by slice 0 to {len(bounds) - 1}: {values} (upper bounds: rising minus falling VIN "
+            f"on a {CRAWL_SLOPE * 1e-6:.4g} mV/ns crawl, which adds twice the output's lag)")
+    return figures, [note]
 
 
-def trigger_figure(table, vdd, windows):
-    """Over each slice's parking, its own output may switch once and the others never."""
-    extra = 0
-    for slice_index in range(7):
-        mine = [(start, stop) for index, start, stop in windows if index == slice_index]
-        first, last = mine[0][0] - SETTLE, mine[-1][1]
-        for name_index, name in enumerate(measure.BITS):
-            found = len(measure.crossings(table["time"], table[name], vdd / 2, first, last))
-            extra += max(0, found - 1) if name_index == slice_index else found
-    return {"extra_transitions": extra}
+def trigger_figure(table, vdd, start, stop):
+    """VIN rises through every threshold while parked, so each output may switch up once and no more."""
+    measure.require_window(table, start, stop)
+    extra = silent = 0
+    for name in measure.BITS:
+        found = measure.crossings(table["time"], table[name], vdd / 2, start, stop)
+        extra += max(0, len(found) - 1)
+        silent += not any(edge > 0 for _, edge in found)
+    return {"extra_transitions": extra, "silent_outputs": silent}
+
+
+# HYSTERESIS CRAWLS
+
+# A slice whose hysteresis exceeds twice the band never switches on its crawls and has no bound, so
+# the band is half the hysteresis row's limit.
+CRAWL_BAND = 0.05 * measure.LSB
+CRAWL_SLOPE = 0.02e6  # V/s
+CRAWL_HOLD = 30e-9
+
+
+def triangle_schedule(middles, start):
+    """VIN moves in 20 ns to the top of each slice's band, crawls down across it and back up, slice 6 first.
+
+    Returns the (time, volts) points, one (slice, fall, turn, stop) window per slice and the end.
+    """
+    crawl = 2 * CRAWL_BAND / CRAWL_SLOPE
+    schedule, windows, moment = [], [], start
+    for index in reversed(range(len(middles))):
+        low, high = middles[index] - CRAWL_BAND, middles[index] + CRAWL_BAND
+        fall = moment + 20e-9
+        turn = fall + crawl + CRAWL_HOLD
+        stop = turn + crawl + CRAWL_HOLD
+        schedule += [(fall, high), (fall + crawl, low), (turn, low), (turn + crawl, high), (stop, high)]
+        windows.append((index, fall, turn, stop))
+        moment = stop
+    return schedule, windows, moment
+
+
+def hysteresis_bounds(table, vdd, windows):
+    """Per slice, in LSB, the highest VIN on the way up before its output rose minus the lowest before it fell.
+
+    Both readings lag VIN by the output's delay, so each bound exceeds the static hysteresis by about twice
+    the crawl slope times that delay. A slice that did not fall and then rise exactly once, the rise on
+    the way up, has no bound (infinite).
+    """
+    bounds = {}
+    for index, fall, turn, stop in windows:
+        measure.require_window(table, fall, stop)
+        found = measure.crossings(table["time"], table[measure.BITS[index]], vdd / 2, fall, stop)
+        # An output left low by the parked run rises on the move to the band's top.
+        while found and found[0][1] > 0:
+            found.pop(0)
+        if len(found) != 2 or found[1][0] < turn:
+            bounds[index] = math.inf
+            continue
+        lowest = extreme(table, fall, found[0][0], min)
+        highest = extreme(table, turn, found[1][0], max)
+        bounds[index] = (highest - lowest) / measure.LSB
+    return bounds
+
+
+def extreme(table, start, stop, pick):
+    time, vin = table["time"], table["vin"]
+    inside = [volts for moment, volts in zip(time, vin) if start < moment < stop]
+    return pick([measure.value_at(time, vin, start), measure.value_at(time, vin, stop), *inside])
 
 
 RIPPLE_OFFSETS_LSB = (0.3, 0.35, 0.4)
@@ -205,11 +271,16 @@ def main(argv=None):
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         vdd = float(os.environ["SIGNOFF_VDD"])
         thresholds, codes = calibrated(folder, vdd)
-        figures = (trigger if args.bench == "trigger" else ripple)(folder, vdd, thresholds, codes)
+        if args.bench == "trigger":
+            figures, notes = trigger(folder, vdd, thresholds, codes)
+        else:
+            figures, notes = ripple(folder, vdd, thresholds, codes), []
     except (BenchError, measure.MeasureError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print("# trim codes " + " ".join(map(str, codes)))
+    for note in notes:
+        print(note)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
