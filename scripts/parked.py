@@ -170,7 +170,7 @@ def trigger_figure(table, vdd, start, stop):
 # A slice whose hysteresis exceeds twice the band never switches on its crawls and has no bound, so
 # the band is half the hysteresis row's limit.
 CRAWL_BAND = 0.05 * measure.LSB
-CRAWL_SLOPE = 0.02e6  # V/s
+CRAWL_SLOPE = 0.015e6  # V/s
 CRAWL_HOLD = 30e-9
 
 
