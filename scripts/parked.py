@@ -193,10 +193,11 @@ def triangle_schedule(middles, start):
 
 
 def hysteresis_bounds(table, vdd, windows):
-    """Per slice, in LSB, the highest VIN on the way up before its output rose minus the lowest before it fell.
+    """Upper bounds on each slice's static hysteresis at VIN, in LSB, from its crawls down and back up.
 
-    Both readings lag VIN by the output's delay, so each bound exceeds the static hysteresis by about twice
-    the crawl slope times that delay. A slice that did not fall and then rise exactly once, the rise on
+    A bound is the highest VIN on the way up before the output rose minus the lowest VIN before it fell.
+    The output lags a moving VIN, so the bound exceeds the static hysteresis by about twice the crawl
+    slope times the output's delay. A slice that did not fall and then rise exactly once, the rise on
     the way up, has no bound (infinite).
     """
     bounds = {}

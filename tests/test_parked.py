@@ -79,7 +79,6 @@ def test_trigger_figure_last_output_that_never_rises_is_silent(moments):
 def test_trigger_figure_output_held_high_or_falling_is_silent():
     table = settled_table()
     table["t1"] = [VDD] * len(table["time"])
-    toggle(table, "t4", [])
     table["t4"] = [VDD - volts for volts in table["t4"]]
     assert count(table) == {"extra_transitions": 0, "silent_outputs": 2}
 
