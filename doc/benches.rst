@@ -58,11 +58,11 @@ edges cost the analog solver no time points.
      - 2.8 to 3.2
      - 9.2
    * - trigger
-     - calibration and ramps, then VIN parked on each threshold and 0.03 LSB either side, 0.5 us each (``scripts/parked.py trigger``)
-     - 18.5 + 11.2 us
+     - calibration and ramps, then VIN parked on each threshold and 0.03 LSB either side, 0.5 us each, with the switchings counted over the whole parked run, then a crawl at 0.015 mV/ns down and back up across each threshold, 0.05 LSB either side (``scripts/parked.py trigger``, Trigger bench)
+     - 18.5 + 11.2 + 6.2 us
      - 3
-     - 4.0 to 4.1 (two runs)
-     - 12.1
+     - 4.4 at tt and at ss_cold, outside CI (Trigger bench)
+     - about 14.7 (estimate, Trigger bench)
    * - ripple
      - calibration and ramps, then VIN parked 0.3 LSB from each threshold for two periods of a 20 mV 10 MHz ripple on VDD, and 0.35 and 0.4 LSB in a third run only if an output moved (``scripts/parked.py ripple``)
      - 18.5 + 4.9 us
@@ -381,6 +381,132 @@ Levers that were tried again and not kept, on the chain at tt unless noted:
 
 The logic's place and route runs with one thread (``NUM_CORES=1``): 283 s of CPU time against
 349 s with four, same slack and no violation.
+
+Trigger bench
+-------------
+
+The trigger bench checks that every slice settles with VIN parked on its threshold (Design review,
+F4) and bounds each slice's static hysteresis at VIN. After the calibration run it holds the trim
+codes and parks VIN on the middle of each slice's calibrated thresholds (the mean of the rising and
+falling thresholds of the ramps) and 0.03 LSB either side, 0.5 us a level, slices 0 to 6 in turn.
+VIN therefore rises through every threshold once, and every output may switch exactly once over the
+whole parked run. The same run then crawls VIN across each threshold and back. The bench prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 56 24
+
+   * - Figure
+     - Meaning
+     - Row
+   * - extra_transitions
+     - crossings of VDD/2 beyond one per output over the parked run, summed over the outputs
+     - trigger_settles, at most 0
+   * - silent_outputs
+     - outputs that never switch up over the parked run
+     - trigger_parked_switch, at most 0
+   * - hysteresis_lsb
+     - largest upper bound of the slices' static hysteresis at VIN, with the bound of each slice on a
+       comment line
+     - hysteresis_at_vin, at most 0.1 LSB
+
+The count runs over the whole parked run rather than over each slice's own levels. A slice whose
+hysteresis at VIN exceeds 0.06 LSB does not switch while VIN sits within 0.03 LSB of its middle, and
+switches 10 to 30 ns after VIN has moved on to the next slice's levels. Counted per slice, that
+switching fell into the next slice's levels and counted as extra, while slice 6 in the same case
+and an output stuck for the whole run counted nothing. Now the late switching counts nothing, and an
+output that never rises (slice 6 in that case, a stuck output, or one that only falls) counts in
+silent_outputs.
+
+The crawls start after the last parked level. VIN moves in 20 ns to 0.05 LSB above a slice's middle,
+crawls down at 0.015 mV/ns to 0.05 LSB below it, holds 30 ns, crawls back up and holds 30 ns, slices
+6 to 0 in turn (6.2 us in all). A slice's bound is the highest VIN on the way up before its output
+rose minus the lowest VIN on the way down before it fell. Since the output lags a moving VIN, the
+bound exceeds the static hysteresis by about twice the slope times the lag, so it is an upper bound
+and never an estimate of the hysteresis itself. A slice whose hysteresis exceeds twice the band
+(0.1 LSB) cannot switch both ways and has no bound (printed as inf), and so does a slice that
+switches more than once on its crawls.
+
+The crawl goes down first. A slice's comparator has sat 1 LSB beyond its threshold since the crawls
+of the slice above, and a first cut that moved VIN through 0.2 LSB below each middle to the bottom of
+the band and crawled up from there failed at ss_cold: at 0.015 mV/ns slices 0 to 2 had not yet fallen when VIN reached their
+thresholds on the way up, and slices 3 to 5 fell only about 200 ns after the move. Going down from
+above the threshold needs no switching before the crawl.
+
+The bound depends on the slope. We ran the crawls alone, from the last parked level, on the trim
+codes and thresholds of the calibration runs of the two runs below (ngspice with signoff's header
+and netlist for the corner, bank as drawn), and took the 0.015 mV/ns figures from those two runs.
+At 0.02 mV/ns the crawls alone and a whole trigger run at tt gave the same figure (0.0484 LSB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slope (mV/ns)
+     - Crawls (us)
+     - hysteresis_lsb at tt
+     - hysteresis_lsb at ss_cold
+   * - 0.12 (the calibration ramps, rising minus falling threshold)
+     - -
+     - 0.126 to 0.131
+     - 0.262 to 0.291
+   * - 0.02
+     - 4.76
+     - 0.0484
+     - 0.0940
+   * - 0.015 (kept)
+     - 6.22
+     - 0.0420
+     - 0.0785
+   * - 0.01
+     - 8.96
+     - 0.0359
+     - 0.0623
+   * - 0.0075
+     - 11.76
+     - 0.0326
+     - not run
+
+Halving the slope from 0.015 to 0.0075 mV/ns lowers the figure at tt by 0.0094 LSB, so at least
+that much of the kept figure is lag. The lag is larger at ss_cold, where the calibration ramps read
+more than twice the difference of tt, and at 0.02 mV/ns the falls there came at or near the bottom
+of the band, which is why the kept slope is lower. A slower crawl would read closer to the static
+hysteresis, but the crawls cost about 1.3 time points a nanosecond.
+
+Both runs below are ``signoff sim signoff/plexflash.toml trigger --corner CORNER --samples 0``
+after ``make cosim extracted``, with the comparator bank as drawn and the other blocks from their
+schematics, while other simulations shared the machine. CPU is user and system time from
+``/usr/bin/time``, the analysis times are ngspice's own for the calibration and parked runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - extra_transitions
+     - silent_outputs
+     - hysteresis_lsb, slices 0 to 6
+     - CPU (s)
+     - Analysis (s)
+     - Parked time points
+   * - tt
+     - 0
+     - 0
+     - 0.0418, 0.0420, 0.0415, 0.0420, 0.0417, 0.0419, 0.0409
+     - 269.8
+     - 146.4 + 117.2
+     - 20,536
+   * - ss_cold
+     - 0
+     - 0
+     - 0.0761, 0.0753, 0.0758, 0.0785, 0.0775, 0.0761, 0.0727
+     - 271.3
+     - 156.4 + 107.8
+     - 19,942
+
+The same command on the revision before, without the crawls, took 230.1 s at tt (parked run 70.8 s,
+12,477 time points) and 385.1 s at ss_cold under a heavier load (12,352 time points). The crawls add
+about 8,000 time points to the parked run, which adds 21 to 22 % to the bench's time points.
+Scaled from the 12.1 minutes of the trigger bench in the CI run, that is about 2.6 CPU-minutes more
+for the three corners, an estimate, since the whole CI was not rerun and ff_hot was not run.
 
 Trim bench
 ----------

@@ -226,7 +226,8 @@ def stand_in(hysteresis, text=None):
         schedule = [(float(words[k]), float(words[k + 1])) for k in range(0, len(words), 2)]
         table = comparator_table(schedule, MIDDLES, hysteresis, step=2e-9)
         names = list(table)
-        rows = [" ".join(names)] + [" ".join(f"{table[name][k]:.9e}" for name in names) for k in range(len(table["time"]))]
+        rows = [" ".join(names)]
+        rows += [" ".join(f"{table[name][k]:.9e}" for name in names) for k in range(len(table["time"]))]
         (folder / "parked.txt").write_text("\n".join(rows) + "\n")
         return ""
     return simulate
@@ -261,7 +262,17 @@ def test_trigger_bench_counts_a_stuck_slice(monkeypatch, tmp_path):
     assert figures["hysteresis_lsb"] == math.inf
 
 
-@pytest.mark.parametrize("text", [None, "", "time v(t0)\n0 0\n", "time vin t0 t1 t2 t3 t4 t5 t6\n0 0.4 0 0 0 0 0 0 x\n1e-9 0.4 0 0 0 0 0 0 0\n"])
+HEADER = "time vin " + " ".join(measure.BITS) + "\n"
+RECORDS = {
+    "missing": None,
+    "empty": "",
+    "no vin": "time v(t0)\n0 0\n1e-9 0\n",
+    "not a number": HEADER + "0 0.4 0 0 0 0 0 0 x\n1e-9 0.4 0 0 0 0 0 0 0\n",
+    "cut short": HEADER + "0 0.4 0 0 0 0 0 0 0\n1e-9 0.4 0 0 0 0 0 0 0\n",
+}
+
+
+@pytest.mark.parametrize("text", RECORDS.values(), ids=RECORDS.keys())
 def test_trigger_bench_fails_on_a_missing_or_garbled_record(monkeypatch, tmp_path, capsys, text):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
