@@ -19,12 +19,26 @@ JUNCTION_PARAMETERS = ("as", "ad", "ps", "pd")
 MOS_TERMINALS = 4
 HEADER = "* Written by scripts/merge_extracted.py"
 
-# Coupling capacitors under this value between two signal nets go to vss at both ends. They are
-# four fifths of Magic's capacitors but 4 % of its coupling, and as couplings they made the chain
-# at tt cost 1.4 times the schematic (1.17 times without them).
+# Coupling capacitors under this value between two signal nets go to vss at both ends. As
+# couplings they tie most nets of a slice to each other, which made the chain at tt cost 1.4
+# times the schematic (1.17 times without them).
 COUPLING_FLOOR = 0.2e-15
 SUPPLIES = ("vdd", "vss")
 GROUND = "vss"
+
+# Couplings that touch these nets stay couplings at any size. The comparator output slews on a
+# few uA, so a small kick from a switching net moves its decision, and a coupling to a net moving
+# the other way counts twice. The same holds for what loads out (vc, the replica, the trim drains
+# and any node between the switches and out) and for the trigger's input stack. A net is named by
+# its instance path (xc0_rep in Magic's netlist, xbank/xc0/rep deeper down) and its own name.
+# A new node of the comparator must take one of these names to be kept.
+INSTANCE_PATH = r"(?:x[a-z0-9]*[_/.])*"
+KEPT_NETS = re.compile(
+    INSTANCE_PATH + r"(?:"
+    r"c\d+|vc"                                                               # bank: c_i and vc
+    r"|xc\d+[_/.](?:out|vc|rep|tn\w*|tp\w*|sum_[np]|casc\w*|clamp\w*)"      # comparator
+    r"|xh\d+[_/.](?:in|trip|stack_[np]|static_top|static_mid)"                # trigger input stack
+    r")", re.IGNORECASE)
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
          "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -153,19 +167,29 @@ def parse_capacitor(number, line):
     return tokens[0], tokens[1], tokens[2], value
 
 
+def is_kept(net):
+    return KEPT_NETS.fullmatch(net) is not None
+
+
 def ground_small_couplings(entries, floor):
     """entries: netlist lines and capacitor tuples in order. Returns the lines with every coupling
-    under floor moved to vss, added to each net's own capacitor to vss where there is one."""
+    under floor moved to vss, added to each net's own capacitor to vss where there is one, the
+    capacitance added at each net, and the small couplings moved and kept."""
     grounded = {}
+    moved, small_kept = [], []
     kept = []
     for entry in entries:
         if isinstance(entry, tuple):
             name, first, second, value = entry
             signal = first.lower() not in SUPPLIES and second.lower() not in SUPPLIES
             if signal and first != second and value < floor:
-                for net in (first, second):
-                    grounded[net] = grounded.get(net, 0.0) + value
-                continue
+                if is_kept(first) or is_kept(second):
+                    small_kept.append(entry)
+                else:
+                    moved.append(entry)
+                    for net in (first, second):
+                        grounded[net] = grounded.get(net, 0.0) + value
+                    continue
         kept.append(entry)
 
     lines = []
@@ -177,7 +201,7 @@ def ground_small_couplings(entries, floor):
                 value += grounded.pop(net, 0.0)
             entry = f"{name} {first} {second} {value:.6g}"
         lines.append(entry)
-    return lines, grounded
+    return lines, grounded, moved, small_kept
 
 
 # MERGING
@@ -221,22 +245,46 @@ def merge(text, source, floor=COUPLING_FLOOR):
     fingers = sum(len(group) for group in groups.values())
     couplings = sum(1 for entry in output if isinstance(entry, tuple))
     output = [merged_line(entry) if isinstance(entry, list) else entry for entry in output]
-    output, grounded = ground_small_couplings(output, floor)
+    output, grounded, moved, small_kept = ground_small_couplings(output, floor)
 
     # A net with no capacitor of its own to vss gets one after the last line of the cell.
     end = max(i for i, line in enumerate(output) if line.split()[:1] and line.split()[0].lower() == ".ends")
     output[end:end] = [f"Cfloor{i} {net} {GROUND} {value:.6g}" for i, (net, value) in enumerate(sorted(grounded.items()))]
     lines = [f"{HEADER} from {source}: parallel MOS fingers merged with m, couplings under "
-             f"{floor * 1e15:g} fF moved to {GROUND}"] + output
+             f"{floor * 1e15:g} fF moved to {GROUND} except on the comparator output, vc, rep, "
+             f"the trim drains and the trigger's input stack"] + output
     capacitors = sum(1 for line in output if line[:1] in "cC")
     summary = (devices, devices - fingers + len(groups), fingers, len(groups), couplings, capacitors)
-    return "\n".join(lines) + "\n", summary
+    return "\n".join(lines) + "\n", summary, moved, small_kept
+
+
+# REPORT
+def coupling_report(moved, small_kept, floor):
+    """Lines of the log: the capacitance moved to vss at each net, and the small couplings kept."""
+    at_net = {}
+    for _, first, second, value in moved:
+        for net in (first, second):
+            count, total = at_net.get(net, (0, 0.0))
+            at_net[net] = (count + 1, total + value)
+    lines = [f"couplings under {floor * 1e15:g} fF moved to {GROUND}, at each net:",
+             f"  {'net':<28} {'couplings':>9} {'fF':>9}"]
+    for net in sorted(at_net):
+        count, total = at_net[net]
+        lines.append(f"  {net:<28} {count:>9} {total * 1e15:>9.4f}")
+    total = sum(value for *_, value in moved)
+    lines.append(f"  {'total':<28} {len(moved):>9} {total * 1e15:>9.4f}  "
+                 f"(each to {GROUND} at both ends, so {2 * total * 1e15:.4f} fF over the nets)")
+    kept_total = sum(value for *_, value in small_kept)
+    nets = {net for _, first, second, _ in small_kept for net in (first, second) if is_kept(net)}
+    lines.append(f"couplings under {floor * 1e15:g} fF kept, on {len(nets)} listed nets: "
+                 f"{len(small_kept)} of {kept_total * 1e15:.4f} fF")
+    return lines
 
 
 def main():
     parser = argparse.ArgumentParser(
         description="Merge exactly parallel MOS fingers of an extracted netlist into one instance with m, "
-                    "and move small couplings to vss.")
+                    "and move small couplings to vss except those on the comparator output and the nets near it.")
     parser.add_argument("input", nargs="?", default=DEFAULT_INPUT)
     parser.add_argument("output", nargs="?", default=DEFAULT_OUTPUT)
     arguments = parser.parse_args()
@@ -247,7 +295,8 @@ def main():
     except (OSError, UnicodeDecodeError) as error:
         sys.exit(f"merge_extracted: cannot read {arguments.input}: {error}")
     try:
-        merged, (before, after, fingers, groups, couplings, capacitors) = merge(text, arguments.input)
+        merged, (before, after, fingers, groups, couplings, capacitors), moved, small_kept = \
+            merge(text, arguments.input)
     except NetlistError as error:
         sys.exit(f"merge_extracted: {arguments.input}: {error}")
 
@@ -261,6 +310,7 @@ def main():
         sys.exit(f"merge_extracted: cannot write {arguments.output}: {error}")
     print(f"wrote {arguments.output}: {before} instances, {after} after merging "
           f"{fingers} MOS fingers into {groups}, {couplings} capacitors reduced to {capacitors}")
+    print("\n".join(coupling_report(moved, small_kept, COUPLING_FLOOR)))
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -192,3 +193,67 @@ def test_net_totals_stay(tmp_path):
     for net in ("a", "y"):
         assert after[net] == pytest.approx(before[net])
     assert capacitors(target.read_text())["Cw2"] == ("y", "a", pytest.approx(0.3e-15))
+
+
+def load_script():
+    spec = importlib.util.spec_from_file_location("merge_extracted", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def report_rows(stdout):
+    rows = {}
+    for line in stdout.splitlines():
+        fields = line.split()
+        if line.startswith("  ") and len(fields) >= 3 and fields[1].isdigit():
+            rows[fields[0]] = (int(fields[1]), float(fields[2]))
+    return rows
+
+
+def test_listed_nets_keep_small_couplings(tmp_path):
+    extra = ("Cw1 c0 xh0_delayed 0.1e-15\n"      # on the comparator output: stays
+             "Cw2 xh0_delayed xh0_rc 0.1e-15\n"  # two unlisted nets: to vss
+             "Cw3 t0 xh0_rc 0.05e-15\n"          # two unlisted nets: to vss
+             "Cw4 xh0_rc vss 2e-15\n")
+    text = NETLIST.replace("Cw0 y vss 1.5e-15\n", "Cw0 y vss 1.5e-15\n" + extra)
+    result, target = run(tmp_path, text)
+    assert result.returncode == 0, result.stderr
+    table = capacitors(target.read_text())
+    assert table["Cw1"] == ("c0", "xh0_delayed", pytest.approx(0.1e-15))
+    assert "Cw2" not in table and "Cw3" not in table
+    assert table["Cw4"] == ("xh0_rc", "vss", pytest.approx(2.15e-15))
+    floors = {first: value for name, (first, second, value) in table.items() if name.startswith("Cfloor")}
+    assert floors == {"t0": pytest.approx(0.05e-15), "xh0_delayed": pytest.approx(0.1e-15)}
+
+    rows = report_rows(result.stdout)
+    assert rows == {"t0": (1, pytest.approx(0.05)), "xh0_delayed": (1, pytest.approx(0.1)),
+                    "xh0_rc": (2, pytest.approx(0.15)), "total": (2, pytest.approx(0.15))}
+    assert "kept, on 1 listed nets: 1 of 0.1000 fF" in result.stdout
+
+
+def test_report_with_nothing_moved(tmp_path):
+    result, target = run(tmp_path, NETLIST)
+    assert result.returncode == 0, result.stderr
+    assert report_rows(result.stdout) == {"total": (0, 0.0)}
+
+
+@pytest.mark.parametrize("net", [
+    "c0", "c6", "vc", "C3",
+    "xc0_out", "xc0_vc", "xc3_rep", "xc0_tn0", "xc6_tp6", "xc6_tn6_mid",
+    "xc2_sum_n", "xc2_sum_p", "xc1_casc", "xc1_casc_n", "xc4_clamp", "xc4_clamp_p",
+    "xh0_in", "xh5_trip", "xh5_stack_n", "xh5_stack_p", "xh5_static_top", "xh5_static_mid",
+    "xbank_xc0_rep", "xbank_c2", "xbank/xc0/out", "xtop.xbank.xh3.stack_p", "XC0_TP3",
+])
+def test_kept_net_names(net):
+    assert load_script().is_kept(net)
+
+
+@pytest.mark.parametrize("net", [
+    "t0", "trim_0_3", "vdd", "vss", "net_126_86_107_175", "a", "out", "rep", "trip",
+    "xh0_out", "xh0_out_b", "xh0_trip_b", "xh0_delayed", "xh0_rc", "xh0_hold_n", "xh0_hold_p",
+    "xh0_receiver_p", "xh0_receiver_n", "xh0_rep", "xh0_sum_n", "xh0_input",
+    "xc0_b0", "xc0_trip", "xc0_outx", "xc0_in", "xc_rep", "cc0", "c0_b", "xc0_", "xbank_t0",
+])
+def test_other_net_names(net):
+    assert not load_script().is_kept(net)
