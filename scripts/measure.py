@@ -143,6 +143,14 @@ def worst_error_lsb(thresholds):
 
 # BENCHES
 
+class Figures(dict):
+    """Figures by name, with comment lines printed ahead of some of them."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.notes = {}
+
+
 def chain(table, vdd, raw, up, down):
     """Figures of the chain bench. raw, up and down are (start, stop) windows of the three ramps."""
     for window in (raw, up, down):
@@ -160,12 +168,41 @@ def chain(table, vdd, raw, up, down):
         if thresholds:
             errors.append(worst_error_lsb(thresholds))
 
-    raw_thresholds, _ = ramp_thresholds(table, level, raw[0], raw[1], 1)
-    # A comparator that never switched on the untrimmed ramp is at least as far off as the ramp's ends.
-    ends = (value_at(table["time"], table["vin"], raw[0]), value_at(table["time"], table["vin"], raw[1]))
-    raw_errors = [abs(volts - THRESHOLDS[index]) / LSB for index, volts in raw_thresholds.items()]
-    raw_errors += [min(abs(THRESHOLDS[index] - end) for end in ends) / LSB for index in range(7) if index not in raw_thresholds]
-    return {"code_faults": faults, "cal_error_lsb": max(errors) if errors else math.inf, "raw_error_lsb": max(raw_errors)}
+    raw_errors, uncrossed = untrimmed_errors(table, level, *raw)
+    figures = Figures(code_faults=faults, cal_error_lsb=max(errors) if errors else math.inf,
+                      raw_error_lsb=max(raw_errors))
+    if uncrossed:
+        slices = " ".join(map(str, uncrossed))
+        figures.notes["raw_error_lsb"] = f"raw_error_lsb is a lower bound: slices {slices} did not cross the untrimmed ramp"
+    return figures
+
+
+def untrimmed_errors(table, level, start, stop):
+    """Threshold error of each comparator on the rising untrimmed ramp (LSB), and the comparators that did not cross it.
+
+    A comparator low throughout has its threshold above the ramp's top, one high throughout below
+    its bottom, so its error is at least the distance from that end.
+    """
+    thresholds, _ = ramp_thresholds(table, level, start, stop, 1)
+    time = table["time"]
+    inside = [volts for moment, volts in zip(time, table["vin"]) if start <= moment <= stop]
+    inside += [value_at(time, table["vin"], start), value_at(time, table["vin"], stop)]
+    bottom, top = min(inside), max(inside)
+    errors, uncrossed = [], []
+    for index, name in enumerate(BITS):
+        if index in thresholds:
+            errors.append(abs(thresholds[index] - THRESHOLDS[index]) / LSB)
+            continue
+        # With no rising crossing, a comparator high at the top was high throughout.
+        if value_at(time, table[name], stop) > level:
+            errors.append(max(0.0, THRESHOLDS[index] - bottom) / LSB)
+        elif value_at(time, table[name], start) <= level:
+            errors.append(max(0.0, top - THRESHOLDS[index]) / LSB)
+        else:
+            raise MeasureError(f"comparator {index} fell on the rising untrimmed ramp and never rose, "
+                               f"so neither end bounds its threshold")
+        uncrossed.append(index)
+    return errors, uncrossed
 
 
 def sine(table, vdd, window):
@@ -308,7 +345,10 @@ def main(argv=None):
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    notes = getattr(figures, "notes", {})
     for name, value in figures.items():
+        if name in notes:
+            print(f"# {notes[name]}")
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -102,6 +102,88 @@ def test_chain_swapped_ramps_are_faults():
     assert figures["code_faults"] > 0
 
 
+def untrimmed_chain(offsets):
+    """The untrimmed ramp over 0.33 to 0.81 V with the given offsets, then calibrated ramps up and down."""
+    raw = ramp_table(offsets, start=0.33, stop=0.81, points=4801)
+    up, down = ramp_table([0.0] * 7), ramp_table([0.0] * 7, falling=True)
+    table = joined(joined(raw, up), down)
+    n, m = len(raw["time"]) * STEP, len(up["time"]) * STEP
+    return table, (0, n - STEP), (n, n + m - STEP), (n + m, n + 2 * m - STEP)
+
+
+STAYS_LOW, STAYS_HIGH = 1.0, -1.0
+
+
+def test_chain_slice_low_throughout_is_above_the_top():
+    table, raw, up, down = untrimmed_chain([STAYS_LOW, 0, 0, 0, 0, 0, 0])
+    figures = measure.chain(table, VDD, raw, up, down)
+    # threshold 0 lies above 0.81 V, at least 7 LSB from 0.39 V (not 1 LSB to 0.33 V)
+    assert figures["raw_error_lsb"] == pytest.approx(7.0, abs=1e-6)
+    assert figures.notes == {"raw_error_lsb": "raw_error_lsb is a lower bound: slices 0 did not cross the untrimmed ramp"}
+    assert figures["code_faults"] == 0
+
+
+def test_chain_slice_high_throughout_is_below_the_bottom():
+    table, raw, up, down = untrimmed_chain([0, 0, 0, 0, 0, 0, STAYS_HIGH])
+    figures = measure.chain(table, VDD, raw, up, down)
+    # threshold 6 lies below 0.33 V, at least 7 LSB from 0.75 V (not 1 LSB to 0.81 V)
+    assert figures["raw_error_lsb"] == pytest.approx(7.0, abs=1e-6)
+    assert "slices 6 did not" in figures.notes["raw_error_lsb"]
+
+
+@pytest.mark.parametrize("offsets, worst", [
+    ([0, STAYS_LOW, 0, 0, STAYS_HIGH, 0, 0], 6.0),    # 0.81 - 0.45 V against 0.63 - 0.33 V
+    ([0, STAYS_HIGH, 0, 0, STAYS_LOW, 0, 0], 3.0),    # 0.45 - 0.33 V against 0.81 - 0.63 V
+    ([STAYS_HIGH, 0, 0, 0, 0, 0, -0.09], 1.5),        # crossed slice 6 beyond bound 0 (1 LSB)
+    ([0.09, 0, 0, 0, 0, 0, STAYS_HIGH], 7.0),         # bound 6 beyond crossed slice 0 (1.5 LSB)
+])
+def test_chain_untrimmed_worst_in_either_order(offsets, worst):
+    table, raw, up, down = untrimmed_chain(offsets)
+    figures = measure.chain(table, VDD, raw, up, down)
+    assert figures["raw_error_lsb"] == pytest.approx(worst, abs=0.003)
+    slices = " ".join(str(index) for index, offset in enumerate(offsets) if abs(offset) == 1.0)
+    assert figures.notes["raw_error_lsb"] == f"raw_error_lsb is a lower bound: slices {slices} did not cross the untrimmed ramp"
+
+
+def test_chain_every_slice_crossing_is_no_bound():
+    table, raw, up, down = untrimmed_chain([0.003, 0, 0, 0, 0, 0, -0.012])
+    figures = measure.chain(table, VDD, raw, up, down)
+    assert figures["raw_error_lsb"] == pytest.approx(0.2, abs=0.003)
+    assert figures.notes == {}
+
+
+def test_chain_slice_that_only_falls_fails():
+    table, raw, up, down = untrimmed_chain([STAYS_LOW, 0, 0, 0, 0, 0, 0])
+    table["t0"][:100] = [VDD] * 100
+    with pytest.raises(measure.MeasureError, match="comparator 0 fell on the rising untrimmed ramp"):
+        measure.chain(table, VDD, raw, up, down)
+
+
+def chain_options(raw, up, down):
+    return [f"--{name}={start:.9e}:{stop:.9e}" for name, (start, stop) in zip(("raw", "up", "down"), (raw, up, down))]
+
+
+def test_chain_command_line_prints_the_bound_before_the_figure(tmp_path, capsys):
+    table, raw, up, down = untrimmed_chain([0, STAYS_LOW, 0, 0, 0, STAYS_HIGH, 0])
+    path = write(tmp_path / "chain.txt", table)
+    assert measure.main(["chain", str(path), "--vdd", "1.2", *chain_options(raw, up, down)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "code_faults = 0" and lines[1].startswith("cal_error_lsb = ")
+    assert lines[2:] == ["# raw_error_lsb is a lower bound: slices 1 5 did not cross the untrimmed ramp",
+                         "raw_error_lsb = 6"]
+
+
+def test_chain_command_line_fails_on_a_garbled_record(tmp_path, capsys):
+    table, raw, up, down = untrimmed_chain([STAYS_LOW, 0, 0, 0, 0, 0, 0])
+    path = write(tmp_path / "chain.txt", table)
+    rows = path.read_text().splitlines()
+    rows[1000] = rows[1000].replace(" ", " x", 1)
+    path.write_text("\n".join(rows) + "\n")
+    assert measure.main(["chain", str(path), "--vdd", "1.2", *chain_options(raw, up, down)]) == 1
+    captured = capsys.readouterr()
+    assert captured.err.startswith("error: ") and "raw_error_lsb" not in captured.out
+
+
 # SINE, LATENCY, TRANSITIONS
 
 def test_sine_counts_codes_and_bubbles():
