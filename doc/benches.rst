@@ -164,6 +164,33 @@ ss_cold is larger than on the schematic bank (0.161 nominal in the earlier secon
 because the drawn bank answers slowly there, and the ramps at 0.12 mV/ns then read each rising
 threshold high and each falling one low by about 0.15 LSB.
 
+Untrimmed threshold error
+-------------------------
+
+The raw_error row reads each slice's rising threshold on the chain's first ramp, before
+calibration (VIN from 0.33 to 0.81 V between 0.6 and 3.6 us), and reports the largest distance
+from the specification's threshold. A slice whose threshold lies beyond the ramp does not cross
+it. ``scripts/measure.py chain`` then reads the slice's state on the ramp. A slice that stays low
+throughout has its threshold above the ramp's top, and one that stays high throughout has it
+below the ramp's bottom, so its error is at least the distance from that end to its nominal
+threshold. The figure is then a lower bound, and the script says so in a comment line ahead of
+it::
+
+    # raw_error_lsb is a lower bound: slices 0 1 did not cross the untrimmed ramp
+    raw_error_lsb = 7
+
+A slice that falls on the rising ramp and never rises is bounded by neither end, and the script
+stops with an error. The script used to take the distance to the nearer end, which is the wrong
+end for a slice that misses the ramp on the side of its own threshold: slice 0 stuck low read
+1 LSB where its error is at least 7 LSB.
+
+In the nominal chain runs at tt and ss_cold listed under Couplings kept (below, extracted
+layout) every slice crossed the untrimmed ramp, so no figure there is a bound. On the waveforms of
+the runs with every small coupling moved to vss, the old and the new script gave the same figures
+(0.228019 LSB at tt, 3.18979 LSB at ss_cold). At ss_cold the untrimmed thresholds lay between 0.581 V (slice 0)
+and 0.754 V (slice 6), 0.06 V below the ramp's top. The sampled runs of CI were not rerun, so we
+did not check whether any of their figures came from a slice that missed the ramp.
+
 Speed settings
 --------------
 
@@ -268,8 +295,9 @@ at tt (``signoff sim signoff/plexflash.toml chain --corner tt --samples 0``, CPU
      - 0.22295
 
 The bit buffers were removed from the slice (Design review, R4). The whole-chain benches now
-simulate the drawn bank, whose couplings under 0.2 fF are moved to vss (Comparator bank layout,
-Simulated netlist). The extracted rows of the table ran on two different drawings (before and
+simulate the drawn bank, whose couplings under 0.2 fF are moved to vss unless they touch the
+comparator output or a net around it (Comparator bank layout, Simulated netlist, and Couplings
+kept below). The extracted rows of the table ran on two different drawings (before and
 after the bit buffers went), so their figures differ by the layout as well. The trim bench was
 rebuilt as a triangle (Trim bench, below).
 
@@ -381,6 +409,60 @@ Levers that were tried again and not kept, on the chain at tt unless noted:
 
 The logic's place and route runs with one thread (``NUM_CORES=1``): 283 s of CPU time against
 349 s with four, same slack and no violation.
+
+Couplings kept
+~~~~~~~~~~~~~~
+
+The merged netlist keeps every coupling on the comparator outputs, vc, rep, the trim drains and
+the trigger's input stack at any size, and moves only the other couplings under 0.2 fF to vss
+(Comparator bank layout, Simulated netlist). On the present drawing that keeps 1112 of the 1279
+small couplings, and the merged bank holds 2177 capacitors instead of 1065. We ran each bench on
+both netlists at once, the one from before the change (``-D simulated=FILE``, a copy of the
+earlier ``make extracted`` output) beside the new one, with other simulations sharing the
+machine, and took user plus system time of the whole command from ``/usr/bin/time``. Extracted
+layout throughout::
+
+    signoff sim signoff/plexflash.toml BENCH --corner CORNER --samples 0 -D simulated=FILE --out DIR
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - CPU, small couplings to vss (s)
+     - CPU, listed nets kept (s)
+     - Figures, small couplings to vss
+     - Figures, listed nets kept
+   * - chain tt, three pairs
+     - 293.5, 187.6, 185.1
+     - 326.2, 198.5, 191.2
+     - cal_error 0.15757, raw_error 0.22802
+     - 0.15718, 0.22848
+   * - chain ss_cold
+     - 185.6
+     - 195.8
+     - cal_error 0.27582, raw_error 3.1898
+     - 0.27576, 3.1896
+   * - trim tt
+     - 138.3
+     - 140.7
+     - range 5.7323, step 0.13425 (3, 62)
+     - 5.7317, 0.13391 (3, 62)
+
+Side by side the chain cost 3 to 11 % more at tt and 5 % more at ss_cold, and the trim bench 2 %
+more. A first pair of chain runs at tt, one after the other without ``--out`` and under
+different loads, took 183.0 and 276.7 s. We take the pairs run side by side as the measure. The
+number of time points and Newton iterations did not change (29,109 and 71,871 before, 29,079 and
+71,779 after, chain at tt), so the extra time is spent within each iteration, on a matrix with
+more entries. bank_step (``signoff
+sim signoff/comp_bank.toml bank_step --corner CORNER --samples 0``, extraction and LVS included)
+took 28.7 and 34.9 s before and 31.9 and 33.0 s after at tt, and 31.7 and 31.6 s before and 34.4
+and 31.5 s after at ss_cold, which is within the spread of the runs. Its figures are in
+Comparator bank layout, Simulated netlist.
+
+The other whole-chain benches were not run on the new netlist. If each costs 2 to 11 % more, as
+the chain and the trim bench did, the 112 to 135 ngspice minutes of the CI runs above grow by
+about 2 to 15 minutes, which is an estimate. That CI stood at 123.9 to 148.5 CPU-minutes, so the
+upper end would exceed the 150 CPU-minute budget. A full CI run on the new netlist was not made.
 
 Trim bench
 ----------

@@ -452,14 +452,15 @@ for the bank and 26.96 ns for the whole chain at ss_cold).
 Simulated netlist
 -----------------
 
-Magic writes one device for every finger, so the extracted bank holds 3195 instances (3174 MOS
-fingers, 14 MIM capacitors and 7 rppd) and 5684 wiring capacitors, 4990 of them between two signal
+Magic writes one device for every finger, so the extracted bank holds 2999 instances (2978 MOS
+fingers, 14 MIM capacitors and 7 rppd) and 2344 wiring capacitors, 1854 of them between two signal
 nets. ``make extracted`` runs ``scripts/merge_extracted.py`` on it, which writes
 ``build/extracted/comp_bank_merged.spice``. There every group of exactly parallel MOS fingers is
 one instance, and every coupling capacitor under 0.2 fF between two signal nets is moved to vss
-at both of its ends. The bank then holds 633 instances (612 MOS) and 1778 capacitors. signoff
-simulates this netlist, because ``signoff/comp_bank.toml`` and ``signoff/plexflash.toml`` name it
-as the cell's own extracted netlist.
+at both of its ends, unless it touches one of the nets listed under Couplings kept. The bank then
+holds 437 instances (416 MOS) and 2177 capacitors. signoff simulates this netlist, because
+``signoff/comp_bank.toml`` and ``signoff/plexflash.toml`` name it as the cell's own extracted
+netlist. These counts come from ``make cosim extracted`` on the present drawing.
 
 Fingers are merged when they have the same model, the same net on each terminal (drain, gate,
 source and bulk in that order), the same w and l, and the same other parameters. A group of
@@ -511,13 +512,14 @@ A single group of 16 trim fingers and one of 10 main fingers gave the same drain
 gate capacitance and junction capacitances in both forms at one operating point at tt
 (``ngspice -b`` on a deck that instantiates both), so the difference lies elsewhere.
 
-The capacitor step is not exact, but it keeps every net's total capacitance. The 3906 couplings
-under 0.2 fF hold 134 fF of the 3534 fF of coupling, yet as couplings they tie most nets of a
-slice to each other, and that density made the chain cost 1.4 times the schematic. Moved to vss,
-the chain at tt costs 1.17 times the schematic. Measured side by side on the CI revision's
-drawing (``signoff sim signoff/comp_bank.toml bank_step -D simulated=FILE`` and the chain with
-the bank extracted, ``signoff sim signoff/plexflash.toml chain --corner tt --samples 0``, CPU
-seconds from ``/usr/bin/time`` with other runs sharing the machine):
+The capacitor step is not exact, but it keeps every net's total capacitance. On an earlier
+drawing, with the bit buffers in the slice, 3906 couplings under 0.2 fF held 134 fF of the
+3534 fF of coupling, yet as couplings they tied most nets of a slice to each other, and that
+density made the chain cost 1.4 times the schematic. Moved to vss, every one of them, the chain
+at tt cost 1.17 times the schematic. Measured side by side on that drawing (``signoff sim
+signoff/comp_bank.toml bank_step -D simulated=FILE`` and the chain with the bank extracted,
+``signoff sim signoff/plexflash.toml chain --corner tt --samples 0``, CPU seconds from
+``/usr/bin/time`` with other runs sharing the machine):
 
 .. list-table::
    :header-rows: 1
@@ -595,6 +597,68 @@ The two agree within 0.005 ns, and the merged bank runs about four times faster.
 latency is read between time points, so it depends on the step. With the former maximum step of
 10 ns, the solver took about 3 ns steps, and at tt Magic's netlist gave 17.62 ns and the merged
 one 16.67 ns.
+
+Couplings kept
+~~~~~~~~~~~~~~
+
+A coupling from a switching net kicks the comparator output, which slews on a few uA (Load on the
+comparator output), and a coupling between two nets that move in opposite directions carries
+twice the charge that the same capacitor to vss would. Every coupling that touches the comparator
+output, the nets that load it or the trigger's input stack therefore stays a coupling at any
+size. The script picks these nets by name, after the instance path that Magic writes in front of
+a net's own name (``xc0_rep``, or ``xbank/xc0/rep`` one level further down):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Nets kept
+     - Names in the present extraction
+   * - bank
+     - comparator outputs (the trigger inputs), vc
+     - c0 to c6, vc
+   * - comparator
+     - out, vc, rep, trim drains, and any node named sum_n, sum_p, tn*, tp*, casc* or clamp*
+     - xc0_rep, xc0_tn0 to xc6_tp6
+   * - trigger
+     - in, trip, stack_n, stack_p, static_top, static_mid
+     - xh0_trip to xh6_static_mid
+
+A comparator is an instance named xc followed by its index and a trigger one named xh, as in
+the bank's schematic. A new node of the comparator, between the trim switches and out for
+example, is kept only if it takes one of the names above. ``make extracted`` prints, for every
+net, the capacitance moved to vss and the number of couplings, then the total and the couplings
+kept under 0.2 fF.
+
+In the present extraction 1279 of the 1854 couplings between signal nets are under 0.2 fF, and
+they hold 64.8 fF of 1221 fF. Of these, 1112 (55.0 fF) touch a listed net and stay, 729 of them
+on the trim drains. The other 167 (9.8 fF) go to vss, at each end. They lie on the trigger's
+out_b, rc, trip_b, delayed, receiver and hold nodes, on t0 to t6 and on seven floating nets
+(``Rfloat`` in Magic's netlist), and no net gets more than 0.62 fF. The trim inputs lose none,
+because each of their small couplings touches a trim drain or an output.
+
+Keeping these couplings moves the bank little. bank_step on the present drawing, extracted
+layout (``signoff sim signoff/comp_bank.toml bank_step --corner CORNER --samples 0``, run once on
+each netlist as ``make extracted`` wrote it and once more on copies with ``-D simulated=FILE``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - bank_step tt (ns)
+     - bank_step ss_cold (ns)
+   * - every coupling under 0.2 fF to vss
+     - 10.466
+     - 22.276
+   * - couplings on the listed nets kept
+     - 10.330
+     - 22.208
+
+Both runs of each gave the same figure. The bank got faster, not slower, by 0.14 ns at tt and
+0.07 ns at ss_cold. We did not trace which couplings make the difference. The trim drains behind
+the on switches follow out, so a coupling between them and out loads out less as a coupling
+than to vss, which would act in this direction. The cost in CPU time of the whole-chain benches
+is given in Testbenches and run times, Couplings kept.
 
 Open points
 -----------

@@ -19,9 +19,10 @@ JUNCTION_PARAMETERS = ("as", "ad", "ps", "pd")
 MOS_TERMINALS = 4
 HEADER = "* Written by scripts/merge_extracted.py"
 
-# Coupling capacitors under this value between two signal nets go to vss at both ends. As
-# couplings they tie most nets of a slice to each other, which made the chain at tt cost 1.4
-# times the schematic (1.17 times without them).
+# Coupling capacitors under this value between two signal nets go to vss at both ends, unless
+# they touch a net of KEPT_NETS. As couplings they tied most nets of a slice to each other, which
+# made the chain at tt cost 1.4 times the schematic on the drawing with bit buffers (1.17 times
+# with all of them moved).
 COUPLING_FLOOR = 0.2e-15
 SUPPLIES = ("vdd", "vss")
 GROUND = "vss"
