@@ -3,7 +3,7 @@ Threshold comparator
 
 Each slice compares vc with the trip point of a CMOS inverter whose threshold is set by its
 finger ratio k = np/nn, as in the reference "Asynchronous Parallel Resistorless ADC", section 3.1.
-A 7-bit current trim, switched onto the inverter output, moves the threshold by about 0.1 LSB
+A 7-bit current trim, switched onto the inverter output through one cascode a polarity, moves the threshold by about 0.1 LSB
 per code so that the calibration can null the corner, rounding and mismatch errors of each slice.
 The subcircuit is ``comparator`` in ``spice/comparator.spice``.
 
@@ -28,15 +28,43 @@ Circuit
   within 1 mV of its target.
 * Replica: an inverter built from 32 N and 32 P trim units with its input tied to its output.
   Its node rep sits near the slice's trip point and biases every trim gate.
-* Trim: for bit b, a group of 2^b N units (gate on rep) is switched onto out when the bit is high,
-  and a group of 2^b P units is switched onto out when the bit is low. The net pull-down current is
-  c (In + Ip) - 127 Ip for code c, linear in the code, and code 64 leaves one unit of pull-down,
-  a fraction of a step below the untrimmed trip point.
-* Switch gates: each trim bit from the logic drives its N switch and its P switch directly. A
-  switch sits in series with a saturated long-channel unit, so a disturbance on its gate barely
-  moves the unit current, and its gate-drain capacitance when on (0.13 fF for a minimum switch, 1.0 fF
-  for bit 6, ngspice operating point at tt) is under 2 % of the load on out. Two minimum inverters per bit stood between the logic and the switches before. They were
-  28 of a slice's 83 transistors and a third of the chain's CPU time, and were removed.
+* Trim: for bit b, a group of 2^b N units (gate on rep) is switched onto the N sum node when the
+  bit is high, and a group of 2^b P units is switched onto the P sum node when the bit is low. The
+  net pull-down current is c (In + Ip) - 127 Ip for code c, linear in the code, and code 64
+  leaves one unit of pull-down, a fraction of a step below the untrimmed trip point.
+* Cascodes: one NMOS (2/0.13 um) joins the N sum node to out and one PMOS (6/0.13 um in two
+  fingers) the P sum node. Saturated, they keep the sum nodes, the switches and the wiring of all
+  fourteen trim drain nets off out, which the slice has to slew at ss_cold.
+* Cascode bias: casc_n sits one NMOS diode drop above rep and casc_p one NMOS diode drop above
+  vss, each fed by a 0.15/1 um PMOS mirrored off rep. Both follow the slice's own trip point and
+  the threshold voltages over the corners.
+* Output clamp: a diode-connected inverter (0.35/0.3 um, the P to N ratio of the trigger's input
+  stage) on out. It rests near the trigger's threshold and limits the swing of out, so out starts
+  every crossing near the threshold. It carries little current where the slice trips, so it moves
+  the trip point by a few mV and the trim takes that out with the rest.
+* Switch gates: each trim bit from the logic drives its N switch and its P switch directly. The
+  switches work in triode between their unit groups and the sum nodes (bit 6 drops 17 mV at
+  ss_cold, code 64). Two minimum inverters per bit stood between the logic and the switches
+  before. They were 28 of a slice's 83 transistors and a third of the chain's CPU time, and were
+  removed.
+
+The operating point of slice 0 at its trip point, with out held at VDD/2 (ngspice ``op`` on the
+schematic, code 64 unless noted):
+
+=======  ==========  ==========  ===========  ===========  ================  ==================
+Corner   casc_n (V)  casc_p (V)  sum_n (V)    sum_p (V)    xcn Vds / Vdsat   xcp Vds / Vdsat
+=======  ==========  ==========  ===========  ===========  ================  ==================
+ss_cold  0.874       0.295       0.250        0.884        0.29 / 0.12 V     0.34 / 0.11 V
+tt       0.851       0.226       0.255        0.800        0.35 / 0.17 V     0.20 / 0.17 V
+ff_hot   0.842       0.161       0.286        0.746        0.37 / 0.21 V     0.09 / 0.23 V
+=======  ==========  ==========  ===========  ===========  ================  ==================
+
+Both cascodes are saturated at ss_cold and tt. At ff_hot the P cascode runs in triode, so out
+sees the P sum node there, where the slice is fast. At code 127 sum_n falls to 0.214 V at
+ss_cold (N units need about 0.15 V), and at code 0 sum_p rises to 0.911 V, which leaves the P
+units 0.17 V and sets the trim range upwards. The clamp's transconductance at the trip point is
+13 uS at ss_cold, 91 uS at tt and 193 uS at ff_hot, against 236, 502 and 663 uS of the main
+pair, so the slice's gain from vc to out is about 18, 5.5 and 3.4.
 
 The N and P units are scaled copies of the replica's own devices, so an N unit and a P unit carry
 the same current at rep in every corner and the code-64 offset stays at one unit.
@@ -59,14 +87,9 @@ Channel lengths
   relative current rises at ss_cold, where the inverter's gm/I is highest. This holds the trim
   gain at ff_hot within 1.7 times that at ss_cold, and 7 bits then give both the range at ss_cold
   and the step at ff_hot.
-* Switches, 0.13 um. The N switch is on with its gate at VDD and runs in triode. The P switch is
-  on with its gate at VSS, so at ss_cold, where abs(Vtp) of a 0.13 um device exceeds the output
-  voltage, it is saturated and works as a cascode that hides the P unit drains from out. Switch
-  widths double from bit 4 upwards so that the large bits stay saturated at every corner.
-
-The N unit drains reach out through triode switches in every corner. At ss_cold they add 4 to
-6.5 fF to the 3.5 fF of the inverter alone, while the P side adds at most 2 fF. These drains set
-most of the latency given below.
+* Switches, 0.13 um, in triode. Switch widths double from bit 4 upwards, so that the large bits
+  drop little against the units' headroom at every corner.
+* Cascodes and clamp, 0.13 um: they sit on out, so their drains must be small.
 
 Supply share
 ------------
@@ -213,13 +236,12 @@ Open points
 
 * The 0.15 V headroom wish at ss_cold is unmet (see above).
 * Latency at ss_cold is 3.6 to 4.3 ns against about 4 ns in the latency budget.
-* The drawn bank misses its 12 ns latency row at ss_cold (22.39 ns). Wider main fingers help
-  little, and a clamp on out that limits its swing met the row but raised the hysteresis at VIN
-  past the parked-input row (Comparator bank layout, Circuit changes tried). Such a clamp must
-  rest at the trigger's threshold, not at the inverter's trip point, and it must stay out of the
-  k sweep's netlist, because the sweep takes the trip point where in = out and a clamp would pull
-  that point towards its own rest level. The inverter was not changed, so the k sweep was not
-  rerun.
+* The k sweep table above comes from the slice before the cascodes and the clamp. The sweep
+  takes the trip point where in = out, and the clamp pulls that point towards its own rest level,
+  so the sweep was not rerun on the present slice. The finger pairs were kept. The untrimmed
+  error and the trim range of the present slice come from the ``chain`` and ``trim`` benches.
+* The latency table above is the comparator alone before the cascodes and the clamp. The bank's
+  latency is in Comparator bank layout.
 * At 10 MHz rep no longer follows the replica, because the trim and replica gates (4 to 5 pF)
   put its pole at a few MHz at ss_cold. It then follows VDD through the gate-capacitance divider,
   and s differs from its DC value (column s at 10 MHz). The ripple shift at 10 MHz stays at or

@@ -77,6 +77,34 @@ with no gain in latency.
 
 Fix: dropped in favour of the switch arrangement above.
 
+Trim drains on the drawn output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The note above took the P switches for cascodes at ss_cold. An operating point shows otherwise:
+a switch carries a few microamperes with its gate at a rail, so it sits in triode and its trim
+drain net follows out within millivolts. At code 64 the drawn bank hung tn6 and tp0 to tp5 on
+every comparator output, about 154 fF of wiring, and answered a 2-LSB step in 22.28 ns at
+ss_cold on the extracted layout (``signoff run signoff/comp_bank.toml``).
+
+Fix: the switches join their groups to a sum node per polarity, and one saturated cascode per
+polarity joins each sum node to out, biased from rep (Threshold comparator, Circuit). A
+diode-connected inverter on out limits its swing, and the trigger's input stage, static path and
+hold pairs are five times as wide, so the trigger answers the smaller swing. The redrawn bank
+gives 4.24, 9.71 and 3.33 ns at tt, ss_cold and ff_hot (extracted layout). Estimates on a
+single-slice testbench with the drawn wiring as capacitors to vss, at ss_cold and code 64, led
+there (worst edge): 22.1 ns for the slice as it was, 12.7 ns with cascodes on ideal gate
+voltages, 12.3 to 12.6 ns with a clamp added, 9.2 ns with the trigger stage three times as wide,
+and 8.5 ns with it five times as wide and 20 fF instead of 31 fF on out. That testbench was a
+scratch deck and is not kept.
+
+Clamp as a copy of the trigger's stack
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A clamp built as the trigger's own input stack (two devices in series on each side) stopped with
+``Timestep too small`` on the ramp at ss_cold, code 127, in the single-slice testbench.
+
+Fix: the clamp is one NMOS and one PMOS of the same ratio, which rests at nearly the same level.
+
 Replica of the main inverter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
