@@ -141,6 +141,11 @@ def trigger(folder, vdd, thresholds, codes):
     for i, middle in enumerate(middles):
         levels += [(i, middle - offset), (i, middle), (i, middle + offset)]
     schedule, _, park_end = park_schedule(levels, PARK_START, dwell)
+
+    # A slice may keep its output until VIN leaves its levels, by up to half the hysteresis that the
+    # hysteresis row allows (0.05 LSB), so the parked run ends with VIN past the top threshold by more.
+    schedule += [(park_end + 20e-9, middles[-1] + RELEASE_OFFSET), (park_end + RELEASE_DWELL, middles[-1] + RELEASE_OFFSET)]
+    park_end += RELEASE_DWELL
     crawls, windows, end = triangle_schedule(middles, park_end)
     supply = SUPPLY.format(node="vdd")
     simulate(parked_deck(codes, schedule + crawls, end, supply), folder, "parked")
@@ -163,6 +168,10 @@ def trigger_figure(table, vdd, start, stop):
         extra += max(0, len(found) - 1)
         silent += not any(edge > 0 for _, edge in found)
     return {"extra_transitions": extra, "silent_outputs": silent}
+
+
+RELEASE_OFFSET = 0.2 * measure.LSB
+RELEASE_DWELL = 100e-9
 
 
 # HYSTERESIS CRAWLS

@@ -10,11 +10,11 @@ xn_in1 stack_n in vss vss sg13_lv_nmos w=1.5u l=0.13u       ; same as xn_in2
 * The injected current comes from devices gated by in and sourced at stack_n, so it
 * scales with the stack current in weak inversion (ss_cold) as in strong inversion.
 * At l=0.2u the NMOS Vt is well below its minimum-length value. The static switch stays
-* minimum, so the hysteresis at the input is 8.2, 5.3 and 2.5 mV at ss_cold, tt and ff_hot
-* (block bench), about 1 mV at vc behind the slice's gain.
+* minimum, so the hysteresis at the input is 6.1, 3.2 and 1.0 mV at ss_cold, tt and ff_hot
+* (block bench), under 1 mV at vc behind the slice's gain.
 xn_static_switch static_top trip vdd vss sg13_lv_nmos w=0.15u l=0.13u   ; minimum, only enables the path while trip is high
-xn_static1 static_top in static_mid vss sg13_lv_nmos w=1.5u l=0.2u      ; scaled with the stack; two in series: area for matching
-xn_static2 static_mid in stack_n vss sg13_lv_nmos w=1.5u l=0.2u         ; same as xn_static1
+xn_static1 static_top in static_mid vss sg13_lv_nmos w=1.2u l=0.2u      ; four times the first width against five on the stack, so the hysteresis stays near 0.05 LSB at VIN behind the clamped slice; two in series: area for matching
+xn_static2 static_mid in stack_n vss sg13_lv_nmos w=1.2u l=0.2u         ; same as xn_static1
 
 * OUTPUT BUFFERS
 xn_trip_b trip_b trip vss vss sg13_lv_nmos w=0.3u l=0.13u   ; light load on trip so that its folds stay away from this trip point
