@@ -8,7 +8,8 @@ dh_trigger block testbench
 .option method=gear maxord=2 reltol=1e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12 cshunt=1e-15 chgtol=1e-16
 
 * PARTS
-* edges = 0 leaves out the edges and glitches, parked = 0 the hysteresis and the parked input
+* edges = 0 leaves out the edges and glitches, parked = 0 the hysteresis and the parked input.
+* The control section reads them through these two sources, since it can't read a parameter.
 .param edges=1 parked=1
 vedges edges_flag 0 {edges}
 vparked parked_flag 0 {parked}
@@ -32,11 +33,10 @@ vsrc src 0 pwl(0 0 100n {vstart} 300n {vstart} 500n {vnear} {500n+tslow} {vpark}
 .endif
 
 * WEAK COMPARATOR OUTPUT
-* slice = 1 is the clamped slice output at its trip point, with the wiring of c_i and the
-* extracted couplings of the trigger's nets onto c_i doubled. The clamp's output resistance
-* is 1/(13 uS), 1/(90 uS) and 1/(190 uS) at ss_cold, tt and ff_hot, told apart by the supply.
-* 25.7 fF is the smallest wiring total of c0..c6 less its couplings to the trigger; the
-* slice's own output devices are left out.
+* slice = 1 (parked input only) is the clamped slice output at its trip point: 1/(13 uS),
+* 1/(90 uS) and 1/(190 uS) at ss_cold, tt and ff_hot, told apart by the supply, and 25.7 fF,
+* the smallest wiring total of c0..c6 less its couplings to the trigger. The slice's output
+* devices are left out, which can only raise a kick.
 .param slice=0
 .param rslice={vdd < 1.14 ? 77k : vdd < 1.26 ? 11.1k : 5.26k}
 rdrive src in {slice ? rslice : 20k}
@@ -44,8 +44,8 @@ cdrive in 0 {slice ? 25.7f : 10f}
 vsense in pin 0
 
 * EXTRACTED COUPLINGS
-* Largest over c0..c6 in Magic's netlist of the bank. Magic finds none from delayed,
-* receiver_p, receiver_n, out_b, hold_p, hold_n or out.
+* Twice the largest over c0..c6 in Magic's netlist of the bank, which has none from delayed,
+* receiver_p, receiver_n, out_b, hold_p, hold_n or out. Nodes of xdut are reached by name.
 ck_trip xdut.trip in {slice * 2 * 0.3529f}
 ck_stack_p xdut.stack_p in {slice * 2 * 0.1058f}
 ck_stack_n xdut.stack_n in {slice * 2 * 0.0731f}
@@ -135,11 +135,11 @@ if @vparked[dc] > 0.5
   * Each level is approached from 100 mV below and from 100 mV above and held
   * for 2 us, with the slice's output and the couplings in place. One crossing
   * of VDD/2 is allowed per run.
-  * The kick is read from in less src, which stands still by then, from 2 ns
-  * before to 20 ns after delayed leaves the level it held at 400 ns. Its part
-  * towards the threshold that would switch the trigger back is judged. The
-  * release of stack_n or stack_p pulls in the other way by several times the
-  * hysteresis, which only holds the new state, so that part is printed alone.
+  * The kick is in less src, which stands still by then, from 5 ns before to
+  * 20 ns after delayed crosses VDD/2 on release. Only its part in the direction
+  * that would switch the trigger back is judged. The release of stack_n or
+  * stack_p pulls in the other way, deeper into the new state, by several times
+  * the hysteresis, and that part is printed alone.
   alterparam slice = 1
   let mid = $mid_s
   let level1 = mid - 15m
@@ -177,7 +177,7 @@ if @vparked[dc] > 0.5
       let released = abs(held - before) * (time ge 400n)
       if vecmax(released) > 0.5
         let release = vecmin(time + 1 - released)
-        let window = (time ge release - 2n) * (time le release + 20n)
+        let window = (time ge release - 5n) * (time le release + 20n)
         let back = (v(in) - v(src)) * (1 - 2 * before) * window * 1e3
         let kick = vecmax(back)
         let away = -vecmin(back)
