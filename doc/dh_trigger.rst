@@ -109,8 +109,9 @@ Block testbench
 ---------------
 
 ``benches/dh_trigger_block.sp`` drives in from a source through 20 kOhm, with 10 fF on in, and
-loads out with one sg13g2_inv_1. Every run starts from a 100 ns VDD ramp. The figures are taken
-from the schematic.
+loads out with one sg13g2_inv_1. The parked runs drive in as the comparator slice does instead
+(Kicks at release). Every run starts from a 100 ns VDD ramp. The figures are taken from the
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -138,6 +139,11 @@ from the schematic.
        summed over the 14 runs
    * - park_rail_error_mv
      - largest distance of out from its nearest rail at the end of a parked run
+   * - kick_mv, kick_away_mv
+     - largest move of in at release over the parked runs, in the direction that would switch the
+       trigger back and in the other direction (Kicks at release)
+   * - hysteresis_to_kick
+     - hysteresis_mv divided by kick_mv
 
 The glitch amplitude follows from the spike case: a 30 mV spike at VIN reaches vc as 5 to 6 mV,
 which the comparator gain of up to 40 turns into about 0.24 V at the trigger input.
@@ -315,3 +321,261 @@ figures. The deck also runs by hand at tt, from any folder that holds that ``.sp
    both glitches and is released when ``delayed`` follows it 28 to 29 ns later. The data are the
    ``dh_trigger_edges.txt`` file that the bench writes in its run folder, plotted by
    ``scripts/plot_dh_trigger.py``.
+
+Kicks at release
+----------------
+
+When the hold ends, ``delayed`` and the receiver nets switch, and ``stack_n`` or ``stack_p`` leaves
+the rail that the hold path kept it at. Whatever these nets couple onto the comparator output c_i
+moves the trigger's input, which the slice drives only weakly. A trigger that has just switched
+sits with its input past the trip point it crossed, so its static hysteresis is all the margin
+that it has against switching back. A kick larger than that, in the direction that switches it
+back, would start the relaxation oscillation of the design review (F4) once every hold. The hysteresis
+is smallest in the low tail of its mismatch spread, so the kick is compared with it sample by
+sample.
+
+Couplings on the drawn bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives the wiring capacitance between c_i and each net of its trigger in Magic's netlist
+of the present drawing (``build/extracted/magic/comp_bank.spice`` from ``make extracted``), summed
+over every capacitor between the two nets. Magic writes one capacitor for each pair of nets, and
+the netlist holds couplings down to 0.002 fF. The figures were read from the netlist by hand with a
+short script, which is not kept. For one slice the lines are those of
+
+::
+
+    awk '$1 ~ /^C/ && ($2 == "c3" || $3 == "c3")' build/extracted/magic/comp_bank.spice
+
+where the trigger's nets appear as ``xh3_NET`` and its output as ``t3``. The total sums every
+capacitor on c_i. No c_i couples to another slice's trigger.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 24 16 20
+
+   * - Net
+     - c0 to c6 (fF)
+     - Largest (fF)
+     - In the bench (fF)
+   * - trip
+     - 0.353
+     - 0.353
+     - 0.706
+   * - stack_p
+     - 0.092 to 0.106
+     - 0.106
+     - 0.212
+   * - stack_n
+     - 0.073
+     - 0.073
+     - 0.146
+   * - rc
+     - 0.012
+     - 0.012
+     - 0.024
+   * - trip_b
+     - 0.004
+     - 0.004
+     - 0.008
+   * - delayed, receiver_p, receiver_n, out_b, t_i, hold_p, hold_n
+     - none
+     - 0
+     - none
+   * - total on c_i
+     - 26.30 to 27.48
+     -
+     - 25.7 to ground
+
+The figures in Comparator bank layout (Coupling onto the comparator outputs) were read on an
+earlier drawing, before the comparator slice and the trigger's input stage last changed, and
+differ from these.
+
+Bench
+~~~~~
+
+The parked runs set ``slice = 1``, which changes the drive and adds the couplings:
+
+- The source drives in through the clamped slice's output resistance at its trip point,
+  1/(13 uS), 1/(90 uS) and 1/(190 uS) at ss_cold, tt and ff_hot (77, 11.1 and 5.26 kOhm), taken
+  from an operating point of the comparator. The deck tells the corners apart by their supply
+  (1.08, 1.2 and 1.32 V), because a plain deck receives no corner name. Run by hand at another
+  corner, the deck takes the value of the corner with the same supply.
+- in carries 25.7 fF to ground, the smallest wiring total of c0 to c6 less its couplings to the
+  trigger. The trigger's own input (21 to 25 fF) is in the simulated trigger. The slice's output
+  devices are left out, so a kick can only read high.
+- Each coupling of the table, doubled, is a capacitor from the trigger's inner net to in. ngspice
+  names an inner node of an instance after the instance (``xdut.trip``), and an element of the top
+  level that names that node is connected to it. The trigger's netlist therefore needs neither
+  new ports nor a copy in the deck, and the bench always simulates the cell as written.
+
+The edges, the glitches and the hysteresis keep 20 kOhm and 10 fF. In every parked run in which
+the trigger switches, the bench finds the release as the first crossing of VDD/2 by ``delayed``
+after 400 ns and reads in less src from 5 ns before to 20 ns after it. src stands still by then.
+The largest move in the direction that would switch the trigger back is the kick. The largest move
+the other way is printed as kick_away_mv. Each figure is the largest over the parked runs of one
+simulation.
+
+Two parameters leave parts of the deck out: ``edges = 0`` the edges and glitches, ``parked = 0``
+the hysteresis and the parked input. Row trigger_hold runs at ``parked = 0`` without mismatch at
+every corner. Rows trigger_parked (no crossing beyond one) and trigger_kick (hysteresis_to_kick
+at least 2) share their runs at ``edges = 0``, with five fixed-seed mismatch samples at tt, ss_cold
+and ff_hot each, and every sample must meet them.
+
+The kick reading was checked on a separate RC deck, not kept: a 1 V step in 0.2 ns through 1 fF
+onto 99 fF behind 100 kOhm read 9.90 mV (10 mV less the decay during the step) in kick_mv or in
+kick_away_mv as the step's sign and the direction of ``delayed`` required, in all four
+combinations.
+
+Results with mismatch
+~~~~~~~~~~~~~~~~~~~~~
+
+Schematic of the trigger with the extracted couplings added, five samples at each corner, made
+from the project root with::
+
+    signoff sim signoff/plexflash.toml dh_trigger --corner CORNER --samples 5 -j 3
+
+for CORNER in tt, ss_cold and ff_hot. No parked run counted a crossing beyond the first, and out
+ended within 0.02 mV of a rail in every one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 16 14 16 14 16
+
+   * - Corner
+     - Sample
+     - Hysteresis (mV)
+     - Kick (mV)
+     - Kick away (mV)
+     - Ratio
+     - Threshold (V)
+   * - tt
+     - 1
+     - 4.32
+     - 0.021
+     - 33.0
+     - 210
+     - 0.590
+   * - tt
+     - 2
+     - 5.65
+     - 0.021
+     - 32.1
+     - 273
+     - 0.592
+   * - tt
+     - 3
+     - 6.03
+     - 0.021
+     - 30.5
+     - 293
+     - 0.598
+   * - tt
+     - 4
+     - 5.99
+     - 0.022
+     - 31.2
+     - 275
+     - 0.592
+   * - tt
+     - 5
+     - 4.83
+     - 0.020
+     - 34.2
+     - 242
+     - 0.593
+   * - ss_cold
+     - 1
+     - 6.41
+     - 0.70
+     - 25.3
+     - 9.1
+     - 0.534
+   * - ss_cold
+     - 2
+     - 7.89
+     - 0.99
+     - 20.7
+     - 8.0
+     - 0.535
+   * - ss_cold
+     - 3
+     - 6.68
+     - 1.25
+     - 18.6
+     - 5.3
+     - 0.544
+   * - ss_cold
+     - 4
+     - 7.78
+     - 0.97
+     - 20.9
+     - 8.0
+     - 0.539
+   * - ss_cold
+     - 5
+     - 8.32
+     - 0.63
+     - 26.9
+     - 13.3
+     - 0.538
+   * - ff_hot
+     - 1
+     - 1.98
+     - 0.018
+     - 34.8
+     - 110
+     - 0.639
+   * - ff_hot
+     - 2
+     - 2.71
+     - 0.018
+     - 34.7
+     - 153
+     - 0.644
+   * - ff_hot
+     - 3
+     - 3.42
+     - 0.017
+     - 34.4
+     - 202
+     - 0.648
+   * - ff_hot
+     - 4
+     - 2.93
+     - 0.018
+     - 34.5
+     - 160
+     - 0.641
+   * - ff_hot
+     - 5
+     - 2.10
+     - 0.018
+     - 35.3
+     - 120
+     - 0.643
+
+Both rows hold in every sample. The lowest ratio is 5.3, at ss_cold (sample 3). At tt and ff_hot
+the kick back is about 0.02 mV. At ss_cold it reaches 0.6 to 1.3 mV, largest in the runs in which
+in rose through its trip point. There it builds while ``delayed`` falls, in the last 5 ns before
+``stack_p`` is let go, so it comes through the trigger's own device capacitance. The path was not
+traced further. The release of ``stack_n`` or ``stack_p`` then pulls in 18.6 to 35.3 mV the other
+way, deeper into the new state. The mismatch samples put the hysteresis at 4.3 to 6.0 mV at tt, 6.4 to 8.3 mV at
+ss_cold and 2.0 to 3.4 mV at ff_hot.
+
+Single parked runs on copies of the sampled decks, not kept, show what the figures rest on:
+
+- The extracted couplings add little. In the ss_cold sample 3 run parked on the rising trip point,
+  the kick read 1.21 mV without them, 1.25 mV with them doubled and 1.29 mV with them four times.
+- The drive matters. With 77 kOhm, the ss_cold value, at tt and ff_hot (sample 1 each), the ratio
+  fell to 24.5 at tt (kick 0.18 mV) and to 2.56 at ff_hot (kick 0.77 mV against 1.98 mV of
+  hysteresis). At ff_hot the margin therefore rests on the clamp's low output resistance.
+- With a 50 ps maximum step in place of the bench's 1 ns, the same ss_cold run read 1.32 mV in
+  place of 1.25 mV.
+
+The CPU times come from ngspice run alone on the decks that signoff wrote, on this machine while
+other runs shared it (load average about 6 on 8 cores). At tt the former deck, which ran every part
+in one simulation, took 31 to 32 s. Now a run at ``parked = 0`` takes 14.5 s at tt and a sampled
+run at ``edges = 0`` 16.5 to 16.9 s at the three corners. A corner thus costs about 98 s in place of
+31 s, and the three corners about 4.9 CPU-minutes in place of 1.6, with tt's figures taken for the
+runs not timed elsewhere.
