@@ -397,13 +397,13 @@ Bench
 The parked runs set ``slice = 1``, which changes the drive and adds the couplings:
 
 - The source drives in through the clamped slice's output resistance at its trip point,
-  1/(13 uS), 1/(90 uS) and 1/(190 uS) at ss_cold, tt and ff_hot (77, 11.1 and 5.26 kOhm), taken
-  from an operating point of the comparator. The deck tells the corners apart by their supply
+  1/(13 uS), 1/(90 uS) and 1/(190 uS) at ss_cold, tt and ff_hot (77, 11.1 and 5.26 kOhm), from
+  an operating point of the comparator's schematic that was not repeated for these notes. The deck tells the corners apart by their supply
   (1.08, 1.2 and 1.32 V), because a plain deck receives no corner name. Run by hand at another
   corner, the deck takes the value of the corner with the same supply.
 - in carries 25.7 fF to ground, the smallest wiring total of c0 to c6 less its couplings to the
   trigger. The trigger's own input (21 to 25 fF) is in the simulated trigger. The slice's output
-  devices are left out, so a kick can only read high.
+  devices are left out, so a kick reads high rather than low.
 - Each coupling of the table, doubled, is a capacitor from the trigger's inner net to in. ngspice
   names an inner node of an instance after the instance (``xdut.trip``), and an element of the top
   level that names that node is connected to it. The trigger's netlist therefore needs neither
