@@ -5,7 +5,8 @@ The plan was reviewed twice before design work, each time by reviewers who saw o
 specification and the plan. The first review (F1 to F9) worked each case by hand from the kit's
 model files. The second (S1 to S5) read the plan and the specification, and its cases were then
 checked here by the shortest simulation that shows them. A review of the first working cut (R1 to
-R5) read its netlists, benches and records. The table keeps the failing case, its
+R5) read its netlists, benches and records, and a review of the drawn bank (R6 to R10) read the
+extracted netlists, the benches and the notes. The table keeps the failing case, its
 severity, what was done about it, and the bench or run that covers it. Rows in `signoff/plexflash.toml`
 are named as in the sign-off output.
 
@@ -152,9 +153,11 @@ are named as in the sign-off output.
        it at ss_cold (22.28 ns on the bank alone, 26.96 ns in the whole chain). Layout alone cannot
        close ss_cold. Two circuit changes that met it on the drawn bank (an output clamp with a
        larger trigger stage, 11.56 ns, and a preamplifier in front of the trigger, 8.79 ns) broke
-       the parked-input row, the first by too much hysteresis at VIN and the second by too little
-       against the trigger's own couplings (Comparator bank layout, Load on the comparator output,
-       Circuit changes tried). Open, with its best figures on the present circuit.
+       the parked-input row, the first through a counting error of that row (R6) and the second by
+       too little hysteresis against the trigger's own couplings (Comparator bank layout, Load on
+       the comparator output, Circuit changes tried). The trim drains then came off the output
+       behind cascodes (R7), and both latency rows are met at the three corners on the extracted
+       bank.
      - ``bank_step`` row of ``signoff/comp_bank.toml`` and ``latency`` row of
        ``signoff/plexflash.toml`` at three corners on the extracted bank, CI run
    * - R4
@@ -174,3 +177,61 @@ are named as in the sign-off output.
      - measurement
      - Every mode checks that its windows lie inside the record and prints a plain error.
      - ``tests/test_measure.py`` (a record cut short in each mode fails with a plain error)
+   * - R6
+     - The parked-input count took a slice's one clean switching as extra whenever its static
+       hysteresis at VIN exceeded 0.06 LSB: the slice switched after VIN had moved on to the next
+       slice's levels, in that slice's window. Slice 6 in the same case, or an output stuck for the
+       whole run, counted nothing, and no bench measured the hysteresis at VIN.
+     - measurement
+     - The count runs over the whole parked run, which now ends 0.2 LSB past the top threshold:
+       every output may switch up once, and an output that never does counts in silent_outputs
+       (own row trigger_parked_switch). The same run crawls VIN across each threshold and back at
+       0.015 mV/ns and bounds each slice's static hysteresis at VIN from above (own row
+       hysteresis_at_vin, at most 0.1 LSB).
+     - ``tests/test_parked.py``; ``trigger`` bench at three corners (rows trigger_settles,
+       trigger_parked_switch, hysteresis_at_vin), CI run
+   * - R7
+     - The trim switches work in triode, so at code 64 the wiring of tn6 and tp0 to tp5 (about
+       154 fF) rode on every comparator output, and the comment that called the P switches cascodes
+       did not hold. The bank bench tested code 64 only.
+     - blocks
+     - The switches join their groups to a sum node per polarity, and one saturated cascode per
+       polarity, biased from rep, joins each sum node to out. A diode-connected inverter on out
+       limits its swing, and the trigger's input stage and hold pairs are five times as wide.
+       The bank answers in 4.24, 9.62 and 3.33 ns at tt, ss_cold and ff_hot, and the whole chain
+       in 10.60 ns at ss_cold (extracted bank), against 22.28 and 26.96 ns before. The aim of 9 ns
+       or less at ss_cold on the bank is not reached.
+     - ``bank_step`` of ``signoff/comp_bank.toml`` and ``latency`` of ``signoff/plexflash.toml``
+       at three corners, CI run; ``make bank-corners`` (codes 0, 64 and 127 at nine conditions,
+       Comparator bank layout)
+   * - R8
+     - ``delayed`` couples onto c_i, the trigger's inverting input, so its kick at release points
+       back across the threshold, and a slice from the low tail of the hysteresis spread can
+       re-trigger after every hold. The whole-chain parked bench runs without mismatch.
+     - likely miss
+     - c_i runs between vss shields, and the trigger's input sits at the end of its rows, clear of
+       the nets that switch at release (delayed, rc, the receiver, out_b and t_i no longer couple to
+       c_i). The trigger's block bench parks its input with mismatch samples, driven as the clamped
+       slice output with the extracted couplings doubled, and reads the kick back towards the
+       threshold at release.
+     - ``dh_trigger`` block bench, rows trigger_parked and trigger_kick (hysteresis at least twice
+       the kick) with five samples at three corners, CI run
+   * - R9
+     - The merge of the extracted netlist moved every coupling under 0.2 fF to vss whatever its
+       nets, including small couplings onto c_i, vc and the trigger's inner nodes, which the spike
+       and parked rows depend on.
+     - measurement
+     - Couplings that touch the comparator outputs, vc, rep, the trim nets or the trigger's input
+       stack are kept at any size, and the merge prints what it moved per net.
+     - ``tests/test_merge_extracted.py`` (a 0.1 fF coupling on c0 survives); ``spike`` and
+       ``trigger`` at tt and ss_cold on the merged netlist and on Magic's own (Testbenches and run
+       times)
+   * - R10
+     - ``raw_error_lsb`` is a bound where a slice does not cross the untrimmed ramp, and the nearer
+       ramp end can be the wrong one. The ripple row's 0.3 LSB is the smallest offset tried, so it
+       is an upper bound, and the README showed both as figures.
+     - measurement
+     - ``measure.py chain`` reads the bit's state to pick the ramp end and prints a comment that
+       the figure is a lower bound where any slice did not cross. The README writes the ripple
+       figure as a bound.
+     - ``tests/test_measure.py`` (slice 0 low through the whole ramp reads 7 LSB); README results
