@@ -72,9 +72,12 @@ Outside CI, the shortest bench of each block also runs at four corners where the
 supply move against the transistors. ``make crossing`` runs every deck below at each of them
 through ``scripts/run_block.sh``, which prints the figures and keeps the run in
 ``build/run_block/DECK/CORNER/``. Every figure in this section comes from one run of
-``make crossing`` on the schematic netlists with the kit's corner sections, on the comparator
-slice without bit buffers and with the receiver's 24 fF. The run took 34 CPU-seconds on one core.
-An earlier run on the slice with bit buffers gave the same figures within 0.01 ns and 0.01 mV.
+``make crossing`` on the schematic netlists with the kit's corner sections, except the second
+comparator table, which says how it was made. The run was made on the present comparator slice
+(trim behind one cascode a polarity, output clamp) and the present trigger (input stack and hold
+pairs five times their first width, static path four times). Every deck ran and printed all its
+figures, and the run took 44 CPU-seconds on one core. The cal_mux, ref_string and attenuator
+decks were rerun in it and gave the same figures as the previous run, to the digits shown.
 
 .. list-table:: Crossing corners (names as in ``scripts/run_block.sh``)
    :header-rows: 1
@@ -191,41 +194,41 @@ An earlier run on the slice with bit buffers gave the same figures within 0.01 n
      - Comparator delay (ns)
      - Slice delay (ns)
    * - ss_cold
-     - 461.0
-     - +2.99
-     - 4.39
-     - 6.10
-     - 0.084
-     - 0.108
-     - 3.72
-     - 6.36
+     - 461.9
+     - +3.05
+     - 3.88
+     - 4.99
+     - 0.060
+     - 0.086
+     - 1.17
+     - 4.06
    * - ff_hot_1v08
-     - 365.4
-     - -3.38
-     - 5.61
-     - 6.71
-     - 0.089
-     - 0.115
-     - 1.79
-     - 2.74
+     - 395.1
+     - -1.40
+     - 4.16
+     - 4.02
+     - 0.046
+     - 0.067
+     - 0.48
+     - 1.36
    * - ss_cold_bcs
-     - 461.0
-     - +2.99
-     - 4.39
-     - 6.10
-     - 0.084
-     - 0.108
-     - 3.72
-     - 6.36
+     - 461.9
+     - +3.05
+     - 3.88
+     - 4.99
+     - 0.060
+     - 0.086
+     - 1.16
+     - 3.99
    * - ff_hot_wcs
-     - 446.5
-     - -2.69
-     - 7.08
-     - 8.40
-     - 0.112
-     - 0.144
-     - 1.26
-     - 1.93
+     - 485.3
+     - -0.11
+     - 5.23
+     - 5.16
+     - 0.061
+     - 0.084
+     - 0.46
+     - 1.47
    * - Requirement
      -
      - inside the range
@@ -240,7 +243,62 @@ The offset is that of code 64 against the slice's target, 0.25 x 0.39 V + 0.295 
 negative offset must be trimmed upwards. The comparator delay runs from the step's midpoint to
 the comparator output crossing VDD/2, the slice delay to the trigger output crossing VDD/2. The
 cal_mux gate and the enable switch hold MOS devices only, so ss_cold_bcs repeats ss_cold there.
-The comparator's DC figures do not depend on the passives either, and its delay moves by 3 ps.
+The comparator's DC figures do not depend on the passives either. Its delay moves by 8 ps and
+the slice delay by 72 ps between ss_cold and ss_cold_bcs.
+
+The deck takes every trip point where out equals vc. Before the output clamp was added, the
+slice's gain was high enough for that point to be where it switched. The clamp now holds out near
+the trigger's threshold and the slice's gain is low at the fast corners, so the point where out
+equals vc lies above the level at which out crosses VDD/2. That level is within 20 mV of the
+trigger's threshold at these supplies (Dynamic-hysteresis trigger, Results). The same runs log it
+for code 64 in ``run.log`` (``switch_64``, the base of the delay step): 455.1 mV at ss_cold and
+ss_cold_bcs, 357.2 mV at ff_hot_1v08 and 428.4 mV at ff_hot_wcs, which is 0.45, 2.52 and
+3.79 LSB below the trip in the table. The table's offsets and ranges therefore describe the
+out = vc point, not the switching of the slice.
+
+A copy of the deck with every ``when diff_N=0`` replaced by ``when v(oN)=half`` and without the
+transient, run through ``scripts/run_block.sh`` at the same corners (schematic, not kept), gives
+the DC figures at out = VDD/2:
+
+.. list-table:: Comparator slice 0, trip points at out = VDD/2, copy of the deck, schematic
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Code 64 trip (mV)
+     - Offset (LSB)
+     - Range up (LSB)
+     - Range down (LSB)
+     - Step 63 to 64 (LSB)
+     - Step at the ends (LSB)
+   * - ss_cold
+     - 455.1
+     - +2.60
+     - 4.24
+     - 6.00
+     - 0.066
+     - 0.108
+   * - ff_hot_1v08
+     - 357.2
+     - -3.93
+     - 5.37
+     - 5.82
+     - 0.060
+     - 0.103
+   * - ss_cold_bcs
+     - 455.1
+     - +2.60
+     - 4.24
+     - 6.00
+     - 0.066
+     - 0.108
+   * - ff_hot_wcs
+     - 428.4
+     - -3.90
+     - 7.06
+     - 7.91
+     - 0.083
+     - 0.143
 
 Every block still works at the four crossings and meets its requirement:
 
@@ -250,16 +308,20 @@ Every block still works at the four crossings and meets its requirement:
   more there. This corner uses 83 % of the allowance, and segment mismatch comes on top.
 * attenuator: gain 0.250 and share 0.295 at every crossing, input resistance 26.6 kOhm at least
   (ss_cold_bcs), against 20 kOhm.
-* comparator: the range is 4.39 LSB at least each way and covers the offset in its direction with
-  2.2 LSB to spare (ff_hot_1v08, -3.38 LSB against 5.61 LSB up). The largest step is 0.144 LSB
-  (ff_hot_wcs, 126 to 127), against 0.25 LSB. The comparator takes 3.72 ns at worst (ss), inside
-  its 4 ns line of the 12 ns latency budget.
+* comparator: on the deck's own definition the range is 3.88 LSB at least each way (up, at
+  ss_cold) and covers the offset in its direction with 1.9 LSB to spare (ss_cold, +3.05 LSB
+  against 4.99 LSB down). At out = VDD/2 (copy of the deck) the tightest case is ff_hot_1v08,
+  -3.93 LSB against 5.37 LSB up, 1.44 LSB to spare. The largest step is 0.086 LSB on the deck's
+  definition and 0.143 LSB at out = VDD/2 (ff_hot_wcs, 126 to 127), against 0.25 LSB. The
+  comparator takes 1.17 ns at worst (ss_cold), inside its 4 ns line of the 12 ns latency budget.
 
-The trigger takes 2.65 ns after the comparator's slow edge at ss, against its 2 ns line, so the
-slice as a whole (6.36 ns) uses 0.36 ns of the 2.5 ns latency margin. These are schematic figures
-with the deck's own load on out. The drawn bank is far slower at ss_cold (Comparator bank layout,
-Load on the comparator output), and the whole-chain latency row, simulated on it, misses 12 ns
-there.
+With the clamp, out no longer swings from rail to rail, and the trigger switches only once out has
+moved some way past its threshold. The time from out crossing VDD/2 to the trigger output crossing
+VDD/2 is 2.60 and 2.89 ns at ss_cold (output rising and falling), above the trigger's 2 ns line,
+while the comparator's part is 1.05 and 1.17 ns. The two lines together give 6 ns, and the slice
+as a whole takes 4.06 ns at worst (ss_cold). These are schematic figures with the deck's own load
+on out. The drawn bank's latency is in Comparator bank layout (Load on the comparator output), and
+was not rerun for this section.
 
 Top level
 ---------
