@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 data = np.loadtxt(ROOT / "build/run_block/dh_trigger_block/tt/dh_trigger_edges.txt")
 time = data[:, 0] * 1e9
 figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
-for axis, (start, stop) in zip(axes, [(396, 440), (596, 640)]):
+for axis, (start, stop) in zip(axes, [(396, 450), (596, 650)]):
     window = (time >= start) & (time <= stop)
     axis.plot(time[window], data[window, 1], label="in", lw=1)
     axis.plot(time[window], data[window, 3], label="out", lw=1.5)
