@@ -28,38 +28,46 @@ directions and the hysteresis exists in time rather than in voltage. The cell is
 Circuit
 -------
 
-- Input stack: two PMOS (0.35/0.13 um) and two NMOS (0.3/0.13 um) in series from vdd to vss. The
-  PMOS stack midpoint ``stack_p`` and the NMOS midpoint ``stack_n`` are the nodes that the
+- Input stack: two PMOS (1.75/0.13 um) and two NMOS (1.5/0.13 um) in series from vdd to vss.
+  The PMOS stack midpoint ``stack_p`` and the NMOS midpoint ``stack_n`` are the nodes that the
   feedback acts on. The stack output is the internal node ``trip``.
 - Output buffers: ``trip`` drives three minimum inverters in a row (``trip_b``, ``out``,
   ``out_b``). The external load sees only the second one, so ``trip`` carries little load.
-- Gated positive feedback: two series PMOS (0.8/0.13 um) pull ``stack_n`` to vdd while ``out_b``
-  is low and ``delayed`` is low, which holds a high output. Two series NMOS (0.4/0.13 um) pull
+- Gated positive feedback: two series PMOS (4/0.13 um) pull ``stack_n`` to vdd while ``out_b``
+  is low and ``delayed`` is low, which holds a high output. Two series NMOS (2/0.13 um) pull
   ``stack_p`` to vss while ``out_b`` and ``delayed`` are high, which holds a low output.
 - Delayed negative feedback: ``out_b`` charges a 150 fF cap_cmim through a 150 kOhm rppd
   (w 0.5 um, eight 36 um legs). A Schmitt receiver with 0.32 to 0.34 V of hysteresis turns the
   slow RC edge into one clean edge on ``delayed``, which is the output delayed and not inverted.
   A 24 fF cap_cmim (4 x 4 um) on ``delayed`` slows the receiver's regeneration enough for the
   simulator's step control to follow it (Design failures, Time step too small).
-- Static hysteresis: two series NMOS (0.3/0.2 um) gated by in, in series with a switch gated by
-  ``trip``, add current into ``stack_n`` while the output is high.
+- Static hysteresis: two series NMOS (1.2/0.2 um) gated by in, in series with a minimum switch
+  gated by ``trip``, add current into ``stack_n`` while the output is high.
+
+The input stack and the hold pairs are five times the widths of the first cut, and the static
+pair four times. The comparator output is now clamped near the trigger's threshold (Threshold
+comparator, Circuit), so it moves only a little past it, and the stack was widened to turn
+``trip`` over from that small overdrive. The receiver and the delay network are those of the first
+cut. The receiver's hysteresis above and the held trip points under Operation come from DC sweeps
+of the first cut and were not rerun.
 
 Operation
 ---------
 
-Take the output low and released, so that ``delayed`` is low. When in falls through the
-threshold, ``trip`` rises and, three inversions later, ``out_b`` falls and turns on the PMOS hold
-path, because ``delayed`` is still low. ``stack_n`` is then held at vdd, so the NMOS input devices
-cannot pull ``trip`` down while the hold lasts. In a DC sweep with ``delayed`` held (tt, ss_cold,
-ff_hot, ss_hot, ff_cold, sf, fs), the held rising trip point lies 0.42 to 0.50 V above the released
-one, and a held low output stays low down to in = 0.02 V. The 0.25 V glitches of the testbench are
-therefore rejected with margin. When the RC edge crosses the receiver's threshold, ``delayed`` rises, the PMOS path
-opens and the trigger is released. The NMOS hold path is now armed for the next switching,
-which it turns into a fast regenerative edge. The falling input direction is the mirror image.
+Take the output low and released, so that ``delayed`` is low. When in falls through the threshold,
+``trip`` rises and, three inversions later, ``out_b`` falls and turns on the PMOS hold path,
+because ``delayed`` is still low. ``stack_n`` is then held at vdd, so the NMOS input devices cannot
+pull ``trip`` down while the hold lasts. On the first cut, a DC sweep with ``delayed`` held (tt,
+ss_cold, ff_hot, ss_hot, ff_cold, sf, fs) put the held rising trip point 0.42 to 0.50 V above the
+released one, and a held low output stayed low down to in = 0.02 V. The glitches of the testbench,
+0.15 to 0.20 V at in, are rejected at every corner of Results. When the RC edge crosses the
+receiver's threshold, ``delayed`` rises, the PMOS path opens and the trigger is released. The NMOS
+hold path is now armed for the next switching, which it turns into a fast regenerative edge. The
+falling input direction is the mirror image.
 
-The hold is set by the RC time constant and the receiver's thresholds. It follows rsh and the
-cmim capacitance like the input network's tau, and it changes by a factor of two across the
-corners, from 25.0 ns at ff_hot to 50.4 ns at ss_cold, inside the 13 to 60 ns window of the
+The hold is set by the RC time constant and the receiver's thresholds. It follows rsh and the cmim
+capacitance like the input network's tau, and it changes by a factor of two across the corners,
+from 25.6 ns at ff_hot to 51.6 ns at ss_cold (Results), inside the 13 to 60 ns window of the
 architecture.
 
 Parked input
@@ -70,27 +78,34 @@ with ``trip`` at mid-rail. Its armed hold path then regenerates it to the other 
 expires, the other path is armed and the cycle repeats (design review, F4). Two measures stop
 this:
 
-- The static NMOS path gives 7.5 to 12 mV of hysteresis at the trigger input, so the released
-  trigger is bistable around its threshold and ``trip`` stays on one branch. Its devices take
-  their gate from in and their source at ``stack_n``, exactly as the lower input NMOS does, so
-  their current scales with the stack current in weak inversion (ss_cold) as in strong inversion.
-  At l = 0.2 um the NMOS Vt lies well below its value at minimum length, which makes up for the
-  weaker weak-inversion gain and keeps the hysteresis nearly flat over the corners. Divided by
-  the comparator gain of 20 to 40, 12 mV is 0.6 mV at the comparator input (0.04 LSB), inside the
-  0.05 LSB line for half the hysteresis in the architecture's error budget.
+- The static NMOS path gives 1.0 to 6.1 mV of hysteresis at the trigger input over the ten
+  corners of Results, so the released trigger is bistable around its threshold and ``trip`` stays
+  on one branch. Its devices take their gate from in and their source at ``stack_n``, as the lower
+  input NMOS does, so their current scales with the stack current in weak inversion (ss_cold) as in
+  strong inversion. The hysteresis is largest at ss_cold (6.05 mV) and smallest at ff_hot and
+  ff_hot_wcs (1.03 mV). The slice's gain from vc to out falls the same way, from about 18 at
+  ss_cold to 5.5 at tt and 3.4 at ff_hot (Threshold comparator, Circuit). Divided by it, the
+  hysteresis is about 0.34, 0.59 and 0.30 mV at vc, or 0.022, 0.039 and 0.020 LSB at 15 mV a LSB.
+  Half of it, 0.020 LSB at most, is what the architecture's error budget counts against its
+  0.05 LSB line. The largest mismatch sample, 3.96 mV at tt (Kicks at release), gives 0.024 LSB
+  for the half. The row hysteresis_at_vin measures the hysteresis at VIN on the whole chain and was
+  not rerun for this note.
 - The hold paths are gated from ``out_b``, three inversions after ``trip``, so a path arms only
-  when ``trip`` has already crossed the buffer threshold. With the static path removed, the
-  released hysteresis from a DC sweep (tt, ss_cold, ff_hot, sf, fs) is between -0.25 and 0 mV,
-  against -1.5 to -4.5 mV with the paths gated from the first buffer.
+  when ``trip`` has already crossed the buffer threshold. On the first cut with the static path
+  removed, the released hysteresis from a DC sweep (tt, ss_cold, ff_hot, sf, fs) was between
+  -0.25 and 0 mV, against -1.5 to -4.5 mV with the paths gated from the first buffer. That sweep
+  was not rerun on the present trigger.
 
 The folds of the released transfer curve of ``trip`` lie well away from the first buffer's
-threshold, so ``out`` is at a rail on both branches. In the parked runs it ends within 0.01 mV of
-a rail at every corner.
+threshold, so ``out`` is at a rail on both branches. In the parked runs of Results it ends within
+0.02 mV of a rail at every corner, and within 0.04 mV in every mismatch sample of Kicks at release.
 
 A DC sweep of the released trigger with the kit's mismatch models (50 fixed seeds at tt, ss_cold,
-ff_hot, sf and fs, run outside the project's benches) gave a static hysteresis between 3.5 and
-22.5 mV. The spread comes mostly from the lower input NMOS and the static pair. The injected
-current only ever adds to the hysteresis, so it stays positive in every sample.
+ff_hot, sf and fs) gave a static hysteresis between 3.5 and 22.5 mV on the first cut. It was run
+outside the project's benches, its deck was not kept, and it was not rerun on the present trigger.
+The five mismatch samples of each corner in Kicks at release give 2.43 to 3.96 mV at tt, 4.45 to
+6.00 mV at ss_cold and 0.654 to 1.65 mV at ff_hot. The injected current only ever adds to the
+hysteresis, so it stays positive in every sample.
 
 Floating hold-path nodes
 ------------------------
@@ -103,7 +118,8 @@ The charge on either node is about 0.1 fC (its junction and overlap capacitance 
 0.1 V), small against ``stack_n`` or ``stack_p``, and a path only conducts once both of its devices
 are on, when ``xp_hold1`` or ``xn_hold1`` has already set the node to its rail. Tying both nodes to
 their rails through 1 GOhm in copies of the trim bench (diagnosis only) left the time-step stops of
-those copies unchanged (3 of 4 stopped). The stack order is therefore kept.
+those copies unchanged (3 of 4 stopped). The stack order is therefore kept. These runs were made on
+the first cut, whose hold devices were a fifth as wide, and were not repeated.
 
 Block testbench
 ---------------
@@ -127,8 +143,8 @@ schematic.
    * - cin_ff
      - charge drawn by the in pin during the falling edge, divided by VDD
    * - extra_transitions_glitch
-     - out crossings beyond the two edges, with two 2 ns glitches per edge that reach VDD/2 ± 0.25 V
-       about 1.5 and 8.5 ns after out switches
+     - out crossings beyond the two edges, with two 2 ns glitches per edge that take the source to
+       VDD/2 ± 0.25 V about 1.5 and 8.5 ns after out switches
    * - hysteresis_mv, threshold_v
      - difference and mean of the rising and falling trip points. A coarse triangle at 0.1 mV/ns
        finds them, and a ramp at 5 uV/ns through each one, long after the last switching, gives
@@ -146,21 +162,26 @@ schematic.
      - hysteresis_mv divided by kick_mv
 
 The glitch amplitude follows from the spike case: a 30 mV spike at VIN reaches vc as 5 to 6 mV,
-which the comparator gain of up to 40 turns into about 0.24 V at the trigger input.
+which the comparator gain of up to 40 before the output clamp turned into about 0.24 V at the
+trigger input. Behind 20 kOhm the present trigger's input of 20 to 23 fF rounds the glitches, and
+at in they reach 0.15 to 0.20 V from VDD/2 over the ten corners of Results (the
+``dh_trigger_edges.txt`` files of those runs). That is still above the 0.11 V that the clamped
+slice, with a gain of at most about 18 (Threshold comparator, Circuit), makes of 6 mV at vc.
 
 Results
 -------
 
 Schematic, block testbench, one run per corner, with the deck's options (``method=gear maxord=2
 reltol=1e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12 cshunt=1e-15 chgtol=1e-16``) and ``xc_receiver`` in
-place. The corners with names other than tt, ss_cold and ff_hot are the crossings that run outside
-CI. Passives follow the transistors (ss with wcs, ff with bcs) except in the last two rows, where
-they are opposed to them. The 24 fF on ``delayed`` lengthened the hold by 13 to 19 % against the
-version without it (29.1, 42.6 and 22.1 ns at tt, ss_cold and ff_hot).
+place, on the present trigger. The corners with names other than tt, ss_cold and ff_hot are the
+crossings that run outside CI. Passives follow the transistors (ss with wcs, ff with bcs) except in
+the last two rows, where they are opposed to them. When the 24 fF on ``delayed`` was added to the
+first cut, it lengthened the hold by 13 to 19 % (from 29.1, 42.6 and 22.1 ns at tt, ss_cold and
+ff_hot).
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 6 6 6 9 8 8 9 9 7 9 9
+   :widths: 14 6 6 6 8 7 7 7 9 7 8 8 8
 
    * - Corner
      - MOS
@@ -174,136 +195,156 @@ version without it (29.1, 42.6 and 22.1 ns at tt, ss_cold and ff_hot).
      - Cin (fF)
      - extra, glitch
      - extra, park
+     - hyst. to kick
    * - tt
      - tt
      - 1.2
      - 27
      - typ
-     - 34.5
-     - 0.66
-     - 10.1
-     - 0.601
-     - 5.62
+     - 35.4
+     - 0.47
+     - 3.23
+     - 0.591
+     - 21.9
      - 0
      - 0
+     - 224
    * - ss_cold
      - ss
      - 1.08
      - -40
      - wcs
-     - 50.4
-     - 1.02
-     - 12.5
-     - 0.543
-     - 5.23
+     - 51.6
+     - 0.91
+     - 6.05
+     - 0.536
+     - 20.1
      - 0
      - 0
+     - 7.8
    * - ff_hot
      - ff
      - 1.32
      - 85
      - bcs
-     - 25.0
-     - 0.40
-     - 7.6
-     - 0.656
-     - 5.89
+     - 25.6
+     - 0.30
+     - 1.03
+     - 0.641
+     - 23.2
      - 0
      - 0
+     - 24.4
    * - ss_hot
      - ss
      - 1.2
      - 85
      - wcs
-     - 42.4
-     - 0.78
-     - 9.6
-     - 0.601
-     - 5.42
+     - 43.5
+     - 0.56
+     - 3.05
+     - 0.587
+     - 21.2
      - 0
      - 0
+     - 240
    * - ff_cold
      - ff
      - 1.08
      - -40
      - bcs
-     - 28.6
-     - 0.70
-     - 11.4
-     - 0.546
-     - 5.78
+     - 29.2
+     - 0.57
+     - 4.36
+     - 0.541
+     - 22.3
      - 0
      - 0
+     - 24.7
    * - ff_hot_1v08
      - ff
      - 1.08
      - 85
      - bcs
-     - 27.1
-     - 0.59
-     - 8.2
-     - 0.546
-     - 5.77
+     - 27.8
+     - 0.38
+     - 1.48
+     - 0.535
+     - 22.7
      - 0
      - 0
+     - 4.5
    * - sf
      - sf
      - 1.2
      - 27
      - typ
-     - 33.1
-     - 0.71
-     - 10.0
-     - 0.637
-     - 5.58
+     - 34.0
+     - 0.55
+     - 3.27
+     - 0.621
+     - 22.1
      - 0
      - 0
+     - 194
    * - fs
      - fs
      - 1.2
      - 27
      - typ
-     - 33.3
-     - 0.70
-     - 10.3
-     - 0.566
-     - 5.61
+     - 33.9
+     - 0.51
+     - 3.31
+     - 0.560
+     - 21.8
      - 0
      - 0
+     - 232
    * - ss_cold_bcs
      - ss
      - 1.08
      - -40
      - bcs
-     - 35.7
-     - 1.02
-     - 12.5
-     - 0.543
-     - 5.22
+     - 36.6
+     - 0.91
+     - 6.05
+     - 0.536
+     - 20.1
      - 0
      - 0
+     - 6.1
    * - ff_hot_wcs
      - ff
      - 1.32
      - 85
      - wcs
-     - 35.6
-     - 0.40
-     - 7.6
-     - 0.656
-     - 5.91
+     - 36.3
+     - 0.30
+     - 1.03
+     - 0.641
+     - 23.3
      - 0
      - 0
+     - 128
 
-In every parked run out ended within 0.01 mV of a rail. Hold, delay, hysteresis and the transition
-counts are inside their requirements at every corner: hold of at least 13 ns at ff_hot and at most
-60 ns at ss_cold (and over all crossings), delay of at most 2 ns, hysteresis of at most 30 mV, no
-extra transition. The input capacitance reads 5.2 to 5.9 fF, above the 5 fF aimed for when the input
-devices were sized. The table made with the first version of the deck read 4.3 to 4.9 fF, and the
-difference has not been traced. The comparator output carries this load in the latency rows, which
-are met.
+In every parked run out ended within 0.02 mV of a rail (0.018 mV at ff_hot and ff_hot_wcs). Hold,
+delay, hysteresis and the transition counts are inside their requirements at every corner: hold of
+at least 13 ns at ff_hot and at most 60 ns at ss_cold (25.6 to 51.6 ns over all ten), delay of at
+most 2 ns (0.91 ns at worst), hysteresis of at most 30 mV, no extra transition. The glitch count
+printed as -2.2e-16 at ss_cold and ff_hot, which is zero less a rounding error of the count's
+arithmetic.
 
-One run took 23 to 31 s of CPU time on one thread, with other runs sharing the machine. It
+The input capacitance reads 20.1 to 23.3 fF, about four times the 5.2 to 5.9 fF of the first cut,
+whose input devices were a fifth as wide. The comparator output carries this load in the crossing
+runs of slice 0 (Input network, calibration mux and reference string, Crossing corners).
+
+The parked runs take the slice's drive from the supply (Kicks at release, Bench), so ss_hot runs
+with the drive of tt, and ff_cold and ff_hot_1v08 with the 77 kOhm of ss_cold. The lowest ratio of
+hysteresis to kick, 4.5 at ff_hot_1v08 (kick 0.32 mV against 1.48 mV), comes from that weak drive
+on a fast trigger with little hysteresis. The slice's output resistance at ff_hot_1v08 has not been
+simulated. The kick at ff_hot reads high for the reason given under Results with mismatch.
+
+One run took 22.6 to 26.9 s of CPU time on one thread, with other runs sharing the machine. It
 simulates 0.8 us of edges, 14.7 us for the hysteresis and 35 us of parked input. The table was
 made from the project root with::
 
@@ -317,10 +358,10 @@ figures. The deck also runs by hand at tt, from any folder that holds that ``.sp
 
 .. figure:: dh_trigger_hold.png
 
-   Switching and release at tt. The output switches about 0.5 ns after in crosses VDD/2, ignores
-   both glitches and is released when ``delayed`` follows it 28 to 29 ns later. The data are the
-   ``dh_trigger_edges.txt`` file that the bench writes in its run folder, plotted by
-   ``scripts/plot_dh_trigger.py``.
+   Switching and release at tt. The output switches 0.45 and 0.47 ns after in crosses VDD/2
+   (falling and rising input), ignores both glitches and is released when ``delayed`` follows it
+   35.4 ns later. The data are the ``dh_trigger_edges.txt`` file that the tt run of Results writes
+   in its run folder, plotted by ``scripts/plot_dh_trigger.py``.
 
 Kicks at release
 ----------------
@@ -387,6 +428,11 @@ capacitor on c_i. No c_i couples to another slice's trigger.
      -
      - 25.7 to ground
 
+Read again from the netlist that ``make extracted`` gave for the runs of Results with mismatch,
+the couplings differ slightly (trip 0.356 fF, stack_n 0.077 fF, totals 26.34 to 27.52 fF), and two
+nets that the table lacks couple to every c_i: static_mid (0.027 to 0.028 fF) and static_top
+(0.014 fF). The bench keeps the table's values and carries neither of the two.
+
 The figures in Comparator bank layout (Coupling onto the comparator outputs) were read on an
 earlier drawing, before the comparator slice and the trigger's input stage last changed, and
 differ from these.
@@ -402,8 +448,8 @@ The parked runs set ``slice = 1``, which changes the drive and adds the coupling
   (1.08, 1.2 and 1.32 V), because a plain deck receives no corner name. Run by hand at another
   corner, the deck takes the value of the corner with the same supply.
 - in carries 25.7 fF to ground, the smallest wiring total of c0 to c6 less its couplings to the
-  trigger. The trigger's own input (21 to 25 fF) is in the simulated trigger. The slice's output
-  devices are left out, so a kick reads high rather than low.
+  trigger. The trigger's own input (20 to 23 fF, Results) is in the simulated trigger. The
+  slice's output devices are left out, so a kick reads high rather than low.
 - Each coupling of the table, doubled, is a capacitor from the trigger's inner net to in. ngspice
   names an inner node of an instance after the instance (``xdut.trip``), and an element of the top
   level that names that node is connected to it. The trigger's netlist therefore needs neither
@@ -411,10 +457,10 @@ The parked runs set ``slice = 1``, which changes the drive and adds the coupling
 
 The edges, the glitches and the hysteresis keep 20 kOhm and 10 fF. In every parked run in which
 the trigger switches, the bench finds the release as the first crossing of VDD/2 by ``delayed``
-after 400 ns and reads in less src from 5 ns before to 20 ns after it. src stands still by then.
-The largest move in the direction that would switch the trigger back is the kick. The largest move
-the other way is printed as kick_away_mv. Each figure is the largest over the parked runs of one
-simulation.
+after 400 ns and reads in less src from 5 ns before to 20 ns after it. src stops at 500 ns, which
+is before the window opens except in some runs at ff_hot (Results with mismatch). The largest move
+in the direction that would switch the trigger back is the kick. The largest move the other way is
+printed as kick_away_mv. Each figure is the largest over the parked runs of one simulation.
 
 Two parameters leave parts of the deck out: ``edges = 0`` the edges and glitches, ``parked = 0``
 the hysteresis and the parked input. Row trigger_hold runs at ``parked = 0`` without mismatch at
@@ -431,12 +477,12 @@ Results with mismatch
 ~~~~~~~~~~~~~~~~~~~~~
 
 Schematic of the trigger with the extracted couplings added, five samples at each corner, made
-from the project root with::
+on the present trigger (static pair 1.2 um wide) from the project root with::
 
-    signoff sim signoff/plexflash.toml dh_trigger --corner CORNER --samples 5 -j 3
+    signoff sim signoff/plexflash.toml dh_trigger --corner CORNER --samples 5 -j 2 --out build/dh_CORNER
 
 for CORNER in tt, ss_cold and ff_hot. No parked run counted a crossing beyond the first, and out
-ended within 0.02 mV of a rail in every one.
+ended within 0.04 mV of a rail in every one.
 
 .. list-table::
    :header-rows: 1
@@ -451,119 +497,134 @@ ended within 0.02 mV of a rail in every one.
      - Threshold (V)
    * - tt
      - 1
-     - 4.32
-     - 0.021
-     - 33.0
-     - 210
+     - 2.43
+     - 0.016
+     - 31.1
+     - 153
+     - 0.589
+   * - tt
+     - 2
+     - 3.62
+     - 0.015
+     - 30.5
+     - 235
      - 0.590
    * - tt
-     - 2
-     - 5.65
-     - 0.021
-     - 32.1
-     - 273
-     - 0.592
-   * - tt
      - 3
-     - 6.03
-     - 0.021
-     - 30.5
-     - 293
-     - 0.598
+     - 3.96
+     - 0.017
+     - 29.1
+     - 240
+     - 0.597
    * - tt
      - 4
-     - 5.99
-     - 0.022
-     - 31.2
-     - 275
-     - 0.592
+     - 3.96
+     - 0.016
+     - 29.6
+     - 249
+     - 0.591
    * - tt
      - 5
-     - 4.83
-     - 0.020
-     - 34.2
-     - 242
-     - 0.593
+     - 2.77
+     - 0.014
+     - 32.0
+     - 200
+     - 0.592
    * - ss_cold
      - 1
-     - 6.41
-     - 0.70
-     - 25.3
-     - 9.1
+     - 4.45
+     - 0.656
+     - 24.5
+     - 6.79
+     - 0.533
+   * - ss_cold
+     - 2
+     - 5.96
+     - 0.924
+     - 20.0
+     - 6.45
      - 0.534
    * - ss_cold
-     - 2
-     - 7.89
-     - 0.99
-     - 20.7
-     - 8.0
-     - 0.535
-   * - ss_cold
      - 3
-     - 6.68
-     - 1.25
-     - 18.6
-     - 5.3
-     - 0.544
+     - 4.95
+     - 1.18
+     - 18.0
+     - 4.17
+     - 0.543
    * - ss_cold
      - 4
-     - 7.78
-     - 0.97
-     - 20.9
-     - 8.0
-     - 0.539
+     - 5.92
+     - 0.916
+     - 20.3
+     - 6.46
+     - 0.538
    * - ss_cold
      - 5
-     - 8.32
-     - 0.63
-     - 26.9
-     - 13.3
-     - 0.538
+     - 6.00
+     - 0.592
+     - 26.1
+     - 10.1
+     - 0.537
    * - ff_hot
      - 1
-     - 1.98
-     - 0.018
-     - 34.8
-     - 110
-     - 0.639
+     - 0.654
+     - 0.141
+     - 31.6
+     - 4.63
+     - 0.638
    * - ff_hot
      - 2
-     - 2.71
-     - 0.018
-     - 34.7
-     - 153
-     - 0.644
+     - 1.20
+     - 0.054
+     - 31.7
+     - 22.3
+     - 0.643
    * - ff_hot
      - 3
-     - 3.42
-     - 0.017
-     - 34.4
-     - 202
-     - 0.648
+     - 1.65
+     - 0.021
+     - 31.4
+     - 78.7
+     - 0.647
    * - ff_hot
      - 4
-     - 2.93
-     - 0.018
-     - 34.5
-     - 160
-     - 0.641
+     - 1.40
+     - 0.136
+     - 31.5
+     - 10.3
+     - 0.640
    * - ff_hot
      - 5
-     - 2.10
-     - 0.018
-     - 35.3
-     - 120
-     - 0.643
+     - 0.723
+     - 0.024
+     - 32.0
+     - 30.5
+     - 0.642
 
-Both rows hold in every sample. The lowest ratio is 5.3, at ss_cold (sample 3). At tt and ff_hot
-the kick back is about 0.02 mV. At ss_cold it reaches 0.6 to 1.3 mV, largest in the runs in which
-in rose through its trip point. There it builds while ``delayed`` falls, in the last 5 ns before
-``stack_p`` is let go, so it comes through the trigger's own device capacitance. The path was not
-traced further. The release of ``stack_n`` or ``stack_p`` then pulls in 18.6 to 35.3 mV the other
-way, deeper into the new state. The mismatch samples put the hysteresis at 4.3 to 6.0 mV at tt, 6.4 to 8.3 mV at
-ss_cold and 2.0 to 3.4 mV at ff_hot.
+Both rows hold in every sample. The lowest ratios are 153 at tt (sample 1), 4.17 at ss_cold
+(sample 3) and 4.63 at ff_hot (sample 1). At tt the kick back is 0.014 to 0.017 mV. At ss_cold it
+reaches 0.59 to 1.18 mV, largest in the runs in which in rose through its trip point (0.21 to
+0.28 mV in the falling runs). On the trigger with the 1.5 um static pair it was seen to build while
+``delayed`` falls, in the last 5 ns before ``stack_p`` is let go, so it comes through the trigger's
+own device capacitance. That trace was not repeated, and the path was not traced further. The
+release of ``stack_n`` or ``stack_p`` then pulls in 18.0 to 32.0 mV the other way, deeper into the
+new state. The mismatch samples put the hysteresis at 2.43 to 3.96 mV at tt, 4.45 to 6.00 mV at
+ss_cold and 0.654 to 1.65 mV at ff_hot.
 
-Single parked runs on copies of the sampled decks, not kept, show what the figures rest on:
+At ff_hot the kick column is an upper bound and the ratio a lower bound. The hold is shortest
+there (25.6 ns), and the runs parked 15 mV from the threshold switch about 20 ns before src stops
+at 500 ns, so they are released at 503.6 to 505.4 ns. Their window then opens between 1.4 ns
+before and 0.4 ns after src stops, while in still lags the 0.5 mV/ns ramp of src or has barely
+caught up with it, and the largest reading of every ff_hot
+sample comes from such a run. A copy of the sample 1 deck that also printed in less src (run alone,
+not kept) shows it in both of its runs parked 15 mV from the threshold: in lagged src by 0.150 and
+0.135 mV at 495 ns, and the largest readings of the two windows (0.141 and 0.135 mV) lay at 499.8
+and 499.4 ns, before the releases at 504.5 and 503.6 ns. The kicks of samples 1 and 4 (0.141 and
+0.136 mV) are therefore the ramp's lag. Those of samples 2, 3 and 5 and of the ff_hot row of
+Results (released at 505.3 ns) come from runs of the same kind and were not separated.
+
+Single parked runs on copies of the sampled decks, not kept, show what the figures rest on. They
+were made on the trigger with the 1.5 um static pair and were not repeated:
 
 - The extracted couplings add little. In the ss_cold sample 3 run parked on the rising trip point,
   the kick read 1.21 mV without them, 1.25 mV with them doubled and 1.29 mV with them four times.
@@ -573,9 +634,7 @@ Single parked runs on copies of the sampled decks, not kept, show what the figur
 - With a 50 ps maximum step in place of the bench's 1 ns, the same ss_cold run read 1.32 mV in
   place of 1.25 mV.
 
-The CPU times come from ngspice run alone on the decks that signoff wrote, on this machine while
-other runs shared it (load average about 6 on 8 cores). At tt the former deck, which ran every part
-in one simulation, took 31 to 32 s. Now a run at ``parked = 0`` takes 14.5 s at tt and a sampled
-run at ``edges = 0`` 16.5 to 16.9 s at the three corners. A corner thus costs about 98 s in place of
-31 s, and the three corners about 4.9 CPU-minutes in place of 1.6, with tt's figures taken for the
-runs not timed elsewhere.
+The CPU times are the user times of the three commands above (``/usr/bin/time``), on this machine
+while other runs shared it. Each command runs row trigger_hold once at ``parked = 0`` and the five
+samples at ``edges = 0``, two at a time, and took 105, 89 and 84 s at tt, ss_cold and ff_hot, about
+4.6 CPU-minutes for the three corners.
