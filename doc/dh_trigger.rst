@@ -96,9 +96,10 @@ this:
   -0.25 and 0 mV, against -1.5 to -4.5 mV with the paths gated from the first buffer. That sweep
   was not rerun on the present trigger.
 
-The folds of the released transfer curve of ``trip`` lie well away from the first buffer's
-threshold, so ``out`` is at a rail on both branches. In the parked runs of Results it ends within
-0.02 mV of a rail at every corner, and within 0.04 mV in every mismatch sample of Kicks at release.
+On the first cut, the folds of the released transfer curve of ``trip`` lay well away from the
+first buffer's threshold, so ``out`` was at a rail on both branches. It still is. In the parked
+runs of Results out ends within 0.02 mV of a rail at every corner, and within 0.04 mV in every
+mismatch sample of Kicks at release.
 
 A DC sweep of the released trigger with the kit's mismatch models (50 fixed seeds at tt, ss_cold,
 ff_hot, sf and fs) gave a static hysteresis between 3.5 and 22.5 mV on the first cut. It was run
