@@ -3,7 +3,7 @@ Dynamic-hysteresis trigger
 
 Each comparator drives a CMOS Schmitt trigger whose positive feedback is gated by a delayed
 negative feedback, after the trigger of "Asynchronous Parallel Resistorless ADC" (Stanoeva and
-Popov), section 3.3. After every switching the feedback holds the output for 25 to 50 ns, and a
+Popov), section 3.3. After every switching the feedback holds the output for 25 to 52 ns, and a
 delayed copy of the output then releases it, so the trigger switches at one threshold in both
 directions and the hysteresis exists in time rather than in voltage. The cell is hand-written in
 ``spice/dh_trigger.spice``.
