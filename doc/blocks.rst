@@ -311,8 +311,9 @@ Every block still works at the four crossings and meets its requirement:
 * comparator: on the deck's own definition the range is 3.88 LSB at least each way (up, at
   ss_cold) and covers the offset in its direction with 1.9 LSB to spare (ss_cold, +3.05 LSB
   against 4.99 LSB down). At out = VDD/2 (copy of the deck) the tightest case is ff_hot_1v08,
-  -3.93 LSB against 5.37 LSB up, 1.44 LSB to spare. The largest step is 0.086 LSB on the deck's
-  definition and 0.143 LSB at out = VDD/2 (ff_hot_wcs, 126 to 127), against 0.25 LSB. The
+  -3.93 LSB against 5.37 LSB up, 1.44 LSB to spare. The largest step, from 126 to 127, is
+  0.086 LSB on the deck's definition (ss_cold) and 0.143 LSB at out = VDD/2 (ff_hot_wcs), against
+  0.25 LSB. The
   comparator takes 1.17 ns at worst (ss_cold), inside its 4 ns line of the 12 ns latency budget.
 
 With the clamp, out no longer swings from rail to rail, and the trigger switches only once out has
