@@ -603,7 +603,7 @@ ended within 0.04 mV of a rail in every one.
      - 0.642
 
 Both rows hold in every sample. The lowest ratios are 153 at tt (sample 1), 4.17 at ss_cold
-(sample 3) and 4.63 at ff_hot (sample 1). At tt the kick back is 0.014 to 0.017 mV. At ss_cold it
+(sample 3) and 4.63 at ff_hot (sample 1, a lower bound, see below). At tt the kick back is 0.014 to 0.017 mV. At ss_cold it
 reaches 0.59 to 1.18 mV, largest in the runs in which in rose through its trip point (0.21 to
 0.28 mV in the falling runs). On the trigger with the 1.5 um static pair it was seen to build while
 ``delayed`` falls, in the last 5 ns before ``stack_p`` is let go, so it comes through the trigger's
@@ -614,15 +614,15 @@ ss_cold and 0.654 to 1.65 mV at ff_hot.
 
 At ff_hot the kick column is an upper bound and the ratio a lower bound. The hold is shortest
 there (25.6 ns), and the runs parked 15 mV from the threshold switch about 20 ns before src stops
-at 500 ns, so they are released at 503.6 to 505.4 ns. Their window then opens between 1.4 ns
-before and 0.4 ns after src stops, while in still lags the 0.5 mV/ns ramp of src or has barely
-caught up with it, and the largest reading of every ff_hot
-sample comes from such a run. A copy of the sample 1 deck that also printed in less src (run alone,
-not kept) shows it in both of its runs parked 15 mV from the threshold: in lagged src by 0.150 and
-0.135 mV at 495 ns, and the largest readings of the two windows (0.141 and 0.135 mV) lay at 499.8
-and 499.4 ns, before the releases at 504.5 and 503.6 ns. The kicks of samples 1 and 4 (0.141 and
-0.136 mV) are therefore the ramp's lag. Those of samples 2, 3 and 5 and of the ff_hot row of
-Results (released at 505.3 ns) come from runs of the same kind and were not separated.
+at 500 ns, so they are released at 503.6 to 505.4 ns. Their window then opens between 1.4 ns before
+and 0.4 ns after src stops, while in still lags the 0.5 mV/ns ramp of src or has barely caught up
+with it, and the largest reading of every ff_hot sample comes from such a run. A copy of the sample
+1 deck that also printed in less src (run alone, not kept) shows it in both of its runs parked
+15 mV from the threshold: in lagged src by 0.150 and 0.135 mV at 495 ns, and the largest readings
+of the two windows (0.141 and 0.135 mV) lay at 499.8 and 499.4 ns, before the releases at 504.5 and
+503.6 ns. The kick of sample 1 is therefore the ramp's lag. Those of samples 2 to 5 and of the
+ff_hot row of Results (released at 505.3 ns) come from runs of the same kind and were not
+separated.
 
 Single parked runs on copies of the sampled decks, not kept, show what the figures rest on. They
 were made on the trigger with the 1.5 um static pair and were not repeated:
