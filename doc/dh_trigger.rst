@@ -602,15 +602,15 @@ ended within 0.04 mV of a rail in every one.
      - 30.5
      - 0.642
 
-Both rows hold in every sample. The lowest ratios are 153 at tt (sample 1), 4.17 at ss_cold
-(sample 3) and 4.63 at ff_hot (sample 1, a lower bound, see below). At tt the kick back is 0.014 to 0.017 mV. At ss_cold it
-reaches 0.59 to 1.18 mV, largest in the runs in which in rose through its trip point (0.21 to
-0.28 mV in the falling runs). On the trigger with the 1.5 um static pair it was seen to build while
-``delayed`` falls, in the last 5 ns before ``stack_p`` is let go, so it comes through the trigger's
-own device capacitance. That trace was not repeated, and the path was not traced further. The
-release of ``stack_n`` or ``stack_p`` then pulls in 18.0 to 32.0 mV the other way, deeper into the
-new state. The mismatch samples put the hysteresis at 2.43 to 3.96 mV at tt, 4.45 to 6.00 mV at
-ss_cold and 0.654 to 1.65 mV at ff_hot.
+Both rows hold in every sample. The lowest ratios are 153 at tt (sample 1), 4.17 at ss_cold (sample
+3) and 4.63 at ff_hot (sample 1, a lower bound, see below). At tt the kick back is 0.014 to 0.017
+mV. At ss_cold it reaches 0.59 to 1.18 mV, largest in the runs in which in rose through its trip
+point (0.21 to 0.28 mV in the falling runs). On the trigger with the 1.5 um static pair it was seen
+to build while ``delayed`` falls, in the last 5 ns before ``stack_p`` is let go, so it comes
+through the trigger's own device capacitance. That trace was not repeated, and the path was not
+traced further. The release of ``stack_n`` or ``stack_p`` then pulls in 18.0 to 32.0 mV the other
+way, deeper into the new state. The mismatch samples put the hysteresis at 2.43 to 3.96 mV at tt,
+4.45 to 6.00 mV at ss_cold and 0.654 to 1.65 mV at ff_hot.
 
 At ff_hot the kick column is an upper bound and the ratio a lower bound. The hold is shortest
 there (25.6 ns), and the runs parked 15 mV from the threshold switch about 20 ns before src stops
