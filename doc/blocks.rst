@@ -72,11 +72,10 @@ Outside CI, the shortest bench of each block also runs at four corners where the
 supply move against the transistors. ``make crossing`` runs every deck below at each of them
 through ``scripts/run_block.sh``, which prints the figures and keeps the run in
 ``build/run_block/DECK/CORNER/``. Every figure in this section comes from one run of
-``make crossing`` on the schematic netlists with the kit's corner sections, except the second
-comparator table, which says how it was made. The run was made on the present comparator slice
+``make crossing`` on the schematic netlists with the kit's corner sections. The run was made on the present comparator slice
 (trim behind one cascode a polarity, output clamp) and the present trigger (input stack and hold
 pairs five times their first width, static path four times). Every deck ran and printed all its
-figures, and the run took 44 CPU-seconds on one core. The cal_mux, ref_string and attenuator
+figures, and the run took 59 s on one core. The cal_mux, ref_string and attenuator
 decks were rerun in it and gave the same figures as the previous run, to the digits shown.
 
 .. list-table:: Crossing corners (names as in ``scripts/run_block.sh``)
@@ -129,7 +128,7 @@ decks were rerun in it and gave the same figures as the previous run, to the dig
    * - ``tests/cases/comparator_trim.sp``
      - slice 0 (nn 20, np 15), which has the smallest upward range, the largest offset at ss_cold
        and the largest step at ff_hot in the k sweep. DC transfer curves at codes 0, 1, 63, 64,
-       126 and 127, trip point where out equals vc, input-referred with 1 LSB = 15 mV at vc.
+       126 and 127, trip point where out crosses VDD/2, input-referred with 1 LSB = 15 mV at vc.
        Delay for a step of 15 mV either side of the code-64 switching level through 6 kOhm,
        with out driving one dh_trigger loaded by one sg13g2_inv_1.
 
@@ -194,39 +193,39 @@ decks were rerun in it and gave the same figures as the previous run, to the dig
      - Comparator delay (ns)
      - Slice delay (ns)
    * - ss_cold
-     - 461.9
-     - +3.05
-     - 3.88
-     - 4.99
-     - 0.060
-     - 0.086
+     - 455.1
+     - +2.60
+     - 4.24
+     - 6.00
+     - 0.066
+     - 0.108
      - 1.17
      - 4.06
    * - ff_hot_1v08
-     - 395.1
-     - -1.40
-     - 4.16
-     - 4.02
-     - 0.046
-     - 0.067
+     - 357.2
+     - -3.93
+     - 5.37
+     - 5.82
+     - 0.060
+     - 0.103
      - 0.48
      - 1.36
    * - ss_cold_bcs
-     - 461.9
-     - +3.05
-     - 3.88
-     - 4.99
-     - 0.060
-     - 0.086
+     - 455.1
+     - +2.60
+     - 4.24
+     - 6.00
+     - 0.066
+     - 0.108
      - 1.16
      - 3.99
    * - ff_hot_wcs
-     - 485.3
-     - -0.11
-     - 5.23
-     - 5.16
-     - 0.061
-     - 0.084
+     - 428.4
+     - -3.90
+     - 7.06
+     - 7.91
+     - 0.083
+     - 0.143
      - 0.46
      - 1.47
    * - Requirement
@@ -246,59 +245,11 @@ cal_mux gate and the enable switch hold MOS devices only, so ss_cold_bcs repeats
 The comparator's DC figures do not depend on the passives either. Its delay moves by 8 ps and
 the slice delay by 72 ps between ss_cold and ss_cold_bcs.
 
-The deck takes every trip point where out equals vc. Before the output clamp was added, the
-slice's gain was high enough for that point to be where it switched. The clamp now holds out near
-the trigger's threshold and the slice's gain is low at the fast corners, so the point where out
-equals vc lies above the level at which out crosses VDD/2. That level is within 20 mV of the
-trigger's threshold at these supplies (Dynamic-hysteresis trigger, Results). The same runs log it
-for code 64 in ``run.log`` (``switch_64``, the base of the delay step): 455.1 mV at ss_cold and
-ss_cold_bcs, 357.2 mV at ff_hot_1v08 and 428.4 mV at ff_hot_wcs, which is 0.45, 2.52 and
-3.79 LSB below the trip in the table. The table's offsets and ranges therefore describe the
-out = vc point, not the switching of the slice.
-
-A copy of the deck with every ``when diff_N=0`` replaced by ``when v(oN)=half`` and without the
-transient, run through ``scripts/run_block.sh`` at the same corners (schematic, not kept), gives
-the DC figures at out = VDD/2:
-
-.. list-table:: Comparator slice 0, trip points at out = VDD/2, copy of the deck, schematic
-   :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
-
-   * - Corner
-     - Code 64 trip (mV)
-     - Offset (LSB)
-     - Range up (LSB)
-     - Range down (LSB)
-     - Step 63 to 64 (LSB)
-     - Step at the ends (LSB)
-   * - ss_cold
-     - 455.1
-     - +2.60
-     - 4.24
-     - 6.00
-     - 0.066
-     - 0.108
-   * - ff_hot_1v08
-     - 357.2
-     - -3.93
-     - 5.37
-     - 5.82
-     - 0.060
-     - 0.103
-   * - ss_cold_bcs
-     - 455.1
-     - +2.60
-     - 4.24
-     - 6.00
-     - 0.066
-     - 0.108
-   * - ff_hot_wcs
-     - 428.4
-     - -3.90
-     - 7.06
-     - 7.91
-     - 0.083
-     - 0.143
+The deck takes every trip point where out crosses VDD/2, which is within 20 mV of the trigger's
+threshold at these supplies (Dynamic-hysteresis trigger, Results). An earlier version of the deck
+took the point where out equals vc. With the clamp on out, that point lies above the switching
+level, by 0.45 LSB at ss_cold and 2.52 and 3.79 LSB at ff_hot_1v08 and ff_hot_wcs, so the
+definition was changed with the clamp.
 
 Every block still works at the four crossings and meets its requirement:
 
@@ -308,12 +259,9 @@ Every block still works at the four crossings and meets its requirement:
   more there. This corner uses 83 % of the allowance, and segment mismatch comes on top.
 * attenuator: gain 0.250 and share 0.295 at every crossing, input resistance 26.6 kOhm at least
   (ss_cold_bcs), against 20 kOhm.
-* comparator: on the deck's own definition the range is 3.88 LSB at least each way (up, at
-  ss_cold) and covers the offset in its direction with 1.9 LSB to spare (ss_cold, +3.05 LSB
-  against 4.99 LSB down). At out = VDD/2 (copy of the deck) the tightest case is ff_hot_1v08,
-  -3.93 LSB against 5.37 LSB up, 1.44 LSB to spare. The largest step, from 126 to 127, is
-  0.086 LSB on the deck's definition (ss_cold) and 0.143 LSB at out = VDD/2 (ff_hot_wcs), against
-  0.25 LSB. The
+* comparator: the range is 4.24 LSB at least each way (up, at ss_cold) and covers the offset in
+  its direction with 1.44 LSB to spare in the tightest case (ff_hot_1v08, -3.93 LSB against
+  5.37 LSB up). The largest step is 0.143 LSB (126 to 127, ff_hot_wcs), against 0.25 LSB. The
   comparator takes 1.17 ns at worst (ss_cold), inside its 4 ns line of the 12 ns latency budget.
 
 With the clamp, out no longer swings from rail to rail, and the trigger switches only once out has

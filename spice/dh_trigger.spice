@@ -3,7 +3,7 @@
 * INPUT STACK
 xp_in1 stack_p in vdd vdd sg13_lv_pmos w=1.75u l=0.13u      ; with the 1.5 um NMOS puts the released trip at 0.59 V at tt (0.54 V at ss_cold); five times the first widths, so that the stack turns trip over in about 2 ns at ss_cold with out clamped to about 100 mV past the threshold
 xp_in2 trip in stack_p vdd sg13_lv_pmos w=1.75u l=0.13u     ; same as xp_in1
-xn_in2 trip in stack_n vss sg13_lv_nmos w=1.5u l=0.13u      ; the input stage loads out with 21 to 25 fF (block bench), which the clamped out can afford
+xn_in2 trip in stack_n vss sg13_lv_nmos w=1.5u l=0.13u      ; the input stage loads out with 20 to 23 fF (block bench, ten corners), which the clamped out can afford
 xn_in1 stack_n in vss vss sg13_lv_nmos w=1.5u l=0.13u       ; same as xn_in2
 
 * STATIC HYSTERESIS
@@ -33,7 +33,7 @@ xn_hold1 hold_n out_b vss vss sg13_lv_nmos w=2u l=0.13u       ; outweighs xp_in1
 xn_hold2 stack_p delayed hold_n vss sg13_lv_nmos w=2u l=0.13u ; same as xn_hold1, opened by the delayed output
 
 * DELAYED NEGATIVE FEEDBACK
-xr_delay out_b rc vss rppd w=0.5u l=36u b=7     ; about 150 kOhm in eight 36 um legs, sets the hold with xc_delay (28 ns at tt)
+xr_delay out_b rc vss rppd w=0.5u l=36u b=7     ; about 150 kOhm in eight 36 um legs, sets the hold with xc_delay (35 ns at tt)
 xc_delay rc vss cap_cmim w=10u l=10u            ; 150 fF, large against the rppd and receiver loads
 
 * RECEIVER

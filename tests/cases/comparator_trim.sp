@@ -40,12 +40,15 @@ xload t_load t_delay supply 0 sg13g2_inv_1
 dc vvc 0.25 0.75 0.25m
 let vdd_v = v(vdd)[0]
 let half = vdd_v / 2
-let diff_0 = v(o0) - v(vc)
-let diff_1 = v(o1) - v(vc)
-let diff_63 = v(o63) - v(vc)
-let diff_64 = v(o64) - v(vc)
-let diff_126 = v(o126) - v(vc)
-let diff_127 = v(o127) - v(vc)
+* A trip point is where out crosses VDD/2, near the trigger's threshold. The clamp on out pulls
+* the point where out equals vc towards its own rest level, so that point no longer marks where
+* the slice switches.
+let diff_0 = v(o0) - half
+let diff_1 = v(o1) - half
+let diff_63 = v(o63) - half
+let diff_64 = v(o64) - half
+let diff_126 = v(o126) - half
+let diff_127 = v(o127) - half
 meas dc trip_0 when diff_0=0
 meas dc trip_1 when diff_1=0
 meas dc trip_63 when diff_63=0
