@@ -3,7 +3,7 @@ Comparator bank layout
 
 The seven comparator slices, their triggers and the end dummies are drawn by a klayout.db script
 from the bank, comparator and trigger netlists, with the kit's PCells for every device. The bank
-measures 390.36 x 166.96 um. ``make layout`` writes the GDS to ``build/gds/comp_bank.gds``, and
+measures 390.36 x 180.35 um. ``make layout`` writes the GDS to ``build/gds/comp_bank.gds``, and
 ``make layout-picture`` renders the picture below from it with KLayout's layout view.
 
 .. image:: comp_bank_layout.png
@@ -19,10 +19,10 @@ column. Every slice has the same width (44.88 um) and the same 13 rows, and ever
 in the same orientation, 1 um from its neighbours. From the bottom up a slice holds:
 
 * three rows of N trim units with the N replica,
-* the N near row (trim switches and any further devices of the comparator),
+* the N near row (trim switches, the N cascode, the clamp's NMOS and the cascode bias NMOS),
 * the N row of the main inverter,
 * the P row of the main inverter,
-* the P near row (trim switches and any further devices of the comparator),
+* the P near row (trim switches, the P cascode, the clamp's PMOS and the bias sources),
 * the trigger's N row and P row,
 * the trigger's delay resistor (rppd),
 * three rows of P trim units with the P replica.
@@ -79,23 +79,21 @@ main row's drains. One Metal3 spine joins the N and P halves of out across the v
 goes on to the trigger's inputs just above the P near row. The output spine is placed right
 after the supplies, so that it lies nearest its pins.
 
-Every other device of the comparator, such as a cascode between the switches and out or a
-diode-connected clamp on out, is found from the netlist as the devices that are neither main
-inverter, trim unit, replica nor switch (a switch is a device whose source is a trim unit
-drain). These devices go into the near row of their polarity after the switches and are turned
-like them, so that their drains face the main row and out stays in the same channel. A
-diode-connected device has its gate strapped to its drain over the gate bar, so it needs no
-track on the far side of its row. We drew this on a scratch copy of the comparator netlist with
-one cascode per polarity (switch drains on sum_n and sum_p, gates on the opposite rail) and a
-diode-connected inverter on out. ``signoff run signoff/comp_bank.toml --only lvs,drc`` passed
-on that copy, and the extracted wiring on c0 to c6 was 25.3 to 26.5 fF.
+Every other device of the comparator (the two cascodes, the clamp and the cascode bias) is found
+from the netlist as a device that is neither main inverter, trim unit, replica nor switch. Trim
+units and replicas are the devices 4 um long or longer on the replica's gate net, so the 1 um
+bias sources on rep are not taken for trim units, and a switch is a device whose source is a trim
+unit drain. The other devices go into the near row of their polarity after the switches and are
+turned like them, so that their drains face the main row and out stays in the same channel. A
+diode-connected device has its gate strapped to its drain over the gate bar, so it needs no track
+on the far side of its row.
 
-The trim unit drains carry DC currents only, but they are not quiet. Every switch that is on
-joins its group's drain net to out (at code 64 the N group of bit 6 and the P groups of bits 0
-to 5), so the wiring of those nets loads out almost as if it were drawn on out itself. In the
-trim channels each drain net therefore keeps an empty track on either side, and its spine keeps
-a free slot on either side. In every channel the nets with the most pins take the tracks
-nearest their row, which keeps the stubs of the large groups (64 and 32 units) short.
+The trim unit drains carry DC currents only. Every switch that is on joins its group's drain net
+to its sum node (at code 64 the N group of bit 6 and the P groups of bits 0 to 5), and the
+cascodes keep the sum nodes off out at ss_cold and tt. The drains still keep an empty track on
+either side in the trim channels and a free spine slot on either side, as they did when they
+rode on out, and in every channel the nets with the most pins take the tracks nearest their row,
+which keeps the stubs of the large groups (64 and 32 units) short.
 
 The comparator output c_i runs between vss shields. In each of its three channels (the two
 near channels and the trigger's gate channel) a vss track lies 1.5 um (three track pitches) from
@@ -148,7 +146,7 @@ All figures below come from the extracted layout (Magic extraction of the GDS, w
 capacitance only), from::
 
     make layout && make extracted
-    signoff run signoff/comp_bank.toml -j 2
+    signoff run signoff/comp_bank.toml -j 3
 
 LVS matches both Magic's netlist and the merged netlist that the benches simulate (see
 Simulated netlist) against the schematic.
@@ -161,11 +159,12 @@ Simulated netlist) against the schematic.
    * - DRC (kit KLayout deck)
      - no violation
    * - LVS (Magic and netgen)
-     - 410 devices and 59 ports match
+     - 521 devices match
    * - Wiring capacitance
-     - 3944 fF
+     - 4276 fF
    * - Area
-     - 65673 um2 (63117 um2 before the outputs were shielded)
+     - 70944 um2 (65673 um2 before the cascodes, the clamp and the wider trigger were added,
+       63117 um2 before the outputs were shielded)
    * - Planted fault (floating trim unit)
      - caught by LVS
 
@@ -175,8 +174,11 @@ with every slice at code 64. A first transient ramps vc from 0.4 V to 0.64 V and
 crosses VDD/2 on the way up and on the way down as that slice's trip point. The second transient
 steps vc by 15 mV (one LSB at vc) up and then down about each slice's own trip point, and the
 figure is the slowest delay from the step's crossing of the trip point to t_i crossing VDD/2.
-Each output drives one sg13g2_inv_1, as in the whole-chain benches. The latencies below come
-from the same ``signoff run`` as the table above, on the merged netlist.
+Each output drives one sg13g2_inv_1, as in the whole-chain benches. The deck runs with the
+whole-chain benches' solver settings (gear, chgtol 1e-16, 1 ns maximum step on the ramp), because
+with the default trapezoidal rule the present slice rang from one step to the next at ff_hot
+(Design failures). The latencies below come from the same ``signoff run`` as the table above, on
+the merged netlist.
 
 .. list-table::
    :header-rows: 1
@@ -186,75 +188,70 @@ from the same ``signoff run`` as the table above, on the merged netlist.
      - Rising t_i (ns)
      - Falling t_i (ns)
    * - tt
-     - 10.35
-     - 9.41 to 10.35
-     - 8.05 to 9.72
+     - 4.13
+     - 3.93 to 4.13
+     - 3.96 to 4.12
    * - ss_cold
-     - 22.51
-     - 20.10 to 22.51
-     - 15.97 to 20.10
+     - 9.62
+     - 8.47 to 9.62
+     - 8.80 to 9.06
    * - ff_hot
-     - 7.35
-     - 6.39 to 7.35
-     - 5.89 to 6.88
+     - 3.24
+     - 3.15 to 3.24
+     - 3.09 to 3.20
 
 The rising and falling ranges over the seven slices were read from the same run's waveforms.
-The limit is 12 ns, so the drawn bank meets it at tt (1.65 ns of margin) and ff_hot, and misses
-it at ss_cold. ``signoff sim signoff/comp_bank.toml bank_step --corner CORNER --samples 0`` gave
-the same 10.35 and 22.51 ns at tt and ss_cold. The CI run (``.ci/run``) has not been repeated on
-this drawing.
+The limit is 12 ns, and the drawn bank meets it at every corner, with 2.4 ns of margin at
+ss_cold. The aim of 9 ns or less at ss_cold, which would leave 3 ns for mismatch and the
+calibration residue, is missed by 0.6 ns. Slice 0's rising edge is again the slowest.
 
-Earlier drawings, all from the extracted layout: before the outputs were shielded the same
-``signoff run`` gave 10.47 and 22.28 ns at tt and ss_cold, and 7.28 ns at ff_hot in the CI run
-of that revision, with the trim and replica groups written as wide devices (Simulated netlist).
-That CI run took 1 min 28 s (2 min 13 s of CPU time) with ``make extracted`` included. With the
-bit buffers the same commands gave 10.92, 22.40 and 7.51 ns, and the drawing before the trim
-drains were spaced and the trigger was moved gave 12.86, 27.58 and 8.89 ns in the CI run.
+Earlier drawings, all from the extracted layout: before the slice was changed (trim drains on
+out, no clamp, the trigger at its first widths) the shielded bank gave 10.35, 22.51 and 7.35 ns at
+tt, ss_cold and ff_hot, and the unshielded one 10.47, 22.28 and 7.28 ns in the CI run of that
+revision. With the bit buffers the same commands gave 10.92, 22.40 and 7.51 ns, and the drawing
+before the trim drains were spaced and the trigger was moved gave 12.86, 27.58 and 8.89 ns in the
+CI run.
 
 The extracted netlist of the present drawing puts the following wiring capacitance on the
-trigger's nets (slice 0, the other slices within 0.1 fF), on the trim drain nets of slice 0 and
-on the outputs (all slices).
+trigger's nets and the comparator's inner nets (slice 0, Magic's netlist, every wiring capacitor
+on the net summed) and on the outputs (all slices).
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - Wiring (fF)
-   * - trip
-     - 7.1
-   * - trip_b
-     - 5.6
-   * - stack_n
-     - 6.2
-   * - stack_p
-     - 4.3
-   * - hold_p
-     - 0.7
-   * - hold_n
-     - 0.7
-   * - receiver_p
-     - 3.3
-   * - receiver_n
-     - 2.3
+   * - trip, trip_b
+     - 9.0, 6.6
+   * - stack_n, stack_p
+     - 8.6, 5.8
+   * - hold_p, hold_n
+     - 1.5, 1.0
+   * - receiver_p, receiver_n
+     - 3.3, 2.3
    * - out_b (to the delay resistor)
-     - 7.3
+     - 7.8
    * - rc
-     - 8.5
+     - 9.5
    * - delayed (to the receiver capacitor)
-     - 10.4
+     - 11.5
    * - N trim drains tn0 to tn6
-     - 6.2, 10.7, 14.1, 19.8, 27.3, 32.1, 29.1
+     - 6.8, 11.5, 14.9, 20.8, 29.2, 32.6, 29.3
    * - P trim drains tp0 to tp6
-     - 9.9, 13.3, 15.9, 21.1, 30.6, 33.1, 29.3
+     - 10.5, 14.6, 17.3, 22.7, 32.0, 34.1, 32.8
+   * - sum_n, sum_p
+     - 5.0, 7.0
+   * - casc_n, casc_p
+     - 12.1, 15.0
    * - comparator outputs c0 to c6
-     - 32.9 to 33.6
+     - 26.3 to 27.5
    * - trigger outputs t0 to t6
-     - 6.5 to 6.6
+     - 7.5
 
-Of the 32.9 fF on c0, 16.2 fF go to vss (shields, substrate and rails) and 6.5 fF to vdd, 8.4 fF
-to the trim drain nets, 0.9 fF to the trim input nets, 0.4 fF to the trigger and the rest to vc
-and rep. Each figure is the sum of every wiring capacitor on the net in Magic's netlist. stack_n
-grew from 2.2 to 6.2 fF when the trigger's input moved to the end of its rows.
+Of the 26.3 fF on c0, 15.6 fF go to vss (shields, substrate and rails), 6.6 fF to vdd, 1.1 fF to
+the sum nodes, 0.7 fF to the trim drain nets, 0.6 fF to rep, 0.4 fF to vc, 0.6 fF to the trigger
+and the rest to the trim inputs and the cascode gates. The trim drain nets now lie behind the
+cascodes and load out no more.
 
 Coupling onto the comparator outputs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -263,21 +260,22 @@ When the hold ends, ``delayed`` and the receiver switch while c_i sits near the 
 released threshold, and a kick coupled onto c_i can switch the slice back. The table gives the
 wiring capacitance between each c_i and each trigger net in Magic's netlist
 (``build/extracted/magic/comp_bank.spice`` from ``make extracted``), summed over every coupling
-capacitor between the two nets. Before is the drawing of the previous revision, after is the
-present one. Every slice gave the same figure within 0.02 fF, so one figure stands for c0 to c6.
+capacitor between the two nets. Before is the drawing of the revision before the outputs were
+shielded, present is this drawing. Every slice gave the same figure within 0.02 fF, so one
+figure stands for c0 to c6.
 
 .. list-table::
    :header-rows: 1
 
    * - Trigger net
      - Before (fF)
-     - After (fF)
+     - Present (fF)
    * - delayed
      - 0.38
      - 0
    * - rc
      - 0.06
-     - 0.01
+     - 0.012
    * - receiver_p, receiver_n
      - 0
      - 0
@@ -289,32 +287,32 @@ present one. Every slice gave the same figure within 0.02 fF, so one figure stan
      - 0
    * - trip
      - 0.53
-     - 0.27
+     - 0.36
    * - trip_b
      - 0.19
      - 0.004
    * - stack_n
      - 0.07
-     - 0.05
+     - 0.08
    * - stack_p
      - 0.08
-     - 0.07 to 0.08
+     - 0.10
    * - static_top, static_mid
      - 0.02
-     - 0.02
+     - 0.04
    * - total wiring on c_i
      - 30.8 to 32.3
-     - 32.9 to 33.6
+     - 26.3 to 27.5
 
-The couplings quoted for the preamplifier candidate (Circuit changes tried) came from that
-candidate's own drawing. What is left on trip and stack_n lies inside the input devices, whose
-gates are c_i and whose drains are these nets. The couplings went to zero because the trigger's
-input moved to the end of its rows, clear of the release nets. The shields then mainly move
-c_i's coupling from the trim drain and trim input nets to vss.
+What is left on trip and the stack nodes lies inside the input devices, whose gates are c_i and
+whose drains or sources are these nets. The release nets came off c_i because the trigger's
+input moved to the end of its rows, clear of them. The shields then mainly move c_i's coupling
+from the trim drain and trim input nets to vss. The trigger's block bench parks its input with
+these couplings doubled (Dynamic-hysteresis trigger, Kicks at release).
 
-The shields cost load. With the same trigger order, drawn on a scratch copy of the tree and
-measured the same way (extracted layout, ``make extracted`` and ``signoff sim
-signoff/comp_bank.toml bank_step --corner CORNER --samples 0``):
+The shields cost load. On the drawing before the slice was changed, with the same trigger order,
+drawn on a scratch copy of the tree and measured the same way (extracted layout, ``make
+extracted`` and ``signoff sim signoff/comp_bank.toml bank_step --corner CORNER --samples 0``):
 
 .. list-table::
    :header-rows: 1
@@ -345,16 +343,17 @@ signoff/comp_bank.toml bank_step --corner CORNER --samples 0``):
      - 22.51
      - 10.35
 
-The kept shields add about 3 fF to each c_i and 2.5 ns at ss_cold against the same drawing
-without them, and 0.24 ns at ss_cold against the drawing before (22.28 ns), while tt moved from
-10.47 to 10.35 ns. Against the unshielded drawing at ss_cold the rising edges slowed by 0.8 to
-2.8 ns and the falling edges by 0.2 to 1.6 ns, and the worst figure stayed slice 0's rising edge
-(19.73 to 22.51 ns). That is more than the schematic's 0.15 ns per fF on c_i predicts, and the
-cause was not traced. The parked-input bench
-(``trigger``) was not run on this drawing.
+On that slice the kept shields added about 3 fF to each c_i and 2.5 ns at ss_cold against the
+same drawing without them, more than the schematic's 0.15 ns per fF on c_i predicts, and the
+cause was not traced. The cost was not measured again on the present slice, whose output is
+clamped.
 
 Load on the comparator output
 -----------------------------
+
+This section and the next record the slice before its trim drains came off the output (trim
+drains on out through triode switches, no clamp, the trigger at its first widths). They are the
+three recorded attempts at the latency row on that slice, and they led to the present one.
 
 bank_step at ss_cold was run on copies of the merged netlist in which chosen wiring capacitors
 were removed or scaled. The copies were made for this purpose only and are not kept. The rows
@@ -572,11 +571,14 @@ at out but stays under the parked offsets of 0.03 LSB at VIN leaves a window of 
 out for a clamp gain of 5, so the couplings would have to fall about tenfold. The candidate also cost 23 to 50 % more CPU time per whole-chain bench
 (486 MOS instances in the merged bank instead of 416), against the budget of the CI run.
 
-No candidate within reach meets the latency row and keeps the parked-input row, so the circuit
-is unchanged. The latency rows stay open. Their best figures on the present circuit came from the
-drawing before the outputs were shielded (22.28 ns for the bank and 26.96 ns for the whole chain
-at ss_cold). The present drawing gives 22.51 ns for the bank, and the whole chain has not been
-run on it.
+No candidate on that slice met the latency row and kept the parked-input row. Two findings of
+the review of the drawn bank changed that reading (Design review, R6 and R7). The clamp's three
+extra transitions at tt were a counting error of the parked-input bench, which counted a slice
+that switched after VIN had left its levels, and the trim drains, which the note above took for
+cascoded on the P side, rode on out through triode switches. The present slice takes the trim
+drains off out behind one cascode a polarity and keeps the clamp and a trigger stage five times as
+wide (Threshold comparator, Circuit). On this drawing the bank gives 4.13, 9.62 and 3.24 ns at tt,
+ss_cold and ff_hot (Results).
 
 Simulated netlist
 -----------------
@@ -792,11 +794,9 @@ is given in Testbenches and run times, Couplings kept.
 Open points
 -----------
 
-* The latency row is missed on the extracted bank at ss_cold (22.51 ns against 12 ns, 22.28 ns
-  before the outputs were shielded), see Load on the comparator output. tt and ff_hot meet it. A clamped output with a larger trigger input
-  stage met it (11.56 ns) but broke the parked-input row (Circuit changes tried).
-* The ramp of ``bank_step`` reads 21 to 54 mV between the rising and falling trip points (ff_hot,
-  tt, ss_cold), far more than the trigger's static hysteresis, because t_i lags the ramp. The
-  middle of the two is used, which is exact only if both edges lag equally.
-* ``signoff sim signoff/comp_bank.toml bank_step --corner ff_hot`` took 190 s of CPU time on a
-  shared machine (170 s at ss_cold), about the 3 minutes set for a corner.
+* The bank meets 12 ns at every corner, but misses the aim of 9 ns at ss_cold (9.62 ns), which
+  would leave 3 ns for mismatch and the calibration residue in the whole chain.
+* The ramp of ``bank_step`` reads 7 to 22 mV between the rising and falling trip points (ff_hot,
+  tt, ss_cold), more than the slice's static hysteresis, because t_i lags the ramp. The middle of
+  the two is used, which is exact only if both edges lag equally.
+* The cost of the shields was measured on the slice before the change only.
