@@ -4,9 +4,16 @@ comp_bank step: 2-LSB steps at vc centred on each slice's own trip point
 .include ../spice/comp_bank.spice
 
 * SUPPLY AND TRIM
-* Every slice sits at code 64 (bit 6 high).
+* Every slice sits at the same code, 64 unless code is set.
+.param code=64
 vsupply vdd 0 {vdd}
-vhigh high 0 {vdd}
+vbit0 bit0 0 {vdd*(code-2*floor(code/2))}
+vbit1 bit1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vbit2 bit2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vbit3 bit3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vbit4 bit4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vbit5 bit5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vbit6 bit6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 
 * VC SOURCE
 * The first run ramps vc from 0.4 V to 0.64 V and back at 1 mV/ns, across the trip points of
@@ -28,13 +35,13 @@ xsource drive vc 0 rppd w=1u l=21.5u b=0
 
 * BANK
 xbank vc t0 t1 t2 t3 t4 t5 t6
-+ 0 0 0 0 0 0 high
-+ 0 0 0 0 0 0 high
-+ 0 0 0 0 0 0 high
-+ 0 0 0 0 0 0 high
-+ 0 0 0 0 0 0 high
-+ 0 0 0 0 0 0 high
-+ 0 0 0 0 0 0 high
++ bit0 bit1 bit2 bit3 bit4 bit5 bit6
++ bit0 bit1 bit2 bit3 bit4 bit5 bit6
++ bit0 bit1 bit2 bit3 bit4 bit5 bit6
++ bit0 bit1 bit2 bit3 bit4 bit5 bit6
++ bit0 bit1 bit2 bit3 bit4 bit5 bit6
++ bit0 bit1 bit2 bit3 bit4 bit5 bit6
++ bit0 bit1 bit2 bit3 bit4 bit5 bit6
 + vdd 0 comp_bank
 
 * OUTPUT LOADS
