@@ -16,17 +16,20 @@ vbit5 bit5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 vbit6 bit6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 
 * VC SOURCE
-* The first run ramps vc from 0.4 V to 0.64 V and back at 1 mV/ns, across the trip points of
-* every corner, and the control section sets trip0 to trip6 to the middle of each slice's rising
-* and falling trip point at vc. The second run holds vc on trip i from 40 ns + 170 ns i, steps it
+* The first run ramps vc from vc_low to vc_high and back at 1 mV/ns, and the control section
+* sets trip0 to trip6 to the middle of each slice's rising and falling trip point at vc. At
+* code 64 the default 0.4 V to 0.64 V spans the trip points of every corner, while codes far
+* from 64 need a wider ramp. The second run holds vc on trip i from 40 ns + 170 ns i, steps it
 * 15 mV (one LSB at vc) up 40 ns later and down 80 ns after that. The centre moves on to the next
 * trip point 160 ns into the slot, while the step is low.
-.param sweep=1 lsb_vc=15m
+.param sweep=1 lsb_vc=15m vc_low=0.4 vc_high=0.64
+.csparam ramp_end={20n+2*(vc_high-vc_low)*1u}
 .param trip0=0 trip1=0 trip2=0 trip3=0 trip4=0 trip5=0 trip6=0
 vcentre centre 0 pwl(0 {trip0} 200n {trip0} 210n {trip1} 370n {trip1} 380n {trip2} 540n {trip2}
 + 550n {trip3} 710n {trip3} 720n {trip4} 880n {trip4} 890n {trip5} 1050n {trip5} 1060n {trip6}
 + 1230n {trip6})
-vramp ramp centre pwl(0 {0.4*sweep} 20n {0.4*sweep} 260n {0.64*sweep} 500n {0.4*sweep})
+vramp ramp centre pwl(0 {vc_low*sweep} 20n {vc_low*sweep} {20n+(vc_high-vc_low)*1u} {vc_high*sweep}
++ {20n+2*(vc_high-vc_low)*1u} {vc_low*sweep})
 vstep drive ramp pulse({-lsb_vc*(1-sweep)} {lsb_vc*(1-sweep)} 80n 0.2n 0.2n 79.8n 170n)
 
 * The attenuator seen from vc is a 5.6 kOhm Thevenin source. One rppd leg of the attenuator's
@@ -62,7 +65,7 @@ xload6 t6_b t6 vdd 0 sg13g2_inv_1
 .control
 * TRIP POINTS
 save v(vc) v(vdd) t0 t1 t2 t3 t4 t5 t6
-tran 1n 500n 0 1n
+tran 1n $&ramp_end 0 1n
 let half = v(vdd)[0] / 2
 let missing = 0
 foreach slice 0 1 2 3 4 5 6
