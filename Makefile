@@ -63,34 +63,32 @@ crossing:
 
 # bank_step on the extracted bank at trim codes 0, 64 and 127, at tt and at ss_cold's and
 # ff_hot's process and passives with every pairing of 1.08 and 1.32 V and -40 and 85 C, outside
-# CI. Code 64 keeps the CI ramp. The ends of the trim move the trip points by about 0.1 V at vc,
-# so they get a ramp from 0.2 V to 0.9 V. Every run goes on after a failed one, and the target
-# fails at the end if any run failed or missed the latency row.
+# CI. The ramp runs from 0.2 V to 0.8 V at every code, because the ends of the trim move the trip
+# points by about 0.1 V at vc, and at ff and 1.08 V code 64 trips below the CI ramp's 0.4 V.
+# Every run goes on after a failed one, and the target fails at the end if any run failed or
+# missed the latency row.
 BANK_RUNS := build/bank_corners
-BANK_SIM := signoff sim signoff/comp_bank.toml bank_step --samples 0 -j 3
-BANK_SWEEP := --at vdd=1.08,1.32 --at temp=-40,85
-BANK_ENDS := --at code=0,127 --at vc_low=0.2 --at vc_high=0.9
+BANK_SIM := signoff sim signoff/comp_bank.toml bank_step --samples 0 -j 3 --at code=0,64,127 \
+	--at vc_low=0.2 --at vc_high=0.8
 
 bank-corners: extracted
 	rm -rf $(BANK_RUNS) && mkdir -p $(BANK_RUNS)
 	@status=0; \
-	$(BANK_SIM) --corner tt $(BANK_ENDS) --out $(BANK_RUNS)/tt_ends || status=1; \
-	$(BANK_SIM) --corner tt --at code=64 --out $(BANK_RUNS)/tt_mid || status=1; \
-	$(BANK_SIM) --corner ss_cold,ff_hot $(BANK_SWEEP) $(BANK_ENDS) --out $(BANK_RUNS)/ends || status=1; \
-	$(BANK_SIM) --corner ss_cold,ff_hot $(BANK_SWEEP) --at code=64 --out $(BANK_RUNS)/mid || status=1; \
+	$(BANK_SIM) --corner tt --out $(BANK_RUNS)/tt || status=1; \
+	$(BANK_SIM) --corner ss_cold,ff_hot --at vdd=1.08,1.32 --at temp=-40,85 --out $(BANK_RUNS)/sweep || status=1; \
 	for run in $(BANK_RUNS)/*/spec/bank_step/*; do \
 		test -f $$run/run.sp || { status=1; continue; }; \
 		latency=$$(sed -n 's/^latency_ns = //p' $$run/post.log 2>/dev/null); \
 		cat $$run/run.sp $$run/run.log 2>/dev/null | awk -v latency="$${latency:-failed}" \
-			'/^\* run at / { gsub(/,/, ""); condition = $$4 " " $$5 " V " $$7 " C" } \
+			'/^\* run at / { gsub(/,/, ""); condition = $$4 " " $$5 " V " $$7 " C " (NF >= 12 ? $$10 "/" $$12 : "typ/typ") } \
 			/^\.param code=/ { split($$2, pair, "="); code = pair[2] + 0 } \
 			/^slice [0-6] trips at / { trips = trips sprintf(" %.1f/%.1f", 1000 * $$5, 1000 * $$9) } \
-			END { printf "%-22s %4s %8s %s\n", condition, code, latency, trips }'; \
+			END { printf "%-24s %4s %8s %s\n", condition, code, latency, trips }'; \
 	done > $(BANK_RUNS)/table.txt; \
 	echo; \
-	echo "corner (process and passives), supply, temperature, code, latency (ns),"; \
+	echo "process, supply, temperature, res/cap, code, latency (ns),"; \
 	echo "trip points of slices 0 to 6 rising/falling (mV at vc)"; \
-	sort -k1,1 -k2,2n -k4,4n -k6,6n $(BANK_RUNS)/table.txt; \
+	sort -k1,1 -k2,2n -k4,4n -k7,7n $(BANK_RUNS)/table.txt; \
 	exit $$status
 
 # LAYOUT
