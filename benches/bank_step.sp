@@ -19,9 +19,9 @@ vbit6 bit6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 * The first run ramps vc from vc_low to vc_high and back at 1 mV/ns, and the control section
 * sets trip0 to trip6 to the middle of each slice's rising and falling trip point at vc. The
 * default 0.4 V to 0.64 V spans the trip points of the configured corners at code 64. Codes far
-* from 64, and ff at 1.08 V, need a wider ramp. The second run holds vc on trip i from 40 ns + 170 ns i, steps it
-* 15 mV (one LSB at vc) up 40 ns later and down 80 ns after that. The centre moves on to the next
-* trip point 160 ns into the slot, while the step is low.
+* from 64, and ff at 1.08 V, need a wider ramp. The second run holds vc on trip i from
+* 40 ns + 170 ns i, steps it 15 mV (one LSB at vc) up 40 ns later and down 80 ns after that. The
+* centre moves on to the next trip point 160 ns into the slot, while the step is low.
 .param sweep=1 lsb_vc=15m vc_low=0.4 vc_high=0.64
 .csparam ramp_end={20n+2*(vc_high-vc_low)*1u}
 .param trip0=0 trip1=0 trip2=0 trip3=0 trip4=0 trip5=0 trip6=0
