@@ -401,14 +401,91 @@ Levers that were tried again and not kept, on the chain at tt unless noted:
   agreement, so the floor stays at 0.2 fF.
 * ``vntol=1e-4`` and ``abstol=1e-10``. The Newton iterations fell by under 3 % (75,391 to
   74,783 and 73,112), so neither was kept.
-* Fewer clocks a decision in the calibration logic was not tried. With three clocks a decision
-  the logic would sample T 50 ns after the trim edge instead of 100 ns, and in the CI run's chain
-  waveforms at ss_cold some T edges during calibration came more than 50 ns after the nearest
-  decision edge of their own slice's clock phase (up to 160 ns), so the codes could change. Which
-  decision each of those edges answered was not traced.
+* Three clocks a decision in the calibration logic instead of four. The codes changed and
+  cal_error missed its limit at ss_cold (Clocks per decision, below).
 
 The logic's place and route runs with one thread (``NUM_CORES=1``): 283 s of CPU time against
 349 s with four, same slack and no violation.
+
+Clocks per decision
+~~~~~~~~~~~~~~~~~~~
+
+Calibration takes 10.6 us of every whole-chain bench. Three clocks a decision instead of four
+would cut it from 210 to 161 clocks (10.5 to 8.05 us). A decision reads T as the
+two-flop synchronizer sampled it two clocks earlier, so three clocks leave the slice about 50 ns
+after a code change and four clocks about 100 ns. We ran the chain at ss_cold with mismatch both
+ways, with the comparator bank as drawn and the other blocks from their schematics::
+
+    signoff sim signoff/plexflash.toml chain --corner ss_cold --samples 5 -j 3 --out DIR
+
+The three-clock library was built with the parameter set in the wrapper, and a copy of the deck
+read the 49 trim nets at 21.7 us. Neither change was kept. The ramps were the same in both runs,
+so the three-clock calibration ended 2.45 us earlier (cal_done at 12.18 us against 14.63 us) and
+the chain waited for its ramps. All 12 runs ran to the end with no code fault, and raw_error
+agreed in every run, since the samples are the same draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Codes, four clocks (slices 0 to 6)
+     - Codes, three clocks
+     - cal_error, four clocks (LSB)
+     - cal_error, three clocks (LSB)
+   * - nominal
+     - 93 87 84 80 73 68 61
+     - 93 87 84 80 **80** 68 61
+     - 0.260
+     - 0.651
+   * - sample 1
+     - 94 89 82 77 72 66 58
+     - 94 89 83 **80** 72 67 58
+     - 0.155
+     - 0.353
+   * - sample 2
+     - 93 87 84 77 75 68 63
+     - 93 87 83 **80** **80** **72** 63
+     - 0.177
+     - 0.438
+   * - sample 3
+     - 95 91 87 80 73 66 65
+     - 95 91 87 80 **80** 66 65
+     - 0.158
+     - 0.650
+   * - sample 4
+     - 93 86 85 76 73 65 59
+     - 93 86 84 **80** 73 65 59
+     - 0.181
+     - 0.537
+   * - sample 5
+     - 91 91 85 80 72 68 63
+     - 91 91 85 80 **80** 68 63
+     - 0.173
+     - 0.711
+
+Codes in bold differ by more than one from the four-clock code. Every run has at least one, by
+up to 8 codes, and cal_error exceeds the four-clock figure by 0.20 to 0.54 LSB and the 0.4 LSB
+limit in five of the six runs. Four clocks stay.
+
+Slices 3 and 4 try code 96 and then code 80. After that change T fell within 6 ns and rose
+again 66 to 106 ns after it (75 ns at the median) in nine of the twelve searches of these slices
+at four clocks, and in eight at three clocks. T then stayed high until the next decision, so the
+fall is a disturbance and not the comparison. At three clocks T is read 50 ns after the change,
+inside that pulse, so the search keeps the bit of 16 and every later decision clears its bit,
+which gives code 80. The pulse outlasts the trigger's hold at ss_cold (51.6 ns on the block
+bench, schematic), which suggests that a short disturbance at the code change switches the
+trigger and the trigger then holds. If so, a faster comparator does not help, since the hold is
+set by the trigger's RC. We saved no node inside the slice, so this was not traced further.
+
+The same pulse also outlasts four clocks once: in the nominal run, slice 3's T rose 106 ns after
+the change to code 80, after the four-clock read at 100 ns, and slice 3 ended at code 80 at both
+settings. That code is then probably a misread too, and the nominal run has the largest
+four-clock cal_error (0.260 LSB against 0.155 to 0.181 LSB for the samples). A run at eight
+clocks a decision, which would show it, was not made.
+
+The six runs of each setting took 1492 CPU-seconds (four clocks) and 1779 CPU-seconds (three
+clocks), from ``/usr/bin/time``, with up to eleven simulations sharing the machine. The three-clock runs
+kept the four-clock deck's length, so neither figure measures a saving.
 
 Couplings kept
 ~~~~~~~~~~~~~~
