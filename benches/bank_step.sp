@@ -59,8 +59,10 @@ xload6 t6_b t6 vdd 0 sg13g2_inv_1
 
 * The whole-chain benches' solver settings (Design failures, Time step too small). With the
 * default trapezoidal rule the cascoded, clamped slice rang from one 2 ns step to the next at
-* ff_hot, and slices 0 and 1 fell back at the end of their hold on the ramp.
-.option method=gear maxord=2 reltol=1e-3 chgtol=1e-16 trtol=14 rshunt=1e12 cshunt=1e-15
+* ff_hot, and slices 0 and 1 fell back at the end of their hold on the ramp. Twice the default
+* truncation-error ratio stopped the ramp at ff, 1.08 V, 85 C and code 127 with a time step too
+* small, so the ratio is the default.
+.option method=gear maxord=2 reltol=1e-3 chgtol=1e-16 rshunt=1e12 cshunt=1e-15
 
 .control
 * TRIP POINTS

@@ -164,6 +164,64 @@ ss_cold is larger than on the schematic bank (0.161 nominal in the earlier secon
 because the drawn bank answers slowly there, and the ramps at 0.12 mV/ns then read each rising
 threshold high and each falling one low by about 0.15 LSB.
 
+Further seeds at ss_cold
+------------------------
+
+The chain ran once outside CI at ss_cold with two further draws of the mismatch samples, on the
+present slice (bank as drawn, the other blocks from their schematics), with a copy of the chain
+deck that also reads the 49 trim nets at the end (the copy is not kept)::
+
+    signoff sim signoff/plexflash.toml chain --corner ss_cold --samples 5 --seed 7 -j 3
+    signoff sim signoff/plexflash.toml chain --corner ss_cold --samples 5 --seed 13 -j 3
+
+All twelve runs finished with no code fault, and every run met the cal_error row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - cal_error, nominal (LSB)
+     - cal_error, five samples (LSB)
+     - raw_error, five samples (LSB)
+     - CPU (s)
+   * - 7
+     - 0.260
+     - 0.187 to 0.302
+     - 2.672 to 3.213
+     - 1556
+   * - 13
+     - 0.260
+     - 0.130 to 0.254
+     - 2.642 to 2.943
+     - 1589
+
+CPU is user and system time of each command from ``/usr/bin/time``, with other runs sharing the
+machine. The worst run is seed 7, sample 4, where slice 0 reads +0.30 LSB rising and +0.14 LSB
+falling at code 95. Over the twelve runs the rising thresholds read -0.03 to +0.30 LSB from the
+specification's and the falling ones -0.21 to +0.14 LSB. The ramps' lag (0.12 mV/ns) accounts for about 0.18 LSB of
+rising minus falling, and the centres lie within -0.12 and +0.22 LSB of the specification's
+thresholds.
+
+The centre offsets come from the calibration's decisions, not from the ramps. A change of the
+trim code moves unit groups between saturation (switch on) and deep triode (switch off, drain at
+its rail), and their channel charge couples into rep through their gates. On a single-slice
+testbench (slice 0 at ss_cold, the drawn wiring as capacitors to vss, a scratch deck not kept),
+the step from code 96 to 80 pulls rep down by 4.3 mV, and rep recovers through the replica with a
+time constant of about 50 ns (4 to 5 pF of trim gates against the replica's transconductance).
+Meanwhile every trim current is off by several percent, so the slice's threshold moves by up to
+about 0.2 LSB. With vc 0.1 LSB beyond the new threshold, T went the wrong way 20 ns after the
+change and came back only 162 ns after it, and at tt and ff_hot after 84 and 56 ns. The logic
+reads T about 100 ns after each change (four clocks less the two-flop synchronizer), so a
+decision whose tap lies within that moving margin of the trial threshold is misread, and the
+search settles one or two steps from the right code. The displacement scales with the trim
+current that rep sets, which is largest at high codes, so slice 0 at codes near 95 shows it most.
+In the CI samples of the chain at ss_cold with four and with three clocks a decision (Clocks per
+decision), slices 3 and 4 went through the same wrong excursion after the step from 96 to 80 in 9
+of 12 searches, and the nominal run's slice 3 came back 106 ns after its change, after the read.
+The remedy would be to keep the unit groups out of triode when their switch is off (steering
+each group to a dump node at its sum node's voltage) or a replica with more transconductance.
+Neither was made, because cal_error holds in every run of the three seeds.
+
 Untrimmed threshold error
 -------------------------
 
