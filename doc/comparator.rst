@@ -242,6 +242,12 @@ Open points
   error and the trim range of the present slice come from the ``chain`` and ``trim`` benches.
 * The latency table above is the comparator alone before the cascodes and the clamp. The bank's
   latency is in Comparator bank layout.
+* A change of the trim code moves unit groups between saturation and deep triode, and their
+  channel charge pulls rep by a few mV, which the replica restores in about 50 ns at ss_cold. The
+  threshold moves by up to about 0.2 LSB meanwhile, and the calibration's decisions, read 100 ns
+  after each change, can be misread when the tap lies that close to the trial threshold
+  (Testbenches and run times, Further seeds at ss_cold). Steering each off group to a dump node
+  at its sum node's voltage, or a stronger replica, would remove it.
 * At 10 MHz rep no longer follows the replica, because the trim and replica gates (4 to 5 pF)
   put its pole at a few MHz at ss_cold. It then follows VDD through the gate-capacitance divider,
   and s differs from its DC value (column s at 10 MHz). The ripple shift at 10 MHz stays at or

@@ -76,8 +76,13 @@ are named as in the sign-off output.
        only 2 mV at vc.
      - likely miss
      - Four clocks per decision, a parameter of ``cal_fsm``. With a two-flop synchronizer that gives
-       100 ns of settling (200 ns for a slice's first decision), not the 150 ns of the plan.
-     - ``chain`` at ss_cold; the logic bench checks the decision timing
+       100 ns of settling (200 ns for a slice's first decision), not the 150 ns of the plan. On the
+       present slice three clocks moved codes by up to 8 at ss_cold, and four are marginal: a
+       code change disturbs rep, which settles in about 50 ns, and a decision close to its
+       threshold can be misread (Testbenches and run times, Clocks per decision and Further seeds
+       at ss_cold). cal_error holds under three seeds. Four and eight clocks were not compared.
+     - ``chain`` at ss_cold with five samples under three seeds, and with three clocks against
+       four (outside CI); the logic bench checks the decision timing
    * - F9
      - The overdrive at vc builds with tau after the 50% crossing, so at ss_cold the input network
        costs 1.7 tau and the latency margin falls under 1 ns.
