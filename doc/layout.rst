@@ -809,7 +809,7 @@ configured corner, so the ss runs have res and cap at wcs and the ff runs at bcs
 and ff_hot, and tt has them typical. The conditions ss, 1.08 V, -40 C and ff, 1.32 V, 85 C are
 therefore ss_cold and ff_hot themselves. Typical passives with ss or ff process were not run.
 
-The ends of the trim move the trip points at vc by 64 to 130 mV up (code 0) and 75 to 120 mV down
+The ends of the trim move the trip points at vc by 64 to 129 mV up (code 0) and 75 to 119 mV down
 (code 127), and at ff and 1.08 V the lowest slices trip below 0.4 V even at code 64. Every run
 therefore ramps vc from 0.2 V to 0.8 V at the CI ramp's 1 mV/ns (``vc_low``, ``vc_high``), while
 the CI row keeps 0.4 V to 0.64 V. The trip point below is the middle of the rising and falling
@@ -828,187 +828,186 @@ points of every slice.
      - Rising minus falling (mV)
    * - tt, 1.2 V, 27 C
      - 0
-     - 4.27
-     - 524.8
-     - 636.7
-     - 9.8 to 11.1
+     - 4.23
+     - 525.1
+     - 637.1
+     - 9.6 to 10.8
    * - tt, 1.2 V, 27 C
      - 64
-     - 4.24
-     - 443.1
-     - 537.6
-     - 10.7 to 11.1
-   * - tt, 1.2 V, 27 C
-     - 127
-     - 4.58
-     - 342.3
+     - 4.19
      - 443.3
-     - 11.6 to 13.8
-   * - ss, 1.08 V, -40 C
-     - 0
-     - 9.50
-     - 518.5
-     - 577.8
-     - 20.9 to 23.8
-   * - ss, 1.08 V, -40 C
-     - 64
-     - 9.68
-     - 454.5
-     - 499.5
-     - 22.4 to 23.0
-   * - ss, 1.08 V, -40 C
+     - 537.8
+     - 10.5 to 10.7
+   * - tt, 1.2 V, 27 C
      - 127
-     - 9.88
-     - 364.2
-     - 424.1
-     - 22.3 to 25.0
-   * - ss, 1.08 V, 85 C
-     - 0
-     - 6.60
-     - 491.8
-     - 579.1
-     - 15.5 to 17.5
-   * - ss, 1.08 V, 85 C
-     - 64
-     - 6.70
-     - 415.7
-     - 487.4
-     - 17.4 to 17.6
-   * - ss, 1.08 V, 85 C
-     - 127
-     - 7.68
-     - 321.1
-     - 400.9
-     - 19.0 to 22.1
-   * - ss, 1.32 V, -40 C
-     - 0
-     - 4.76
-     - 626.6
-     - 720.6
-     - 10.3 to 11.8
-   * - ss, 1.32 V, -40 C
-     - 64
-     - 4.65
-     - 543.5
-     - 621.0
-     - 11.0 to 11.3
-   * - ss, 1.32 V, -40 C
-     - 127
-     - 4.71
-     - 432.1
-     - 525.3
-     - 11.0 to 12.5
-   * - ss, 1.32 V, 85 C
-     - 0
-     - 4.61
-     - 597.5
-     - 721.8
-     - 10.3 to 11.7
-   * - ss, 1.32 V, 85 C
-     - 64
      - 4.52
-     - 501.4
-     - 606.4
-     - 11.4 to 11.8
+     - 342.6
+     - 443.5
+     - 11.6 to 13.3
+   * - ss, 1.08 V, -40 C
+     - 0
+     - 9.41
+     - 518.6
+     - 578.0
+     - 20.7 to 23.5
+   * - ss, 1.08 V, -40 C
+     - 64
+     - 9.60
+     - 454.6
+     - 499.5
+     - 22.2 to 22.7
+   * - ss, 1.08 V, -40 C
+     - 127
+     - 9.79
+     - 364.4
+     - 424.2
+     - 22.1 to 24.7
+   * - ss, 1.08 V, 85 C
+     - 0
+     - 6.51
+     - 491.9
+     - 579.4
+     - 15.1 to 17.2
+   * - ss, 1.08 V, 85 C
+     - 64
+     - 6.59
+     - 416.0
+     - 487.6
+     - 17.1 to 17.3
+   * - ss, 1.08 V, 85 C
+     - 127
+     - 7.58
+     - 321.4
+     - 401.1
+     - 18.7 to 21.8
+   * - ss, 1.32 V, -40 C
+     - 0
+     - 4.70
+     - 626.9
+     - 720.9
+     - 10.2 to 11.5
+   * - ss, 1.32 V, -40 C
+     - 64
+     - 4.58
+     - 543.7
+     - 621.2
+     - 10.7 to 11.0
+   * - ss, 1.32 V, -40 C
+     - 127
+     - 4.64
+     - 432.4
+     - 525.6
+     - 11.0 to 12.2
+   * - ss, 1.32 V, 85 C
+     - 0
+     - 4.57
+     - 597.5
+     - 722.2
+     - 10.1 to 11.4
+   * - ss, 1.32 V, 85 C
+     - 64
+     - 4.45
+     - 501.8
+     - 606.8
+     - 11.0 to 11.2
    * - ss, 1.32 V, 85 C
      - 127
-     - 4.93
-     - 383.6
-     - 497.8
-     - 12.5 to 14.5
+     - 4.85
+     - 384.0
+     - 498.1
+     - 12.1 to 14.0
    * - ff, 1.08 V, -40 C
      - 0
-     - 4.09
-     - 463.6
-     - 565.2
-     - 9.5 to 10.9
+     - 4.04
+     - 463.8
+     - 565.5
+     - 9.4 to 10.6
    * - ff, 1.08 V, -40 C
      - 64
-     - 4.06
-     - 394.0
-     - 481.3
-     - 10.4 to 10.8
+     - 4.02
+     - 394.2
+     - 481.4
+     - 10.4 to 10.6
    * - ff, 1.08 V, -40 C
      - 127
-     - 4.34
-     - 307.2
-     - 400.0
-     - 11.2 to 13.2
+     - 4.27
+     - 307.6
+     - 400.2
+     - 11.0 to 12.8
    * - ff, 1.08 V, 85 C
      - 0
-     - 4.00
-     - 438.9
-     - 573.9
-     - 9.7 to 10.7
+     - 3.93
+     - 439.2
+     - 574.2
+     - 9.4 to 10.9
    * - ff, 1.08 V, 85 C
      - 64
      - 3.94
-     - 358.3
-     - 474.9
-     - 10.4 to 11.0
+     - 358.5
+     - 475.1
+     - 10.4 to 10.6
    * - ff, 1.08 V, 85 C
      - 127
-     - 4.07
-     - 270.9
-     - 385.6
-     - 10.7 to 11.8
+     - 4.04
+     - 271.2
+     - 385.9
+     - 10.5 to 11.8
    * - ff, 1.32 V, -40 C
      - 0
-     - 3.24
-     - 563.9
-     - 710.4
-     - 6.6 to 8.4
+     - 3.18
+     - 564.5
+     - 710.5
+     - 7.2 to 8.1
    * - ff, 1.32 V, -40 C
      - 64
-     - 3.16
-     - 470.1
-     - 595.4
-     - 7.0 to 8.3
+     - 3.13
+     - 470.3
+     - 595.5
+     - 7.6 to 7.9
    * - ff, 1.32 V, -40 C
      - 127
-     - 3.33
-     - 352.2
-     - 485.1
-     - 8.0 to 10.4
+     - 3.29
+     - 352.8
+     - 485.2
+     - 8.4 to 9.7
    * - ff, 1.32 V, 85 C
      - 0
-     - 3.38
-     - 539.9
-     - 719.0
-     - 7.8 to 9.2
+     - 3.30
+     - 540.5
+     - 719.4
+     - 7.7 to 8.5
    * - ff, 1.32 V, 85 C
      - 64
-     - 3.34
-     - 435.1
-     - 589.4
-     - 8.1 to 8.9
+     - 3.30
+     - 435.4
+     - 590.0
+     - 8.2 to 8.4
    * - ff, 1.32 V, 85 C
      - 127
-     - 3.42
-     - 318.0
-     - 472.6
-     - 8.5 to 9.8
+     - 3.35
+     - 318.7
+     - 472.7
+     - 8.4 to 9.4
 
-Every run met the 12 ns limit. The worst figure is 9.88 ns at ss, 1.08 V, -40 C with code 127
-(2.12 ns of margin), against 9.68 ns at code 64. Code 127 is slower than code 64 at every
-condition, by 0.06 to 0.98 ns, the most at ss, 1.08 V, 85 C, and the slowest of the three except
-at ss, 1.32 V, -40 C, where code 0 is 0.05 ns slower. Code 0 lies within 0.19 ns of code 64
-everywhere. The supply matters far more than the code. At ss and -40 C the bank takes 9.50 to
-9.88 ns at 1.08 V and 4.65 to 4.76 ns at 1.32 V.
+Every run met the 12 ns limit. The worst figure is 9.79 ns at ss, 1.08 V, -40 C with code 127
+(2.21 ns of margin), against 9.60 ns at code 64. Code 127 is slower than code 64 at every
+condition, by 0.04 to 0.99 ns, the most at ss, 1.08 V, 85 C, and the slowest of the three except
+at ss, 1.32 V, -40 C, where code 0 is 0.06 ns slower. Code 0 lies within 0.19 ns of code 64
+everywhere. The supply matters far more than the code. At ss and -40 C the bank takes 9.41 to
+9.79 ns at 1.08 V and 4.58 to 4.70 ns at 1.32 V.
 
-The ramp's span moves the figures a little, because the trip points depend on the ramp's history.
-At tt and code 64 the CI ramp gives 4.236 ns and this ramp 4.244 ns, and at tt and code 0 a ramp
-up to 0.9 V gave 4.325 ns against 4.267 ns here. A first run of the target kept the CI ramp at
-code 64. ss_cold and ff_hot then gave 9.72 and 3.33 ns, and ff at 1.08 V failed at both
-temperatures, because slice 0 (-40 C) and slices 0 to 2 (85 C) tripped below 0.4 V. ss, 1.32 V,
--40 C gave 6.21 ns. There slice 6 tripped at 626.6 mV rising, 13 mV under the ramp's turn, and at
-604.8 mV falling, 11 mV lower than on the wider ramp, so its step sat about 5 mV low. We take this
-as the cause, although the slowest slice of that run was not read. The CI ramp therefore covers
-code 64 at the three configured corners, but not at every condition here.
+A first run of the target on the slice before its static path was narrowed kept the CI ramp
+(0.4 to 0.64 V) at code 64, and at ff and 1.08 V it failed at both temperatures, because slice 0
+(-40 C) and slices 0 to 2 (85 C) tripped below 0.4 V. The CI ramp therefore covers code 64 at the
+three configured corners, but not at every condition here, which is why the target ramps from
+0.2 V. An earlier run of the present slice stopped the ramp at ff, 1.08 V, 85 C and code 127 with
+a time step too small, with twice the default truncation-error ratio in the deck. The deck now
+keeps the default ratio, and that run passes (4.04 ns).
 
-``make bank-corners`` took 10 min 56 s with three runs at a time and 24.6 minutes of CPU time
-(user plus system, ``/usr/bin/time``), ``make extracted`` included, on a machine shared with other
-runs. Mismatch, the skewed processes (sf, fs) and the codes between 0, 64 and 127 were not run.
+``make bank-corners`` took 11 min 29 s with three runs at a time and 32.4 minutes of CPU time
+(user plus system, ``/usr/bin/time``), ``make extracted`` included, while other simulations
+shared the machine. Mismatch, the skewed processes (sf, fs) and the codes between 0, 64 and 127
+were not run.
 
 Open points
 -----------
