@@ -599,6 +599,42 @@ the chain and the trim bench did, the 112 to 135 ngspice minutes of the CI runs 
 about 2 to 15 minutes, which is an estimate. That CI stood at 123.9 to 148.5 CPU-minutes, so the
 upper end would exceed the 150 CPU-minute budget. A full CI run on the new netlist was not made.
 
+The counts that depend on small kicks were then compared on the two netlists of the present
+slice, once, outside CI: ``spike`` and ``trigger`` at tt and ss_cold on the merged netlist
+(``signoff sim signoff/plexflash.toml BENCH --corner CORNER --samples 0``) and on Magic's own
+(the same with ``-D simulated=``). On Magic's netlist the runs passed signoff's 30-minute limit,
+so the decks that signoff had written for them (``run.sp`` of spike, ``parked.sp`` of trigger after
+its calibration run) were run to the end with ``ngspice -b``, and their records were read with
+``scripts/measure.py spike`` and the figure functions of ``scripts/parked.py``. Extracted layout
+throughout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Merged netlist
+     - Magic's netlist
+     - ngspice analysis, merged and Magic's (s)
+   * - spike tt
+     - 0 extra transitions
+     - 0 extra transitions
+     - 338 and 1542
+   * - spike ss_cold
+     - 0 extra transitions
+     - 0 extra transitions
+     - 344 and 1564
+   * - trigger tt
+     - 0 extra, 0 silent, hysteresis bound 0.0604 LSB
+     - 0 extra, 0 silent, hysteresis bound 0.0604 LSB
+     - 272 and 1758 (parked run)
+   * - trigger ss_cold
+     - 0 extra, 0 silent, hysteresis bound 0.0642 LSB
+     - 0 extra, 0 silent, hysteresis bound 0.0642 LSB
+     - parked run on Magic's netlist 1758
+
+Both calibrations gave the same trim codes (58 59 60 59 61 61 63 at tt and 93 87 84 80 73 68 61
+at ss_cold), and the per-slice bounds agree to four digits. The counts are equal on both netlists.
+
 Trigger bench
 -------------
 
