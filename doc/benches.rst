@@ -626,11 +626,11 @@ throughout:
    * - trigger tt
      - 0 extra, 0 silent, hysteresis bound 0.0604 LSB
      - 0 extra, 0 silent, hysteresis bound 0.0604 LSB
-     - 272 and 1758 (parked run)
+     - 159 and 1230 (parked run)
    * - trigger ss_cold
      - 0 extra, 0 silent, hysteresis bound 0.0642 LSB
      - 0 extra, 0 silent, hysteresis bound 0.0642 LSB
-     - parked run on Magic's netlist 1758
+     - 150 and 1175 (parked run)
 
 Both calibrations gave the same trim codes (58 59 60 59 61 61 63 at tt and 93 87 84 80 73 68 61
 at ss_cold), and the per-slice bounds agree to four digits. The counts are equal on both netlists.
