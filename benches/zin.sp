@@ -29,9 +29,9 @@ xload6 t6_b t6 vdd_load 0 sg13g2_inv_1
 
 .control
 * The triggers make the circuit bistable, so ngspice finds the operating point by its transient
-* fallback. That ramp stopped at ff_hot under the benches' chgtol of 1e-16, which only the
-* transients need, so this DC deck goes back to ngspice's default.
-option chgtol=1e-14
+* fallback. On the present slice that ramp stops at ff_hot under ngspice's default chgtol (1e-14)
+* and runs through under the transient benches' 1e-16, which the configuration already sets.
+* The slice before the cascodes stopped the other way round (Design failures).
 dc vsignal 0.33 0.81 0.005
 let rin = deriv(v(vin)) / deriv(-i(vsignal))
 meas dc rin_min min rin

@@ -210,8 +210,12 @@ Fix, in every transient bench:
   against its minimum feedback devices. It lengthens the hold by 13 to 19 % (Dynamic-hysteresis
   trigger, Results).
 
-The DC deck ``zin`` keeps the default chgtol, because its operating point is found by ngspice's
-transient fallback, which stopped at ff_hot under 1e-16.
+The DC deck ``zin`` finds its operating point by ngspice's transient fallback. On the slice before
+the cascodes that ramp stopped at ff_hot under 1e-16, so the deck went back to the default chgtol
+(1e-14). On the present slice it stops at ff_hot under 1e-14 (CI run of the cascoded slice: "Transient
+op failed, timestep too small") and runs through under 1e-16 at all three corners with the same
+figures at tt and ss_cold (30.05 and 31.71 kOhm, the deck that signoff writes run with ``ngspice
+-b``), so the deck now keeps the benches' 1e-16.
 
 Runs of the trigger's block bench at tt, ss_cold and ff_hot, eight per corner with the source
 resistance stepped by 3.7 Ohm to vary the step history. The maximum step is that of the slow
