@@ -10,7 +10,7 @@ follow the corner's VDD. The comparator bank is simulated as drawn (Magic's extr
 ``make extracted``), and the reference string, the mux and the attenuator from their schematics.
 
 Every whole-chain bench runs with ``method=gear maxord=2 reltol=1e-3 abstol=1e-11 vntol=1e-5 rshunt=1e12
-cshunt=1e-15 xtrtol=7 chgtol=1e-16`` and a maximum step of 1 ns. The 1 fF on every node stands for
+cshunt=1e-15 xtrtol=7 chgtol=1e-16 klu`` and a maximum step of 1 ns. The 1 fF on every node stands for
 wiring, and the 1 TOhm shunt carries 1 pA at most. ``chgtol`` is the setting that keeps the step
 control on the triggers' small nodes (Design failures, Time step too small). ``xtrtol=7`` keeps
 ngspice's usual truncation tolerance, which it otherwise lowers to 1 wherever an XSPICE device is
@@ -226,7 +226,7 @@ Untrimmed threshold error
 -------------------------
 
 The raw_error row reads each slice's rising threshold on the chain's first ramp, before
-calibration (VIN from 0.33 to 0.81 V between 0.6 and 3.6 us), and reports the largest distance
+calibration (VIN from 0.33 to 0.81 V between 0.6 and 2.1 us), and reports the largest distance
 from the specification's threshold. A slice whose threshold lies beyond the ramp does not cross
 it. ``scripts/measure.py chain`` then reads the slice's state on the ramp. A slice that stays low
 throughout has its threshold above the ramp's top, and one that stays high throughout has it
@@ -315,7 +315,15 @@ small): at 5 ns the latency bench stopped at 15.32 us, and at 2 ns a whole CI ru
 runs. The latency bench at tt read 5.443 ns at 0.5 ns without chgtol, 5.544 ns at 0.5 ns and
 5.535 ns at 2 ns with it.
 
-Not kept or not measured: KLU for transients was not rerun (an earlier measurement gave 2 %).
+KLU for transients was measured again on the cascoded slice, whose bank has about twice as many
+capacitors once the couplings on the comparator's nets are kept: the chain at tt, the deck that
+signoff wrote in the CI run run twice side by side with ``ngspice -b`` on an idle machine, took
+249.5 s of CPU time with ngspice's sparse solver and 237.4 s with KLU, with the same figures
+(cal_error 0.165711 and 0.165713 LSB, raw_error 0.484986 LSB in both). KLU is kept. The chain's untrimmed ramp was then shortened from 3 to 1.5 us (0.32 mV/ns), and
+calibration and the calibrated ramps start 1.5 us earlier. The same chain at tt then took 212.6 s
+(``signoff sim signoff/plexflash.toml chain --corner tt --samples 0``, idle machine) with the same
+cal_error (0.16571 LSB). raw_error, read on the faster ramp, went from 0.485 to 0.458 LSB.
+
 Saved nodes were already VIN, T0 to T6 and cal_done only. The ripple bench's parked run was cut
 from 21 to 12.6 us (below). Every bench still starts from the VDD ramp and calibrates with the
 co-simulated logic.
@@ -377,7 +385,8 @@ A quiet circuit still costs one time point a nanosecond at the 1 ns maximum step
 were shortened where nothing is measured. Every bench now ramps VDD in 0.5 us instead of 1 us,
 releases rst_n 0.2 us after the ramp (0.7 us) and starts its measurement about 0.2 us after
 cal_done, which calibration raises 10.63 us after rst_n at every corner. The chain's untrimmed
-ramp moved ahead with the release (0.6 to 3.6 us, reset at 4.0 us). The calibrated ramps of the
+ramp moved ahead with the release (0.6 to 3.6 us, reset at 4.0 us, since then shortened to 0.6 to
+2.1 us with the reset at 2.5 us). The calibrated ramps of the
 chain, the spike bench and the parked benches' first run now cover 0.36 to 0.78 V, half an LSB
 beyond the outer thresholds, at the same 0.12 mV/ns, so 3.5 us each way instead of 4 us. A
 threshold that lay outside that span would miss its crossing and count as a code fault. The trim
