@@ -22,13 +22,15 @@ vbit6 bit6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 * from 64, and ff at 1.08 V, need a wider ramp. The second run holds vc on trip i from
 * 40 ns + 170 ns i, steps it 15 mV (one LSB at vc) up 40 ns later and down 80 ns after that. The
 * centre moves on to the next trip point 160 ns into the slot, while the step is low.
+* The ramp starts from 0.3 V at most, below every trip point, because the operating point at
+* 0.4 V at ff_hot, where slice 0 trips at 0.44 V, failed in ngspice's transient fallback.
 .param sweep=1 lsb_vc=15m vc_low=0.4 vc_high=0.64
 .csparam ramp_end={20n+2*(vc_high-vc_low)*1u}
 .param trip0=0 trip1=0 trip2=0 trip3=0 trip4=0 trip5=0 trip6=0
 vcentre centre 0 pwl(0 {trip0} 200n {trip0} 210n {trip1} 370n {trip1} 380n {trip2} 540n {trip2}
 + 550n {trip3} 710n {trip3} 720n {trip4} 880n {trip4} 890n {trip5} 1050n {trip5} 1060n {trip6}
 + 1230n {trip6})
-vramp ramp centre pwl(0 {vc_low*sweep} 20n {vc_low*sweep} {20n+(vc_high-vc_low)*1u} {vc_high*sweep}
+vramp ramp centre pwl(0 {min(vc_low,0.3)*sweep} 20n {vc_low*sweep} {20n+(vc_high-vc_low)*1u} {vc_high*sweep}
 + {20n+2*(vc_high-vc_low)*1u} {vc_low*sweep})
 vstep drive ramp pulse({-lsb_vc*(1-sweep)} {lsb_vc*(1-sweep)} 80n 0.2n 0.2n 79.8n 170n)
 
