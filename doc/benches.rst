@@ -29,64 +29,64 @@ edges cost the analog solver no time points.
      - Minutes in all
    * - chain
      - untrimmed ramp, calibration, ramp up and down (``scripts/measure.py chain``)
-     - 21.8 us
+     - 20.3 us
      - 3 corners + 15 samples
-     - 3.0 to 4.1
-     - 61.7
+     - 3.6 to 5.1
+     - 76.7
    * - trim
      - fourteen code pairs on a triangle of VIN at 6 mV/ns, one ramp each (``scripts/measure.py trim``, Trim bench)
      - 4.1 us
      - 3 corners + 9 samples
-     - 1.6 to 2.1
-     - 21.2
+     - 2.3 to 3.3
+     - 32.7
    * - sine
      - calibration, two periods of a full-scale 2 MHz sine
      - 12.5 us
      - 3
-     - 2.1 to 2.3
-     - 6.6
+     - 3.3 to 3.9
+     - 11.0
    * - latency
      - calibration, 14 steps of 2 LSB centred on the thresholds, 200 ns apart
      - 14.4 us
      - 3
-     - 2.5 to 3.0
-     - 8.4
+     - 3.8 to 4.7
+     - 12.7
    * - spike
      - calibration, slow ramps, a 30 mV 2 ns spike 1 ns after every output edge
      - 18.5 us
      - 3
-     - 2.8 to 3.2
-     - 9.2
+     - 4.5 to 4.7
+     - 13.8
    * - trigger
      - calibration and ramps, then VIN parked on each threshold and 0.03 LSB either side, 0.5 us each, with the switchings counted over the whole parked run, then a crawl at 0.015 mV/ns down and back up across each threshold, 0.05 LSB either side (``scripts/parked.py trigger``, Trigger bench)
      - 18.5 + 11.2 + 6.2 us
      - 3
-     - 4.4 at tt and at ss_cold, outside CI (Trigger bench)
-     - about 14.7 (estimate, Trigger bench)
+     - 6.1 to 6.2 (two runs)
+     - 18.4
    * - ripple
      - calibration and ramps, then VIN parked 0.3 LSB from each threshold for two periods of a 20 mV 10 MHz ripple on VDD, and 0.35 and 0.4 LSB in a third run only if an output moved (``scripts/parked.py ripple``)
      - 18.5 + 4.9 us
      - 3
-     - 3.9 to 4.1 (two runs)
-     - 12.1
+     - 4.6 to 5.1 (two runs)
+     - 14.4
    * - power
      - calibration, VIN at 0.57 V, average supply current over 2 us
      - 13.5 us
      - 1
-     - 2.1
-     - 2.1
+     - 2.7
+     - 2.7
    * - zin
      - DC sweep of VIN over 0.33 to 0.81 V, small-signal resistance
      - DC
      - 3
-     - 0.2 to 0.5
-     - 1.0
+     - 0.2 to 1.5
+     - 2.5
    * - dh_trigger
-     - trigger alone: edges, glitches, slow triangles, parked input
+     - trigger alone: edges, glitches, slow triangles, parked input with the slice's drive and the extracted couplings doubled, the parked part with five mismatch samples
      - 0.8 + 14 us
-     - 3
-     - under 0.1
-     - 0.1
+     - 3 corners + 15 samples
+     - under 0.2
+     - 0.7
    * - bank_step
      - drawn bank alone, extracted: vc ramp, then 2-LSB steps about each slice's trip point (``signoff/comp_bank.toml``)
      - 1.7 us
@@ -106,25 +106,23 @@ edges cost the analog solver no time points.
      - about 5
      - about 5
 
-Minutes are ngspice's own analysis times in the CI run of ``.ci/run`` on a clean clone of this
-revision, held to four cores (``taskset -c 4-7``, so ``make test`` ran four runs at once), with
-the comparator bank simulated as drawn. A run uses one core, so its minutes are CPU minutes,
-though runs that share the machine run slower than alone. The whole ``.ci/run`` took 41 minutes
-and 148.5 CPU-minutes (user 8863 s and system 45 s of every process, from ``/usr/bin/time``),
-within the 150 CPU-minute budget, against 167 CPU-minutes on 8 cores for the revision before,
-306 before that and 467 for the first cut. Of the 135 ngspice minutes the chain takes 62, the
-trim 21 and the two parked benches 24, and no single run took more than 4.1 minutes. No run
-stopped. The margin is small: the same runs cost 10 to 20 % more CPU time when eight share the
-machine (Start-up and idle time). A second ``.ci/run`` on a clean clone, held to two cores
-(``taskset -c 0,1``), gave the same figures in 72 minutes and 139.5 CPU-minutes (user 8331 s,
-system 41 s), with 127 ngspice minutes and no run over 3.6 minutes. The last full run, on a clean
-clone of the revision with these notes and again held to four cores (``taskset -c 0-3``), gave
-the same figures in 34 minutes and 123.9 CPU-minutes (user 7398 s, system 37 s), with 112 ngspice
-minutes and no run over 3.1 minutes. The three runs show how much the CPU time of the same work
-moves with the load on the machine. The savings came from the bit buffers leaving the slice (a
-third of the time of every whole-chain run), the trim bench's triangle (a factor of 2.2), the
-coupling floor of the merged netlist, which brought the drawn bank to the cost of the schematic
-one, and the shorter decks (Speed settings).
+Minutes are ngspice's own analysis times in the CI run of ``.ci/run`` on a clean clone of
+revision 0ba2075, held to four cores (``taskset -c 0-3``, so ``make test`` ran four runs at once),
+with the comparator bank simulated as drawn. A run uses one core, so its minutes are CPU minutes,
+though runs that share the machine run slower than alone. That run took 53 minutes and
+203.1 CPU-minutes (user 12133 s and system 55 s of every process, from ``/usr/bin/time``), over the
+150 CPU-minute budget, with 187 ngspice minutes, of which the chain takes 77, the trim 33 and the
+two parked benches 33. No run took more than 6.2 minutes. The same run stopped the bank bench at
+ff_hot, whose operating point at 0.4 V failed, so its figures of ``signoff/comp_bank.toml`` come
+from the next run (README). The revision before, with the slice whose trim drains rode on its
+output, took 123.9 to 148.5 CPU-minutes on four cores and 139.5 on two (chain 62 minutes, trim 21,
+parked benches 24). Per simulated microsecond the whole-chain benches now cost about 40 to 55 %
+more: the bank has 486 MOS instances instead of 416, and keeping the couplings on the comparator's
+nets (Couplings kept) doubled its capacitors, while the number of time points and Newton
+iterations stayed the same (30,143 and 74,346 for the chain at tt). KLU and the shorter untrimmed
+ramp took back about 15 % of the chain (Speed settings). The new rows added the trigger bench's
+crawls (6.2 us a corner) and the trigger block bench's mismatch samples. The budget stays open in
+``signoff/pending``.
 
 Second seed
 -----------
