@@ -32,8 +32,8 @@ xtp6 tp6 rep vdd vdd sg13_lv_pmos w={64*wp} l=5u ng=64 $ 64 LSB units
 
 * TRIM SWITCHES
 * The logic's trim bits drive the switch gates directly. Each switch joins its unit group to the
-* group's sum node and works in triode (bit 6 drops 17 mV at 9.7 uA at ss_cold, code 64). The sum
-* nodes carry every trim drain's wiring, which the cascodes keep off out.
+* group's sum node and works in triode (bit 6 drops 17 mV at 9.7 uA at ss_cold, code 64). A sum
+* node carries the drain wiring of every group whose switch is on, which its cascode keeps off out.
 xsn0 sum_n b0 tn0 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch, on when the bit is high
 xsn1 sum_n b1 tn1 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
 xsn2 sum_n b2 tn2 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
