@@ -1,7 +1,7 @@
 .subckt dh_trigger in out vdd vss
 
 * INPUT STACK
-xp_in1 stack_p in vdd vdd sg13_lv_pmos w=1.75u l=0.13u      ; with the 1.5 um NMOS puts the released trip at 0.59 V at tt (0.54 V at ss_cold); five times the first widths, so that the stack turns trip over in about 2 ns at ss_cold with out clamped to about 100 mV past the threshold
+xp_in1 stack_p in vdd vdd sg13_lv_pmos w=1.75u l=0.13u      ; with the 1.5 um NMOS puts the released trip at 0.59 V at tt (0.54 V at ss_cold); five times the first widths, so that the stack turns trip over quickly from a clamped out that moves only about 100 mV past the threshold at ss_cold (Design failures, Trim drains on the drawn output)
 xp_in2 trip in stack_p vdd sg13_lv_pmos w=1.75u l=0.13u     ; same as xp_in1
 xn_in2 trip in stack_n vss sg13_lv_nmos w=1.5u l=0.13u      ; the input stage loads out with 20 to 23 fF (block bench, ten corners), which the clamped out can afford
 xn_in1 stack_n in vss vss sg13_lv_nmos w=1.5u l=0.13u       ; same as xn_in2
@@ -13,7 +13,7 @@ xn_in1 stack_n in vss vss sg13_lv_nmos w=1.5u l=0.13u       ; same as xn_in2
 * minimum, so the hysteresis at the input is 6.1, 3.2 and 1.0 mV at ss_cold, tt and ff_hot
 * (block bench), under 1 mV at vc behind the slice's gain.
 xn_static_switch static_top trip vdd vss sg13_lv_nmos w=0.15u l=0.13u   ; minimum, only enables the path while trip is high
-xn_static1 static_top in static_mid vss sg13_lv_nmos w=1.2u l=0.2u      ; four times the first width against five on the stack, so the hysteresis stays near 0.05 LSB at VIN behind the clamped slice; two in series: area for matching
+xn_static1 static_top in static_mid vss sg13_lv_nmos w=1.2u l=0.2u      ; four times the first width against five on the stack, so the hysteresis at VIN stays under 0.07 LSB behind the clamped slice (trigger bench bounds 0.031 to 0.064 LSB); two in series: area for matching
 xn_static2 static_mid in stack_n vss sg13_lv_nmos w=1.2u l=0.2u         ; same as xn_static1
 
 * OUTPUT BUFFERS
