@@ -604,7 +604,10 @@ Comparator bank layout, Simulated netlist.
 The other whole-chain benches were not run on the new netlist. If each costs 2 to 11 % more, as
 the chain and the trim bench did, the 112 to 135 ngspice minutes of the CI runs above grow by
 about 2 to 15 minutes, which is an estimate. That CI stood at 123.9 to 148.5 CPU-minutes, so the
-upper end would exceed the 150 CPU-minute budget. A full CI run on the new netlist was not made.
+upper end would exceed the 150 CPU-minute budget. A full CI run on the new netlist was not made. On the cascoded slice the same comparison was made
+once more on the chain at tt (the deck that signoff wrote in the CI run of revision 0ba2075, run
+side by side with ``ngspice -b``, once with the bank as merged and once with every small coupling
+moved to vss): 278.9 against 265.9 s of CPU time, so the kept couplings cost about 5 %.
 
 The counts that depend on small kicks were then compared on the two netlists of the present
 slice, once, outside CI: ``spike`` and ``trigger`` at tt and ss_cold on the merged netlist
