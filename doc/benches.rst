@@ -119,7 +119,9 @@ output, took 123.9 to 148.5 CPU-minutes on four cores and 139.5 on two (chain 62
 parked benches 24). Per simulated microsecond the whole-chain benches now cost about 40 to 55 %
 more: the bank has 486 MOS instances instead of 416, and keeping the couplings on the comparator's
 nets (Couplings kept) doubled its capacitors, while the number of time points and Newton
-iterations stayed the same (30,143 and 74,346 for the chain at tt). KLU and the shorter untrimmed
+iterations stayed the same (30,143 and 74,346 for the chain at tt). ngspice's ``rusage all`` on
+that chain deck gives 282 s of device evaluation (load time) in 317 s of transient analysis, and
+13 and 4 s to factor and solve the matrix, so the time goes into the transistors. KLU and the shorter untrimmed
 ramp took back about 15 % of the chain (Speed settings). The new rows added the trigger bench's
 crawls (6.2 us a corner) and the trigger block bench's mismatch samples. The budget stays open in
 ``signoff/pending``.
