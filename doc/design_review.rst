@@ -203,8 +203,9 @@ are named as in the sign-off output.
      - The switches join their groups to a sum node per polarity, and one saturated cascode per
        polarity, biased from rep, joins each sum node to out. A diode-connected inverter on out
        limits its swing, and the trigger's input stage and hold pairs are five times as wide.
-       The bank answers in 4.24, 9.62 and 3.33 ns at tt, ss_cold and ff_hot, and the whole chain
-       in 10.60 ns at ss_cold (extracted bank), against 22.28 and 26.96 ns before. The aim of 9 ns
+       The bank answers in 4.18, 9.59 and 3.29 ns at tt, ss_cold and ff_hot, and the whole chain
+       in 4.79, 10.40 and 3.90 ns (extracted bank, CI run), against 22.28 and 26.96 ns before at
+       ss_cold. The aim of 9 ns
        or less at ss_cold on the bank is not reached.
      - ``bank_step`` of ``signoff/comp_bank.toml`` and ``latency`` of ``signoff/plexflash.toml``
        at three corners, CI run; ``make bank-corners`` (codes 0, 64 and 127 at nine conditions,

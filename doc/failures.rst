@@ -90,7 +90,7 @@ Fix: the switches join their groups to a sum node per polarity, and one saturate
 polarity joins each sum node to out, biased from rep (Threshold comparator, Circuit). A
 diode-connected inverter on out limits its swing, and the trigger's input stage, static path and
 hold pairs are five times as wide, so the trigger answers the smaller swing. The redrawn bank
-gives 4.24, 9.71 and 3.33 ns at tt, ss_cold and ff_hot (extracted layout). Estimates on a
+gives 4.18, 9.59 and 3.29 ns at tt, ss_cold and ff_hot (extracted layout, CI run). Estimates on a
 single-slice testbench with the drawn wiring as capacitors to vss, at ss_cold and code 64, led
 there (worst edge): 22.1 ns for the slice as it was, 12.7 ns with cascodes on ideal gate
 voltages, 12.3 to 12.6 ns with a clamp added, 9.2 ns with the trigger stage three times as wide,

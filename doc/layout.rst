@@ -143,10 +143,12 @@ Results
 -------
 
 All figures below come from the extracted layout (Magic extraction of the GDS, wiring
-capacitance only), from::
+capacitance only), from the CI run of revision 8d81bb1 (``.ci/run`` on a clean clone, which runs::
 
     make layout && make extracted
-    signoff run signoff/comp_bank.toml -j 3
+    signoff run signoff/comp_bank.toml -j $(nproc)
+
+among its steps).
 
 LVS matches both Magic's netlist and the merged netlist that the benches simulate (see
 Simulated netlist) against the schematic.
@@ -177,8 +179,9 @@ figure is the slowest delay from the step's crossing of the trip point to t_i cr
 Each output drives one sg13g2_inv_1, as in the whole-chain benches. The deck runs with the
 whole-chain benches' solver settings (gear, chgtol 1e-16, 1 ns maximum step on the ramp), because
 with the default trapezoidal rule the present slice rang from one step to the next at ff_hot
-(Design failures). The latencies below come from the same ``signoff run`` as the table above, on
-the merged netlist.
+(Design failures), and its ramp starts from 0.3 V, below every trip point, because the operating
+point at 0.4 V failed at ff_hot. The latencies below come from the same ``signoff run`` as the
+table above, on the merged netlist.
 
 .. list-table::
    :header-rows: 1
@@ -188,17 +191,17 @@ the merged netlist.
      - Rising t_i (ns)
      - Falling t_i (ns)
    * - tt
-     - 4.13
-     - 3.93 to 4.13
-     - 3.96 to 4.12
+     - 4.18
+     - 3.97 to 4.18
+     - 4.00 to 4.14
    * - ss_cold
-     - 9.62
-     - 8.47 to 9.62
-     - 8.80 to 9.06
+     - 9.59
+     - 8.47 to 9.59
+     - 8.86 to 9.12
    * - ff_hot
-     - 3.24
-     - 3.15 to 3.24
-     - 3.09 to 3.20
+     - 3.29
+     - 3.19 to 3.29
+     - 3.15 to 3.26
 
 The rising and falling ranges over the seven slices were read from the same run's waveforms.
 The limit is 12 ns, and the drawn bank meets it at every corner, with 2.4 ns of margin at
@@ -577,7 +580,7 @@ extra transitions at tt were a counting error of the parked-input bench, which c
 that switched after VIN had left its levels, and the trim drains, which the note above took for
 cascoded on the P side, rode on out through triode switches. The present slice takes the trim
 drains off out behind one cascode a polarity and keeps the clamp and a trigger stage five times as
-wide (Threshold comparator, Circuit). On this drawing the bank gives 4.13, 9.62 and 3.24 ns at tt,
+wide (Threshold comparator, Circuit). On this drawing the bank gives 4.18, 9.59 and 3.29 ns at tt,
 ss_cold and ff_hot (Results).
 
 Simulated netlist
@@ -1012,9 +1015,9 @@ were not run.
 Open points
 -----------
 
-* The bank meets 12 ns at every corner, but misses the aim of 9 ns at ss_cold (9.62 ns), which
+* The bank meets 12 ns at every corner, but misses the aim of 9 ns at ss_cold (9.59 ns), which
   would leave 3 ns for mismatch and the calibration residue in the whole chain.
-* The ramp of ``bank_step`` reads 7 to 22 mV between the rising and falling trip points (ff_hot,
+* The ramp of ``bank_step`` reads 8 to 23 mV between the rising and falling trip points (ff_hot,
   tt, ss_cold), more than the slice's static hysteresis, because t_i lags the ramp. The middle of
   the two is used, which is exact only if both edges lag equally.
 * The cost of the shields was measured on the slice before the change only.

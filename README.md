@@ -47,7 +47,7 @@ marked open are listed in `signoff/pending`.
 | Trigger hold, block bench (ns), own row | 13 to 60 | n | schematic | 35.4 | 51.6 | 25.6 | met |
 | Trigger parked with mismatch and the extracted kicks, extra transitions, own row | 0 | 5 | schematic | 0 | 0 | 0 | met |
 | Trigger hysteresis over the kick at release, lowest sample, own row | at least 2 | 5 | schematic | 153 | 4.17 | 4.63 | met |
-| Bank latency, vc step at code 64 (ns), own row | 12 | n | extracted | @@BT@@ | @@BS@@ | @@BF@@ | met |
+| Bank latency, vc step at code 64 (ns), own row | 12 | n | extracted | 4.18 | 9.59 | 3.29 | met |
 | Model transition points against transistors (LSB) | 0.2 | - | - | - | - | - | open: model not built |
 | Logic bench failures, reset unknowns | 0, 0 | 1 | RTL | 0, 0 | - | - | met |
 | Flow: violations, setup and hold slack (ns), slow and fast corners | 0, 0, 0 | 1 | flow | 0, 38.7, 0.067 | - | - | met |
@@ -56,7 +56,7 @@ The comparator slice was changed so that the drawn bank meets its latency at ss_
 current reaches each comparator output through one cascode a polarity, a diode-connected
 inverter limits the output's swing, and the trigger's input stage is five times as wide
 (Threshold comparator; Comparator bank layout). The whole-chain latency at ss_cold went from
-26.96 to 10.40 ns and the bank's from 22.28 to @@BS@@ ns. The power went from 0.639 to 0.778 mW.
+26.96 to 10.40 ns and the bank's from 22.28 to 9.59 ns. The power went from 0.639 to 0.778 mW.
 The threshold-error row before trim is a lower bound at ff_hot, because slices 0, 1 and 6 do not
 cross the untrimmed ramp there. The hysteresis row is an upper bound from slow crawls, and the
 ripple row is the next offset tried past the largest that moved an output. The trim-range row takes
@@ -71,7 +71,10 @@ disturbing the replica bias during calibration (Testbenches and run times, Furth
 ss_cold). The spike and parked counts were the same on the merged netlist and on Magic's own.
 `make crossing` ran every block's shortest deck at the crossing corners.
 
-The CI run took @@CI@@. That is over the budget of 150 CPU-minutes for the whole of `.ci/run`,
+The CI run of revision 8d81bb1 took 30.5 minutes and 203.9 CPU-minutes on 8 cores (user and
+system time of every process, `/usr/bin/time`); a run of 0ba2075 held to 4 cores gave the same
+whole-chain figures in 53 minutes and 203.1 CPU-minutes, and its bank bench stopped at ff_hot on
+an operating point that the next revision mends. That is over the budget of 150 CPU-minutes for the whole of `.ci/run`,
 which stays open (`signoff/pending`): the cascoded slice, the couplings the merge now keeps and the
 new rows cost about 40 % more than the revision before (Testbenches and run times).
 
