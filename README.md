@@ -17,8 +17,9 @@ thermometer code T0..T6 with thresholds at 0.39 + 0.06 i V. Only sg13_lv MOS, rp
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this revision (`make test`:
-`signoff run signoff/plexflash.toml` and `signoff run signoff/comp_bank.toml`), at tt (1.2 V,
+Every figure below comes from one run of `.ci/run` on a clean clone of revision 8d81bb1 (later
+commits change notes and comments only; `make test`: `signoff run signoff/plexflash.toml` and
+`signoff run signoff/comp_bank.toml`), at tt (1.2 V,
 27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs), unless a row
 says otherwise. Whole-chain rows simulate the comparator bank as drawn (Magic's extraction, merged
 by `make extracted`) with the other blocks from their schematics; signoff's own tables label these
@@ -74,9 +75,10 @@ ss_cold). The spike and parked counts were the same on the merged netlist and on
 The CI run of revision 8d81bb1 took 30.5 minutes and 203.9 CPU-minutes on 8 cores (user and
 system time of every process, `/usr/bin/time`); a run of 0ba2075 held to 4 cores gave the same
 whole-chain figures in 53 minutes and 203.1 CPU-minutes, and its bank bench stopped at ff_hot on
-an operating point that the next revision mends. That is over the budget of 150 CPU-minutes for the whole of `.ci/run`,
-which stays open (`signoff/pending`): the cascoded slice, the couplings the merge now keeps and the
-new rows cost about 40 % more than the revision before (Testbenches and run times).
+an operating point that the next revision mends. That is over the budget of 150 CPU-minutes for
+the whole of `.ci/run`, which stays open (`signoff/pending`): a whole-chain run of the cascoded
+slice costs about 40 % more per simulated microsecond than the revision before, almost all of it
+in evaluating the transistors, and the new rows add their own runs (Testbenches and run times).
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. This revision ends `SIGNOFF OPEN`:
 the Verilog-A model and the datasheet are not built (`signoff/pending`).
