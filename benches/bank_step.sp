@@ -22,8 +22,9 @@ vbit6 bit6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 * from 64, and ff at 1.08 V, need a wider ramp. The second run holds vc on trip i from
 * 40 ns + 170 ns i, steps it 15 mV (one LSB at vc) up 40 ns later and down 80 ns after that. The
 * centre moves on to the next trip point 160 ns into the slot, while the step is low.
-* The ramp starts from 0.3 V at most, below every trip point, because the operating point at
-* 0.4 V at ff_hot, where slice 0 trips at 0.44 V, failed in ngspice's transient fallback.
+* The ramp starts from 0.3 V, or from vc_low where that is lower, below every trip point of the
+* configured corners, because the operating point at 0.4 V at ff_hot, where slice 0 trips at
+* 0.44 V, failed in ngspice's transient fallback.
 .param sweep=1 lsb_vc=15m vc_low=0.4 vc_high=0.64
 .csparam ramp_end={20n+2*(vc_high-vc_low)*1u}
 .param trip0=0 trip1=0 trip2=0 trip3=0 trip4=0 trip5=0 trip6=0
