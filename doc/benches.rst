@@ -115,7 +115,10 @@ though runs that share the machine run slower than alone. That run took 53 minut
 two parked benches 33. No run took more than 6.2 minutes. The same run stopped the bank bench at
 ff_hot, whose operating point at 0.4 V failed, so its figures of ``signoff/comp_bank.toml`` come
 from the next run, of revision 8d81bb1 on eight cores, which was green with the same whole-chain
-figures in 30.5 minutes and 203.9 CPU-minutes (user 12180 s, system 56 s). The revision before, with the slice whose trim drains rode on its
+figures in 30.5 minutes and 203.9 CPU-minutes (user 12180 s, system 56 s). The last full run, on a clean
+clone of 3d500a4 (comments and notes changed only), gave the same figures, green, in 24.3 minutes
+and 163.3 CPU-minutes (user 9750 s, system 46 s) on eight cores, which shows how far the CPU time
+of the same work moves with the load on the machine. Every run is over the 150 CPU-minute budget. The revision before, with the slice whose trim drains rode on its
 output, took 123.9 to 148.5 CPU-minutes on four cores and 139.5 on two (chain 62 minutes, trim 21,
 parked benches 24). Per simulated microsecond the whole-chain benches now cost about 40 to 55 %
 more: the bank has 486 MOS instances instead of 416, and keeping the couplings on the comparator's

@@ -17,8 +17,8 @@ thermometer code T0..T6 with thresholds at 0.39 + 0.06 i V. Only sg13_lv MOS, rp
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision 8d81bb1 (later
-commits change notes and comments only; `make test`: `signoff run signoff/plexflash.toml` and
+Every figure below comes from one run of `.ci/run` on a clean clone of revision 8d81bb1, and a run
+of 3d500a4 (later commits change notes and comments only) gave the same figures ( `make test`: `signoff run signoff/plexflash.toml` and
 `signoff run signoff/comp_bank.toml`), at tt (1.2 V,
 27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs), unless a row
 says otherwise. Whole-chain rows simulate the comparator bank as drawn (Magic's extraction, merged
@@ -72,7 +72,8 @@ disturbing the replica bias during calibration (Testbenches and run times, Furth
 ss_cold). The spike and parked counts were the same on the merged netlist and on Magic's own.
 `make crossing` ran every block's shortest deck at the crossing corners.
 
-The CI run of revision 8d81bb1 took 30.5 minutes and 203.9 CPU-minutes on 8 cores (user and
+The CI run of revision 3d500a4 took 24.3 minutes and 163.3 CPU-minutes on 8 cores, that of 8d81bb1
+30.5 minutes and 203.9 CPU-minutes (user and
 system time of every process, `/usr/bin/time`); a run of 0ba2075 held to 4 cores gave the same
 whole-chain figures in 53 minutes and 203.1 CPU-minutes, and its bank bench stopped at ff_hot on
 an operating point that the next revision mends. That is over the budget of 150 CPU-minutes for
