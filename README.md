@@ -18,8 +18,8 @@ thermometer code T0..T6 with thresholds at 0.39 + 0.06 i V. Only sg13_lv MOS, rp
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of revision 8d81bb1, and a run
-of 3d500a4 (later commits change notes and comments only) gave the same figures ( `make test`: `signoff run signoff/plexflash.toml` and
-`signoff run signoff/comp_bank.toml`), at tt (1.2 V,
+of 3d500a4 (later commits change notes and comments only) gave the same figures (`make test`:
+`signoff run signoff/plexflash.toml` and `signoff run signoff/comp_bank.toml`), at tt (1.2 V,
 27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs), unless a row
 says otherwise. Whole-chain rows simulate the comparator bank as drawn (Magic's extraction, merged
 by `make extracted`) with the other blocks from their schematics; signoff's own tables label these
