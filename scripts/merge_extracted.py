@@ -16,6 +16,24 @@ DEFAULT_OUTPUT = "build/extracted/comp_bank_merged.spice"
 LONG_CHANNEL = 1e-6
 MERGED_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 JUNCTION_PARAMETERS = ("as", "ad", "ps", "pd")
+
+# Fingers drawn with drain and source swapped are the same device: the kit's PSP core is symmetric
+# and its junctions are too (swjunasym = 0), so a finger is keyed with its drain on the net that
+# sorts first, its junction areas and perimeters swapped with it. Fingers of the unit arrays
+# alternate their orientation, and each orientation had become an instance of its own.
+SWAPPED = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+
+def swapped(device):
+    """The same finger with drain and source exchanged."""
+    drain, gate, source, bulk = device["nets"]
+    parameters = [(SWAPPED.get(name, name), value) for name, value in device["parameters"]]
+    nets = [source, gate, drain, bulk]
+    return {**device, "nets": nets, "parameters": parameters,
+            "text": " ".join([device["name"], *nets, device["model"]] + [f"{name}={value}" for name, value in parameters])}
+
+
+# A device whose four terminals are one net (the shorted dummies) carries no current and no
+# charge that any other net sees, so it is left out of the simulated netlist and counted.
 MOS_TERMINALS = 4
 HEADER = "* Written by scripts/merge_extracted.py"
 
@@ -210,7 +228,7 @@ def merge(text, source, floor=COUPLING_FLOOR):
     output = []
     groups = OrderedDict()
     scope = None
-    devices = 0
+    devices = shorted = 0
     if text.startswith(HEADER):
         raise NetlistError("already written by scripts/merge_extracted.py, not an extraction")
     for number, line in logical_lines(text):
@@ -230,8 +248,17 @@ def merge(text, source, floor=COUPLING_FLOOR):
             devices += 1
             device = parse_instance(number, line)
             device["text"] = line
+            if device["model"] in MERGED_MODELS and len(set(device["nets"])) == 1:
+                shorted += 1
+                continue
             if device["model"] in MERGED_MODELS:
                 key = merge_key(scope, device)
+                if key not in groups:
+                    # a group drawn the other way round takes the finger in its orientation
+                    other = swapped(device)
+                    other_key = merge_key(scope, other)
+                    if other_key in groups:
+                        device, key = other, other_key
                 if key not in groups:
                     groups[key] = []
                     output.append(groups[key])
@@ -243,7 +270,7 @@ def merge(text, source, floor=COUPLING_FLOOR):
     if not groups:
         raise NetlistError("no MOS devices found")
 
-    fingers = sum(len(group) for group in groups.values())
+    fingers = sum(len(group) for group in groups.values()) + shorted
     couplings = sum(1 for entry in output if isinstance(entry, tuple))
     output = [merged_line(entry) if isinstance(entry, list) else entry for entry in output]
     output, grounded, moved, small_kept = ground_small_couplings(output, floor)
@@ -251,11 +278,12 @@ def merge(text, source, floor=COUPLING_FLOOR):
     # A net with no capacitor of its own to vss gets one after the last line of the cell.
     end = max(i for i, line in enumerate(output) if line.split()[:1] and line.split()[0].lower() == ".ends")
     output[end:end] = [f"Cfloor{i} {net} {GROUND} {value:.6g}" for i, (net, value) in enumerate(sorted(grounded.items()))]
-    lines = [f"{HEADER} from {source}: parallel MOS fingers merged with m, couplings under "
+    lines = [f"{HEADER} from {source}: parallel MOS fingers merged in either orientation, "
+             f"{shorted} MOS with every terminal on one net left out, couplings under "
              f"{floor * 1e15:g} fF moved to {GROUND} except on the comparator output, vc, rep, "
              f"the trim drains and the trigger's input stack"] + output
     capacitors = sum(1 for line in output if line[:1] in "cC")
-    summary = (devices, devices - fingers + len(groups), fingers, len(groups), couplings, capacitors)
+    summary = (devices, devices - fingers + len(groups), fingers, len(groups), shorted, couplings, capacitors)
     return "\n".join(lines) + "\n", summary, moved, small_kept
 
 
@@ -296,7 +324,7 @@ def main():
     except (OSError, UnicodeDecodeError) as error:
         sys.exit(f"merge_extracted: cannot read {arguments.input}: {error}")
     try:
-        merged, (before, after, fingers, groups, couplings, capacitors), moved, small_kept = \
+        merged, (before, after, fingers, groups, shorted, couplings, capacitors), moved, small_kept = \
             merge(text, arguments.input)
     except NetlistError as error:
         sys.exit(f"merge_extracted: {arguments.input}: {error}")
@@ -310,7 +338,8 @@ def main():
     except OSError as error:
         sys.exit(f"merge_extracted: cannot write {arguments.output}: {error}")
     print(f"wrote {arguments.output}: {before} instances, {after} after merging "
-          f"{fingers} MOS fingers into {groups}, {couplings} capacitors reduced to {capacitors}")
+          f"{fingers} MOS fingers into {groups} and leaving out {shorted} shorted MOS, "
+          f"{couplings} capacitors reduced to {capacitors}")
     print("\n".join(coupling_report(moved, small_kept, COUPLING_FLOOR)))
 
 
