@@ -257,3 +257,59 @@ def test_kept_net_names(net):
 ])
 def test_other_net_names(net):
     assert not load_script().is_kept(net)
+
+
+# ORIENTATION AND SHORTED DEVICES
+
+SWAPPED = """\
+* cell, extracted by Magic
+.subckt cell a y vdd vss
+X0 y a vss vss sg13_lv_nmos ad=0.1p pd=1.3u as=0.2p ps=1.4u w=0.3u l=0.13u pre_layout=0
+X1 vss a y vss sg13_lv_nmos ad=0.4p pd=2.2u as=0.3p ps=1.6u w=0.3u l=0.13u pre_layout=0
+X2 vss vss vss vss sg13_lv_nmos ad=0.1p pd=1.3u as=0.1p ps=1.3u w=0.3u l=0.5u pre_layout=0
+X3 vdd vdd vdd vdd sg13_lv_pmos ad=0.1p pd=1.3u as=0.1p ps=1.3u w=0.3u l=0.5u pre_layout=0
+X4 vdd a y vdd sg13_lv_pmos ad=0.1p pd=1.3u as=0.2p ps=1.4u w=0.3u l=0.13u pre_layout=0
+X5 y a vss vdd sg13_lv_nmos ad=0.1p pd=1.3u as=0.1p ps=1.3u w=0.3u l=0.13u pre_layout=0
+.ends cell
+"""
+
+
+def test_fingers_drawn_either_way_round_merge(tmp_path):
+    result, target = run(tmp_path, SWAPPED)
+    assert result.returncode == 0, result.stderr
+    table = instances(target.read_text())
+    assert "X1" not in table
+    merged = table["X0"]
+    assert merged[1:5] == ["y", "a", "vss", "vss"]  # the first finger's orientation
+    values = parameters(merged)
+    assert values["m"] == "2"
+    # X1's source (0.3p, 1.6u) is on y, the group's drain, and its drain (0.4p, 2.2u) on vss
+    assert 2 * float(values["ad"]) == pytest.approx(0.1e-12 + 0.3e-12)
+    assert 2 * float(values["as"]) == pytest.approx(0.2e-12 + 0.4e-12)
+    assert 2 * float(values["pd"]) == pytest.approx(1.3e-6 + 1.6e-6)
+    assert 2 * float(values["ps"]) == pytest.approx(1.4e-6 + 2.2e-6)
+
+
+def test_lone_finger_keeps_its_orientation(tmp_path):
+    result, target = run(tmp_path, SWAPPED)
+    table = instances(target.read_text())
+    assert table["X4"] == instances(SWAPPED)["X4"]
+    assert table["X5"] == instances(SWAPPED)["X5"]  # bulk differs from X0's, so it stays apart
+
+
+def test_shorted_devices_are_left_out_and_counted(tmp_path):
+    result, target = run(tmp_path, SWAPPED)
+    text = target.read_text()
+    table = instances(text)
+    assert "X2" not in table and "X3" not in table
+    assert "leaving out 2 shorted MOS" in result.stdout
+    assert "2 MOS with every terminal on one net left out" in text.splitlines()[0]
+    assert "6 instances, 3 after merging" in result.stdout
+
+
+def test_device_with_a_free_terminal_stays(tmp_path):
+    # a dummy whose drain is on a signal net loads that net, so it is kept
+    text = SWAPPED.replace("X2 vss vss vss vss", "X2 y vss vss vss")
+    result, target = run(tmp_path, text)
+    assert "X2" in instances(target.read_text())
+    assert "leaving out 1 shorted MOS" in result.stdout
