@@ -586,18 +586,24 @@ ss_cold and ff_hot (Results).
 Simulated netlist
 -----------------
 
-Magic writes one device for every finger, so the extracted bank holds 2999 instances (2978 MOS
-fingers, 14 MIM capacitors and 7 rppd) and 2344 wiring capacitors, 1854 of them between two signal
+Magic writes one device for every finger, so the extracted bank holds 3083 instances (3062 MOS
+fingers, 14 MIM capacitors and 7 rppd) and 2778 wiring capacitors, 2243 of them between two signal
 nets. ``make extracted`` runs ``scripts/merge_extracted.py`` on it, which writes
 ``build/extracted/comp_bank_merged.spice``. There every group of exactly parallel MOS fingers is
-one instance, and every coupling capacitor under 0.2 fF between two signal nets is moved to vss
-at both of its ends, unless it touches one of the nets listed under Couplings kept. The bank then
-holds 437 instances (416 MOS) and 2177 capacitors. signoff simulates this netlist, because
-``signoff/comp_bank.toml`` and ``signoff/plexflash.toml`` name it as the cell's own extracted
-netlist. These counts come from ``make cosim extracted`` on the present drawing.
+one instance, the 244 dummy fingers whose four terminals lie on one net are left out, and every
+coupling capacitor under 0.2 fF between two signal nets is moved to vss at both of its ends,
+unless it touches one of the nets listed under Couplings kept. The bank then holds 462 instances
+(441 MOS) and 2614 capacitors. signoff simulates this netlist, because ``signoff/comp_bank.toml``
+and ``signoff/plexflash.toml`` name it as the cell's own extracted netlist. These counts come
+from ``make cosim extracted`` on the present drawing.
 
 Fingers are merged when they have the same model, the same net on each terminal (drain, gate,
-source and bulk in that order), the same w and l, and the same other parameters. A group of
+source and bulk in that order, or with drain and source exchanged), the same w and l, and the
+same other parameters. A finger drawn the other way round joins the group with its drain and
+source exchanged, and its as and ad, ps and pd with them. The kit's PSP core is symmetric in
+drain and source, and its junctions are too (``swjunasym = 0`` in the kit's parameters), so the
+exchange is exact. A dummy finger with all four terminals on one net carries no current and no
+charge that another net sees, so leaving it out is exact as well. A group of
 fingers 1 um long or longer (the trim units and the replicas) becomes one device whose w is the
 fingers' total width, whose ng is their number, and whose as, ad, ps and pd are the fingers'
 totals. A group of shorter fingers keeps the first finger's name and gets m, the sum of the
@@ -645,6 +651,23 @@ well, for a reason not traced. bank_step at ss_cold, with the same deck and no m
 A single group of 16 trim fingers and one of 10 main fingers gave the same drain current, gm,
 gate capacitance and junction capacitances in both forms at one operating point at tt
 (``ngspice -b`` on a deck that instantiates both), so the difference lies elsewhere.
+
+Merging the fingers drawn the other way round and leaving out the shorted dummies took the bank
+from 486 to 441 MOS instances: each slice's main NMOS and PMOS, its P cascode and the diode that
+biases it had become two instances, one for each orientation (28 in all), and the 244 dummy
+fingers 17. The chain at tt on the two netlists, side by side on an idle machine
+(``signoff sim signoff/plexflash.toml chain --corner tt --samples 0``, with ``-D
+simulated=FILE`` for the netlist before), gave the same figures to the last digit printed
+(cal_error 0.16571 LSB, raw_error 0.45822 LSB, no code fault) in 181.0 s of CPU time against
+188.8 s, with 28,605 time points against 28,632. Per instance the shorted dummies cost less to
+evaluate than the working devices, so the saving (4 %) is smaller than the share of instances
+(9 %). One thing does change: the main inverter of a slice is now one instance under m where it was
+two, so its whole finger array draws one width error instead of two in a mismatch sample. The kit
+draws that error per instance whatever m is, so either form overstates the width mismatch of an
+array of separate fingers; the merged one overstates it by up to the square root of two more. The
+threshold and mobility terms scale with the total area as before. The sample runs of the chain
+therefore draw different mismatch from the runs before this change, with the same statistics
+apart from that width term.
 
 The capacitor step is not exact, but it keeps every net's total capacitance. On an earlier
 drawing, with the bit buffers in the slice, 3906 couplings under 0.2 fF held 134 fF of the

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """Benches that park VIN near each calibrated threshold: trigger (loop stability) and ripple (supply ripple).
 
-Each runs the whole chain at least twice under signoff's header and netlist. The first run is the
-calibrated run that the benches spike, sine, latency and power share (scripts/calibrated_run.py): it
-calibrates with the co-simulated logic and ramps VIN up and down, which gives every threshold and the
-final trim codes. The later runs apply those codes as constant levels and park VIN around each threshold. The
+Each runs the whole chain at least twice under signoff's header and netlist. The first run calibrates
+with the co-simulated logic and ramps VIN up and down, which gives every threshold and the final trim
+codes. The later runs apply those codes as constant levels and park VIN around each threshold. The
 trigger bench's parked run then crawls VIN slowly across each threshold and back, which bounds each
 slice's static hysteresis at VIN from above.
 """
@@ -12,20 +11,47 @@ slice's static hysteresis at VIN from above.
 import argparse
 import math
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
-import calibrated_run
 import measure
-from calibrated_run import RAMP_DOWN, RAMP_END, RAMP_UP, BenchError, header_lines, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
+RAMP_UP, RAMP_DOWN, RAMP_END = 11.5e-6, 15.0e-6, 18.5e-6  # 0.36 to 0.78 V and back, 0.12 mV/ns
 SETTLE = 30e-9  # the move onto a parking level takes 20 ns
 PARK_START = 0.7e-6
 SUPPLY = "vsupply {node} 0 pwl(0 0 0.5u {{vdd}})"
 
 
+class BenchError(Exception):
+    pass
+
+
 # DECKS
+
+def header_lines():
+    try:
+        return [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set: run this through signoff") from None
+
+
+def calibration_deck(vdd):
+    harness = (ROOT / "benches" / "harness.spice").read_text().replace("$ROOT", str(ROOT))
+    measures = "\n".join(f".meas tran code_{i}_{b} find v(trim_{i}_{b}) at={RAMP_END - 10e-9:.6g}"
+                         for i in range(7) for b in range(7))
+    return "\n".join([
+        "* calibration and ramps", *header_lines(), ".param t_reset=0.7u",
+        f'.include "{ROOT}/spice/plexflash.spice"', harness,
+        SUPPLY.format(node="vdd"),
+        f"vsignal vin_source 0 pwl(0 0.33 {RAMP_UP - 100e-9:.6g} 0.33 {RAMP_UP:.6g} 0.36 {RAMP_DOWN:.6g} 0.78 {RAMP_END:.6g} 0.36)",
+        "rsignal vin_source vin 100", "cvin vin 0 0.5p", measures,
+        ".control", "save vin t0 t1 t2 t3 t4 t5 t6 cal_done " + " ".join(f"trim_{i}_{b}" for i in range(7) for b in range(7)),
+        f"tran 1n {RAMP_END:.6g} 0 1n", "set wr_singlescale", "set wr_vecnames",
+        "wrdata ramps.txt vin t0 t1 t2 t3 t4 t5 t6 cal_done", "rusage time tranpoints traniter", ".endc", ".end", ""])
+
 
 def parked_deck(codes, schedule, end, supply, data="parked.txt"):
     """A run with the trim codes held constant and VIN following schedule, a list of (time, volts)."""
@@ -56,18 +82,39 @@ def wrap(words, width=90):
     return lines + [line]
 
 
+def simulate(deck, folder, name):
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).splitlines()
+           if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|failed", line)]
+    if done.returncode or bad:
+        raise BenchError(f"ngspice failed on {name}.sp: {bad[0] if bad else done.returncode}")
+    return done.stdout
+
+
 # FIRST RUN
 
 def calibrated(folder, vdd):
-    """Thresholds (rising, falling) per slice, the trim codes after calibration, and a note of where
-    the calibrated run ran."""
-    stdout, table, origin = calibrated_run.calibrated_run(folder, vdd)
-    codes = calibrated_run.trim_codes(stdout, vdd)
+    """Thresholds (rising, falling) per slice and the trim codes after calibration."""
+    text = simulate(calibration_deck(vdd), folder, "calibration")
+    codes = []
+    for i in range(7):
+        code = 0
+        for b in range(7):
+            match = re.search(rf"(?m)^code_{i}_{b}\s*=\s*(\S+)", text)
+            if not match:
+                raise BenchError(f"no measure code_{i}_{b} in the calibration run")
+            code |= (float(match[1]) > vdd / 2) << b
+        codes.append(code)
+    table = measure.read_table(folder / "ramps.txt", ["vin", "cal_done", *measure.BITS])
+    if measure.value_at(table["time"], table["cal_done"], RAMP_UP) < vdd / 2:
+        raise BenchError("calibration did not finish")
     rising, _ = measure.ramp_thresholds(table, vdd / 2, RAMP_UP, RAMP_DOWN, 1)
     falling, _ = measure.ramp_thresholds(table, vdd / 2, RAMP_DOWN, RAMP_END, -1)
     if len(rising) != 7 or len(falling) != 7:
         raise BenchError("a comparator did not switch on the calibrated ramps")
-    return [(rising[i], falling[i]) for i in range(7)], codes, origin
+    return [(rising[i], falling[i]) for i in range(7)], codes
 
 
 # SECOND RUN
@@ -233,12 +280,11 @@ def main(argv=None):
     try:
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         vdd = float(os.environ["SIGNOFF_VDD"])
-        thresholds, codes, origin = calibrated(folder, vdd)
+        thresholds, codes = calibrated(folder, vdd)
         if args.bench == "trigger":
             figures, notes = trigger(folder, vdd, thresholds, codes)
         else:
             figures, notes = ripple(folder, vdd, thresholds, codes), []
-        notes = [origin, *notes]
     except (BenchError, measure.MeasureError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

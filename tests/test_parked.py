@@ -244,8 +244,7 @@ def run_trigger(monkeypatch, tmp_path, hysteresis, text=None):
 def test_trigger_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(parked, "calibrated", lambda folder, vdd: ([(m + 0.003, m - 0.003) for m in MIDDLES], [64] * 7,
-                                                                      "# calibrated run 0123: run here"))
+    monkeypatch.setattr(parked, "calibrated", lambda folder, vdd: ([(m + 0.003, m - 0.003) for m in MIDDLES], [64] * 7))
     monkeypatch.setattr(parked, "header_lines", lambda: [])
     monkeypatch.setattr(parked, "simulate", stand_in([0.04] * 7))
     assert parked.main(["trigger"]) == 0
@@ -254,7 +253,6 @@ def test_trigger_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     assert "silent_outputs = 0" in lines
     assert any(line.startswith("hysteresis_lsb = 0.04") for line in lines)
     assert any(line.startswith("# hysteresis_lsb by slice") and "upper bounds" in line for line in lines)
-    assert "# calibrated run 0123: run here" in lines
 
 
 def test_trigger_bench_counts_a_stuck_slice(monkeypatch, tmp_path):
@@ -278,8 +276,7 @@ RECORDS = {
 def test_trigger_bench_fails_on_a_missing_or_garbled_record(monkeypatch, tmp_path, capsys, text):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(parked, "calibrated", lambda folder, vdd: ([(m + 0.003, m - 0.003) for m in MIDDLES], [64] * 7,
-                                                                      "# calibrated run 0123: run here"))
+    monkeypatch.setattr(parked, "calibrated", lambda folder, vdd: ([(m + 0.003, m - 0.003) for m in MIDDLES], [64] * 7))
     monkeypatch.setattr(parked, "header_lines", lambda: [])
     if text is None:
         monkeypatch.setattr(parked, "simulate", lambda deck, folder, name: "")
