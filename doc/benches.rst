@@ -130,6 +130,68 @@ ramp took back about 15 % of the chain (Speed settings). The new rows added the 
 crawls (6.2 us a corner) and the trigger block bench's mismatch samples. The budget stays open in
 ``signoff/pending``.
 
+CPU budget, further attempts
+----------------------------
+
+Five more levers were measured after that run, each side by side on the chain or the bench it
+touches at tt (``signoff sim signoff/plexflash.toml BENCH --corner tt --samples 0``, two to six
+runs sharing an otherwise idle machine, CPU seconds from ``/usr/bin/time`` or ngspice's analysis
+time as named).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Before
+     - After
+     - Figures
+     - Kept
+   * - Fingers merged in either orientation, shorted dummies left out (Comparator bank layout,
+       Simulated netlist): 486 to 441 MOS in the bank
+     - chain 188.8 s CPU
+     - 181.0 s
+     - identical (cal_error 0.16571, raw_error 0.45822 LSB)
+     - yes
+   * - One calibrated run a corner for spike, sine, latency and power and the first runs of the
+       trigger and ripple benches, each part played after one calibration
+     - 1260 s of analysis (eight runs)
+     - 448 s (three runs)
+     - within 0.0002 ns, 0.000001 mW and 0.000001 LSB, same codes (the shared run on the
+       netlist merged either way round, against the CI run of 3d500a4)
+     - no
+   * - Trim codes changed with 5 ns edges instead of 0.2 ns
+     - trim 96.4 s, 13,840 time points
+     - 94.5 s, 13,428
+     - range 5.5589 and 5.5599 LSB, step 0.10842 and 0.10938 LSB
+     - no
+   * - ``itl2=200`` on the zin deck (ff_hot, where six gmin-stepping episodes take most of the
+       71 s)
+     - zin 71.0 s
+     - 64.7 s
+     - 27.376 kOhm both
+     - no
+   * - gmin and source stepping off on the zin deck (ff_hot)
+     - zin 71.0 s
+     - stopped
+     - transient operating point failed
+     - no
+
+The shared run was the one large saving, about 35 CPU-minutes over the three corners, but it
+makes six benches read one run through a file that the first of them writes, and benches share
+no results and write no cache (Notes on the tools and the kit, signoff), so it was taken out
+again. The trim edges save 2 % and depart from the 0.2 ns edges of every other bench source, and
+``itl2`` saves under a tenth of a CPU-minute a run. A longer maximum step and three clocks a
+decision were not tried again: the first stops runs (Design failures, Time step too small), and
+the second reads small overdrives before the slice has answered (Clocks per decision, below).
+
+The whole CI was not rerun on the present revision. From the run of 3d500a4 (163.3 CPU-minutes,
+of which the whole-chain runs are about 90 %), the merge takes off about 4 % of the whole-chain
+runs, so the present CI is estimated at about 157 CPU-minutes on eight cores, still over the
+budget. What remains open is the cost per time point: device evaluation is 89 % of a run and the
+1 ns maximum step sets about 70 % of the time points (25,800 accepted points in the 20.3 us of
+the chain at tt), so the next step is a slice with fewer transistors or a step control that
+survives a longer maximum step.
+
 Second seed
 -----------
 
