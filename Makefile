@@ -91,6 +91,18 @@ bank-corners: extracted
 	sort -k1,1 -k2,2n -k4,4n -k7,7n $(BANK_RUNS)/table.txt; \
 	exit $$status
 
+# SUPPLY SHIFT
+.PHONY: supply-shift
+
+# Calibrated thresholds at 1.16, 1.20 and 1.24 V with the codes of a calibration at 1.2 V, at tt,
+# outside CI: the ripple bench calibrates, and scripts/supply_shift.py holds its codes.
+SUPPLY_RUNS := build/supply_shift
+
+supply-shift: cosim extracted
+	rm -rf $(SUPPLY_RUNS)
+	signoff sim $(CONFIG) ripple --corner tt --samples 0 --out $(SUPPLY_RUNS)
+	python3 scripts/supply_shift.py $(SUPPLY_RUNS)/spec/ripple/tt --spiceinit $(SUPPLY_RUNS)/spice
+
 # LAYOUT
 .PHONY: layout layout-picture
 
