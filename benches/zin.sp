@@ -3,7 +3,7 @@ plexflash input resistance over the detector's range
 .param vdd=1.2
 .include ../spice/plexflash.spice
 
-vsupply vdd 0 {vdd}
+vsupply vdd 0 pwl(0 0 0.5u {vdd})
 vrefl_source vrefl 0 0.33
 vrefh_source vrefh 0 0.81
 
@@ -11,7 +11,18 @@ vrefh_source vrefh 0 0.81
 vcal cal 0 0
 vsel sel 0 0
 vmsb msb 0 {vdd}
-vsignal vin 0 0.57
+
+* VIN STAIRCASE
+* 0.33 to 0.81 V in 49 levels of 10 mV, 100 ns each, from 0.6 us on, every level ending in a
+* 1 ns edge to the next. scripts/measure.py zin reads the current at the end of each level. This
+* is a transient from the supply ramp rather than a DC sweep, because the triggers make the circuit
+* bistable and the sweep's operating points came from ngspice's transient fallback, which stopped
+* on one netlist and ran on the next (Design failures).
+.param t_first=0.6u dwell=100n step=10m
+bsignal vin_source 0 v = min(0.81, 0.33 + step * (floor(max(0, time - t_first) / dwell)
++ + max(0, (max(0, time - t_first) - dwell * floor(max(0, time - t_first) / dwell) - dwell + 1n) / 1n)))
+rsignal vin_source vin 100
+cvin vin 0 0.5p
 
 xdut vin vrefl vrefh t0 t1 t2 t3 t4 t5 t6 cal sel sel sel sel sel sel sel
 + sel sel sel sel sel sel msb sel sel sel sel sel sel msb sel sel sel sel sel sel msb
@@ -28,15 +39,12 @@ xload5 t5_b t5 vdd_load 0 sg13g2_inv_1
 xload6 t6_b t6 vdd_load 0 sg13g2_inv_1
 
 .control
-* The triggers make the circuit bistable, so ngspice finds the operating point by its transient
-* fallback. On the present slice that ramp stops at ff_hot under ngspice's default chgtol (1e-14)
-* and runs through under the transient benches' 1e-16, which the configuration already sets.
-* The slice before the cascodes stopped the other way round (Design failures).
-dc vsignal 0.33 0.81 0.005
-let rin = deriv(v(vin)) / deriv(-i(vsignal))
-meas dc rin_min min rin
-let rin_kohm = rin_min / 1000
-print rin_kohm
+save vin vin_source
+tran 1n 5.5u 0 1n
+let iin = (v(vin_source) - v(vin)) / 100
+set wr_singlescale
+set wr_vecnames
+wrdata zin.txt vin iin
 rusage time tranpoints traniter
 .endc
 .end

@@ -228,6 +228,22 @@ def latency(table, vdd, steps, source="vin", thresholds=THRESHOLDS):
     return {"latency_ns": worst * 1e9}
 
 
+def input_resistance(table, start, dwell, count, settle=2e-9):
+    """Smallest incremental resistance between adjacent levels of a VIN staircase, and the input
+    current on the first and last level. Each level is read settle before it ends."""
+    levels = []
+    for k in range(count):
+        moment = start + (k + 1) * dwell - settle
+        require_window(table, moment, moment)
+        levels.append((value_at(table["time"], table["vin"], moment), value_at(table["time"], table["iin"], moment)))
+    resistances = []
+    for (v0, i0), (v1, i1) in zip(levels, levels[1:]):
+        if v1 <= v0 or i1 <= i0:
+            raise MeasureError(f"VIN or the input current did not rise between {v0:.4f} and {v1:.4f} V")
+        resistances.append((v1 - v0) / (i1 - i0))
+    return {"rin_kohm": min(resistances) / 1e3, "iin_low_ua": levels[0][1] * 1e6, "iin_high_ua": levels[-1][1] * 1e6}
+
+
 def transitions(table, vdd, windows):
     """Crossings of VDD/2 beyond one per comparator in each window; a comparator that never switched counts one."""
     for window in windows:
@@ -304,9 +320,20 @@ def _step(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not SLICE:up|down:START:STOP") from None
 
 
+def _levels(text):
+    try:
+        start, dwell, count = text.split(":")
+        start, dwell, count = float(start), float(dwell), int(count)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not START:DWELL:COUNT") from None
+    if dwell <= 0 or count < 2:
+        raise argparse.ArgumentTypeError(f"{text!r} needs a positive dwell and two levels or more")
+    return start, dwell, count
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["chain", "sine", "latency", "bank_step", "spike", "trim"])
+    parser.add_argument("bench", choices=["chain", "sine", "latency", "bank_step", "spike", "trim", "zin"])
     parser.add_argument("waves", help="wrdata file")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--raw", type=_window)
@@ -314,6 +341,7 @@ def main(argv=None):
     parser.add_argument("--down", type=_window)
     parser.add_argument("--window", type=_window, action="append", default=[])
     parser.add_argument("--step", type=_step, action="append", default=[])
+    parser.add_argument("--levels", type=_levels)
     args = parser.parse_args(argv)
 
     try:
@@ -333,6 +361,10 @@ def main(argv=None):
             if not args.step:
                 parser.error("latency needs --step")
             figures = latency(read_table(args.waves, ["vin", *BITS]), args.vdd, args.step)
+        elif args.bench == "zin":
+            if not args.levels:
+                parser.error("zin needs --levels START:DWELL:COUNT")
+            figures = input_resistance(read_table(args.waves, ["vin", "iin"]), *args.levels)
         elif args.bench == "bank_step":
             # Each step is centred on its slice's own trip point, so the overdrive crosses zero.
             if not args.step:

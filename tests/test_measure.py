@@ -510,3 +510,54 @@ def test_latency_record_that_stops_before_the_output_fails():
 def test_record_that_ends_on_the_window_passes():
     table = ramp_table([0.0] * 7)
     assert measure.sine(table, VDD, (0, 5.4e-6))["codes"] == 8
+
+
+# INPUT RESISTANCE
+
+def staircase(resistance, start=0.6e-6, dwell=100e-9, count=49, bump=None):
+    """VIN steps of 10 mV from 0.33 V into a resistance to ground; bump = (level, amps) adds current."""
+    time, vin, iin = [0.0], [0.33], [0.33 / resistance(0.33)]
+    for k in range(count):
+        level = 0.33 + 0.01 * k
+        current = level / resistance(level) + (bump[1] if bump and bump[0] == k else 0.0)
+        for moment in (start + k * dwell + 1e-9, start + (k + 1) * dwell):
+            time.append(moment)
+            vin.append(level)
+            iin.append(current)
+    return {"time": time, "vin": vin, "iin": iin}
+
+
+def test_input_resistance_of_a_resistor():
+    figures = measure.input_resistance(staircase(lambda v: 30e3), 0.6e-6, 100e-9, 49)
+    assert figures["rin_kohm"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["iin_low_ua"] == pytest.approx(11.0, rel=1e-6)
+    assert figures["iin_high_ua"] == pytest.approx(27.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_input_resistance_takes_the_smallest(low_first):
+    # a current of V / R(V) with R falling (or rising) along the range: the smallest incremental
+    # resistance sits at the end where R is lowest
+    slope = -20e3 if low_first else 20e3
+    figures = measure.input_resistance(staircase(lambda v: 40e3 + slope * (v - 0.57)), 0.6e-6, 100e-9, 49)
+    currents = [v / (40e3 + slope * (v - 0.57)) for v in (0.33 + 0.01 * k for k in range(49))]
+    expected = min(0.01 / (b - a) for a, b in zip(currents, currents[1:])) / 1e3
+    assert figures["rin_kohm"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_input_resistance_falling_current_fails():
+    table = staircase(lambda v: 30e3, bump=(10, -2e-6))
+    with pytest.raises(measure.MeasureError, match="did not rise"):
+        measure.input_resistance(table, 0.6e-6, 100e-9, 49)
+
+
+def test_input_resistance_record_too_short_fails():
+    table = staircase(lambda v: 30e3, count=20)
+    with pytest.raises(measure.MeasureError):
+        measure.input_resistance(table, 0.6e-6, 100e-9, 49)
+
+
+@pytest.mark.parametrize("levels", ["0.6e-6:100e-9", "0.6e-6:-1e-9:49", "a:b:c", "0.6e-6:100e-9:1"])
+def test_zin_garbled_levels_fail(tmp_path, levels):
+    with pytest.raises(SystemExit):
+        measure.main(["zin", str(tmp_path / "zin.txt"), "--vdd", "1.2", "--levels", levels])
