@@ -76,11 +76,11 @@ edges cost the analog solver no time points.
      - 2.7
      - 2.7
    * - zin
-     - DC sweep of VIN over 0.33 to 0.81 V, small-signal resistance
-     - DC
+     - VIN in 49 steps of 10 mV over 0.33 to 0.81 V, 100 ns each, after the VDD ramp; incremental resistance between levels and the input current at both ends (``scripts/measure.py zin``)
+     - 5.5 us
      - 3
-     - 0.2 to 1.5
-     - 2.5
+     - 0.2 to 0.7
+     - about 1.5
    * - dh_trigger
      - trigger alone: edges, glitches, slow triangles, parked input with the slice's drive and the extracted couplings doubled, the parked part with five mismatch samples
      - 0.8 + 14 us

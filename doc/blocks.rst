@@ -18,8 +18,10 @@ to 0.51 over the seven slices and three corners (``doc/comparator.rst``). A thre
 VIN moves by 4 (s - share) per volt of VDD, so the share sits near the middle of that range. With
 0.381 the outer slice would see 0.42 LSB for a 20 mV ripple at tt.
 
-* Input resistance: 30.05 kOhm at tt, ``signoff sim signoff/plexflash.toml zin --corner tt``,
-  schematic.
+* Input resistance: 30.06 kOhm at tt, ``signoff sim signoff/plexflash.toml zin --corner tt``
+  (the other blocks from their schematics, the bank as drawn). The input current runs from
+  -4.70 uA at 0.33 V (out of VIN, because node a rests near 0.47 V) to 11.0 uA at 0.81 V in the
+  same run.
 
 Calibration mux
 ---------------

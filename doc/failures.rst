@@ -217,6 +217,17 @@ op failed, timestep too small") and runs through under 1e-16 at all three corner
 figures at tt and ss_cold (30.05 and 31.71 kOhm, the deck that signoff writes run with ``ngspice
 -b``), so the deck now keeps the benches' 1e-16.
 
+Merging the bank's fingers drawn the other way round (Comparator bank layout, Simulated netlist)
+changed nothing in the transient benches, but the zin deck's operating point at tt then stopped
+as well ("Transient op failed, timestep too small"), while the netlist before still ran through
+(``signoff sim signoff/plexflash.toml zin --corner tt`` with ``-D simulated=`` on each). A DC
+operating point of a bistable circuit found by that fallback holds on one netlist and not the
+next, so the deck no longer takes one. It is now a transient from the supply ramp, as every
+other bench is, with VIN stepped through 49 levels of 10 mV, 100 ns each, and the resistance taken
+between adjacent levels. On the merged netlist it gave 30.06, 31.71 and 27.38 kOhm at tt, ss_cold
+and ff_hot against 30.05, 31.71 and 27.38 kOhm from the DC sweep before, in 39, 15 and 34 s of
+analysis time against 47, 11 and 71 s.
+
 Runs of the trigger's block bench at tt, ss_cold and ff_hot, eight per corner with the source
 resistance stepped by 3.7 Ohm to vary the step history. The maximum step is that of the slow
 ramps; the parked runs always ran at 1 ns:
