@@ -60,13 +60,15 @@ def beyond(nplus, ties, distance):
     return (nplus - ties.minkowski_sum(disc(distance))).merged()
 
 
-def largest_distance(nplus, ties, start, step):
+def largest_distance(nplus, ties, start, step, reach):
     # Double the distance until every N+ area is covered, then bisect. The first covered distance
     # is an upper bound on the true figure, and what is left at the last uncovered one is where
     # it lies.
     low = 0
     high = start
     while not beyond(nplus, ties, high).is_empty():
+        if high > reach:
+            raise RuleError(f"N+ left uncovered by ties grown past the cell's diagonal ({high} units)")
         low = high
         high *= 2
     while high - low > step:
@@ -124,7 +126,13 @@ def main():
               f"to ({um(box.right, dbu)}, {um(box.top, dbu)}) um")
 
     # LARGEST DISTANCE
-    distance, place = largest_distance(nplus, ties, limit, round(RESOLUTION_UM / dbu))
+    box = cell.bbox()
+    reach = math.hypot(box.width(), box.height())
+    try:
+        distance, place = largest_distance(nplus, ties, limit, round(RESOLUTION_UM / dbu), reach)
+    except RuleError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     print(f"lub_max_distance_um = {distance * dbu:.3f}")
     print(f"# farthest N+ near ({um(place.center().x, dbu)}, {um(place.center().y, dbu)}) um")
     return 0

@@ -155,6 +155,15 @@ def test_wide_run_limit(tmp_path, wide_first):
     assert long["m2_e_violations"] == 1
 
 
+@pytest.mark.parametrize("wide_length, violations", [(0.9, 0), (1.1, 1)])
+def test_wide_part_sets_the_run(tmp_path, wide_length, violations):
+    # One straight edge faces the neighbour over 3 um, but the line is wide along part of it only.
+    shapes = [(METALS["metal2"], (0, 0, 0.2, 3)), (METALS["metal2"], (0, 1, 0.4, 1 + wide_length)),
+              (METALS["metal2"], (-0.43, 0, -0.23, 3))]
+    figures = measure(WIDE_METAL, draw(tmp_path / "part.gds", shapes))
+    assert figures["m2_e_violations"] == violations
+
+
 @pytest.mark.parametrize("wide_first", [True, False])
 @pytest.mark.parametrize("width, run, space, violations", [
     (10.1, 10.1, 0.65, 0),
