@@ -5,7 +5,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPTS = ROOT / "scripts"
+BANK = ROOT / "build" / "gds" / "comp_bank.gds"
 LUB = SCRIPTS / "rule_lub.py"
 WIDE_METAL = SCRIPTS / "rule_wide_metal.py"
 
@@ -38,8 +40,8 @@ def run(script, path, cell="top"):
     return result, figures
 
 
-def measure(script, path):
-    result, figures = run(script, path)
+def measure(script, path, cell="top"):
+    result, figures = run(script, path, cell)
     assert result.returncode == 0, result.stderr
     return figures
 
@@ -233,3 +235,17 @@ def test_missing_cell_fails(tmp_path, script):
     result, figures = run(script, path, cell="comp_bank")
     assert result.returncode != 0
     assert not figures
+
+
+# DRAWN BANK
+# signoff takes no figure from a command bench of kind analog that reads no netlist, so the rows
+# on the drawn bank are held here as well. The bank is drawn by make layout, and a missing GDS fails.
+def test_drawn_bank_lub():
+    figures = measure(LUB, BANK, "comp_bank")
+    assert figures["lub_nplus_areas"] > 0 and figures["lub_ties"] > 0
+    assert figures["lub_far_parts"] == 0
+
+
+def test_drawn_bank_wide_metal():
+    figures = measure(WIDE_METAL, BANK, "comp_bank")
+    assert figures["wide_metal_violations"] == 0
