@@ -57,27 +57,32 @@ def disc(radius):
 def beyond(nplus, ties, distance):
     if distance <= 0:
         return (nplus - ties).merged()
-    return (nplus - ties.minkowski_sum(disc(distance))).merged()
+    near = ties.interacting(nplus.sized(distance))
+    return (nplus - near.minkowski_sum(disc(distance))).merged()
 
 
 def largest_distance(nplus, ties, start, step, reach):
     # Double the distance until every N+ area is covered, then bisect. The first covered distance
-    # is an upper bound on the true figure, and what is left at the last uncovered one is where
-    # it lies.
+    # is an upper bound on the true figure. Only what is left uncovered at the last uncovered
+    # distance can lie farther, so each step works on that remainder alone.
     low = 0
     high = start
-    while not beyond(nplus, ties, high).is_empty():
+    remainder = nplus
+    while True:
+        uncovered = beyond(remainder, ties, high)
+        if uncovered.is_empty():
+            break
         if high > reach:
             raise RuleError(f"N+ left uncovered by ties grown past the cell's diagonal ({high} units)")
-        low = high
-        high *= 2
+        low, high, remainder = high, 2 * high, uncovered
     while high - low > step:
         middle = (low + high) // 2
-        if beyond(nplus, ties, middle).is_empty():
+        uncovered = beyond(remainder, ties, middle)
+        if uncovered.is_empty():
             high = middle
         else:
-            low = middle
-    return high, beyond(nplus, ties, low).bbox()
+            low, remainder = middle, uncovered
+    return high, remainder
 
 
 def um(value, dbu):
@@ -134,7 +139,9 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"lub_max_distance_um = {distance * dbu:.3f}")
-    print(f"# farthest N+ near ({um(place.center().x, dbu)}, {um(place.center().y, dbu)}) um")
+    for polygon in place.each():
+        centre = polygon.bbox().center()
+        print(f"# farthest N+ near ({um(centre.x, dbu)}, {um(centre.y, dbu)}) um")
     return 0
 
 
