@@ -817,6 +817,93 @@ the on switches follow out, so a coupling between them and out loads out less as
 than to vss, which would act in this direction. The cost in CPU time of the whole-chain benches
 is given in Testbenches and run times, Couplings kept.
 
+Latch-up ties and wide-metal spacing
+------------------------------------
+
+Two of the kit's rules matter to this bank, and we measure them with scripts of our own. Both
+read the GDS with klayout.db, print their figures as ``name = value`` lines with a note on the
+place of every violation, and fail on a missing or unreadable GDS or a missing top cell. The
+bench ``rules`` of ``signoff/comp_bank.toml`` runs them on ``build/gds/comp_bank.gds`` in about
+5 s of CPU time.
+
+* ``scripts/rule_lub.py`` (LU.b) takes as N+ the Activ outside pSD, nSD block, NWell and PWell
+  block, and as substrate ties the P+ Activ outside NWell and PWell block that carries a contact.
+  It grows the ties by a 512-sided polygon inside a circle of 20 um and counts the N+ areas with
+  any part left uncovered. The polygon lies inside the circle, so a part up to 2 nm within 20 um
+  can be counted as far, never the reverse. The largest distance is found by doubling and then
+  bisecting the growth to 10 nm, and the figure is the first distance that covers every N+ area,
+  an upper bound.
+* ``scripts/rule_wide_metal.py`` keeps the part of each layer that is wider than the rule's width
+  (an opening by half the width), takes every space of the layer under the rule's space in the
+  projection metric with shielding, and counts a space where one of its edges runs along a wide
+  part for more than the rule's run. Overlapping markers count once. Checking a layer against
+  its own wide part instead misses two wide lines side by side, because each line's own edges
+  shield it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Layers
+     - Line wider than (um)
+     - Parallel run above (um)
+     - Least space (um)
+   * - M1.e
+     - Metal1
+     - 0.3
+     - 1
+     - 0.22
+   * - M2.e to M5.e
+     - Metal2 to Metal5
+     - 0.39
+     - 1
+     - 0.24
+   * - M1.f to M5.f
+     - Metal1 to Metal5
+     - 10
+     - 10
+     - 0.6
+   * - TM2.bR
+     - TopMetal2
+     - 5
+     - 50
+     - 5
+
+The figures below come from the drawn layout (the GDS of ``make layout``, not an extraction),
+from ``signoff sim signoff/comp_bank.toml rules --corner tt --samples 0`` at revision d35d78f.
+One ``signoff run signoff/comp_bank.toml`` at revision 7386268 gave the same figures in the
+bench's log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - N+ areas outside the NWell
+     - 1503
+   * - Substrate ties
+     - 81
+   * - N+ areas with a part beyond 20 um of every tie
+     - 0
+   * - Largest distance from N+ to a tie
+     - at most 15.605 um
+   * - Wide-metal violations, every rule
+     - 0
+   * - Least space beside a wide line over a run above 1 um
+     - Metal5 1.700 um
+
+The farthest N+ lies in the middle of the N main row of each end dummy column (near x = 16.4 to
+16.7 um and 372.6 to 372.9 um, y = 72.27 um), whose ties sit at the ends of the row only. Metal2
+and Metal3 have no wide line, and the bank draws no TopMetal2. On Metal1 and Metal4 no other line
+runs beside a wide one for more than 1 um within 2.2 um and 2.4 um, which is as far as the script
+looks.
+
+signoff takes no figure from this bench. A command bench of kind analog must read
+``$SIGNOFF_NETLIST``, and these scripts read the GDS, so both rows (``latchup_ties`` and
+``wide_metal_space``, at most 0) are reported as not measured and stand in the pending list as
+rows of the tool. Until signoff takes them, ``tests/test_rules.py`` runs both scripts on the
+drawn bank in ``make test`` and fails unless both figures are 0.
+
 Latency over trim codes and conditions
 --------------------------------------
 
