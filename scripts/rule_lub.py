@@ -89,11 +89,11 @@ def um(value, dbu):
     return f"{value * dbu:.3f}"
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("cell")
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(argv)
 
     try:
         layout, cell = read_cell(arguments.gds, arguments.cell)

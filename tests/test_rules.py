@@ -1,3 +1,6 @@
+import contextlib
+import importlib.util
+import io
 import subprocess
 import sys
 from pathlib import Path
@@ -30,19 +33,36 @@ def draw(path, shapes):
     return path
 
 
-def run(script, path, cell="top"):
-    result = subprocess.run([sys.executable, str(script), str(path), cell], capture_output=True, text=True)
+def load(script):
+    spec = importlib.util.spec_from_file_location(script.stem, script)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+MODULES = {LUB: load(LUB), WIDE_METAL: load(WIDE_METAL)}
+
+
+def figures_of(text):
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         if " = " in line and not line.startswith("#"):
             name, value = line.split(" = ")
             figures[name] = float(value)
-    return result, figures
+    return figures
+
+
+def run(script, path, cell="top"):
+    output = io.StringIO()
+    errors = io.StringIO()
+    with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
+        status = MODULES[script].main([str(path), cell])
+    return status, figures_of(output.getvalue()), errors.getvalue()
 
 
 def measure(script, path, cell="top"):
-    result, figures = run(script, path, cell)
-    assert result.returncode == 0, result.stderr
+    status, figures, errors = run(script, path, cell)
+    assert status == 0, errors
     return figures
 
 
@@ -213,9 +233,17 @@ def test_smallest_space_in_either_order(tmp_path, left, right):
 
 # BROKEN INPUT
 @pytest.mark.parametrize("script", [LUB, WIDE_METAL])
-def test_missing_gds_fails(tmp_path, script):
-    result, figures = run(script, tmp_path / "absent.gds")
+def test_command_line_fails_on_missing_gds(tmp_path, script):
+    result = subprocess.run([sys.executable, str(script), str(tmp_path / "absent.gds"), "top"],
+                            capture_output=True, text=True)
     assert result.returncode != 0
+    assert not figures_of(result.stdout)
+
+
+@pytest.mark.parametrize("script", [LUB, WIDE_METAL])
+def test_missing_gds_fails(tmp_path, script):
+    status, figures, errors = run(script, tmp_path / "absent.gds")
+    assert status != 0 and "no layout" in errors
     assert not figures
 
 
@@ -224,16 +252,16 @@ def test_garbled_gds_fails(tmp_path, script):
     whole = draw(tmp_path / "whole.gds", tie(0, 0, 1, 1) + lines("metal2", 0.4, True, 0.23))
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(whole.read_bytes()[:200])
-    result, figures = run(script, garbled)
-    assert result.returncode != 0
+    status, figures, errors = run(script, garbled)
+    assert status != 0 and "cannot read" in errors
     assert not figures
 
 
 @pytest.mark.parametrize("script", [LUB, WIDE_METAL])
 def test_missing_cell_fails(tmp_path, script):
     path = draw(tmp_path / "cell.gds", tie(0, 0, 1, 1))
-    result, figures = run(script, path, cell="comp_bank")
-    assert result.returncode != 0
+    status, figures, errors = run(script, path, cell="comp_bank")
+    assert status != 0 and "no cell" in errors
     assert not figures
 
 
