@@ -95,7 +95,7 @@ def main(argv=None):
     metals = {name: region(layout, cell, layer).merged() for name, layer in LAYERS.items()}
 
     total = 0
-    closest = {}
+    measured = set()
     for rule, name, width_um, run_um, space_um in RULES:
         width, run, space = (round(value / dbu) for value in (width_um, run_um, space_um))
         metal = metals[name]
@@ -114,16 +114,16 @@ def main(argv=None):
                   f"({um(box.left, dbu)}, {um(box.bottom, dbu)}) to ({um(box.right, dbu)}, {um(box.top, dbu)}) um")
 
         # SMALLEST SPACE
-        if name in closest:
+        if name in measured:
             continue
+        measured.add(name)
         nearby = [pair.distance() for pair in spaces(metal, wide, SEARCH * space, run).each()]
-        closest[name] = min(nearby) if nearby else None
         if wide.is_empty():
             print(f"# {name}: no line wider than {width_um:g} um")
         elif not nearby:
             print(f"# {name}: no space under {SEARCH * space_um:g} um beside a line wider than {width_um:g} um")
         else:
-            print(f"{name}_wide_space_um = {um(closest[name], dbu)}")
+            print(f"{name}_wide_space_um = {um(min(nearby), dbu)}")
 
     print(f"wide_metal_violations = {total}")
     return 0
