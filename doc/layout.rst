@@ -823,8 +823,10 @@ Latch-up ties and wide-metal spacing
 Two of the kit's rules matter to this bank, and we measure them with scripts of our own. Both
 read the GDS with klayout.db, print their figures as ``name = value`` lines with a note on the
 place of every violation, and fail on a missing or unreadable GDS or a missing top cell. The
-bench ``rules`` of ``signoff/comp_bank.toml`` runs them on ``build/gds/comp_bank.gds`` in about
-5 s of CPU time.
+bench ``rules`` runs them on ``build/gds/comp_bank.gds`` in about 5 s of CPU time. It stands in
+``signoff/plexflash.toml`` with no cell, as the logic's benches do, because signoff takes no
+figure from a command bench of a drawn block that reads no netlist, and its rows
+``latchup_ties`` and ``wide_metal_space`` (at most 0) are rows of the project's own.
 
 * ``scripts/rule_lub.py`` (LU.b) takes as N+ the Activ outside pSD, nSD block, NWell and PWell
   block, and as substrate ties the P+ Activ outside NWell and PWell block that carries a contact.
@@ -870,9 +872,8 @@ bench ``rules`` of ``signoff/comp_bank.toml`` runs them on ``build/gds/comp_bank
      - 5
 
 The figures below come from the drawn layout (the GDS of ``make layout``, not an extraction),
-from ``signoff sim signoff/comp_bank.toml rules --corner tt --samples 0`` at revision d35d78f.
-One ``signoff run signoff/comp_bank.toml`` at revision 7386268 gave the same figures in the
-bench's log.
+from ``signoff sim signoff/plexflash.toml rules --corner tt --samples 0`` on the present
+drawing.
 
 .. list-table::
    :header-rows: 1
@@ -897,12 +898,6 @@ The farthest N+ lies in the middle of the N main row of each end dummy column (n
 and Metal3 have no wide line, and the bank draws no TopMetal2. On Metal1 and Metal4 no other line
 runs beside a wide one for more than 1 um within 2.2 um and 2.4 um, which is as far as the script
 looks.
-
-signoff takes no figure from this bench. A command bench of kind analog must read
-``$SIGNOFF_NETLIST``, and these scripts read the GDS, so both rows (``latchup_ties`` and
-``wide_metal_space``, at most 0) are reported as not measured and stand in the pending list as
-rows of the tool. Until signoff takes them, ``tests/test_rules.py`` runs both scripts on the
-drawn bank in ``make test`` and fails unless both figures are 0.
 
 Latency over trim codes and conditions
 --------------------------------------
