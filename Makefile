@@ -3,12 +3,12 @@
 
 CONFIG := signoff/plexflash.toml
 
-all: cosim extracted
+all: cosim extracted model
 
 chain: cosim extracted
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 
-test: cosim extracted
+test: cosim extracted model
 	python3 -m pytest -q tests
 	signoff run $(CONFIG) -j $$(nproc)
 	signoff run signoff/comp_bank.toml -j $$(nproc)
@@ -38,6 +38,17 @@ $(COSIM_DIR)/cal_fsm_cosim.so: $(LOGIC_RTL)
 	! grep -q '(1 << ' $(COSIM_DIR)/src/verilator_shim.cpp
 	cd $(COSIM_DIR) && ngspice -b $(VLNGGEN) -- $(addprefix ../../,$(LOGIC_RTL)) --top-module cal_fsm_cosim >vlnggen.log 2>&1
 	mv $(COSIM_DIR)/.so $@
+
+# MODEL
+.PHONY: model
+
+MODEL_OSDI := build/osdi/plexflash_model.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): va/plexflash_model.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # CROSSINGS
 .PHONY: crossing
