@@ -25,11 +25,10 @@ BIT_WEIGHTS = [1 << b for b in range(7)]
 RAMP_UP, RAMP_DOWN, RAMP_END = 11.5e-6, 15.0e-6, 18.5e-6  # 0.36 to 0.78 V and back, 0.12 mV/ns
 HELD_START = 0.8e-6
 
-# Trim codes of the bank's ramps, and the span of the fast ramps that place the slow ones.
-CODES = (16, 112, 64)  # 64 last, where the probes follow
-LOCATE_LOW, LOCATE_HIGH, LOCATE_SLOPE = 0.30, 0.75, 4e6
-SLOW_SLOPE = 0.5e6
-WINDOW_MARGIN = 0.012
+# Trim codes and span of the bank's ramps. At 1 mV/ns the midpoint of the rising and falling trip
+# points lies within 0.01 LSB of that of a ramp at a quarter of the slope (tt, code 64).
+CODES = (16, 64, 112)
+RAMP_LOW, RAMP_HIGH, BANK_SLOPE = 0.33, 0.72, 1e6
 CODE_SETTLE = 150e-9
 STEP_SIZES = (0.5, 1.0, 2.0)  # LSB at vc
 STEP_SLICE = 3
@@ -279,15 +278,6 @@ def ramp_trips(table, vdd, spans):
     return trips
 
 
-def locate_windows(trips):
-    """The slow ramps' windows, from the fast ramps' trip points at each code."""
-    windows = []
-    for code in CODES:
-        points = [volts for (at, _), pair in trips.items() if at == code for volts in pair]
-        windows.append((code, min(points) - WINDOW_MARGIN, max(points) + WINDOW_MARGIN))
-    return windows
-
-
 def probe_schedule(centre, start):
     """Steps, hold probes and a crawl about slice STEP_SLICE's trip point at code 64.
 
@@ -386,22 +376,22 @@ def solve(matrix, right):
     return [rows[r][size] / rows[r][r] for r in range(size)]
 
 
-def dynamics_fit(delays, slow_half_width, crawl_half_width, hold):
+def dynamics_fit(delays, ramp_half_width, crawl_half_width, hold):
     """Comparator time constant and limit, trigger time constant and hysteresis, then the hold.
 
-    The first four follow from the step delays and the ramps' half widths at SLOW_SLOPE and at the
+    The first four follow from the step delays and the ramps' half widths at BANK_SLOPE and at the
     chain's slope, in relative least squares over their logarithms. The hold's time constant then
     follows by bisection.
     """
     sizes = sorted(delays)
-    targets = [delays[size] for size in sizes] + [slow_half_width, crawl_half_width]
+    targets = [delays[size] for size in sizes] + [ramp_half_width, crawl_half_width]
     if min(targets) <= 0:
         raise BenchError("a delay or a half width is not positive")
 
     def cost(logs):
         parameters = [math.exp(value) for value in logs] + [1.0]
         found = [twin_delay(parameters, size * LSB_VC) for size in sizes]
-        found += [twin_lag(parameters, SLOW_SLOPE), twin_lag(parameters, CRAWL_SLOPE)]
+        found += [twin_lag(parameters, BANK_SLOPE), twin_lag(parameters, CRAWL_SLOPE)]
         return sum(((value - target) / target) ** 2 for value, target in zip(found, targets))
 
     start = [math.log(value) for value in (5e-9, 1e-3, 3e-9, 0.5e-3)]
@@ -520,17 +510,14 @@ def block_runs(folder, vdd):
     network = network_parameters(measure.read_table(folder / "network_vin.txt", ["vc7", "i(vsignal)"]),
                                  measure.read_table(folder / "network_vdd.txt", ["vc7"]), vdd)
 
-    windows = [(code, LOCATE_LOW, LOCATE_HIGH) for code in CODES]
-    schedule, segments, spans = ramp_schedule(windows, LOCATE_SLOPE, BANK_START)
-    simulate(bank_deck(schedule, segments, spans[-1][3], "locate.txt"), folder, "locate")
-    located = ramp_trips(measure.read_table(folder / "locate.txt", ["vc", *measure.BITS]), vdd, spans)
+    schedule, segments, spans = ramp_schedule([(code, RAMP_LOW, RAMP_HIGH) for code in CODES], BANK_SLOPE, BANK_START)
+    simulate(bank_deck(schedule, segments, spans[-1][3], "ramps.txt"), folder, "ramps")
+    trips = ramp_trips(measure.read_table(folder / "ramps.txt", ["vc", *measure.BITS]), vdd, spans)
 
-    schedule, segments, spans = ramp_schedule(locate_windows(located), SLOW_SLOPE, BANK_START)
-    probes_schedule, probes, end = probe_schedule(sum(located[64, STEP_SLICE]) / 2, spans[-1][3])
-    segments.append((spans[-1][3], 64))
-    simulate(bank_deck(schedule + probes_schedule, segments, end, "bank.txt"), folder, "bank")
-    table = measure.read_table(folder / "bank.txt", ["vc", *measure.BITS])
-    return network, ramp_trips(table, vdd, spans), probe_figures(table, vdd, probes)
+    schedule, probes, end = probe_schedule(sum(trips[64, STEP_SLICE]) / 2, BANK_START)
+    simulate(bank_deck([(0.0, schedule[0][1]), *schedule], [(0.0, 64)], end, "probes.txt"), folder, "probes")
+    table = measure.read_table(folder / "probes.txt", ["vc", *measure.BITS])
+    return network, trips, probe_figures(table, vdd, probes)
 
 
 def run(folder, vdd):

@@ -116,16 +116,6 @@ def test_ramp_trips_fails_on_a_short_record():
         bench.ramp_trips(table, VDD, SPANS)
 
 
-def test_locate_windows_cover_every_trip_point():
-    trips = {(code, i): (0.5 + 0.01 * i + (64 - code) * 1e-3, 0.49 + 0.01 * i + (64 - code) * 1e-3)
-             for code in bench.CODES for i in range(7)}
-    windows = bench.locate_windows(trips)
-    assert [code for code, *_ in windows] == list(bench.CODES)
-    for code, low, high in windows:
-        assert low == pytest.approx(0.49 + (64 - code) * 1e-3 - bench.WINDOW_MARGIN)
-        assert high == pytest.approx(0.56 + (64 - code) * 1e-3 + bench.WINDOW_MARGIN)
-
-
 def test_ramp_schedule_slopes_and_code_changes():
     schedule, segments, spans = bench.ramp_schedule([(16, 0.40, 0.50), (64, 0.45, 0.55)], 0.5e6, 0.35e-6)
     assert segments == [(0.0, 16), (pytest.approx(spans[0][3]), 64)]
@@ -267,7 +257,7 @@ def test_twin_hold_follows_its_time_constant():
 def test_dynamics_fit_recovers_the_hold():
     parameters = (5e-9, 1e-3, 3e-9, 0.5e-3, 40e-9)
     delays = {size: bench.twin_delay(parameters, size * bench.LSB_VC) for size in bench.STEP_SIZES}
-    fitted, residual = bench.dynamics_fit(delays, bench.twin_lag(parameters, bench.SLOW_SLOPE),
+    fitted, residual = bench.dynamics_fit(delays, bench.twin_lag(parameters, bench.BANK_SLOPE),
                                           bench.twin_lag(parameters, bench.CRAWL_SLOPE), bench.twin_hold(parameters))
     assert residual < 0.05
     assert fitted["tau_hold"] == pytest.approx(40e-9, rel=0.1)
