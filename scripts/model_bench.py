@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Verilog-A model of the quantizer: block runs, parameter fit, and the model against the transistors.
-
-The blocks run alone at the corner: the reference string, the mux and the attenuator at DC, and the
-drawn comparator bank on vc ramps and steps at a few trim codes. The fitted model then calibrates in
-the co-simulation harness and quantizes the ramps, and the transistor chain runs the same ramps with
-the model's trim codes held as constant levels.
-"""
+"""The model bench: block runs, the fit of the Verilog-A model, and the model against the transistors."""
 
 import argparse
 import math
