@@ -5,16 +5,28 @@ CONFIG := signoff/plexflash.toml
 
 all: cosim extracted
 
-chain: cosim extracted
+chain: packages cosim extracted
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 
-test: cosim extracted
+test: packages cosim extracted
 	python3 -m pytest -q tests
 	signoff run $(CONFIG) -j $$(nproc)
 	signoff run signoff/comp_bank.toml -j $$(nproc)
 
 clean:
 	rm -rf build
+
+# PYTHON PACKAGES
+.PHONY: packages
+
+PACKAGES_DONE := build/requirements.installed
+
+packages: $(PACKAGES_DONE)
+
+# For a user who cannot write the interpreter's own site-packages, pip falls back to a user installation.
+$(PACKAGES_DONE): requirements.txt
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p $(dir $@) && cp requirements.txt $@
 
 # LOGIC
 .PHONY: cosim
