@@ -12,9 +12,16 @@ import sys
 import tomllib
 from pathlib import Path
 
+import klayout.db
+import matplotlib
 import numpy
 
-import measure
+matplotlib.use("Agg")
+from matplotlib import pyplot  # noqa: E402
+from matplotlib.patches import Patch, PathPatch  # noqa: E402
+from matplotlib.path import Path as Outline  # noqa: E402
+
+import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "plexflash.limits.toml"
@@ -210,8 +217,6 @@ def sine_codes(run):
 
 def layout_shapes(gds):
     """Merged polygons of each drawn layer, as point arrays with holes, in um."""
-    import klayout.db
-
     if not gds.is_file():
         raise PlotError(f"{gds}: no such file")
     layout = klayout.db.Layout()
@@ -238,9 +243,6 @@ def _points(points, dbu):
 # DRAWING
 
 def _figure(width=6.4, height=3.4):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
     figure, axes = pyplot.subplots(figsize=(width, height), dpi=100, layout="constrained")
     return figure, axes
 
@@ -252,7 +254,6 @@ def _footnote(figure, run, bench):
 
 
 def _save(figure, path):
-    from matplotlib import pyplot
     figure.savefig(path, dpi=100)
     pyplot.close(figure)
     print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
@@ -313,11 +314,8 @@ def draw_codes(run, bench, trace, path):
 
 
 def draw_layout(gds, path):
-    from matplotlib.patches import Patch, PathPatch
-    from matplotlib.path import Path as Outline
-
     name, shapes = layout_shapes(gds)
-    figure, axes = _figure(7.2, 3.9)
+    figure, axes = _figure(9, 4.6)
     for _, layer, colour in LAYERS:
         for rings in shapes[layer]:
             vertices = numpy.concatenate([numpy.vstack([ring, ring[:1]]) for ring in rings])

@@ -87,11 +87,15 @@ the Verilog-A model and the datasheet are not built (`signoff/pending`).
 ## Set-up and use
 
 The machine needs ngspice 45, Verilator, Icarus Verilog, KLayout, Magic, Netgen,
-OpenROAD-flow-scripts (`$FLOW_HOME`), the IHP SG13G2 PDK (`$PDK_ROOT`) and the sign-off command `signoff`. `signoff` is the project's sign-off:
+OpenROAD-flow-scripts (`$FLOW_HOME`), the IHP SG13G2 PDK (`$PDK_ROOT`), Python 3.11 or later
+with pip, GNU make and the sign-off command `signoff`. `signoff` is the project's sign-off:
 only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in `signoff/pending`.
 
-Python packages: `python3 -m pip install -r requirements.txt`.
+Both commands below first install the Python packages of `requirements.txt` with
+`python3 -m pip` (`make packages`). They are installed again only after `requirements.txt`
+changes or `make clean`. Where the interpreter's own site-packages cannot be written, pip installs
+them for the user alone.
 
 Main job, the whole chain at the typical corner (start-up, calibration, ramps):
 
