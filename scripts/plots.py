@@ -244,6 +244,8 @@ def _points(points, dbu):
 
 def _figure(width=6.4, height=3.4):
     figure, axes = pyplot.subplots(figsize=(width, height), dpi=100, layout="constrained")
+    # Room at the bottom for the line naming the run
+    figure.get_layout_engine().set(rect=(0, 0.04, 1, 0.96))
     return figure, axes
 
 
@@ -284,10 +286,12 @@ def draw_latency(run, path):
     slices = numpy.arange(7)
     for shift, edge, label in ((-0.2, 1, "rising step"), (0.2, -1, "falling step")):
         axes.bar(slices + shift, [delays.get((index, edge), numpy.nan) for index in slices], width=0.4, label=label)
-    axes.axhline(limit("latency", "max"), color="black", linestyle="--", linewidth=0.8, label="limit")
+    most = limit("latency", "max")
+    axes.axhline(most, color="black", linestyle="--", linewidth=0.8, label="limit")
+    axes.set_ylim(0, 1.3 * most)
     axes.set_xticks(slices, [f"T{index}" for index in slices])
     axes.set_ylabel("latency, 2-LSB step (ns)")
-    axes.legend(fontsize=7, loc="upper left")
+    axes.legend(fontsize=7, ncol=3, loc="upper center")
     _footnote(figure, run, "latency")
     _save(figure, path)
 
@@ -308,7 +312,7 @@ def draw_codes(run, bench, trace, path):
     codes.set_ylim([(volts - centre) / measure.LSB for volts in axes.get_ylim()])
     codes.set_yticks(range(8))
     codes.set_ylabel("code (outputs above VDD/2)")
-    figure.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0.1, 0.95))
+    figure.legend(fontsize=7, ncol=2, loc="outside upper center")
     _footnote(figure, run, bench)
     _save(figure, path)
 
