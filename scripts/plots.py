@@ -163,7 +163,11 @@ def trim_thresholds(run):
 
 
 def slice_latencies(run):
-    """Delay of each slice's output after VIN crosses its threshold, rising and falling steps (ns), from latency.txt."""
+    """Delay of each slice's output after VIN crosses its threshold, rising and falling steps (ns), from latency.txt.
+
+    The bank's own bench (bank_step.txt) steps vc by one overdrive only, so it gives no curve of
+    delay against overdrive, and the whole chain's steps are drawn instead.
+    """
     steps = measure_options(run, "latency").step
     if not steps:
         raise PlotError(f"{run / 'post.log.cmd'}: no latency steps")
@@ -340,7 +344,7 @@ def draw_layout(gds, path):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("folders", nargs="*", type=Path,
-                        default=[Path("build/signoff/plexflash"), Path("build/signoff/comp_bank")],
+                        default=[Path("build/signoff/plexflash")],
                         help="signoff output folders holding spec/BENCH/tt")
     parser.add_argument("--gds", type=Path, default=Path("build/gds/comp_bank.gds"))
     parser.add_argument("--to", type=Path, default=Path("doc"))

@@ -113,6 +113,10 @@ Records outside CI: `make crossing` runs each block's shortest deck at the cross
 `make bank-corners` runs the drawn bank's step bench at trim codes 0, 64 and 127 over nine
 conditions. Each goes on after a failed run and fails at the end if any run failed.
 
+Datasheet plots: `python3 scripts/plots.py [DIR ...]` redraws the PNGs in doc/ from the tt runs of
+trim, latency, chain and sine that `signoff run` or `signoff sim ... --out DIR` left in each DIR
+(by default build/signoff/plexflash), and from build/gds/comp_bank.gds.
+
 ## Layout of the repository
 
 | Folder | Contents |
