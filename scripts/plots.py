@@ -81,7 +81,7 @@ def bank_netlist(run):
     for line in read_text(run / "cells.spice").splitlines():
         if line.startswith("* comp_bank, "):
             return "bank extracted" if "extracted" in line else "bank " + line[len("* comp_bank, "):]
-    return "bank schematic"
+    raise PlotError(f"{run / 'cells.spice'}: no '* comp_bank,' line to say how the bank was simulated")
 
 
 class _Parser(argparse.ArgumentParser):
@@ -108,7 +108,7 @@ def measure_options(run, bench):
     parser.add_argument("--step", type=measure._step, action="append", default=[])
     try:
         options = parser.parse_args(command[starts[0] + 1:])
-    except argparse.ArgumentTypeError as error:
+    except PlotError as error:
         raise PlotError(f"{run / 'post.log.cmd'}: {error}") from None
     if options.bench != bench:
         raise PlotError(f"{run / 'post.log.cmd'}: measures {options.bench}, not {bench}")
@@ -255,7 +255,7 @@ def _figure(width=6.4, height=3.4):
 
 def _footnote(figure, run, bench):
     corner, _ = conditions(run)
-    figure.text(0.01, 0.005, f"{bench} bench, {corner}, {bank_netlist(run)} (signoff sim)", fontsize=7, color="0.4",
+    figure.text(0.01, 0.005, f"{bench} bench, {corner}, {bank_netlist(run)}", fontsize=7, color="0.4",
                 ha="left", va="bottom")
 
 

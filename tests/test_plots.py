@@ -192,6 +192,20 @@ def test_record_that_stops_early_fails(tmp_path):
         plots.sine_codes(run)
 
 
+def test_garbled_post_command_fails(tmp_path):
+    run = sine_run(tmp_path, options="--window 2e-6:1e-6")
+    with pytest.raises(plots.PlotError, match="post.log.cmd: argument --window"):
+        plots.sine_codes(run)
+
+
+def test_cells_without_the_bank_line_fail(tmp_path):
+    run = sine_run(tmp_path)
+    assert plots.bank_netlist(run) == "bank extracted"
+    (run / "cells.spice").write_text("* The cells of bench sine\n")
+    with pytest.raises(plots.PlotError, match="how the bank was simulated"):
+        plots.bank_netlist(run)
+
+
 def test_missing_post_command_fails(tmp_path):
     run = sine_run(tmp_path)
     (run / "post.log.cmd").unlink()
