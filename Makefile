@@ -5,7 +5,7 @@ CONFIG := signoff/plexflash.toml
 
 all: cosim extracted model
 
-chain: packages cosim extracted
+chain: packages cosim extracted model
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 
 test: packages cosim extracted model

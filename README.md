@@ -86,7 +86,7 @@ the Verilog-A model and the datasheet are not built (`signoff/pending`).
 
 ## Set-up and use
 
-The machine needs ngspice 45, Verilator, Icarus Verilog, KLayout, Magic, Netgen,
+The machine needs ngspice 45, Verilator, Icarus Verilog, OpenVAF, KLayout, Magic, Netgen,
 OpenROAD-flow-scripts (`$FLOW_HOME`), the IHP SG13G2 PDK (`$PDK_ROOT`), Python 3.11 or later
 with pip, GNU make and the sign-off command `signoff`. `signoff` is the project's sign-off:
 only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
@@ -97,12 +97,14 @@ Both commands below first install the Python packages of `requirements.txt` with
 changes or `make clean`. Where the interpreter's own site-packages cannot be written, pip installs
 them for the user alone.
 
+Every bench loads the compiled Verilog-A model (`make model`), so both commands build it first.
+
 Main job, the whole chain at the typical corner (start-up, calibration, ramps):
 
     make chain
 
-Tests, which build everything from source (the co-simulated logic, the bank's GDS with `make layout`
-and its merged extracted netlist with `make extracted`), run the unit tests and `signoff run` on
+Tests, which build everything from source (the co-simulated logic, the bank's GDS with `make layout`,
+its merged extracted netlist with `make extracted` and the model), run the unit tests and `signoff run` on
 `signoff/plexflash.toml` and `signoff/comp_bank.toml`:
 
     make test
