@@ -1,14 +1,23 @@
 #!/usr/bin/env python3
-"""SINAD and ENOB of the thermometer code for a coherently sampled sine, from a wrdata record of T0..T6."""
+"""SINAD and ENOB of the thermometer code for a coherently sampled sine, from a wrdata record of T0..T6.
+
+The bench runs the model bench's block runs and fit at the corner, then the fitted model calibrates
+in the co-simulation harness and quantizes a 5 MHz full-scale sine.
+"""
 
 import argparse
 import math
+import os
 import sys
+from pathlib import Path
 
 import numpy
 
-from measure import BITS, MeasureError, read_table, require_window
+import model_bench
+from measure import BITS, MeasureError, read_table, require_window, value_at
+from parked import SUPPLY, BenchError, header_lines, simulate
 
+ROOT = Path(__file__).resolve().parent.parent
 MINIMUM_SAMPLES = 1024
 
 
@@ -64,6 +73,50 @@ def enob(sinad_db):
     return (sinad_db - 1.76) / 6.02
 
 
+# MODEL BENCH
+# The sine starts once the model has calibrated, as in the sine bench. The window skips its first
+# period and holds 1024 samples over 7 periods.
+SINE_START = 11.5e-6
+FREQUENCY = 5e6
+SAMPLES, PERIODS = 1024, 7
+RATE = FREQUENCY * SAMPLES / PERIODS
+WINDOW = (SINE_START + 1 / FREQUENCY, SINE_START + (1 + PERIODS) / FREQUENCY)
+
+
+def sine_deck(card):
+    """The fitted model calibrating in the co-simulation harness, then the sine."""
+    harness = (ROOT / "benches" / "harness.spice").read_text().replace("$ROOT", str(ROOT))
+    instance = "+ trim_6_6 vdd 0 plexflash\n"
+    if harness.count(instance) != 1:
+        raise BenchError("the harness has no single plexflash instance to replace")
+    harness = harness.replace(instance, "+ trim_6_6 vdd 0 plexflash_model\n")
+    return "\n".join([
+        "* enob: calibration, then a 5 MHz full-scale sine on the model", *header_lines(), f'.include "{card}"',
+        ".param t_reset=0.7u", f'.include "{ROOT}/spice/plexflash_model.spice"', harness, SUPPLY.format(node="vdd"),
+        f"vsignal vin_source 0 sin(0.57 0.24 {FREQUENCY:.6g} {SINE_START:.6g})", "rsignal vin_source vin 100", "cvin vin 0 0.5p",
+        ".control", "save vin t0 t1 t2 t3 t4 t5 t6 cal_done", f"tran 1n {WINDOW[1] + 10e-9:.6g} 0 1n",
+        "set wr_singlescale", "set wr_vecnames", "wrdata enob.txt vin t0 t1 t2 t3 t4 t5 t6 cal_done",
+        "rusage time tranpoints traniter", ".endc", ".end", ""])
+
+
+def bench(folder, vdd):
+    """SINAD (dB) of the fitted model's codes for the sine, and the fit's residual."""
+    network, trips, probes = model_bench.block_runs(folder, vdd)
+    parameters, residual = model_bench.fit_parameters(network, trips, probes)
+    card = folder / "plexflash_fit.spice"
+    card.write_text(model_bench.model_card(parameters))
+    simulate(sine_deck(card), folder, "enob")
+    return sine_sinad(read_table(folder / "enob.txt", ["vin", "cal_done", *BITS]), vdd), residual
+
+
+def sine_sinad(table, vdd):
+    require_window(table, *WINDOW)
+    if value_at(table["time"], table["cal_done"], WINDOW[0]) < vdd / 2:
+        raise MeasureError("the model did not finish its calibration before the sine")
+    instants, periods = sample_instants(WINDOW, RATE, FREQUENCY)
+    return sinad(codes(table, vdd, instants), periods)
+
+
 # COMMAND LINE
 
 def _window(text):
@@ -88,19 +141,28 @@ def _positive(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("waves", help="wrdata file with time, vin and t0 to t6")
-    parser.add_argument("--vdd", type=_positive, required=True)
-    parser.add_argument("--rate", type=_positive, required=True, help="sample rate (Hz)")
-    parser.add_argument("--frequency", type=_positive, required=True, help="frequency of the sine (Hz)")
-    parser.add_argument("--window", type=_window, required=True, help="START:STOP (s), a whole number of periods")
+    commands = parser.add_subparsers(dest="command", required=True)
+    record = commands.add_parser("record", help="measure a wrdata record")
+    record.add_argument("waves", help="wrdata file with time, vin and t0 to t6")
+    record.add_argument("--vdd", type=_positive, required=True)
+    record.add_argument("--rate", type=_positive, required=True, help="sample rate (Hz)")
+    record.add_argument("--frequency", type=_positive, required=True, help="frequency of the sine (Hz)")
+    record.add_argument("--window", type=_window, required=True, help="START:STOP (s), a whole number of periods")
+    commands.add_parser("bench", help="fit the model at the corner and run the 5 MHz sine, through signoff")
     args = parser.parse_args(argv)
 
     try:
-        instants, periods = sample_instants(args.window, args.rate, args.frequency)
-        table = read_table(args.waves, BITS)
-        require_window(table, *args.window)
-        sinad_db = sinad(codes(table, args.vdd, instants), periods)
-    except MeasureError as error:
+        if args.command == "bench":
+            if "SIGNOFF_VDD" not in os.environ:
+                raise BenchError("SIGNOFF_VDD is not set: run the bench through signoff")
+            sinad_db, residual = bench(Path(os.environ.get("SIGNOFF_DIR", ".")), float(os.environ["SIGNOFF_VDD"]))
+            print(f"# dynamics fit, rms relative residual {residual:.3f}")
+        else:
+            instants, periods = sample_instants(args.window, args.rate, args.frequency)
+            table = read_table(args.waves, BITS)
+            require_window(table, *args.window)
+            sinad_db = sinad(codes(table, args.vdd, instants), periods)
+    except (MeasureError, BenchError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"sinad_db = {sinad_db:.6g}")

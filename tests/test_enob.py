@@ -24,19 +24,21 @@ def ideal_codes(vin, thresholds=None):
     return sum((vin > level).astype(int) for level in thresholds)
 
 
-def sine(time):
-    return (LOW + HIGH) / 2 + (HIGH - LOW) / 2 * numpy.sin(2 * math.pi * FREQUENCY * (time - START) + 0.1)
+def sine(time, start=START):
+    return (LOW + HIGH) / 2 + (HIGH - LOW) / 2 * numpy.sin(2 * math.pi * FREQUENCY * (time - start) + 0.1)
 
 
-def record(path, code_of=ideal_codes, drop=None):
+def record(path, code_of=ideal_codes, drop=None, start=START, calibrated=None):
     """A wrdata record at twice the sample rate, beginning 100 ns before the window, of outputs switching ideally."""
     points = 2 * SAMPLES + 400
-    time = START - 100e-9 + numpy.arange(points) / (2 * RATE)
-    vin = sine(time)
+    time = start - 100e-9 + numpy.arange(points) / (2 * RATE)
+    vin = sine(time, start)
     code = code_of(vin)
     columns = {"time": time, "v(vin)": vin}
     for index in range(7):
         columns[f"v(xdut.t{index})"] = numpy.where(code > index, VDD, 0.0)
+    if calibrated is not None:
+        columns["v(cal_done)"] = numpy.full(points, VDD if calibrated else 0.0)
     names = [name for name in columns if name != drop]
     lines = [" ".join(names)]
     lines += [" ".join(f"{columns[name][k]:.12e}" for name in names) for k in range(points)]
@@ -45,7 +47,7 @@ def record(path, code_of=ideal_codes, drop=None):
 
 
 def arguments(path, window=WINDOW, rate=RATE, frequency=FREQUENCY):
-    return [str(path), "--vdd", str(VDD), "--rate", repr(rate), "--frequency", repr(frequency),
+    return ["record", str(path), "--vdd", str(VDD), "--rate", repr(rate), "--frequency", repr(frequency),
             "--window", f"{window[0]!r}:{window[1]!r}"]
 
 
@@ -181,6 +183,45 @@ def test_window_without_whole_periods_fails(tmp_path, capsys):
 
 def test_bad_option_fails_without_traceback(capsys):
     with pytest.raises(SystemExit) as stop:
-        enob.main(["x.txt", "--vdd", "1.2", "--rate", "fast", "--frequency", "5e6", "--window", "0:1e-6"])
+        enob.main(["record", "x.txt", "--vdd", "1.2", "--rate", "fast", "--frequency", "5e6", "--window", "0:1e-6"])
     assert stop.value.code == 2
     assert "Traceback" not in capsys.readouterr().err
+
+
+# MODEL BENCH
+
+def test_bench_window_is_coherent_with_enough_samples():
+    instants, periods = enob.sample_instants(enob.WINDOW, enob.RATE, enob.FREQUENCY)
+    assert len(instants) == 1024 and periods == 7
+    assert enob.WINDOW[0] >= enob.SINE_START
+
+
+def test_sine_deck_drives_the_model_full_scale_at_5_mhz(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    deck = enob.sine_deck(tmp_path / "card.spice")
+    assert "vsignal vin_source 0 sin(0.57 0.24 5e+06 1.15e-05)" in deck
+    assert "+ trim_6_6 vdd 0 plexflash_model" in deck and "vdd 0 plexflash\n" not in deck
+    assert f'.include "{tmp_path / "card.spice"}"' in deck
+
+
+def test_bench_figure_from_a_calibrated_record(tmp_path):
+    path = record(tmp_path / "enob.txt", start=enob.WINDOW[0], calibrated=True)
+    table = enob.read_table(path, ["vin", "cal_done", *enob.BITS])
+    instants = enob.WINDOW[0] + numpy.arange(SAMPLES) / RATE
+    reference = sine_fit_enob(ideal_codes(sine(instants, enob.WINDOW[0])), PERIODS)
+    assert enob.enob(enob.sine_sinad(table, VDD)) == pytest.approx(reference, abs=0.05)
+
+
+def test_bench_figure_fails_before_calibration(tmp_path):
+    path = record(tmp_path / "enob.txt", start=enob.WINDOW[0], calibrated=False)
+    table = enob.read_table(path, ["vin", "cal_done", *enob.BITS])
+    with pytest.raises(enob.MeasureError, match="did not finish its calibration"):
+        enob.sine_sinad(table, VDD)
+
+
+def test_bench_outside_signoff_fails_plainly(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert enob.main(["bench"]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("error: SIGNOFF_VDD is not set") and "Traceback" not in error
