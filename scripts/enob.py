@@ -73,7 +73,7 @@ def enob(sinad_db):
     return (sinad_db - 1.76) / 6.02
 
 
-# MODEL BENCH
+# BENCH ON THE MODEL
 # The sine starts once the model has calibrated, as in the sine bench. The window skips its first
 # period and holds 1024 samples over 7 periods.
 SINE_START = 11.5e-6
