@@ -86,19 +86,25 @@ the Verilog-A model and the datasheet are not built (`signoff/pending`).
 
 ## Set-up and use
 
-The machine needs ngspice 45, Verilator, Icarus Verilog, KLayout, Magic, Netgen,
-OpenROAD-flow-scripts (`$FLOW_HOME`), the IHP SG13G2 PDK (`$PDK_ROOT`) and the sign-off command `signoff`. `signoff` is the project's sign-off:
+The machine needs ngspice 45, Verilator, Icarus Verilog, OpenVAF, KLayout, Magic, Netgen,
+OpenROAD-flow-scripts (`$FLOW_HOME`), the IHP SG13G2 PDK (`$PDK_ROOT`), Python 3.11 or later
+with pip, GNU make and the sign-off command `signoff`. `signoff` is the project's sign-off:
 only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in `signoff/pending`.
 
-Python packages: `python3 -m pip install -r requirements.txt`.
+Both commands below first install the Python packages of `requirements.txt` with
+`python3 -m pip` (`make packages`). They are installed again only after `requirements.txt`
+changes or `make clean`. Where the interpreter's own site-packages cannot be written, pip installs
+them for the user alone.
+
+Every bench loads the compiled Verilog-A model (`make model`), so both commands build it first.
 
 Main job, the whole chain at the typical corner (start-up, calibration, ramps):
 
     make chain
 
-Tests, which build everything from source (the co-simulated logic, the bank's GDS with `make layout`
-and its merged extracted netlist with `make extracted`), run the unit tests and `signoff run` on
+Tests, which build everything from source (the co-simulated logic, the bank's GDS with `make layout`,
+its merged extracted netlist with `make extracted` and the model), run the unit tests and `signoff run` on
 `signoff/plexflash.toml` and `signoff/comp_bank.toml`:
 
     make test
@@ -108,6 +114,10 @@ and its merged extracted netlist with `make extracted`), run the unit tests and 
 Records outside CI: `make crossing` runs each block's shortest deck at the crossing corners, and
 `make bank-corners` runs the drawn bank's step bench at trim codes 0, 64 and 127 over nine
 conditions. Each goes on after a failed run and fails at the end if any run failed.
+
+Datasheet plots: `python3 scripts/plots.py [DIR ...]` redraws the PNGs in doc/ from the tt runs of
+trim, latency, chain and sine that `signoff run` or `signoff sim ... --out DIR` left in each DIR
+(by default build/signoff/plexflash), and from build/gds/comp_bank.gds.
 
 ## Layout of the repository
 
