@@ -114,6 +114,16 @@ bank-corners: extracted
 	sort -k1,1 -k2,2n -k4,4n -k7,7n $(BANK_RUNS)/table.txt; \
 	exit $$status
 
+# MODEL CHECK
+.PHONY: model-check
+
+# The model and enob benches at the three corners, outside CI (benches/model_check.toml).
+MODEL_RUNS := build/model_check
+
+model-check: packages cosim extracted model
+	rm -rf $(MODEL_RUNS)
+	signoff sim benches/model_check.toml model,enob --samples 0 -j 3 --out $(MODEL_RUNS)
+
 # SUPPLY SHIFT
 .PHONY: supply-shift
 

@@ -412,3 +412,19 @@ GDS that ``scripts/layout_bank.py`` writes.
   the schematic does (Comparator bank layout, Simulated netlist). The same runs then gave 0.169
   and 0.172 LSB. Written so for every group, the bank ran 2 ns faster at ss_cold than Magic's own
   netlist, so the short groups stay under m.
+- **The model's calibration lost logic outputs.** In the first CI run with the model bench, the
+  model at ff_hot left slice 5's select and cal_done low for the whole run: calibration of slice
+  5 then read a tap it never had, the codes came out wrong and the bench stopped ("slice 5
+  switched 0 times on the ramp up"). The same deck run alone finished correctly, and which runs
+  failed changed with the length of the run folder's name and with the saved vectors. Cause:
+  d_cosim cannot take back an output that the logic gave in a time step which ngspice then
+  rejects, so the output's event is dropped and the logic never repeats it. The model's states
+  move within a nanosecond, so its steps were rejected often at the 1 ns maximum step. Fix: the
+  model's runs (model and enob benches) take a 0.2 ns maximum step; 16 runs whose folder names
+  and saved vectors had failed at 1 ns all finished with the same codes, at about 24 s of CPU
+  time a run against 4 s. We also took out the model's hold latch, a target that followed the
+  trigger state itself while it held and so gave the state equation three solutions, in favour of
+  a dynamic hysteresis that decays with the delayed state (Verilog-A model, Equations). The
+  transistor benches drive the same logic and are exposed in principle; their calibrated codes
+  and figures repeated exactly across CI runs in different folders, so no lost output has shown
+  there, but nothing rules it out.
