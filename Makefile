@@ -122,7 +122,11 @@ MODEL_RUNS := build/model_check
 
 model-check: packages cosim extracted model
 	rm -rf $(MODEL_RUNS)
-	signoff sim benches/model_check.toml model,enob --samples 0 -j 3 --out $(MODEL_RUNS)
+	@status=0; \
+	for bench in model enob; do \
+		signoff sim benches/model_check.toml $$bench --samples 0 -j 3 --out $(MODEL_RUNS)/$$bench || status=1; \
+	done; \
+	exit $$status
 
 # SUPPLY SHIFT
 .PHONY: supply-shift

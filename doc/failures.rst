@@ -413,18 +413,18 @@ GDS that ``scripts/layout_bank.py`` writes.
   and 0.172 LSB. Written so for every group, the bank ran 2 ns faster at ss_cold than Magic's own
   netlist, so the short groups stay under m.
 - **The model's calibration lost logic outputs.** In the first CI run with the model bench, the
-  model at ff_hot left slice 5's select and cal_done low for the whole run: calibration of slice
-  5 then read a tap it never had, the codes came out wrong and the bench stopped ("slice 5
-  switched 0 times on the ramp up"). The same deck run alone finished correctly, and which runs
-  failed changed with the length of the run folder's name and with the saved vectors. Cause:
-  d_cosim cannot take back an output that the logic gave in a time step which ngspice then
-  rejects, so the output's event is dropped and the logic never repeats it. The model's states
-  move within a nanosecond, so its steps were rejected often at the 1 ns maximum step. Fix: the
-  model's runs (model and enob benches) take a 0.2 ns maximum step; 16 runs whose folder names
-  and saved vectors had failed at 1 ns all finished with the same codes, at about 24 s of CPU
-  time a run against 4 s. We also took out the model's hold latch, a target that followed the
-  trigger state itself while it held and so gave the state equation three solutions, in favour of
-  a dynamic hysteresis that decays with the delayed state (Verilog-A model, Equations). The
-  transistor benches drive the same logic and are exposed in principle; their calibrated codes
-  and figures repeated exactly across CI runs in different folders, so no lost output has shown
-  there, but nothing rules it out.
+  model at ff_hot never saw slice 5's select or cal_done rise, although the logic raised both:
+  slice 5 was then trimmed against no tap, its code came out wrong and the bench stopped ("slice 5
+  switched 0 times on the ramp up"). The same deck run alone in another folder finished with the
+  right codes. Which runs lost outputs changed with the length of the run folder's name and with
+  the list of saved vectors, while each single deck gave the same result every time. In the three
+  failing runs we looked at, sel5 never rose, and in two of them cal_done never rose either (bits
+  7 and 1 of the logic's output vector), while outputs that changed on the same clock edges (sel4,
+  cal) arrived. A 0.2 ns maximum step and a model without its hold latch each passed some failing
+  folders and failed others, and a 5 ns output delay of d_cosim passed none of 14 failing ones
+  (16 folders, scratch copies not kept). The cause was not found. The
+  model and enob benches and the model's planted fault therefore stand outside CI in
+  ``benches/model_check.toml`` (``make model-check``), and model_agreement stays open. The
+  transistor benches drive the same logic through the same bridges. Their calibration codes and
+  figures have repeated exactly across CI runs in different folders, so no lost output has shown
+  there, but nothing here rules it out.

@@ -8,6 +8,11 @@ ports of the subcircuit ``plexflash`` in the same order. ``make model`` compiles
 where ``xdut ... plexflash`` stands in ``benches/harness.spice``. The deck must load the OSDI file
 and define the model card ``plexflash_fit``, whose parameters the model bench fits at each corner.
 
+The model and its benches stand outside CI, in ``benches/model_check.toml`` (``make
+model-check``), because the model's runs lost logic outputs through d_cosim in some run folders
+and not in others (Design failures, The model's calibration lost logic outputs). The row
+model_agreement stays open in ``signoff/pending`` until that is mended.
+
 The model uses tanh switching and ddt-based state only. OpenVAF compiles cross, timer, transition,
 idtmod and absdelay, but they give wrong results in ngspice, so none of them is used.
 
@@ -129,11 +134,10 @@ ramp in both runs. The bench prints:
 Results
 -------
 
-One run a corner of the model bench, ``signoff sim signoff/plexflash.toml model --corner C
---samples 0``, with the bench's code of revision 6110960 (tt alone, before the row model_cal_error
-was configured; ss_cold and ff_hot in one command with ``-j 2``). The model figures come from
-the fitted model, the transistor figures from the chain with the bank as drawn (extracted) and the
-other blocks from their schematics. No mismatch sample was run.
+The one CI run with the model bench in it (``.ci/run`` on a clean clone of revision 0687fb2, eight
+cores) gave the figures below. The model figures come from the fitted model, the transistor
+figures from the chain with the bank as drawn (extracted) and the other blocks from their
+schematics. No mismatch sample was run.
 
 .. list-table::
    :header-rows: 1
@@ -144,24 +148,34 @@ other blocks from their schematics. No mismatch sample was run.
      - Worst transition
      - Model's trim codes, slices 0 to 6
      - Fit residual
+     - enob_bits
    * - tt
      - 0.021
      - 0.157
      - slice 6 rising
      - 57 59 60 60 60 61 63
      - 0.109
+     - 2.927
    * - ss_cold
      - 0.071
-     - 0.207
+     - 0.206
      - slice 0 rising
      - 92 88 83 78 73 67 61
      - 0.067
+     - 2.740
    * - ff_hot
-     - 0.039
-     - 0.177
-     - slice 1 falling
-     - 32 41 48 52 59 64 71
-     - 0.114
+     - no figure
+     - no figure
+     - \-
+     - \-
+     - \-
+     - 2.924
+
+At ff_hot the model never saw slice 5's select rise, so the bench stopped. A run of the same bench
+at tt outside CI (``signoff sim benches/model_check.toml model --corner tt --samples 0``) stopped
+the same way, with cal_done lost. Runs of the bench made while it was written, on a model binary
+compiled before the last change to the model's source, met the row at all three corners (0.021,
+0.071 and 0.039 LSB) with the codes above at tt and ss_cold and 32 41 48 52 59 64 71 at ff_hot.
 
 The largest differences at ss_cold sit on slices 0 and 4 at codes 92 and 73, where the quadratic
 through codes 16, 64 and 112 misses the bank's threshold by up to about 0.07 LSB. At tt a ramp run
@@ -206,8 +220,9 @@ ngspice's analysis time of each run (seconds), and the whole command's user time
      - about 168
 
 The two-corner command took 337 s of user time in all. The rest of the bench (the fit, reading the
-waveforms and signoff's own set-up) takes about 12 s. The bench adds about 8.4 CPU-minutes to CI at
-three corners, and its planted fault reruns it at every corner for about as much again.
+waveforms and signoff's own set-up) takes about 12 s. In CI the bench would add about 8.4
+CPU-minutes at three corners, its planted fault about as much again, and the enob bench, which
+repeats the block runs, about 6.7 CPU-minutes.
 
 Planted fault
 -------------
@@ -218,7 +233,8 @@ which reads the taps from the network run, calibrates slices 3 and 4 about a who
 their thresholds. The fault fails the row model_cal_error.
 
 With the patch applied to a copy of the project, ``signoff sim signoff/plexflash.toml model --corner
-tt,ss_cold --samples 0 -j 2`` gave model_cal_error_lsb = 1.058 at tt and 1.111 at ss_cold, both
+tt,ss_cold --samples 0 -j 2`` (then the bench's configuration, on the model binary compiled before
+the last change to the model's source) gave model_cal_error_lsb = 1.058 at tt and 1.111 at ss_cold, both
 missing the row's 0.4 LSB, against 0.157 and 0.207 without it (Results). The fitted fractions moved
 from 0.123 to 0.874 at tt without the patch to 0.089 to 0.906 with it. model_agreement still held
 (0.027 and 0.087 LSB), because the transistor chain then runs at the model's codes. ff_hot was not
