@@ -173,7 +173,7 @@ schematics. No mismatch sample was run.
 
 At ff_hot the model never saw slice 5's select rise, so the bench stopped. A run of the same bench
 at tt outside CI (``signoff sim benches/model_check.toml model --corner tt --samples 0``) stopped
-the same way, with cal_done lost. Runs of the bench made while it was written, on a model binary
+the same way, with cal_done lost, and one at ff_hot stopped as the CI run did. Runs of the bench made while it was written, on a model binary
 compiled before the last change to the model's source, met the row at all three corners (0.021,
 0.071 and 0.039 LSB) with the codes above at tt and ss_cold and 32 41 48 52 59 64 71 at ff_hot.
 
