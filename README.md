@@ -17,25 +17,25 @@ thermometer code T0..T6 with thresholds at 0.39 + 0.06 i V. Only sg13_lv MOS, rp
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision 8d81bb1, and a run
-of 3d500a4 (later commits change notes and comments only) gave the same figures (`make test`:
-`signoff run signoff/plexflash.toml` and `signoff run signoff/comp_bank.toml`), at tt (1.2 V,
-27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs), unless a row
-says otherwise. Whole-chain rows simulate the comparator bank as drawn (Magic's extraction, merged
-by `make extracted`) with the other blocks from their schematics; signoff's own tables label these
-rows "schematic" because the other blocks are not drawn. The block rows simulate the schematic,
-and the bank row the extracted layout alone. "n + 5" means the nominal run and five fixed-seed
-mismatch samples, and the worst is given. A figure that is a bound is written with its sign. Rows
-marked open are listed in `signoff/pending`.
+Every figure below comes from one run of `.ci/run` on a clean clone of revision 0149c39 (`make
+test`: `signoff run signoff/plexflash.toml` and `signoff run signoff/comp_bank.toml`; later
+commits change notes and the make target `model-check`, which CI does not run), at tt (1.2 V,
+27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs), unless a
+row says otherwise. Whole-chain rows simulate the comparator bank as drawn (Magic's extraction,
+merged by `make extracted`) with the other blocks from their schematics; signoff's own tables
+label these rows "schematic" because the other blocks are not drawn. The block rows simulate the
+schematic, and the bank row the extracted layout alone. "n + 5" means the nominal run and five
+fixed-seed mismatch samples, and the worst is given. A figure that is a bound is written with
+its sign. Rows marked open are listed in `signoff/pending`.
 
 | Row | Limit | Runs a corner | Netlist | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | Whole chain calibrates and quantizes a ramp, code faults | 0 | n + 5 | bank extracted | 0 | 0 | 0 | met |
-| Threshold error after calibration, with mismatch (LSB) | 0.4 | n + 5 | bank extracted | 0.192 | 0.260 | 0.175 | met |
-| Threshold error before trim, with mismatch (LSB) | reported | n + 5 | bank extracted | 0.73 | 2.97 | at least 2.02 | reported |
+| Threshold error after calibration, with mismatch (LSB) | 0.4 | n + 5 | bank extracted | 0.166 | 0.262 | 0.174 | met |
+| Threshold error before trim, with mismatch (LSB) | reported | n + 5 | bank extracted | 0.91 | 3.37 | at least 2.01 | reported |
 | Trim range, smaller direction (LSB) | at least 3 | n | bank extracted | 5.56 | 4.27 | 7.11 | met |
-| Largest trim step, with mismatch (LSB) | 0.25 | n + 3 | bank extracted | 0.122 | 0.150 | 0.142 | met |
-| Input resistance (kOhm) | at least 20 | n | bank extracted | 30.1 | 31.7 | 27.4 | met |
+| Largest trim step, with mismatch (LSB) | 0.25 | n + 3 | bank extracted | 0.130 | 0.180 | 0.145 | met |
+| Input resistance (kOhm) | at least 20 | n | bank extracted | 30.06 | 31.71 | 27.38 | met |
 | Codes of a 2 MHz full-scale sine after calibration | 8 | n | bank extracted | 8 | 8 | 8 | met |
 | Bubbles in that sine | 0 | n | bank extracted | 0 | 0 | 0 | met |
 | Latency, 2-LSB step centred on a threshold (ns) | 12 | n | bank extracted | 4.79 | 10.40 | 3.90 | met |
@@ -49,40 +49,42 @@ marked open are listed in `signoff/pending`.
 | Trigger parked with mismatch and the extracted kicks, extra transitions, own row | 0 | 5 | schematic | 0 | 0 | 0 | met |
 | Trigger hysteresis over the kick at release, lowest sample, own row | at least 2 | 5 | schematic | 153 | 4.17 | 4.63 | met |
 | Bank latency, vc step at code 64 (ns), own row | 12 | n | extracted | 4.18 | 9.59 | 3.29 | met |
-| Model transition points against transistors (LSB) | 0.2 | - | - | - | - | - | open: model not built |
+| N+ parts beyond 20 um of a substrate tie (LU.b), own row | 0 | 1 | layout (GDS) | 0 (farthest at most 15.61 um) | - | - | met |
+| Spaces under the wide-metal rules, own row | 0 | 1 | layout (GDS) | 0 | - | - | met |
+| Model transition points against transistors (LSB) | 0.2 | n | model and bank extracted | 0.021 | 0.071 | no figure | open: outside CI |
+| ENOB, 5 MHz sine, on the model (bit) | at least 2.7, stretch | n | model | 2.93 | 2.74 | 2.92 | outside CI |
 | Logic bench failures, reset unknowns | 0, 0 | 1 | RTL | 0, 0 | - | - | met |
 | Flow: violations, setup and hold slack (ns), slow and fast corners | 0, 0, 0 | 1 | flow | 0, 38.7, 0.067 | - | - | met |
 
-The comparator slice was changed so that the drawn bank meets its latency at ss_cold: the trim
-current reaches each comparator output through one cascode a polarity, a diode-connected
-inverter limits the output's swing, and the trigger's input stage is five times as wide
-(Threshold comparator; Comparator bank layout). The whole-chain latency at ss_cold went from
-26.96 to 10.40 ns and the bank's from 22.28 to 9.59 ns. The power went from 0.639 to 0.778 mW.
 The threshold-error row before trim is a lower bound at ff_hot, because slices 0, 1 and 6 do not
 cross the untrimmed ramp there. The hysteresis row is an upper bound from slow crawls, and the
-ripple row is the next offset tried past the largest that moved an output. The trim-range row takes
-the nominal runs; the nine sample runs gave 4.26 to 7.13 LSB.
+ripple row is the next offset tried past the largest that moved an output. The trim-range row
+takes the nominal runs; the nine sample runs gave 4.21 to 7.26 LSB. The mismatch figures differ
+from those of the run before (0.73, 2.97 and at least 2.02 LSB before trim) because the merged
+netlist now writes each main inverter as one instance, which draws its own mismatch (Comparator
+bank layout, Simulated netlist).
+
+The Verilog-A model (`va/plexflash_model.va`, Verilog-A model) and its benches stand outside CI
+(`make model-check`). In some run folders its calibration through d_cosim lost logic outputs
+(a select or cal_done that never rose), so a run stopped, and the cause was not found (Design
+failures). Its two rows above come from the one CI run that held the benches (revision 0687fb2,
+same circuits): the model met model_agreement at tt and ss_cold, and the ff_hot run stopped so.
 
 Outside CI, recorded in the notes: `make bank-corners` ran the bank at trim codes 0, 64 and 127
 at tt and every pairing of ss and ff, 1.08 and 1.32 V, -40 and 85 C, all 27 runs within 12 ns
-(9.79 ns at worst, ss, 1.08 V, -40 C, code 127; Comparator bank layout, Latency over trim codes
-and conditions). The chain at ss_cold under two further mismatch seeds met cal_error in all
-twelve runs (0.302 LSB at worst), and the centre offsets it shows come from the trim code changes
-disturbing the replica bias during calibration (Testbenches and run times, Further seeds at
-ss_cold). The spike and parked counts were the same on the merged netlist and on Magic's own.
-`make crossing` ran every block's shortest deck at the crossing corners.
+(9.79 ns at worst; Comparator bank layout, Latency over trim codes and conditions). The chain at
+ss_cold under two further mismatch seeds met cal_error in all twelve runs (0.302 LSB at worst).
+`make supply-shift` holds the codes of a calibration at 1.2 V and moves VDD by 40 mV: the
+thresholds move by 0.14 LSB (slice 0) to 0.51 LSB (slice 6) per 40 mV at tt (Datasheet). `make
+crossing` ran every block's shortest deck at the crossing corners.
 
-The CI run of revision 3d500a4 took 24.3 minutes and 163.3 CPU-minutes on 8 cores, that of 8d81bb1
-30.5 minutes and 203.9 CPU-minutes (user and
-system time of every process, `/usr/bin/time`); a run of 0ba2075 held to 4 cores gave the same
-whole-chain figures in 53 minutes and 203.1 CPU-minutes, and its bank bench stopped at ff_hot on
-an operating point that the next revision mends. That is over the budget of 150 CPU-minutes for
-the whole of `.ci/run`, which stays open (`signoff/pending`): a whole-chain run of the cascoded
-slice costs about 40 % more per simulated microsecond than the revision before, almost all of it
-in evaluating the transistors, and the new rows add their own runs (Testbenches and run times).
+The CI run took 24.4 minutes and 155.3 CPU-minutes on 8 cores (user and system time of every
+process, `/usr/bin/time`), against the budget of 150 CPU-minutes for the whole of `.ci/run`,
+which stays open (`signoff/pending`, Testbenches and run times). The run before took 163.3.
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. This revision ends `SIGNOFF OPEN`:
-the Verilog-A model and the datasheet are not built (`signoff/pending`).
+Only a run whose last line is `SIGNOFF PASS` is signed off. This revision ends `SIGNOFF OPEN`
+for `signoff/plexflash.toml` (the model's agreement row stands outside CI) and `SIGNOFF PASS` for
+`signoff/comp_bank.toml`.
 
 ## Set-up and use
 
@@ -111,9 +113,11 @@ its merged extracted netlist with `make extracted` and the model), run the unit 
 
 `.ci/run` installs what the project adds to the machine and then runs `make test`.
 
-Records outside CI: `make crossing` runs each block's shortest deck at the crossing corners, and
+Records outside CI: `make crossing` runs each block's shortest deck at the crossing corners,
 `make bank-corners` runs the drawn bank's step bench at trim codes 0, 64 and 127 over nine
-conditions. Each goes on after a failed run and fails at the end if any run failed.
+conditions, `make supply-shift` measures the calibrated thresholds at 1.16, 1.20 and 1.24 V with
+the codes of a calibration at 1.2 V, and `make model-check` runs the model and enob benches at the
+three corners. Each goes on after a failed run and fails at the end if any run failed.
 
 Datasheet plots: `python3 scripts/plots.py [DIR ...]` redraws the PNGs in doc/ from the tt runs of
 trim, latency, chain and sine that `signoff run` or `signoff sim ... --out DIR` left in each DIR
