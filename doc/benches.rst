@@ -31,56 +31,56 @@ edges cost the analog solver no time points.
      - untrimmed ramp, calibration, ramp up and down (``scripts/measure.py chain``)
      - 20.3 us
      - 3 corners + 15 samples
-     - 3.6 to 5.1
-     - 76.7
+     - 2.9 to 3.4
+     - 57.0
    * - trim
      - fourteen code pairs on a triangle of VIN at 6 mV/ns, one ramp each (``scripts/measure.py trim``, Trim bench)
      - 4.1 us
      - 3 corners + 9 samples
-     - 2.3 to 3.3
-     - 32.7
+     - 1.7 to 2.3
+     - 22.9
    * - sine
      - calibration, two periods of a full-scale 2 MHz sine
      - 12.5 us
      - 3
-     - 3.3 to 3.9
-     - 11.0
+     - 2.5 to 2.6
+     - 7.7
    * - latency
      - calibration, 14 steps of 2 LSB centred on the thresholds, 200 ns apart
      - 14.4 us
      - 3
-     - 3.8 to 4.7
-     - 12.7
+     - 2.7 to 3.1
+     - 8.6
    * - spike
      - calibration, slow ramps, a 30 mV 2 ns spike 1 ns after every output edge
      - 18.5 us
      - 3
-     - 4.5 to 4.7
-     - 13.8
+     - 3.0 to 3.4
+     - 9.4
    * - trigger
      - calibration and ramps, then VIN parked on each threshold and 0.03 LSB either side, 0.5 us each, with the switchings counted over the whole parked run, then a crawl at 0.015 mV/ns down and back up across each threshold, 0.05 LSB either side (``scripts/parked.py trigger``, Trigger bench)
      - 18.5 + 11.2 + 6.2 us
      - 3
-     - 6.1 to 6.2 (two runs)
-     - 18.4
+     - 5.1 to 5.5 (two runs)
+     - 15.9
    * - ripple
      - calibration and ramps, then VIN parked 0.3 LSB from each threshold for two periods of a 20 mV 10 MHz ripple on VDD, and 0.35 and 0.4 LSB in a third run only if an output moved (``scripts/parked.py ripple``)
      - 18.5 + 4.9 us
      - 3
-     - 4.6 to 5.1 (two runs)
-     - 14.4
+     - 3.9 to 4.5 (two runs)
+     - 12.5
    * - power
      - calibration, VIN at 0.57 V, average supply current over 2 us
      - 13.5 us
      - 1
-     - 2.7
-     - 2.7
+     - 2.3
+     - 2.3
    * - zin
      - VIN in 49 steps of 10 mV over 0.33 to 0.81 V, 100 ns each, after the VDD ramp; incremental resistance between levels and the input current at both ends (``scripts/measure.py zin``)
      - 5.5 us
      - 3
-     - 0.2 to 0.7
-     - about 1.5
+     - 0.7
+     - 2.1
    * - dh_trigger
      - trigger alone: edges, glitches, slow triangles, parked input with the slice's drive and the extracted couplings doubled, the parked part with five mismatch samples
      - 0.8 + 14 us
@@ -107,33 +107,29 @@ edges cost the analog solver no time points.
      - about 5
 
 Minutes are ngspice's own analysis times in the CI run of ``.ci/run`` on a clean clone of
-revision 0ba2075, held to four cores (``taskset -c 0-3``, so ``make test`` ran four runs at once),
-with the comparator bank simulated as drawn. A run uses one core, so its minutes are CPU minutes,
-though runs that share the machine run slower than alone. That run took 53 minutes and
-203.1 CPU-minutes (user 12133 s and system 55 s of every process, from ``/usr/bin/time``), over the
-150 CPU-minute budget, with 187 ngspice minutes, of which the chain takes 77, the trim 33 and the
-two parked benches 33. No run took more than 6.2 minutes. The same run stopped the bank bench at
-ff_hot, whose operating point at 0.4 V failed, so its figures of ``signoff/comp_bank.toml`` come
-from the next run, of revision 8d81bb1 on eight cores, which was green with the same whole-chain
-figures in 30.5 minutes and 203.9 CPU-minutes (user 12180 s, system 56 s). The last full run, on a clean
-clone of 3d500a4 (comments and notes changed only), gave the same figures, green, in 24.3 minutes
-and 163.3 CPU-minutes (user 9750 s, system 46 s) on eight cores, which shows how far the CPU time
-of the same work moves with the load on the machine. Every run is over the 150 CPU-minute budget. The revision before, with the slice whose trim drains rode on its
-output, took 123.9 to 148.5 CPU-minutes on four cores and 139.5 on two (chain 62 minutes, trim 21,
-parked benches 24). Per simulated microsecond the whole-chain benches now cost about 40 to 55 %
-more: the bank has 486 MOS instances instead of 416, and keeping the couplings on the comparator's
-nets (Couplings kept) doubled its capacitors, while the number of time points and Newton
-iterations stayed the same (30,143 and 74,346 for the chain at tt). ngspice's ``rusage all`` on
-that chain deck gives 282 s of device evaluation (load time) in 317 s of transient analysis, and
-13 and 4 s to factor and solve the matrix, so the time goes into the transistors. KLU and the shorter untrimmed
-ramp took back about 15 % of the chain (Speed settings). The new rows added the trigger bench's
-crawls (6.2 us a corner) and the trigger block bench's mismatch samples. The budget stays open in
-``signoff/pending``.
+revision 0149c39 on eight cores (``make test`` ran eight runs at once), with the comparator bank
+simulated as drawn. A run uses one core, so its minutes are CPU minutes, though runs that share
+the machine run slower than alone. That run was green and took 24.4 minutes and 155.3
+CPU-minutes (user 9268 s and system 49 s of every process, from ``/usr/bin/time``), with 139.0
+ngspice minutes, of which the chain takes 57.0, the trim 22.9 and the two parked benches 28.4.
+No run took more than 5.5 minutes. The rest is the flow (about 5 minutes), the planted faults
+(93.5 s of wall time), the bank's configuration (DRC, LVS, extraction and bank_step), the builds
+and the unit tests. The run is over the 150 CPU-minute budget, which stays open in
+``signoff/pending``. The run before, of revision 3d500a4, took 163.3 CPU-minutes on eight cores
+and an earlier one of the same circuits 203.9, which shows how far the CPU time of the same work
+moves with the load on the machine. Per simulated microsecond a whole-chain run of the cascoded
+slice costs about 40 to 55 % more than the slice before it: the bank had 486 MOS instances instead
+of 416 (441 since fingers are merged in either orientation), and keeping the couplings on the
+comparator's nets doubled its capacitors, while the number of time points and Newton iterations
+stayed the same (30,143 and 74,346 for the chain at tt). ngspice's ``rusage all`` on that chain
+deck gave 282 s of device evaluation (load time) in 317 s of transient analysis, so the time goes
+into the transistors, and a profile of the chain at tt (``perf``) puts about three quarters of it
+in the PSP model's evaluation.
 
 CPU budget, further attempts
 ----------------------------
 
-Five more levers were measured after that run, each side by side on the chain or the bench it
+Five levers were measured after the CI run of revision 3d500a4, each side by side on the chain or the bench it
 touches at tt (``signoff sim signoff/plexflash.toml BENCH --corner tt --samples 0``, two to six
 runs sharing an otherwise idle machine, CPU seconds from ``/usr/bin/time`` or ngspice's analysis
 time as named).
@@ -184,13 +180,12 @@ again. The trim edges save 2 % and depart from the 0.2 ns edges of every other b
 decision were not tried again: the first stops runs (Design failures, Time step too small), and
 the second reads small overdrives before the slice has answered (Clocks per decision, below).
 
-The whole CI was not rerun on the present revision. From the run of 3d500a4 (163.3 CPU-minutes,
-of which the whole-chain runs are about 90 %), the merge takes off about 4 % of the whole-chain
-runs, so the present CI is estimated at about 157 CPU-minutes on eight cores, still over the
-budget. What remains open is the cost per time point: device evaluation is 89 % of a run and the
-1 ns maximum step sets about 70 % of the time points (25,800 accepted points in the 20.3 us of
-the chain at tt), so the next step is a slice with fewer transistors or a step control that
-survives a longer maximum step.
+The CI run of revision 0149c39 kept the merge and replaced zin's DC sweep by a staircase
+transient (Design failures, zin), and took 155.3 CPU-minutes against 163.3 for 3d500a4, still
+over the budget. What remains open is the cost per time point: device evaluation is 89 % of a run
+and the 1 ns maximum step sets about 70 % of the time points (25,800 accepted points in the
+20.3 us of the chain at tt), so the next step is a slice with fewer transistors or a step control
+that survives a longer maximum step.
 
 Second seed
 -----------
