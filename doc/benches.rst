@@ -181,7 +181,7 @@ decision were not tried again: the first stops runs (Design failures, Time step 
 the second reads small overdrives before the slice has answered (Clocks per decision, below).
 
 The CI run of revision 0149c39 kept the merge and replaced zin's DC sweep by a staircase
-transient (Design failures, zin), and took 155.3 CPU-minutes against 163.3 for 3d500a4, still
+transient (Design failures, Time step too small), and took 155.3 CPU-minutes against 163.3 for 3d500a4, still
 over the budget. What remains open is the cost per time point: device evaluation is 89 % of a run
 and the 1 ns maximum step sets about 70 % of the time points (25,800 accepted points in the
 20.3 us of the chain at tt), so the next step is a slice with fewer transistors or a step control
