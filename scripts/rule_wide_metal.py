@@ -1,8 +1,9 @@
 import argparse
-import os
 import sys
 
 import klayout.db as db
+
+from rule_lub import RuleError, read_cell, region
 
 # Layer numbers from the PDK's libs.tech/klayout/tech/drc/rule_decks/layers_def.drc
 LAYERS = {
@@ -32,30 +33,6 @@ RULES = (
 # The smallest space beside a wide line is reported when it lies within this many times the
 # rule's own space.
 SEARCH = 10
-
-
-class RuleError(Exception):
-    pass
-
-
-def read_cell(path, name):
-    if not os.path.isfile(path):
-        raise RuleError(f"no layout at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise RuleError(f"cannot read {path}: {error}")
-    if not layout.has_cell(name):
-        raise RuleError(f"no cell {name} in {path}")
-    return layout, layout.cell(name)
-
-
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
 
 
 def wide_part(metal, width):

@@ -10,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPTS = ROOT / "scripts"
+sys.path.insert(0, str(SCRIPTS))  # rule_wide_metal imports rule_lub
 
 LUB = SCRIPTS / "rule_lub.py"
 WIDE_METAL = SCRIPTS / "rule_wide_metal.py"
