@@ -129,10 +129,11 @@ trim, latency, chain and sine that `signoff run` or `signoff sim ... --out DIR` 
 |---|---|
 | spice/ | one hand-written subcircuit a block: ref_string, cal_mux, attenuator, comparator, dh_trigger, comp_bank and the top, plexflash |
 | rtl/ | cal_fsm (start-up calibration) and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one a row group of the specification |
-| scripts/ | measurements that the benches run, the k sweep, the logic and flow scripts, the bank layout generator and the extracted-netlist merge |
+| va/ | the Verilog-A model of the whole quantizer (OpenVAF) |
+| benches/ | ngspice testbenches, one a row group of the specification, and the configuration of the model's benches outside CI |
+| scripts/ | measurements that the benches run, the k sweep, the logic and flow scripts, the bank layout generator, the extracted-netlist merge, the layout-rule scripts, the model's fit and the datasheet plots |
 | tb/ | self-checking logic bench (Verilator) and reset test (Icarus) |
 | flow/ | OpenROAD-flow-scripts configuration of cal_fsm |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
-| doc/ | design notes, review table, failures and bench run times |
+| doc/ | datasheet, design notes, model, review table, failures and bench run times |
 | tests/ | unit tests of the measurement scripts, own cases and planted faults |
