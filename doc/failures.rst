@@ -422,7 +422,10 @@ GDS that ``scripts/layout_bank.py`` writes.
   7 and 1 of the logic's output vector), while outputs that changed on the same clock edges (sel4,
   cal) arrived. A 0.2 ns maximum step and a model without its hold latch each passed some failing
   folders and failed others, and a 5 ns output delay of d_cosim passed none of 14 failing ones
-  (16 folders, scratch copies not kept). The cause was not found. The
+  (16 folders, scratch copies not kept). A copy of the Verilator shim that prints every output
+  change it hands to d_cosim showed, in three failing runs at tt, sel5 rising at 8.325 us and
+  cal_done at 11.325 us as they should, so the logic gives the outputs and they are lost between
+  d_cosim and the bridges. The cause was not found further. The
   model and enob benches and the model's planted fault therefore stand outside CI in
   ``benches/model_check.toml`` (``make model-check``), and model_agreement stays open. The
   transistor benches drive the same logic through the same bridges. Their calibration codes and
