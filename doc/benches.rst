@@ -115,7 +115,11 @@ ngspice minutes, of which the chain takes 57.0, the trim 22.9 and the two parked
 No run took more than 5.5 minutes. The rest is the flow (about 5 minutes), the planted faults
 (93.5 s of wall time), the bank's configuration (DRC, LVS, extraction and bank_step), the builds
 and the unit tests. The run is over the 150 CPU-minute budget, which stays open in
-``signoff/pending``. The run before, of revision 3d500a4, took 163.3 CPU-minutes on eight cores
+``signoff/pending``. A second run, on a clean clone of revision c6fbf8f (the wide-metal script
+reads the GDS through the LU.b script's function, nothing else changed) held to two cores with
+``taskset -c 0,1`` (so ``make test`` ran two runs at once), gave the same figures to the last
+digit printed, green, in 78.9 minutes and 153.8 CPU-minutes (user 9187 s, system 44 s), inside
+the 120 minutes that a two-core machine allows. The run before, of revision 3d500a4, took 163.3 CPU-minutes on eight cores
 and an earlier one of the same circuits 203.9, which shows how far the CPU time of the same work
 moves with the load on the machine. Per simulated microsecond a whole-chain run of the cascoded
 slice costs about 40 to 55 % more than the slice before it: the bank had 486 MOS instances instead

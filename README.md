@@ -79,8 +79,11 @@ thresholds move by 0.14 LSB (slice 0) to 0.51 LSB (slice 6) per 40 mV at tt (Dat
 crossing` ran every block's shortest deck at the crossing corners.
 
 The CI run took 24.4 minutes and 155.3 CPU-minutes on 8 cores (user and system time of every
-process, `/usr/bin/time`), against the budget of 150 CPU-minutes for the whole of `.ci/run`,
-which stays open (`signoff/pending`, Testbenches and run times). The run before took 163.3.
+process, `/usr/bin/time`). A second run on a clean clone of c6fbf8f (a script of the layout-rule
+bench reorganised, same figures to the last digit printed) held to two cores with `taskset` was
+green in 78.9 minutes and 153.8 CPU-minutes. Both are over the budget of 150 CPU-minutes for the
+whole of `.ci/run`, which stays open (`signoff/pending`, Testbenches and run times). The run
+before took 163.3.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. This revision ends `SIGNOFF OPEN`
 for `signoff/plexflash.toml` (the model's agreement row stands outside CI) and `SIGNOFF PASS` for
