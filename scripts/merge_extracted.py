@@ -18,9 +18,9 @@ MERGED_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 JUNCTION_PARAMETERS = ("as", "ad", "ps", "pd")
 
 # Fingers drawn with drain and source swapped are the same device: the kit's PSP core is symmetric
-# and its junctions are too (swjunasym = 0), so a finger is keyed with its drain on the net that
-# sorts first, its junction areas and perimeters swapped with it. Fingers of the unit arrays
-# alternate their orientation, and each orientation had become an instance of its own.
+# and its junctions are too (swjunasym = 0). A finger that matches no group as drawn joins a group
+# drawn the other way round, its junction areas and perimeters swapped with it. Fingers of the
+# unit arrays alternate their orientation, and each orientation had become an instance of its own.
 SWAPPED = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 
 def swapped(device):

@@ -3,7 +3,7 @@ import sys
 
 import klayout.db as db
 
-from rule_lub import RuleError, read_cell, region
+from rule_lub import RuleError, read_cell, region, um
 
 # Layer numbers from the PDK's libs.tech/klayout/tech/drc/rule_decks/layers_def.drc
 LAYERS = {
@@ -51,10 +51,6 @@ def spaces(metal, wide, space, run):
         if any((db.Edges([edge]) & boundary).length() > run for edge in (pair.first, pair.second)):
             pairs.insert(pair)
     return pairs
-
-
-def um(value, dbu):
-    return f"{value * dbu:.3f}"
 
 
 def main(argv=None):
