@@ -241,3 +241,9 @@ are named as in the sign-off output.
        the figure is a lower bound where any slice did not cross. The README writes the ripple
        figure as a bound.
      - ``tests/test_measure.py`` (slice 0 low through the whole ramp reads 7 LSB); README results
+   * - R11
+     - With codes held, a temperature change moves thresholds past 0.4 LSB, and the datasheet did
+       not say so.
+     - datasheet
+     - The datasheet asks for cal_req after a temperature change.
+     - chain runs with codes held, outside CI

@@ -25,7 +25,7 @@ follows VIN across threshold i = 0.39 + 0.06 i V within the latency below.
 | T0..T6 | out | thermometer code, T_i high while VIN is above threshold i |
 | clk | in (logic) | 20 MHz calibration clock |
 | rst_n | in (logic) | low at power-up; its rising edge starts calibration |
-| cal_req | in (logic) | a rising edge starts a new calibration |
+| cal_req | in (logic) | a rising edge starts a new calibration, which is needed after a change of supply or temperature |
 | cal_done | out (logic) | high once every slice is trimmed |
 
 CAL, SEL0..SEL6 and TRIM_i_b run between the logic (cal_fsm) and the analog blocks inside the IP.
@@ -76,7 +76,7 @@ fixed-seed mismatch samples a corner; typical is tt without mismatch. An LSB is 
 | Parameter | Condition | Min | Typ | Max | Unit | Bench |
 |---|---|---|---|---|---|---|
 | Threshold i | after calibration | | 0.39 + 0.06 i | | V | |
-| Threshold error after calibration | worst slice and edge, 5 samples | | 0.166 | 0.262 | LSB | chain |
+| Threshold error after calibration | worst slice and edge, 5 samples, at the supply and temperature of the calibration | | 0.166 | 0.262 | LSB | chain |
 | Threshold error before trim | worst slice, 5 samples | | 0.46 | 3.37 | LSB | chain |
 | Trim range, smaller direction | worst slice, 3 samples | 4.21 | 5.56 | | LSB | trim |
 | Largest trim step | worst slice, 3 samples | | 0.108 | 0.180 | LSB | trim |
@@ -99,7 +99,7 @@ The input current flows out of VIN at the bottom of the range, because node a re
 0.39 VDD (0.47 V at 1.2 V) when VIN is open. A detector with a source resistance R_s therefore
 sees an error of R_s times the current: 1.1 mV at 11.5 uA for 100 Ohm.
 
-## Supply changes after calibration
+## Supply and temperature changes after calibration
 
 Calibration trims out the supply at which it ran. A slow change of VDD afterwards moves the
 thresholds, most at the top slice, because each trip point's own supply slope exceeds the
@@ -114,6 +114,10 @@ ramps VIN at 1.16, 1.20 and 1.24 V), bank extracted:
 A supply that drifts by more than about 30 mV after start-up moves slice 6 by 0.4 LSB, so a
 system whose supply moves that far should raise cal_req. A 20 mV ripple at 10 MHz is a different
 case and stays under 0.3 LSB (table above). The other corners were not run.
+
+Calibration also trims out the temperature at which it ran. With the codes held, the thresholds
+move by more than the 0.4 LSB limit when the temperature moves across its range, so a system
+whose temperature changes after start-up must raise cal_req.
 
 ## Curves
 
@@ -154,5 +158,8 @@ outside CI (`make model-check`), and its figures are not signed off (Verilog-A m
 - The calibration's decisions can be misread while a trim change disturbs the replica bias,
   which leaves centre offsets of up to about 0.22 LSB at ss_cold (Testbenches and run times).
 - The whole CI run costs 155.3 CPU-minutes against a budget of 150.
-- Not simulated: the sf and fs corners of the whole chain, mismatch on the bank's step bench,
-  temperature drift after calibration, and noise (ngspice's devices are silent in transient).
+- Temperature drift after calibration fails the 0.4 LSB limit of threshold error. The codes hold
+  only near the temperature of the calibration, so cal_req must be raised after a temperature
+  change.
+- Not simulated: the sf and fs corners of the whole chain, mismatch on the bank's step bench, and
+  noise (ngspice's devices are silent in transient).
