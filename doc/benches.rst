@@ -124,8 +124,8 @@ comment of the merge script and the wide-metal script's ``um`` taken from the LU
 eight cores, gave the same figures again, green, in 24.2 minutes and 159.6 CPU-minutes (user
 9531 s, system 48 s), with 143.1 ngspice minutes (chain 66.3, trim 24.9, the parked benches
 24.5), which shows again how far the CPU time of the same work moves from run to run. A run of revision
-4a8841c (datasheet and review table changed), on a clean clone with an empty HOME on another
-eight-core machine, gave the same figures, green, in 31.2 minutes and 204.7 CPU-minutes (user
+4a8841c (datasheet and review table changed), on a clean clone with an empty HOME in a later session on
+eight cores, gave the same figures, green, in 31.2 minutes and 204.7 CPU-minutes (user
 12216 s, system 64 s). The run before, of revision 3d500a4, took 163.3 CPU-minutes on eight cores
 and an earlier one of the same circuits 203.9, which shows how far the CPU time of the same work
 moves with the load on the machine. Per simulated microsecond a whole-chain run of the cascoded
