@@ -246,4 +246,4 @@ are named as in the sign-off output.
        not say so.
      - datasheet
      - The datasheet asks for cal_req after a temperature change.
-     - chain runs with codes held, outside CI
+     - chain runs with codes held, outside CI and not kept

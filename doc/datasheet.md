@@ -157,7 +157,8 @@ outside CI (`make model-check`), and its figures are not signed off (Verilog-A m
   alone takes 9.59 ns there, above the 9 ns aim.
 - The calibration's decisions can be misread while a trim change disturbs the replica bias,
   which leaves centre offsets of up to about 0.22 LSB at ss_cold (Testbenches and run times).
-- The whole CI run costs 155.3 CPU-minutes against a budget of 150.
+- The whole CI run takes more than its budget of 150 CPU-minutes (155.3 in the run of 0149c39,
+  204.7 in a later run of the same work, 4a8841c).
 - Temperature drift after calibration fails the 0.4 LSB limit of threshold error. The codes hold
   only near the temperature of the calibration, so cal_req must be raised after a temperature
   change.
