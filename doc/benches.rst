@@ -126,7 +126,9 @@ eight cores, gave the same figures again, green, in 24.2 minutes and 159.6 CPU-m
 24.5), which shows again how far the CPU time of the same work moves from run to run. A run of revision
 4a8841c (datasheet and review table changed), on a clean clone with an empty HOME in a later session on
 eight cores, gave the same figures, green, in 31.2 minutes and 204.7 CPU-minutes (user
-12216 s, system 64 s). The run before, of revision 3d500a4, took 163.3 CPU-minutes on eight cores
+12216 s, system 64 s). The last run, of revision 19b839b (datasheet and review table again), in the
+same session and the same way, was green with the same figures in 30.4 minutes and 197.9
+CPU-minutes (user 11812 s, system 62 s). The run before, of revision 3d500a4, took 163.3 CPU-minutes on eight cores
 and an earlier one of the same circuits 203.9, which shows how far the CPU time of the same work
 moves with the load on the machine. Per simulated microsecond a whole-chain run of the cascoded
 slice costs about 40 to 55 % more than the slice before it: the bank had 486 MOS instances instead

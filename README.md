@@ -86,7 +86,8 @@ whole of `.ci/run`, which stays open (`signoff/pending`, Testbenches and run tim
 run, of 4f25e47 on 8 cores (comments and one helper function moved since 0149c39), gave the
 same figures in 24.2 minutes and 159.6 CPU-minutes. The run before these took 163.3. A run of
 4a8841c (datasheet and review table changed since), on a clean clone with an empty HOME in a later session on
-8 cores, gave the same figures in 31.2 minutes and 204.7 CPU-minutes.
+8 cores, gave the same figures in 31.2 minutes and 204.7 CPU-minutes, and the last run, of 19b839b,
+in 30.4 minutes and 197.9 CPU-minutes.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. This revision ends `SIGNOFF OPEN`
 for `signoff/plexflash.toml` (the model's agreement row stands outside CI) and `SIGNOFF PASS` for
