@@ -119,7 +119,7 @@ and the unit tests. The run is over the 150 CPU-minute budget, which stays open 
 reads the GDS through the LU.b script's function, nothing else changed) held to two cores with
 ``taskset -c 0,1`` (so ``make test`` ran two runs at once), gave the same figures to the last
 digit printed, green, in 78.9 minutes and 153.8 CPU-minutes (user 9187 s, system 44 s), inside
-the 120 minutes that a two-core machine allows. The last run, on a clean clone of revision 4f25e47 (a
+the 120 minutes that a two-core machine allows. A run on a clean clone of revision 4f25e47 (a
 comment of the merge script and the wide-metal script's ``um`` taken from the LU.b script), on
 eight cores, gave the same figures again, green, in 24.2 minutes and 159.6 CPU-minutes (user
 9531 s, system 48 s), with 143.1 ngspice minutes (chain 66.3, trim 24.9, the parked benches
@@ -128,7 +128,7 @@ eight cores, gave the same figures again, green, in 24.2 minutes and 159.6 CPU-m
 eight cores, gave the same figures, green, in 31.2 minutes and 204.7 CPU-minutes (user
 12216 s, system 64 s). The last run, of revision 19b839b (datasheet and review table again), in the
 same session and the same way, was green with the same figures in 30.4 minutes and 197.9
-CPU-minutes (user 11812 s, system 62 s). The run before, of revision 3d500a4, took 163.3 CPU-minutes on eight cores
+CPU-minutes (user 11812 s, system 62 s). The run before 0149c39, of revision 3d500a4, took 163.3 CPU-minutes on eight cores
 and an earlier one of the same circuits 203.9, which shows how far the CPU time of the same work
 moves with the load on the machine. Per simulated microsecond a whole-chain run of the cascoded
 slice costs about 40 to 55 % more than the slice before it: the bank had 486 MOS instances instead
