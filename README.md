@@ -82,8 +82,8 @@ The CI run took 24.4 minutes and 155.3 CPU-minutes on 8 cores (user and system t
 process, `/usr/bin/time`). A second run on a clean clone of c6fbf8f (a script of the layout-rule
 bench reorganised, same figures to the last digit printed) held to two cores with `taskset` was
 green in 78.9 minutes and 153.8 CPU-minutes. Both are over the budget of 150 CPU-minutes for the
-whole of `.ci/run`, which stays open (`signoff/pending`, Testbenches and run times). The last
-run, of 4f25e47 on 8 cores (comments and one helper function moved since 0149c39), gave the
+whole of `.ci/run`, which stays open (`signoff/pending`, Testbenches and run times). A run
+of 4f25e47 on 8 cores (comments and one helper function moved since 0149c39), gave the
 same figures in 24.2 minutes and 159.6 CPU-minutes. The run before these took 163.3. A run of
 4a8841c (datasheet and review table changed since), on a clean clone with an empty HOME in a later session on
 8 cores, gave the same figures in 31.2 minutes and 204.7 CPU-minutes, and the last run, of 19b839b,
